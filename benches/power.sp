@@ -1,0 +1,33 @@
+poisebank average power from VDDA, alternating writes and reads at 50 MHz
+.include ../spice/poisebank.spice
+.include ../spice/tg8t_cell.spice
+.include ../spice/tg8t_array.spice
+.include ../spice/row_decoder.spice
+.include ../spice/wl_driver.spice
+.include ../spice/precharge.spice
+.include ../spice/write_driver.spice
+.include ../spice/sense_amp.spice
+.include ../spice/dout_latch.spice
+.include ../spice/sae_timer.spice
+.include ../spice/access_ctrl.spice
+.include power_stim.sp
+
+.param vdd=1.2 vdd_logic=1.2
+.options method=gear reltol=1e-4
+
+* supplies
+Vdda vdda 0 {vdd}
+Vlogic vdd 0 {vdd_logic}
+
+* macro
+xdut clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda vdd 0 poisebank
+
+.save i(vdda)
+.tran 20p {tstop} 0 0.5n
+
+.control
+run
+write power.raw
+.endc
+.end

@@ -1,0 +1,102 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each
+finding below is a case that fails on the plan as first written, with the fix taken and the test or run
+that now covers it. Rows 11 and 12 come from a second reading of the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 28 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - Q follows every write. With sae low the isolation pMOS are on, so so and sob follow the bitline
+       that the write driver pulls low, and a latch with no enable takes the written word about 1.5 ns
+       into the write.
+     - fatal
+     - dout_latch sets or resets only while sae is high (a NAND set-reset latch whose set and reset
+       inputs are gated by sae).
+     - critical_path holds every Q bit during its write of row 15 and fails the run if one moves by more
+       than 10% of VDDA (``poisebank.access.held``).
+   * - 2
+     - The dummy wordline row reads with every row. Dummy cells on the real bitlines that are never
+       written turn on before the real row, and every row whose data differs from theirs reads wrong.
+     - fatal
+     - The dwl row's access devices go to vddc on both sides and never to a bitline.
+     - checkerboard presets every ring cell to the inverse of row 0, so a ring or dwl cell that reached
+       a column would show as bit errors. LVS of the drawn array is not built yet.
+   * - 3
+     - critical_path had no sure Q edge. A write then a read of the critical cell can read back what Q
+       already holds, and a bit with no crossing drops out of the worst pick.
+     - serious
+     - The array is preset by .ic (row 0 the inverse of row 15, row 1 equal to it). The bench reads
+       row 0, row 15, writes the inverse to row 15, reads row 1 and row 15, and takes the worst of 32
+       edges.
+     - ``edge_delays`` raises when a bit has no edge, tested on a Q trace with one bit that never
+       toggles. critical_path prints q_edges = 32.
+   * - 4
+     - The model's sense delay left out sae_timer, so the model would run about 0.35 ns fast on 1.6 ns.
+     - serious
+     - The model takes wordline-to-sae from a sae_timer simulation at the corner.
+     - Not built yet: the model and its agreement row are pending. critical_path already prints
+       wl_to_sae_ns for it.
+   * - 5
+     - Unwritten cells sit at their metastable point, where each draws tens of microamperes, so leakage
+       and power read far high.
+     - fatal for two rows
+     - Every bench sets every cell that it does not write by .ic and counts the resolved cells (more than
+       0.9 VDDA between the nodes) when its window opens. A figure taken with an unresolved cell fails.
+     - checkerboard, critical_path, power and leakage print resolved_cells and fail below 256.
+   * - 6
+     - write_margin started from a state that mismatch chose, so half the samples had nothing to flip.
+     - serious
+     - The state is set by .ic and checked, each side is swept to 0 V in turn, the smaller margin is
+       kept, and a side that never flips gives 0 mV.
+     - tests/test_write_margin.py, with a case whose state was forced the wrong way.
+   * - 7
+     - Reset in the middle of an access wrote row 0, since an asynchronous clear of the address pulsed
+       WL[0] while the bitlines held row 15's data.
+     - serious
+     - RST_N clears only the act flops asynchronously, through a two-flop release synchroniser. The
+       address, write and data registers clear synchronously, and wlen falls with act at once.
+     - reset_access bench (``make reset-check``): row 0 reads its pattern after the reset, and WL0's peak
+       is printed as a share of VDDA.
+   * - 8
+     - The leakage budget left out the dummy ring, 68 of the 324 cells.
+     - serious
+     - The budget is 1.8 nA a cell over 324 cells, and the ring's wordline pairs are held off.
+     - leakage prints ring_ua apart, from a lone cell under the same bias.
+   * - 9
+     - The CPU budget did not close.
+     - serious
+     - critical_path presets the array and runs 8 cycles, sense finds the offset in one staircase
+       transient, and planted faults aim at short benches.
+     - The CPU minutes of each bench at tt are recorded in the CPU budget note.
+   * - 10
+     - The access plan did not close once the sequencer's flop and the amplifier's bitline load were
+       counted.
+     - minor
+     - Re-budgeted to 3.2 ns at ss_cold extracted, 35 fF a bitline, and wlen delayed by a replica of the
+       address path.
+     - critical_path prints the stage delays at every corner and both temperature ends.
+   * - 11
+     - The routed sequencer can deliver ra, wr or wd after act. The replica in access_ctrl covers only
+       the predecoder, and the flow's slack at a 20 ns period would still pass with ra late by 1 ns,
+       so wlen could rise on a mixed address with wen on.
+     - serious
+     - Not fixed yet, since the OpenROAD flow is not built. The flow must constrain and report the skew
+       of ra, wr and wd against act at both corners, and the whole-macro benches must run once with the
+       routed netlist and its wire loads.
+     - Pending, listed in signoff/pending.
+   * - 12
+     - Accesses on the first two rising edges after reset are lost, because the act flops are still held
+       by the release synchroniser, and nothing tells the user.
+     - minor
+     - The pin table states that the first access accepted is on the third rising edge after RST_N
+       rises, and every whole-macro bench starts its accesses there.
+     - The logic bench must check that exact edge. It is not built yet and stands in signoff/pending.

@@ -1,0 +1,33 @@
+"""avg_uw of the power bench: energy from VDDA over the whole cycles of eight alternating accesses."""
+
+import numpy as np
+from scipy.integrate import trapezoid
+
+from .. import schedule
+from .common import BenchError, load, main, resolved_cells, supply
+
+
+def average_power(time, current, vdd, start, end):
+    """Mean power delivered by a supply whose source current is current (negative when it delivers)."""
+    inside = (time >= start) & (time <= end)
+    if inside.sum() < 10 or time[0] > start or time[-1] < end:
+        raise BenchError(f"the run does not cover {start * 1e9:.1f} to {end * 1e9:.1f} ns")
+    moments = np.concatenate(([start], time[inside], [end]))
+    power = -vdd * np.interp(moments, time, current)
+    return trapezoid(power, moments) / (end - start)
+
+
+def measure():
+    vdd = supply()
+    traces = load("power.raw", ["i(vdda)"])
+    accesses = schedule.power()
+    start, end = schedule.edge_time(accesses[0].edge), schedule.edge_time(accesses[-1].edge + 1)
+    cells = resolved_cells(traces, start, vdd)
+    if cells != schedule.WORDS * schedule.BITS:
+        raise BenchError(f"only {cells} of 256 cells are resolved when the first access starts")
+    watts = average_power(traces["time"], traces["i(vdda)"], vdd, start, end)
+    return {"resolved_cells": cells, "avg_uw": watts * 1e6, "energy_pj_per_cycle": watts * schedule.PERIOD * 1e12}
+
+
+if __name__ == "__main__":
+    main(measure)
