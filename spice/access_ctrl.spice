@@ -1,0 +1,67 @@
+* access_ctrl: precharge, wordline and write enables from act
+.subckt access_ctrl act wr pre_n wlen wen vdda vss
+
+* act buffers
+XMact_n_p act_n act vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                 ; light load on the sequencer output cell
+XMact_n_n act_n act vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u               ; p/n current ratio 1
+XMact_b_p act_b act_n vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u               ; replica, wlen and wen gates
+XMact_b_n act_b act_n vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u             ; p/n current ratio 1
+
+* address path replica
+* One stage each of the decoder's address inverter, predecoder gate and predecoder line driver,
+* with the same sizes and loads, so that wlen rises after the worst address edge at every corner.
+XMrep1_p rep1 act_b vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                 ; as the address inverter
+XMrep1_n rep1 act_b vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u               ; as the address inverter
+XMrep2_a_p rep2 rep1 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u            ; as the predecoder gate
+XMrep2_b_p rep2 vdda vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u            ; off, the unused input of that gate
+XMrep2_a_n rep2 rep1 rep2_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.14p pd=2.68u ps=1.28u             ; as the predecoder gate, input at the top
+XMrep2_b_n rep2_mid vdda vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.14p as=0.34p pd=1.28u ps=2.68u              ; always on, the lower input of that gate
+XMrep3_p rep3 rep2 vdda vdda sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u                  ; as the predecoder line driver
+XMrep3_n rep3 rep2 vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u                ; as the predecoder line driver
+XMrep4_p rep4 rep3 vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                  ; restores the polarity
+XMrep4_n rep4 rep3 vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u                ; p/n current ratio 1
+
+* replica loads, the gates that the decoder's stages drive
+XMload1_p vdda rep1 vdda vdda sg13_lv_pmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u             ; second predecoder gate on an address complement
+XMload1_n vss rep1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u                    ; second predecoder gate on an address complement
+XMload3_p vdda rep3 vdda vdda sg13_lv_pmos w=4.8u l=0.13u ng=1 ad=1.632p as=1.632p pd=10.28u ps=10.28u           ; four final gate pMOS inputs
+XMload3_n vss rep3 vss vss sg13_lv_nmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u                  ; four final gate nMOS inputs
+
+* wlen, rising edge after the replica, falling edge with act
+XMwlen_a_p wlen_n act_b vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u           ; fast release of wlen
+XMwlen_b_p wlen_n rep4 vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u            ; same as wlen_a_p
+XMwlen_a_n wlen_n rep4 wlen_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.28p pd=4.68u ps=2.28u           ; two in series into the wlen driver
+XMwlen_b_n wlen_mid act_b vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.28p as=0.68p pd=2.28u ps=4.68u             ; same as wlen_a_n
+XMwlen_p wlen wlen_n vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u              ; 16 final gates, about 50 fF with the wire
+XMwlen_n wlen wlen_n vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u              ; p/n current ratio 1
+
+* pre_n, rising edge with act, falling edge once the wordlines are off
+* late_n follows wlen through five inverters, one stage more than the path from wlen to a
+* wordline, plus the wordline's fall time, so that precharge waits for the pair to close.
+XMlate1_p late1 wlen vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u              ; minimum load on wlen
+XMlate1_n late1 wlen vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              ; p/n current ratio 1
+XMlate2_p late2 late1 vdda vdda sg13_lv_pmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u              ; long channel for delay
+XMlate2_n late2 late1 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              ; long channel for delay
+XMlate3_p late3 late2 vdda vdda sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; shorter than late2, to trim the chain
+XMlate3_n late3 late2 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     ; shorter than late2, to trim the chain
+XMlate4_p late4 late3 vdda vdda sg13_lv_pmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; long channel for delay
+XMlate4_n late4 late3 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     ; long channel for delay
+XMlate5_p late_n late4 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; restores the polarity
+XMlate5_n late_n late4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     ; p/n current ratio 1
+XMpre_a_p pre_n act_n vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u               ; 16 precharge blocks, about 70 fF with the wire
+XMpre_b_p pre_n late_n vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u              ; same as pre_a_p
+XMpre_a_n pre_n late_n pre_mid vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=1.02p as=0.42p pd=6.68u ps=3.28u            ; two in series, precharge on within 0.2 ns
+XMpre_b_n pre_mid act_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.42p as=1.02p pd=3.28u ps=6.68u               ; same as pre_a_n
+
+* wen
+XMwen_a_p wen_n act_b vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u             ; one driver load
+XMwen_b_p wen_n wr vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u                ; same as wen_a_p
+XMwen_a_n wen_n act_b wen_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.28p pd=4.68u ps=2.28u             ; two in series into the wen driver
+XMwen_b_n wen_mid wr vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.28p as=0.68p pd=2.28u ps=4.68u                  ; same as wen_a_n
+XMwen_p wen wen_n vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u                 ; 32 write driver gates, about 80 fF with the wire
+XMwen_n wen wen_n vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u                 ; p/n current ratio 1
+
+* replica wires, as the decoder's
+XCwire_rep1 rep1 vss cparasitic c=3f
+XCwire_rep3 rep3 vss cparasitic c=8f
+.ends access_ctrl
