@@ -1,0 +1,2 @@
+Written by tests/cases/make_cases.py: not a plain number
+.param =3

@@ -1,0 +1,80 @@
+import pytest
+
+from casefiles import columns
+from poisebank.access import NoEdge, QMoved, clock_edges, crossings, edge_delays, held
+
+VDD = 1.2
+
+
+def outputs(traces, *names):
+    return {name: traces[name] for name in names}
+
+
+def test_crossings_rising_and_falling():
+    ramp = columns("access_ramp.csv")
+    assert crossings(ramp["time"], ramp["rise"], 0.6, +1) == pytest.approx([1.5e-9])
+    assert len(crossings(ramp["time"], ramp["rise"], 0.6, -1)) == 0
+    assert crossings(ramp["time"], ramp["fall"], 0.3, -1) == pytest.approx([1.75e-9])
+
+
+def test_crossings_bad_direction():
+    ramp = columns("access_ramp.csv")
+    with pytest.raises(Exception):
+        crossings(ramp["time"], ramp["rise"], 0.5, 0)
+
+
+def test_clock_edges():
+    clock = columns("access_clock.csv")
+    assert clock_edges(clock["time"], clock["clk"], VDD) == pytest.approx([1.0625e-9, 5.0625e-9])
+
+
+def test_known_delays_both_edges():
+    traces = columns("access_known_delays.csv")
+    delays = edge_delays(traces["time"], outputs(traces, "q0", "q1"), VDD, 2e-9, 8e-9)
+    # rising reaches 90% at start + 0.9 * 0.25 ns; falling reaches 10% at start + 0.9 * 0.5 ns
+    assert delays["q0"] == pytest.approx(1.225e-9, abs=2e-12)
+    assert delays["q1"] == pytest.approx(2.45e-9, abs=2e-12)
+
+
+def test_last_edge_in_window_wins():
+    traces = columns("access_pulse.csv")
+    pulse = outputs(traces, "q")
+    assert edge_delays(traces["time"], pulse, VDD, 2e-9, 8e-9)["q"] == pytest.approx(4.225e-9, abs=2e-12)
+    assert edge_delays(traces["time"], pulse, VDD, 2e-9, 5e-9)["q"] == pytest.approx(1.225e-9, abs=2e-12)
+
+
+def test_edge_before_launch_does_not_count():
+    traces = columns("access_early_edge.csv")
+    with pytest.raises(NoEdge, match="q0"):
+        edge_delays(traces["time"], outputs(traces, "q0", "q1"), VDD, 2e-9, 8e-9)
+
+
+def test_bit_that_never_toggles():
+    traces = columns("access_stuck_bits.csv")
+    with pytest.raises(NoEdge) as caught:
+        edge_delays(traces["time"], outputs(traces, "q0", "q1", "q2"), VDD, 2e-9, 8e-9)
+    assert "q1" in str(caught.value) and "q2" in str(caught.value) and "q0" not in str(caught.value)
+
+
+def test_half_swing_is_no_edge():
+    traces = columns("access_half_swing.csv")
+    with pytest.raises(NoEdge):
+        edge_delays(traces["time"], outputs(traces, "q"), VDD, 2e-9, 8e-9)
+
+
+def test_held_quiet_trace():
+    traces = columns("access_held.csv")
+    moves = held(traces["time"], {"q": traces["quiet"]}, VDD, 2e-9, 8e-9)
+    assert moves["q"] == pytest.approx(0.05 * VDD, rel=1e-6)
+
+
+def test_held_trace_that_moves():
+    traces = columns("access_held.csv")
+    with pytest.raises(QMoved, match="moved") as caught:
+        held(traces["time"], outputs(traces, "still", "moved"), VDD, 2e-9, 8e-9)
+    assert "still" not in str(caught.value)
+
+
+def test_held_moves_after_window():
+    traces = columns("access_held.csv")
+    assert held(traces["time"], {"q": traces["late"]}, VDD, 2e-9, 8e-9)["q"] == pytest.approx(0.0)
