@@ -6,8 +6,9 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIG := signoff/poisebank.toml
 CORNER ?= tt
 
-GENERATED := spice/tg8t_array.spice spice/poisebank_core.spice benches/checkerboard_stim.sp \
-             benches/critical_path_stim.sp benches/power_stim.sp benches/reset_access_stim.sp benches/leakage_ic.sp
+STIMULI := benches/checkerboard_stim.sp benches/critical_path_stim.sp benches/power_stim.sp \
+           benches/reset_access_stim.sp benches/leakage_ic.sp benches/sense_column.sp
+GENERATED := spice/tg8t_array.spice spice/poisebank_core.spice $(STIMULI)
 
 .PHONY: all netlists seq lock test pytest signoff checkerboard reset-check bench clean
 
@@ -21,7 +22,7 @@ spice/tg8t_array.spice: spice/gen_tg8t_array.py
 spice/poisebank_core.spice: spice/gen_poisebank_core.py
 	$(PYTHON) $<
 
-benches/%_stim.sp benches/leakage_ic.sp: benches/gen_stimulus.py poisebank/schedule.py spice/gen_tg8t_array.py
+$(STIMULI) &: benches/gen_stimulus.py poisebank/schedule.py spice/gen_tg8t_array.py
 	$(PYTHON) benches/gen_stimulus.py
 
 seq: build/seq/poisebank_seq.spice

@@ -1,54 +1,54 @@
 * critical_path_stim.sp: written by benches/gen_stimulus.py, do not edit by hand
-.param tstop=1.7e-07
+.param tstop=170.000n
 
 * clock and inputs
-Vclk clk_source 0 pwl(0 0 1e-08 0 1.01e-08 {vdd_logic} 2e-08 {vdd_logic} 2.01e-08 0 3e-08 0 3.01e-08 {vdd_logic} 4e-08 {vdd_logic} 4.01e-08 0 5e-08 0 5.01e-08 {vdd_logic} 6e-08 {vdd_logic} 6.01e-08 0 7e-08 0 7.01e-08 {vdd_logic} 8e-08 {vdd_logic} 8.01e-08 0 9e-08 0 9.01e-08 {vdd_logic} 1e-07 {vdd_logic} 1.001e-07 0 1.1e-07 0 1.101e-07 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.3e-07 0 1.301e-07 {vdd_logic} 1.4e-07 {vdd_logic} 1.401e-07 0 1.5e-07 0 1.501e-07 {vdd_logic} 1.6e-07 {vdd_logic} 1.601e-07 0 1.7e-07 0)
+Vclk clk_source 0 pwl(0 0 10.000n 0 10.100n {vdd_logic} 20.000n {vdd_logic} 20.100n 0 30.000n 0 30.100n {vdd_logic} 40.000n {vdd_logic} 40.100n 0 50.000n 0 50.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 70.000n 0 70.100n {vdd_logic} 80.000n {vdd_logic} 80.100n 0 90.000n 0 90.100n {vdd_logic} 100.000n {vdd_logic} 100.100n 0 110.000n 0 110.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 130.000n 0 130.100n {vdd_logic} 140.000n {vdd_logic} 140.100n 0 150.000n 0 150.100n {vdd_logic} 160.000n {vdd_logic} 160.100n 0 170.000n 0)
 Rsource_clk clk_source clk 200
-Vce ce_source 0 pwl(0 0 6e-08 0 6.01e-08 {vdd_logic} 8e-08 {vdd_logic} 8.01e-08 0 8e-08 0 8.01e-08 {vdd_logic} 1e-07 {vdd_logic} 1.001e-07 0 1e-07 0 1.001e-07 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.2e-07 0 1.201e-07 {vdd_logic} 1.4e-07 {vdd_logic} 1.401e-07 0 1.4e-07 0 1.401e-07 {vdd_logic} 1.6e-07 {vdd_logic} 1.601e-07 0 1.7e-07 0)
+Vce ce_source 0 pwl(0 0 60.000n 0 60.100n {vdd_logic} 160.000n {vdd_logic} 160.100n 0 170.000n 0)
 Rsource_ce ce_source ce 200
-Vwe we_source 0 pwl(0 0 1e-07 0 1.001e-07 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.7e-07 0)
+Vwe we_source 0 pwl(0 0 100.000n 0 100.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 170.000n 0)
 Rsource_we we_source we 200
-Va0 a0_source 0 pwl(0 0 8e-08 0 8.01e-08 {vdd_logic} 1.7e-07 {vdd_logic})
+Va0 a0_source 0 pwl(0 0 80.000n 0 80.100n {vdd_logic} 170.000n {vdd_logic})
 Rsource_a0 a0_source a0 200
-Va1 a1_source 0 pwl(0 0 8e-08 0 8.01e-08 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.4e-07 0 1.401e-07 {vdd_logic} 1.7e-07 {vdd_logic})
+Va1 a1_source 0 pwl(0 0 80.000n 0 80.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 140.000n 0 140.100n {vdd_logic} 170.000n {vdd_logic})
 Rsource_a1 a1_source a1 200
-Va2 a2_source 0 pwl(0 0 8e-08 0 8.01e-08 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.4e-07 0 1.401e-07 {vdd_logic} 1.7e-07 {vdd_logic})
+Va2 a2_source 0 pwl(0 0 80.000n 0 80.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 140.000n 0 140.100n {vdd_logic} 170.000n {vdd_logic})
 Rsource_a2 a2_source a2 200
-Va3 a3_source 0 pwl(0 0 8e-08 0 8.01e-08 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.4e-07 0 1.401e-07 {vdd_logic} 1.7e-07 {vdd_logic})
+Va3 a3_source 0 pwl(0 0 80.000n 0 80.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 140.000n 0 140.100n {vdd_logic} 170.000n {vdd_logic})
 Rsource_a3 a3_source a3 200
-Vd0 d0_source 0 pwl(0 0 1.7e-07 0)
+Vd0 d0_source 0 pwl(0 0 170.000n 0)
 Rsource_d0 d0_source d0 200
-Vd1 d1_source 0 pwl(0 0 1e-07 0 1.001e-07 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.7e-07 0)
+Vd1 d1_source 0 pwl(0 0 100.000n 0 100.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 170.000n 0)
 Rsource_d1 d1_source d1 200
-Vd2 d2_source 0 pwl(0 0 1.7e-07 0)
+Vd2 d2_source 0 pwl(0 0 170.000n 0)
 Rsource_d2 d2_source d2 200
-Vd3 d3_source 0 pwl(0 0 1e-07 0 1.001e-07 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.7e-07 0)
+Vd3 d3_source 0 pwl(0 0 100.000n 0 100.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 170.000n 0)
 Rsource_d3 d3_source d3 200
-Vd4 d4_source 0 pwl(0 0 1.7e-07 0)
+Vd4 d4_source 0 pwl(0 0 170.000n 0)
 Rsource_d4 d4_source d4 200
-Vd5 d5_source 0 pwl(0 0 1e-07 0 1.001e-07 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.7e-07 0)
+Vd5 d5_source 0 pwl(0 0 100.000n 0 100.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 170.000n 0)
 Rsource_d5 d5_source d5 200
-Vd6 d6_source 0 pwl(0 0 1.7e-07 0)
+Vd6 d6_source 0 pwl(0 0 170.000n 0)
 Rsource_d6 d6_source d6 200
-Vd7 d7_source 0 pwl(0 0 1e-07 0 1.001e-07 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.7e-07 0)
+Vd7 d7_source 0 pwl(0 0 100.000n 0 100.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 170.000n 0)
 Rsource_d7 d7_source d7 200
-Vd8 d8_source 0 pwl(0 0 1.7e-07 0)
+Vd8 d8_source 0 pwl(0 0 170.000n 0)
 Rsource_d8 d8_source d8 200
-Vd9 d9_source 0 pwl(0 0 1e-07 0 1.001e-07 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.7e-07 0)
+Vd9 d9_source 0 pwl(0 0 100.000n 0 100.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 170.000n 0)
 Rsource_d9 d9_source d9 200
-Vd10 d10_source 0 pwl(0 0 1.7e-07 0)
+Vd10 d10_source 0 pwl(0 0 170.000n 0)
 Rsource_d10 d10_source d10 200
-Vd11 d11_source 0 pwl(0 0 1e-07 0 1.001e-07 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.7e-07 0)
+Vd11 d11_source 0 pwl(0 0 100.000n 0 100.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 170.000n 0)
 Rsource_d11 d11_source d11 200
-Vd12 d12_source 0 pwl(0 0 1.7e-07 0)
+Vd12 d12_source 0 pwl(0 0 170.000n 0)
 Rsource_d12 d12_source d12 200
-Vd13 d13_source 0 pwl(0 0 1e-07 0 1.001e-07 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.7e-07 0)
+Vd13 d13_source 0 pwl(0 0 100.000n 0 100.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 170.000n 0)
 Rsource_d13 d13_source d13 200
-Vd14 d14_source 0 pwl(0 0 1.7e-07 0)
+Vd14 d14_source 0 pwl(0 0 170.000n 0)
 Rsource_d14 d14_source d14 200
-Vd15 d15_source 0 pwl(0 0 1e-07 0 1.001e-07 {vdd_logic} 1.2e-07 {vdd_logic} 1.201e-07 0 1.7e-07 0)
+Vd15 d15_source 0 pwl(0 0 100.000n 0 100.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 170.000n 0)
 Rsource_d15 d15_source d15 200
-Vrst_n rst_n_source 0 pwl(0 0 1.5e-08 0 1.51e-08 {vdd_logic} 1.7e-07 {vdd_logic})
+Vrst_n rst_n_source 0 pwl(0 0 15.000n 0 15.100n {vdd_logic} 170.000n {vdd_logic})
 Rsource_rst_n rst_n_source rst_n 200
 
 * output load

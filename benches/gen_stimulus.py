@@ -14,6 +14,10 @@ SOURCE_OHMS = 200
 HIGH = "{vdd_logic}"
 
 
+def nanoseconds(time):
+    return f"{time * 1e9:.3f}n"
+
+
 def pwl(name, changes, stop):
     """A PWL source through a source resistor; changes is a list of (time, level 0 or 1), the first at 0."""
     points, level = [], changes[0][1]
@@ -21,10 +25,10 @@ def pwl(name, changes, stop):
     for time, new in changes[1:]:
         if new == level:
             continue
-        points.append(f"{time:.4g} {HIGH if level else 0}")
-        points.append(f"{time + schedule.EDGE_TIME:.4g} {HIGH if new else 0}")
+        points.append(f"{nanoseconds(time)} {HIGH if level else 0}")
+        points.append(f"{nanoseconds(time + schedule.EDGE_TIME)} {HIGH if new else 0}")
         level = new
-    points.append(f"{stop:.4g} {HIGH if level else 0}")
+    points.append(f"{nanoseconds(stop)} {HIGH if level else 0}")
     body = " ".join(points)
     return [f"V{name} {name}_source 0 pwl({body})", f"Rsource_{name} {name}_source {name} {SOURCE_OHMS}"]
 
@@ -51,8 +55,11 @@ def inputs(accesses, stop, reset=None):
             signals[name] += [(start, level), (end, 0 if name in ("ce", "we") else level)]
     out = []
     for name, changes in signals.items():
-        changes.sort(key=lambda change: change[0])
-        out += pwl(name, changes, stop)
+        # where one access ends as the next begins, the next access's level stands
+        levels = {}
+        for time, level in changes:
+            levels[round(time, 15)] = level
+        out += pwl(name, sorted(levels.items()), stop)
     out += pwl("rst_n", reset or [(0, 0), (schedule.RESET_RELEASE, 1)], stop)
     return out
 
@@ -98,12 +105,74 @@ def q_load():
 
 def whole_macro(name, accesses, rows, ring_word, reset=None):
     stop = schedule.stop_time(accesses)
-    lines = [f".param tstop={stop:.4g}", "", "* clock and inputs"] + clock(stop) + inputs(accesses, stop, reset)
+    lines = [f".param tstop={nanoseconds(stop)}", "", "* clock and inputs"] + clock(stop) + inputs(accesses, stop, reset)
     lines += ["", "* output load"] + q_load()
     lines += ["", "* initial state"] + cell_levels("xdut.xcore.xarray", rows, ring_word) + latch_levels("xdut.xcore")
     lines += ["", "* saved nodes"] + [".save v(clk) " + " ".join(f"v(q{bit})" for bit in range(schedule.BITS))]
     lines += storage_saves("xdut.xcore.xarray")
     write(name, lines)
+
+
+def sense_column():
+    """One column reading row 15 through its own periphery, for the split at sense enable."""
+    rows = range(schedule.WORDS)
+    lines = [
+        "* act for one read, through the sequencer's output impedance",
+        f"Vcolumn_act act_source 0 pwl(0 0 0.5n 0 0.6n {{vdd}} 8.5n {{vdd}} 8.6n 0)",
+        f"Rcolumn_act act_source act {SOURCE_OHMS}",
+        "Vcolumn_supply vdda 0 {vdd}",
+        "",
+        "* control and row 15, the address held on that row",
+        "xctrl act 0 pre_n wlen wen vdda 0 access_ctrl",
+        "xtimer wlen 0 dwl sae vdda 0 sae_timer",
+        "xdecoder vdda vdda vdda vdda wlen " + " ".join(f"sel_n{row}" for row in rows) + " vdda 0 row_decoder",
+        "xwl15 sel_n15 wl15 wlb15 vdda 0 wl_driver",
+        "",
+        "* the column's cells, row 15 read and the rest off",
+    ]
+    lines += [f"xr{row} bl blb 0 vdda vdda 0 tg8t_cell" for row in rows if row != 15]
+    lines += ["xr15 bl blb wl15 wlb15 vdda 0 tg8t_cell", "xdt bl blb 0 vdda vdda 0 tg8t_cell"]
+    lines += ["", "* the other 15 cells and the two ring sites of row 15"]
+    lines += [f"xrow{k} vdda vdda wl15 wlb15 vdda 0 tg8t_cell" for k in range(15)]
+    lines += [f"xrow{k} vdda 0 wl15 wlb15 vdda 0 tg8t_cell" for k in (15, 16)]
+    lines += ["", "* dummy wordline row"]
+    lines += [f"xdd{k} vdda 0 dwl vdda vdda 0 tg8t_cell" for k in range(18)]
+    lines += [
+        "",
+        "* periphery of the column",
+        "xpre bl blb pre_n vdda precharge",
+        "xwrite bl blb 0 wen vdda 0 write_driver",
+        "xsense bl blb sae so sob vdda 0 sense_amp",
+        "xlatch so sob sae q vdda 0 dout_latch",
+        "XCload_q q 0 cparasitic c=20f",
+        "xcapture capture capture_n 0 q vdda vdda 0 sg13g2_dfrbp_1",
+        "",
+        "* wires",
+        "XCwire_bl bl 0 cparasitic c=10f",
+        "XCwire_blb blb 0 cparasitic c=10f",
+        "XCwire_wl wl15 0 cparasitic c=13f",
+        "XCwire_wlb wlb15 0 cparasitic c=13f",
+        "XCwire_dwl dwl 0 cparasitic c=13f",
+        "XCwire_sae sae 0 cparasitic c=14f",
+        "XCwire_pre pre_n 0 cparasitic c=14f",
+        "XCwire_wen wen 0 cparasitic c=14f",
+        "XCwire_wlen wlen 0 cparasitic c=6f",
+        "",
+        "* The other 15 columns' gates, from the gate charge of one column at tt",
+        "* (9.6 fC on sae, 2.4 fC on pre_n, 2.7 fC on wen, over 1.2 V).",
+        "XCcolumns_sae sae 0 cparasitic c=120f",
+        "XCcolumns_pre pre_n 0 cparasitic c=30f",
+        "XCcolumns_wen wen 0 cparasitic c=34f",
+        "",
+        "* initial state, 0 in the read cell and 1 in every other",
+    ]
+    high, low = "'vdd'", "0"
+    for name in [f"xr{row}" for row in rows] + ["xdt"] + [f"xrow{k}" for k in range(17)] + [f"xdd{k}" for k in range(18)]:
+        one = name != "xr15"
+        lines.append(f".ic v({name}.q)={high if one else low} v({name}.qb)={low if one else high}")
+    lines.append(".ic v(xlatch.state)='vdd' v(xlatch.state_n)=0")
+    lines += ["", "* saved nodes", ".save v(bl) v(blb) v(sae) v(q) " + " ".join(f"v(xr{row}.q)" for row in rows)]
+    write("sense_column.sp", lines)
 
 
 def main():
@@ -121,6 +190,7 @@ def main():
     reset = schedule.reset_case_reset()
     whole_macro("reset_access_stim.sp", schedule.reset_case(), rows, ring, reset)
 
+    sense_column()
     write("leakage_ic.sp", cell_levels("xarray", schedule.power_preset(), ring))
 
 

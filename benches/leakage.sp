@@ -47,6 +47,7 @@ xlone bl_lone bl_lone wl_off wlb_off vddc_lone 0 tg8t_cell
 .tran 10p 20n 0 0.5n
 
 .control
+set num_threads=1
 run
 write leakage.raw
 .endc

@@ -97,6 +97,9 @@ that now covers it. Rows 11 and 12 come from a second reading of the plan and th
      - Accesses on the first two rising edges after reset are lost, because the act flops are still held
        by the release synchroniser, and nothing tells the user.
      - minor
-     - The pin table states that the first access accepted is on the third rising edge after RST_N
-       rises, and every whole-macro bench starts its accesses there.
-     - The logic bench must check that exact edge. It is not built yet and stands in signoff/pending.
+     - The pin table in the README states that the first access accepted is on the third rising edge
+       after RST_N rises, with a timing diagram, and every whole-macro bench starts its accesses on that
+       edge.
+     - checkerboard writes row 0 on exactly the third edge over a preset inverse, so a dropped access
+       shows as 16 bit errors. The logic bench must check the same edge. It is not built yet and stands
+       in signoff/pending.

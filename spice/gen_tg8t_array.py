@@ -27,10 +27,13 @@ def lines():
         for c in range(COLUMNS):
             out.append(cell(f"r{r}c{c}", f"bl{c}", f"blb{c}", f"wl{r}", f"wlb{r}"))
 
-    out.append("* side columns of the ring, on the real wordlines, bitlines tied to vddc")
+    # A dummy cell whose access devices open onto vddc on both sides draws a read current from
+    # its 0 node for as long as its wordline is up. We tie the bl side to vddc and the blb side to
+    # vss instead, so every access forces q high and then draws nothing.
+    out.append("* side columns of the ring, on the real wordlines, bitline ties of their own")
     for r in range(ROWS):
         for side in ("w", "e"):
-            out.append(cell(f"d{side}{r}", "vddc", "vddc", f"wl{r}", f"wlb{r}"))
+            out.append(cell(f"d{side}{r}", "vddc", "vss", f"wl{r}", f"wlb{r}"))
 
     out.append("* top ring row, on the real bitlines, wordline pair held off")
     for c in range(COLUMNS):
@@ -38,11 +41,11 @@ def lines():
     for side in ("w", "e"):
         out.append(cell(f"dt{side}", "vddc", "vddc", "vss", "vddc"))
 
-    out.append("* dwl row: the access devices' outer diffusions go to vddc, never to a bitline")
+    out.append("* dwl row, tied as the side columns and never to a bitline")
     for c in range(COLUMNS):
-        out.append(cell(f"dd{c}", "vddc", "vddc", "dwl", "vddc"))
+        out.append(cell(f"dd{c}", "vddc", "vss", "dwl", "vddc"))
     for side in ("w", "e"):
-        out.append(cell(f"dd{side}", "vddc", "vddc", "dwl", "vddc"))
+        out.append(cell(f"dd{side}", "vddc", "vss", "dwl", "vddc"))
 
     out.append("* wire loads, the kit's parasitic capacitor so that they follow the cap corner")
     for c in range(COLUMNS):

@@ -257,39 +257,39 @@ xr15c12 bl12 blb12 wl15 wlb15 vddc vss tg8t_cell
 xr15c13 bl13 blb13 wl15 wlb15 vddc vss tg8t_cell
 xr15c14 bl14 blb14 wl15 wlb15 vddc vss tg8t_cell
 xr15c15 bl15 blb15 wl15 wlb15 vddc vss tg8t_cell
-* side columns of the ring, on the real wordlines, bitlines tied to vddc
-xdw0 vddc vddc wl0 wlb0 vddc vss tg8t_cell
-xde0 vddc vddc wl0 wlb0 vddc vss tg8t_cell
-xdw1 vddc vddc wl1 wlb1 vddc vss tg8t_cell
-xde1 vddc vddc wl1 wlb1 vddc vss tg8t_cell
-xdw2 vddc vddc wl2 wlb2 vddc vss tg8t_cell
-xde2 vddc vddc wl2 wlb2 vddc vss tg8t_cell
-xdw3 vddc vddc wl3 wlb3 vddc vss tg8t_cell
-xde3 vddc vddc wl3 wlb3 vddc vss tg8t_cell
-xdw4 vddc vddc wl4 wlb4 vddc vss tg8t_cell
-xde4 vddc vddc wl4 wlb4 vddc vss tg8t_cell
-xdw5 vddc vddc wl5 wlb5 vddc vss tg8t_cell
-xde5 vddc vddc wl5 wlb5 vddc vss tg8t_cell
-xdw6 vddc vddc wl6 wlb6 vddc vss tg8t_cell
-xde6 vddc vddc wl6 wlb6 vddc vss tg8t_cell
-xdw7 vddc vddc wl7 wlb7 vddc vss tg8t_cell
-xde7 vddc vddc wl7 wlb7 vddc vss tg8t_cell
-xdw8 vddc vddc wl8 wlb8 vddc vss tg8t_cell
-xde8 vddc vddc wl8 wlb8 vddc vss tg8t_cell
-xdw9 vddc vddc wl9 wlb9 vddc vss tg8t_cell
-xde9 vddc vddc wl9 wlb9 vddc vss tg8t_cell
-xdw10 vddc vddc wl10 wlb10 vddc vss tg8t_cell
-xde10 vddc vddc wl10 wlb10 vddc vss tg8t_cell
-xdw11 vddc vddc wl11 wlb11 vddc vss tg8t_cell
-xde11 vddc vddc wl11 wlb11 vddc vss tg8t_cell
-xdw12 vddc vddc wl12 wlb12 vddc vss tg8t_cell
-xde12 vddc vddc wl12 wlb12 vddc vss tg8t_cell
-xdw13 vddc vddc wl13 wlb13 vddc vss tg8t_cell
-xde13 vddc vddc wl13 wlb13 vddc vss tg8t_cell
-xdw14 vddc vddc wl14 wlb14 vddc vss tg8t_cell
-xde14 vddc vddc wl14 wlb14 vddc vss tg8t_cell
-xdw15 vddc vddc wl15 wlb15 vddc vss tg8t_cell
-xde15 vddc vddc wl15 wlb15 vddc vss tg8t_cell
+* side columns of the ring, on the real wordlines, bitline ties of their own
+xdw0 vddc vss wl0 wlb0 vddc vss tg8t_cell
+xde0 vddc vss wl0 wlb0 vddc vss tg8t_cell
+xdw1 vddc vss wl1 wlb1 vddc vss tg8t_cell
+xde1 vddc vss wl1 wlb1 vddc vss tg8t_cell
+xdw2 vddc vss wl2 wlb2 vddc vss tg8t_cell
+xde2 vddc vss wl2 wlb2 vddc vss tg8t_cell
+xdw3 vddc vss wl3 wlb3 vddc vss tg8t_cell
+xde3 vddc vss wl3 wlb3 vddc vss tg8t_cell
+xdw4 vddc vss wl4 wlb4 vddc vss tg8t_cell
+xde4 vddc vss wl4 wlb4 vddc vss tg8t_cell
+xdw5 vddc vss wl5 wlb5 vddc vss tg8t_cell
+xde5 vddc vss wl5 wlb5 vddc vss tg8t_cell
+xdw6 vddc vss wl6 wlb6 vddc vss tg8t_cell
+xde6 vddc vss wl6 wlb6 vddc vss tg8t_cell
+xdw7 vddc vss wl7 wlb7 vddc vss tg8t_cell
+xde7 vddc vss wl7 wlb7 vddc vss tg8t_cell
+xdw8 vddc vss wl8 wlb8 vddc vss tg8t_cell
+xde8 vddc vss wl8 wlb8 vddc vss tg8t_cell
+xdw9 vddc vss wl9 wlb9 vddc vss tg8t_cell
+xde9 vddc vss wl9 wlb9 vddc vss tg8t_cell
+xdw10 vddc vss wl10 wlb10 vddc vss tg8t_cell
+xde10 vddc vss wl10 wlb10 vddc vss tg8t_cell
+xdw11 vddc vss wl11 wlb11 vddc vss tg8t_cell
+xde11 vddc vss wl11 wlb11 vddc vss tg8t_cell
+xdw12 vddc vss wl12 wlb12 vddc vss tg8t_cell
+xde12 vddc vss wl12 wlb12 vddc vss tg8t_cell
+xdw13 vddc vss wl13 wlb13 vddc vss tg8t_cell
+xde13 vddc vss wl13 wlb13 vddc vss tg8t_cell
+xdw14 vddc vss wl14 wlb14 vddc vss tg8t_cell
+xde14 vddc vss wl14 wlb14 vddc vss tg8t_cell
+xdw15 vddc vss wl15 wlb15 vddc vss tg8t_cell
+xde15 vddc vss wl15 wlb15 vddc vss tg8t_cell
 * top ring row, on the real bitlines, wordline pair held off
 xdt0 bl0 blb0 vss vddc vddc vss tg8t_cell
 xdt1 bl1 blb1 vss vddc vddc vss tg8t_cell
@@ -309,25 +309,25 @@ xdt14 bl14 blb14 vss vddc vddc vss tg8t_cell
 xdt15 bl15 blb15 vss vddc vddc vss tg8t_cell
 xdtw vddc vddc vss vddc vddc vss tg8t_cell
 xdte vddc vddc vss vddc vddc vss tg8t_cell
-* dwl row: the access devices' outer diffusions go to vddc, never to a bitline
-xdd0 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd1 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd2 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd3 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd4 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd5 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd6 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd7 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd8 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd9 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd10 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd11 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd12 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd13 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd14 vddc vddc dwl vddc vddc vss tg8t_cell
-xdd15 vddc vddc dwl vddc vddc vss tg8t_cell
-xddw vddc vddc dwl vddc vddc vss tg8t_cell
-xdde vddc vddc dwl vddc vddc vss tg8t_cell
+* dwl row, tied as the side columns and never to a bitline
+xdd0 vddc vss dwl vddc vddc vss tg8t_cell
+xdd1 vddc vss dwl vddc vddc vss tg8t_cell
+xdd2 vddc vss dwl vddc vddc vss tg8t_cell
+xdd3 vddc vss dwl vddc vddc vss tg8t_cell
+xdd4 vddc vss dwl vddc vddc vss tg8t_cell
+xdd5 vddc vss dwl vddc vddc vss tg8t_cell
+xdd6 vddc vss dwl vddc vddc vss tg8t_cell
+xdd7 vddc vss dwl vddc vddc vss tg8t_cell
+xdd8 vddc vss dwl vddc vddc vss tg8t_cell
+xdd9 vddc vss dwl vddc vddc vss tg8t_cell
+xdd10 vddc vss dwl vddc vddc vss tg8t_cell
+xdd11 vddc vss dwl vddc vddc vss tg8t_cell
+xdd12 vddc vss dwl vddc vddc vss tg8t_cell
+xdd13 vddc vss dwl vddc vddc vss tg8t_cell
+xdd14 vddc vss dwl vddc vddc vss tg8t_cell
+xdd15 vddc vss dwl vddc vddc vss tg8t_cell
+xddw vddc vss dwl vddc vddc vss tg8t_cell
+xdde vddc vss dwl vddc vddc vss tg8t_cell
 * wire loads, the kit's parasitic capacitor so that they follow the cap corner
 XCwire_bl0 bl0 vss cparasitic c=10f
 XCwire_blb0 blb0 vss cparasitic c=10f

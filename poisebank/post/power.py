@@ -9,8 +9,10 @@ from .common import BenchError, load, main, resolved_cells, supply
 
 def average_power(time, current, vdd, start, end):
     """Mean power delivered by a supply whose source current is current (negative when it delivers)."""
+    # the last time point can fall a rounding step short of tstop
+    slack = 1e-12
     inside = (time >= start) & (time <= end)
-    if inside.sum() < 10 or time[0] > start or time[-1] < end:
+    if inside.sum() < 10 or time[0] > start + slack or time[-1] < end - slack:
         raise BenchError(f"the run does not cover {start * 1e9:.1f} to {end * 1e9:.1f} ns")
     moments = np.concatenate(([start], time[inside], [end]))
     power = -vdd * np.interp(moments, time, current)

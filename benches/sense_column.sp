@@ -1,0 +1,152 @@
+* sense_column.sp: written by benches/gen_stimulus.py, do not edit by hand
+* act for one read, through the sequencer's output impedance
+Vcolumn_act act_source 0 pwl(0 0 0.5n 0 0.6n {vdd} 8.5n {vdd} 8.6n 0)
+Rcolumn_act act_source act 200
+Vcolumn_supply vdda 0 {vdd}
+
+* control and row 15, the address held on that row
+xctrl act 0 pre_n wlen wen vdda 0 access_ctrl
+xtimer wlen 0 dwl sae vdda 0 sae_timer
+xdecoder vdda vdda vdda vdda wlen sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 vdda 0 row_decoder
+xwl15 sel_n15 wl15 wlb15 vdda 0 wl_driver
+
+* the column's cells, row 15 read and the rest off
+xr0 bl blb 0 vdda vdda 0 tg8t_cell
+xr1 bl blb 0 vdda vdda 0 tg8t_cell
+xr2 bl blb 0 vdda vdda 0 tg8t_cell
+xr3 bl blb 0 vdda vdda 0 tg8t_cell
+xr4 bl blb 0 vdda vdda 0 tg8t_cell
+xr5 bl blb 0 vdda vdda 0 tg8t_cell
+xr6 bl blb 0 vdda vdda 0 tg8t_cell
+xr7 bl blb 0 vdda vdda 0 tg8t_cell
+xr8 bl blb 0 vdda vdda 0 tg8t_cell
+xr9 bl blb 0 vdda vdda 0 tg8t_cell
+xr10 bl blb 0 vdda vdda 0 tg8t_cell
+xr11 bl blb 0 vdda vdda 0 tg8t_cell
+xr12 bl blb 0 vdda vdda 0 tg8t_cell
+xr13 bl blb 0 vdda vdda 0 tg8t_cell
+xr14 bl blb 0 vdda vdda 0 tg8t_cell
+xr15 bl blb wl15 wlb15 vdda 0 tg8t_cell
+xdt bl blb 0 vdda vdda 0 tg8t_cell
+
+* the other 15 cells and the two ring sites of row 15
+xrow0 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow1 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow2 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow3 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow4 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow5 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow6 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow7 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow8 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow9 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow10 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow11 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow12 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow13 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow14 vdda vdda wl15 wlb15 vdda 0 tg8t_cell
+xrow15 vdda 0 wl15 wlb15 vdda 0 tg8t_cell
+xrow16 vdda 0 wl15 wlb15 vdda 0 tg8t_cell
+
+* dummy wordline row
+xdd0 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd1 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd2 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd3 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd4 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd5 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd6 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd7 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd8 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd9 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd10 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd11 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd12 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd13 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd14 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd15 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd16 vdda 0 dwl vdda vdda 0 tg8t_cell
+xdd17 vdda 0 dwl vdda vdda 0 tg8t_cell
+
+* periphery of the column
+xpre bl blb pre_n vdda precharge
+xwrite bl blb 0 wen vdda 0 write_driver
+xsense bl blb sae so sob vdda 0 sense_amp
+xlatch so sob sae q vdda 0 dout_latch
+XCload_q q 0 cparasitic c=20f
+xcapture capture capture_n 0 q vdda vdda 0 sg13g2_dfrbp_1
+
+* wires
+XCwire_bl bl 0 cparasitic c=10f
+XCwire_blb blb 0 cparasitic c=10f
+XCwire_wl wl15 0 cparasitic c=13f
+XCwire_wlb wlb15 0 cparasitic c=13f
+XCwire_dwl dwl 0 cparasitic c=13f
+XCwire_sae sae 0 cparasitic c=14f
+XCwire_pre pre_n 0 cparasitic c=14f
+XCwire_wen wen 0 cparasitic c=14f
+XCwire_wlen wlen 0 cparasitic c=6f
+
+* The other 15 columns' gates, from the gate charge of one column at tt
+* (9.6 fC on sae, 2.4 fC on pre_n, 2.7 fC on wen, over 1.2 V).
+XCcolumns_sae sae 0 cparasitic c=120f
+XCcolumns_pre pre_n 0 cparasitic c=30f
+XCcolumns_wen wen 0 cparasitic c=34f
+
+* initial state, 0 in the read cell and 1 in every other
+.ic v(xr0.q)='vdd' v(xr0.qb)=0
+.ic v(xr1.q)='vdd' v(xr1.qb)=0
+.ic v(xr2.q)='vdd' v(xr2.qb)=0
+.ic v(xr3.q)='vdd' v(xr3.qb)=0
+.ic v(xr4.q)='vdd' v(xr4.qb)=0
+.ic v(xr5.q)='vdd' v(xr5.qb)=0
+.ic v(xr6.q)='vdd' v(xr6.qb)=0
+.ic v(xr7.q)='vdd' v(xr7.qb)=0
+.ic v(xr8.q)='vdd' v(xr8.qb)=0
+.ic v(xr9.q)='vdd' v(xr9.qb)=0
+.ic v(xr10.q)='vdd' v(xr10.qb)=0
+.ic v(xr11.q)='vdd' v(xr11.qb)=0
+.ic v(xr12.q)='vdd' v(xr12.qb)=0
+.ic v(xr13.q)='vdd' v(xr13.qb)=0
+.ic v(xr14.q)='vdd' v(xr14.qb)=0
+.ic v(xr15.q)=0 v(xr15.qb)='vdd'
+.ic v(xdt.q)='vdd' v(xdt.qb)=0
+.ic v(xrow0.q)='vdd' v(xrow0.qb)=0
+.ic v(xrow1.q)='vdd' v(xrow1.qb)=0
+.ic v(xrow2.q)='vdd' v(xrow2.qb)=0
+.ic v(xrow3.q)='vdd' v(xrow3.qb)=0
+.ic v(xrow4.q)='vdd' v(xrow4.qb)=0
+.ic v(xrow5.q)='vdd' v(xrow5.qb)=0
+.ic v(xrow6.q)='vdd' v(xrow6.qb)=0
+.ic v(xrow7.q)='vdd' v(xrow7.qb)=0
+.ic v(xrow8.q)='vdd' v(xrow8.qb)=0
+.ic v(xrow9.q)='vdd' v(xrow9.qb)=0
+.ic v(xrow10.q)='vdd' v(xrow10.qb)=0
+.ic v(xrow11.q)='vdd' v(xrow11.qb)=0
+.ic v(xrow12.q)='vdd' v(xrow12.qb)=0
+.ic v(xrow13.q)='vdd' v(xrow13.qb)=0
+.ic v(xrow14.q)='vdd' v(xrow14.qb)=0
+.ic v(xrow15.q)='vdd' v(xrow15.qb)=0
+.ic v(xrow16.q)='vdd' v(xrow16.qb)=0
+.ic v(xdd0.q)='vdd' v(xdd0.qb)=0
+.ic v(xdd1.q)='vdd' v(xdd1.qb)=0
+.ic v(xdd2.q)='vdd' v(xdd2.qb)=0
+.ic v(xdd3.q)='vdd' v(xdd3.qb)=0
+.ic v(xdd4.q)='vdd' v(xdd4.qb)=0
+.ic v(xdd5.q)='vdd' v(xdd5.qb)=0
+.ic v(xdd6.q)='vdd' v(xdd6.qb)=0
+.ic v(xdd7.q)='vdd' v(xdd7.qb)=0
+.ic v(xdd8.q)='vdd' v(xdd8.qb)=0
+.ic v(xdd9.q)='vdd' v(xdd9.qb)=0
+.ic v(xdd10.q)='vdd' v(xdd10.qb)=0
+.ic v(xdd11.q)='vdd' v(xdd11.qb)=0
+.ic v(xdd12.q)='vdd' v(xdd12.qb)=0
+.ic v(xdd13.q)='vdd' v(xdd13.qb)=0
+.ic v(xdd14.q)='vdd' v(xdd14.qb)=0
+.ic v(xdd15.q)='vdd' v(xdd15.qb)=0
+.ic v(xdd16.q)='vdd' v(xdd16.qb)=0
+.ic v(xdd17.q)='vdd' v(xdd17.qb)=0
+.ic v(xlatch.state)='vdd' v(xlatch.state_n)=0
+
+* saved nodes
+.save v(bl) v(blb) v(sae) v(q) v(xr0.q) v(xr1.q) v(xr2.q) v(xr3.q) v(xr4.q) v(xr5.q) v(xr6.q) v(xr7.q) v(xr8.q) v(xr9.q) v(xr10.q) v(xr11.q) v(xr12.q) v(xr13.q) v(xr14.q) v(xr15.q)

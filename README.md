@@ -34,6 +34,32 @@ delay chain fires the 16 latch-type sense amplifiers. The output latches take th
 sae is high, so Q holds through writes and precharge. On a write the NMOS write drivers pull one
 bitline of each column low through the cells' transmission gates.
 
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | clock; a rising edge launches an access |
+| RST_N | input | asynchronous reset of the sequencer, active low; no access is accepted while it is low or on the first two rising edges after it rises |
+| CE | input | access enable, sampled at the rising edge |
+| WE | input | 1 writes and 0 reads, sampled at the rising edge |
+| A[3:0] | input | word address, sampled at the rising edge |
+| D[15:0] | input | write data, sampled at the rising edge |
+| Q[15:0] | output | read data, valid one access time after the rising edge and held until the next read completes; a write leaves Q unchanged, and Q is undefined from power-up until the first read |
+| VDDA | supply | array and periphery, 1.08 to 1.32 V |
+| VDD | supply | sequencer logic, at the same voltage as VDDA |
+| VSS | ground | common |
+
+RST_N is released through a two-flop synchroniser, so the first access accepted is the one sampled
+on the third rising edge of CLK after RST_N rises. Accesses on the first and second edges are
+dropped without any sign on Q.
+
+```
+CLK     __/‾‾\__/‾‾\__/‾‾\__/‾‾\__
+RST_N   ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+edge            1     2     3
+accepted        no    no    yes
+```
+
 ## Results
 
 RESULTS_TABLE
