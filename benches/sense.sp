@@ -13,7 +13,7 @@ poisebank sense amplifier: bitline split of a column read and offset staircase
 .options method=gear reltol=1e-4
 
 * staircase schedule
-.param stair_first=-28.75m stair_step=2.5m stair_count=24
+.param stair_first=-40.25m stair_step=3.5m stair_count=24
 .param stair_period=1.6n stair_edge=50p
 .param stair_settle=0.5n stair_sae_edge=80p stair_sae_width=0.8n
 .func stair_diff(k) {stair_first + k*stair_step}

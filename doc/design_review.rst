@@ -27,7 +27,8 @@ that now covers it. Rows 11 and 12 come from a second reading of the plan and th
      - The dummy wordline row reads with every row. Dummy cells on the real bitlines that are never
        written turn on before the real row, and every row whose data differs from theirs reads wrong.
      - fatal
-     - The dwl row's access devices go to vddc on both sides and never to a bitline.
+     - The dwl row's access devices go to vddc on the bl side and to vss on the blb side, never to a
+       bitline, so that a dwl pulse draws no read current.
      - checkerboard presets every ring cell to the inverse of row 0, so a ring or dwl cell that reached
        a column would show as bit errors. LVS of the drawn array is not built yet.
    * - 3
@@ -70,13 +71,15 @@ that now covers it. Rows 11 and 12 come from a second reading of the plan and th
      - The leakage budget left out the dummy ring, 68 of the 324 cells.
      - serious
      - The budget is 1.8 nA a cell over 324 cells, and the ring's wordline pairs are held off.
-     - leakage prints ring_ua apart, from a lone cell under the same bias.
+     - leakage prints ring_ua apart, from one lone cell under each of the ring's two biases.
    * - 9
      - The CPU budget did not close.
      - serious
      - critical_path presets the array and runs 8 cycles, sense finds the offset in one staircase
        transient, and planted faults aim at short benches.
-     - The CPU minutes of each bench at tt are recorded in the CPU budget note.
+     - The CPU minutes of each bench at tt are recorded in the CPU budget note. Scaled to a whole
+       sign-off run they come to about 485 CPU minutes, still twice CI's 30-minute aim on 8 cores, with
+       the sense column as the largest share.
    * - 10
      - The access plan did not close once the sequencer's flop and the amplifier's bitline load were
        counted.

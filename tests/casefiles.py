@@ -1,13 +1,33 @@
 """The test inputs in tests/cases, typed out by tests/cases/make_cases.py."""
 
+import atexit
 import csv
 import json
 import shutil
+import sys
+import tempfile
+from functools import cache
 from pathlib import Path
 
 import numpy as np
 
 CASES = Path(__file__).resolve().parent / "cases"
+sys.path.insert(0, str(CASES))
+
+import make_cases  # noqa: E402
+
+
+@cache
+def built():
+    """A folder with every case, the raw files among them, written once a test session."""
+    folder = Path(tempfile.mkdtemp(prefix="poisebank_cases_"))
+    atexit.register(shutil.rmtree, folder, True)
+    make_cases.write_cases(folder)
+    return folder
+
+
+def case(name):
+    return built() / name if name.endswith(".raw") else CASES / name
 
 
 def columns(name):
@@ -24,4 +44,4 @@ def samples(name):
 
 def place(name, folder, as_name):
     """Copy a case into a run folder under the name a post script looks for."""
-    shutil.copyfile(CASES / name, Path(folder) / as_name)
+    shutil.copyfile(case(name), Path(folder) / as_name)

@@ -12,7 +12,7 @@ def committed():
 
 def test_committed_cases_match_their_generator(tmp_path):
     subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(tmp_path)], check=True, timeout=120)
-    made = {path.name: path.read_bytes() for path in tmp_path.iterdir()}
+    made = {path.name: path.read_bytes() for path in tmp_path.iterdir() if path.suffix != ".raw"}
     cases = committed()
     assert sorted(made) == sorted(cases), "the generator writes other files than tests/cases holds"
     differing = [name for name in sorted(made) if made[name] != cases[name]]

@@ -1,13 +1,13 @@
 import numpy as np
 import pytest
 
-from casefiles import CASES
+from casefiles import case
 from poisebank.raw import RawError, read
 
 
 @pytest.mark.parametrize("name", ["raw_ascii.raw", "raw_binary.raw"])
 def test_known_values(name):
-    traces = read(CASES / name, ("v(BL)", "v(blb)"))
+    traces = read(case(name), ("v(BL)", "v(blb)"))
     assert np.allclose(traces["time"], [0.0, 1e-9, 2e-9])
     assert np.allclose(traces["v(bl)"], [1.2, 1.15, 1.0])
     assert np.allclose(traces["v(blb)"], [1.1, 0.9, 0.25])
@@ -20,15 +20,15 @@ def test_missing_file(tmp_path):
 
 def test_garbled_file():
     with pytest.raises(RawError):
-        read(CASES / "raw_garbled.raw")
+        read(case("raw_garbled.raw"))
 
 
 @pytest.mark.parametrize("name", ["raw_cut_short.raw", "raw_binary_cut_short.raw"])
 def test_cut_short(name):
     with pytest.raises(RawError):
-        read(CASES / name, ("v(bl)",))
+        read(case(name), ("v(bl)",))
 
 
 def test_missing_trace():
     with pytest.raises(RawError):
-        read(CASES / "raw_ascii.raw", ("v(sae)",))
+        read(case("raw_ascii.raw"), ("v(sae)",))

@@ -25,6 +25,10 @@ def tidy(name, values):
 
 
 def put(folder, name, content):
+    # Raw files are waveform files, so tests/casefiles.py builds them at test time and the
+    # committed folder holds none.
+    if name.endswith(".raw") and folder == HERE:
+        return
     data = content.encode() if isinstance(content, str) else content
     (folder / name).write_bytes(data)
 
@@ -306,8 +310,7 @@ def worst_cases(folder):
     put(folder, "worst_samples.json", "{\n" + ",\n".join(members) + "\n}\n")
 
 
-def main():
-    folder = Path(sys.argv[1]) if len(sys.argv) > 1 else HERE
+def write_cases(folder):
     folder.mkdir(parents=True, exist_ok=True)
     for write in (raw_cases, snm_cases, write_margin_cases, access_cases, offset_cases, deck_cases,
                   resolved_cases, worst_cases):
@@ -315,4 +318,4 @@ def main():
 
 
 if __name__ == "__main__":
-    main()
+    write_cases(Path(sys.argv[1]).resolve() if len(sys.argv) > 1 else HERE)

@@ -62,7 +62,34 @@ accepted        no    no    yes
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic with estimated wire loads, since nothing is drawn yet. Each
+was printed by `signoff sim signoff/poisebank.toml BENCH --corner tt` on the sources of this
+revision, one run a bench, so it is the typical corner only. The other corners are run by
+`signoff run` in `make test`, which leaves the whole table in spec/table.md.
+
+| row | specification | figure at tt | bench |
+|---|---|---|---|
+| checkerboard_tt | 256 bits | 256 bits, 256 of 256 cells resolved | checkerboard |
+| read_access | at most 5.0 ns | 2.16 ns at 85 C, 2.01 ns at -40 C | critical_path |
+| read_snm | at least 80 mV, mean - 3 sigma | 128.2 mV at 85 C, 164.8 mV at -40 C (200 samples) | read_snm |
+| write_margin | at least 250 mV, mean - 3 sigma | 556 mV (200 samples) | write_margin |
+| sense_margin | offset sigma over split at most 0.1666 | 0.0069 (offset sigma 6.2 mV, split 811 to 949 mV, 100 samples) | sense |
+| array_leakage | at most 1 uA at ff_hot | 0.0071 uA at tt, ring 0.0012 uA of it | leakage |
+| average_power | at most 200 uW | 121.0 uW, 2.42 pJ a cycle | power |
+| hold_snm_low_vdd (stretch) | at least 60 mV at 0.8 V | 318.7 mV at 0.8 V (200 samples) | hold_snm |
+
+The rows are judged at the corners that the specification names (read SNM and hold SNM at ss_cold,
+leakage at ff_hot), so the tt figures of those three are for orientation only.
+
+The critical path at tt, 85 C, splits into 0.31 ns from CLK to act, 0.72 ns from act to the wordline,
+0.61 ns from the wordline to sae and 0.43 ns from sae to Q. The project's own benches give the
+following at tt.
+
+| bench | what it shows | figure at tt |
+|---|---|---|
+| reset_access | RST_N asserted 1 ns into a read of row 15, then row 0 read back | row 0 reads its pattern (16 of 16 bits), WL0 peaks at 0.12% of VDDA |
+| decoder_path | precharge and wordline overlap over three accesses | precharge off 379 ps before any wordline, on 255 ps after the last, stray wordline 0.3 mV |
+| wl_skew | WL and WLB of one driver at the far end | 12 ps between the 50% crossings, 68 ps 10-90% |
 
 ## Set-up
 
