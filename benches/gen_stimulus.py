@@ -118,7 +118,7 @@ def sense_column():
     rows = range(schedule.WORDS)
     lines = [
         "* act for one read, through the sequencer's output impedance",
-        f"Vcolumn_act act_source 0 pwl(0 0 0.5n 0 0.6n {{vdd}} 8.5n {{vdd}} 8.6n 0)",
+        "Vcolumn_act act_source 0 pwl(0 0 0.5n 0 0.6n {vdd} 8.5n {vdd} 8.6n 0)",
         f"Rcolumn_act act_source act {SOURCE_OHMS}",
         "Vcolumn_supply vdda 0 {vdd}",
         "",

@@ -1,13 +1,9 @@
 """Butterfly SNM from the open-loop halves of the read and hold benches."""
 
-import os
-import sys
-from pathlib import Path
-
-import numpy as np
-
 from poisebank import raw
-from poisebank.snm import SnmError, lobes
+from poisebank.snm import lobes
+
+from .common import folder, main, supply
 
 RAW_NAME = "butterfly.raw"
 
@@ -29,25 +25,10 @@ def measure(path, vdd):
     return min(lobe1, lobe2), lobe1, lobe2
 
 
-def main():
-    try:
-        directory = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"snm: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
-        return 2
-
-    try:
-        snm, lobe1, lobe2 = measure(directory / RAW_NAME, vdd)
-    except (raw.RawError, SnmError, SweepError) as error:
-        print(f"snm: {error}", file=sys.stderr)
-        return 1
-
-    print(f"snm_mv = {1e3 * snm:.2f}")
-    print(f"snm_lobe1_mv = {1e3 * lobe1:.2f}")
-    print(f"snm_lobe2_mv = {1e3 * lobe2:.2f}")
-    return 0
+def figures():
+    snm, lobe1, lobe2 = measure(folder() / RAW_NAME, supply())
+    return {"snm_mv": 1e3 * snm, "snm_lobe1_mv": 1e3 * lobe1, "snm_lobe2_mv": 1e3 * lobe2}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main(figures)

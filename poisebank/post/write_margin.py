@@ -1,12 +1,12 @@
 """Write margin of the cell from the two ramp transients of the write-margin bench."""
 
-import os
-import sys
 from pathlib import Path
 
 import numpy as np
 
 from poisebank import raw
+
+from .common import folder, main, supply
 
 # Must match ramp_start in the bench
 RAMP_START = 2e-9
@@ -71,26 +71,11 @@ def measure(directory, vdd):
     return margins[0], margins[1], flips
 
 
-def main():
-    try:
-        directory = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-    except (KeyError, ValueError) as error:
-        print(f"write_margin: SIGNOFF_DIR and SIGNOFF_VDD must be set ({error})", file=sys.stderr)
-        return 2
-
-    try:
-        margin_bl, margin_blb, flips = measure(directory, vdd)
-    except (raw.RawError, StateError) as error:
-        print(f"write_margin: {error}", file=sys.stderr)
-        return 1
-
-    print(f"wm_mv = {1e3 * min(margin_bl, margin_blb):.2f}")
-    print(f"wm_bl_mv = {1e3 * margin_bl:.2f}")
-    print(f"wm_blb_mv = {1e3 * margin_blb:.2f}")
-    print(f"flips = {flips}")
-    return 0
+def figures():
+    margin_bl, margin_blb, flips = measure(folder(), supply())
+    return {"wm_mv": 1e3 * min(margin_bl, margin_blb), "wm_bl_mv": 1e3 * margin_bl, "wm_blb_mv": 1e3 * margin_blb,
+            "flips": flips}
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    main(figures)
