@@ -171,7 +171,7 @@ def sense_column():
         one = name != "xr15"
         lines.append(f".ic v({name}.q)={high if one else low} v({name}.qb)={low if one else high}")
     lines.append(".ic v(xlatch.state)='vdd' v(xlatch.state_n)=0")
-    lines += ["", "* saved nodes", ".save v(bl) v(blb) v(sae) v(q) " + " ".join(f"v(xr{row}.q)" for row in rows)]
+    lines += ["", "* saved nodes", ".save v(act) v(bl) v(blb) v(sae) v(q) " + " ".join(f"v(xr{row}.q)" for row in rows)]
     write("sense_column.sp", lines)
 
 

@@ -14,8 +14,8 @@ poisebank sense amplifier: bitline split of a column read and offset staircase
 
 * staircase schedule
 .param stair_first=-40.25m stair_step=3.5m stair_count=24
-.param stair_period=1.6n stair_edge=50p
-.param stair_settle=0.5n stair_sae_edge=80p stair_sae_width=0.8n
+.param stair_period=3.2n stair_edge=50p
+.param stair_settle=2.3n stair_sae_edge=80p stair_sae_width=0.8n
 .func stair_diff(k) {stair_first + k*stair_step}
 .func stair_p(k) {min(0, stair_diff(k))}
 .func stair_n(k) {min(0, -stair_diff(k))}
@@ -102,13 +102,14 @@ XMstair_load_n4 stair_load4 xstair_sob 0 0 sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0
 XMstair_load_p4 stair_load4 xstair_sob vdd_stair vdd_stair sg13_lv_pmos w=0.45u l=0.13u ng=1 ad=0.153p as=0.153p pd=1.58u ps=1.58u
 
 .save v(inp) v(inn) v(sae_stair) v(xstair_so) v(xstair_sob)
-.tran 20p {stair_count*stair_period} 0 0.5n
+* stop half a nanosecond after the last sae pulse, before the source starts another
+.tran 20p {(stair_count-1)*stair_period + stair_settle + 2*stair_sae_edge + stair_sae_width + 0.5n} 0 0.5n
 
 .control
 set num_threads=1
 run
 write sense_stair.raw time v(inp) v(inn) v(sae_stair) v(xstair_so) v(xstair_sob)
-write sense_column.raw time v(bl) v(blb) v(sae) v(q) v(xr0.q) v(xr1.q) v(xr2.q) v(xr3.q) v(xr4.q) v(xr5.q) v(xr6.q) v(xr7.q) v(xr8.q) v(xr9.q) v(xr10.q) v(xr11.q) v(xr12.q) v(xr13.q) v(xr14.q) v(xr15.q)
+write sense_column.raw time v(act) v(bl) v(blb) v(sae) v(q) v(xr0.q) v(xr1.q) v(xr2.q) v(xr3.q) v(xr4.q) v(xr5.q) v(xr6.q) v(xr7.q) v(xr8.q) v(xr9.q) v(xr10.q) v(xr11.q) v(xr12.q) v(xr13.q) v(xr14.q) v(xr15.q)
 .endc
 
 .end

@@ -149,4 +149,4 @@ XCcolumns_wen wen 0 cparasitic c=34f
 .ic v(xlatch.state)='vdd' v(xlatch.state_n)=0
 
 * saved nodes
-.save v(bl) v(blb) v(sae) v(q) v(xr0.q) v(xr1.q) v(xr2.q) v(xr3.q) v(xr4.q) v(xr5.q) v(xr6.q) v(xr7.q) v(xr8.q) v(xr9.q) v(xr10.q) v(xr11.q) v(xr12.q) v(xr13.q) v(xr14.q) v(xr15.q)
+.save v(act) v(bl) v(blb) v(sae) v(q) v(xr0.q) v(xr1.q) v(xr2.q) v(xr3.q) v(xr4.q) v(xr5.q) v(xr6.q) v(xr7.q) v(xr8.q) v(xr9.q) v(xr10.q) v(xr11.q) v(xr12.q) v(xr13.q) v(xr14.q) v(xr15.q)

@@ -6,7 +6,8 @@ that ``signoff run`` schedules for it. The times below are the user CPU time of
 ``signoff sim signoff/poisebank.toml BENCH --corner tt`` on this machine (8 cores), divided by the runs
 it made. The schedule follows the locked rows: five corners for the function and margin rows, both
 temperature ends for read access and read SNM, and the samples of each mismatch row. The project's own
-benches (reset_access, decoder_path, wl_skew) have no row and run at every corner.
+benches (reset_access, decoder_path, wl_skew) have no row, so ``signoff run`` leaves them out. They run
+from make (``make reset-check``, ``make bench BENCH=decoder_path``).
 
 Measured at tt
 --------------
@@ -27,9 +28,9 @@ Measured at tt
      - 10
      - 33
    * - sense
-     - 34 s
+     - 31 s
      - 500
-     - 283
+     - 258
    * - read_snm, hold_snm, write_margin
      - 0.5 to 0.8 s
      - 1,600
@@ -44,20 +45,21 @@ Measured at tt
      - 0.2
    * - reset_access
      - 3.1 min
-     - 5
-     - 16
+     - 0
+     - 0
    * - decoder_path, wl_skew
      - 32 s and 1 s
-     - 10
-     - 3
+     - 0
+     - 0
 
-That is about 485 CPU minutes, or a little over an hour on 8 cores if the runs pack well. It is within
-CI's limit of 120 minutes but twice the 30 minutes that CI aims at. The checkerboard time at the other
+That is about 445 CPU minutes, or about an hour on 8 cores. It is within CI's limit of 120 minutes
+but twice the 30 minutes that CI aims at. The first whole ``make test`` in a clean clone took 58.5
+minutes and 431 CPU minutes, which agrees. The checkerboard time at the other
 corners was not measured here, and ss_cold will be slower than tt.
 
 The two benches over their plan are sense and checkerboard. The plan counted 3 s a sense sample, but
 the column that gives the split has about 650 devices, and ngspice evaluates all of them at each of the
-staircase's 1,700 time points, although the column is idle after its read in the first 9 ns. The
+staircase's 2,000 time points, although the column is idle after its read in the first 9 ns. The
 checkerboard's 67 cycles cost 25 minutes against the 15 planned, at about 100 time points a cycle.
 Shortening the sense column's share, for example by running the column read and the staircase as two
 decks, is the first thing to try when the budget is reworked.

@@ -19,7 +19,8 @@ def read(path, wanted=()):
     if not path.is_file():
         raise RawError(f"{path}: no such raw file")
     try:
-        raw = RawRead(str(path), verbose=False)
+        # read every trace in one pass; one at a time, a large file takes tens of seconds
+        raw = RawRead(str(path), traces_to_read="*", verbose=False)
         traces = {name.lower(): np.real(np.asarray(raw.get_trace(name).get_wave(), dtype=complex))
                   for name in raw.get_trace_names()}
     except Exception as error:  # spicelib raises bare exceptions of several kinds on a damaged file

@@ -11,7 +11,7 @@ from poisebank.access import MeasureError, crossings, value_at
 from poisebank.offset import decisions, offset
 
 # traces written by the bench's two parts
-COLUMN = ("v(bl)", "v(blb)", "v(sae)", "v(q)") + tuple(f"v(xr{row}.q)" for row in range(16))
+COLUMN = ("v(act)", "v(bl)", "v(blb)", "v(sae)", "v(q)") + tuple(f"v(xr{row}.q)" for row in range(16))
 STAIR = ("v(inp)", "v(inn)", "v(sae_stair)", "v(xstair_so)", "v(xstair_sob)")
 
 
@@ -27,12 +27,17 @@ def split(folder, vdd):
         raise MeasureError("sae never rises in the column read")
     moment = rises[:1]
 
-    # every cell of the column must hold a rail when sae rises, and the read cell a 0
-    levels = [value_at(time, traces[f"v(xr{row}.q)"], moment)[0] for row in range(16)]
+    # every cell of the column holds a rail when the read starts, and the read cell still holds its 0 after it
+    starts = crossings(time, traces["v(act)"], 0.5 * vdd, +1)
+    if len(starts) == 0:
+        raise MeasureError("act never rises in the column read")
+    levels = [value_at(time, traces[f"v(xr{row}.q)"], starts[:1])[0] for row in range(16)]
     resolved = sum(level < 0.1 * vdd or level > 0.9 * vdd for level in levels)
     print(f"column_cells_resolved = {resolved}")
-    if resolved != 16 or levels[15] > 0.1 * vdd:
-        raise MeasureError(f"{resolved} of 16 column cells hold a rail at sae, row 15 at {levels[15]:.3f} V")
+    if resolved != 16:
+        raise MeasureError(f"only {resolved} of 16 column cells hold a rail when the read starts")
+    if traces["v(xr15.q)"][-1] > 0.1 * vdd:
+        raise MeasureError(f"the read cell ends at {traces['v(xr15.q)'][-1]:.3f} V, so the read flipped it")
 
     # the read must reach Q
     if traces["v(q)"][-1] > 0.1 * vdd:

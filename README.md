@@ -73,7 +73,7 @@ revision, one run a bench, so it is the typical corner only. The other corners a
 | read_access | at most 5.0 ns | 2.16 ns at 85 C, 2.01 ns at -40 C | critical_path |
 | read_snm | at least 80 mV, mean - 3 sigma | 128.2 mV at 85 C, 164.8 mV at -40 C (200 samples) | read_snm |
 | write_margin | at least 250 mV, mean - 3 sigma | 556 mV (200 samples) | write_margin |
-| sense_margin | offset sigma over split at most 0.1666 | 0.0069 (offset sigma 6.2 mV, split 811 to 949 mV, 100 samples) | sense |
+| sense_margin | offset sigma over split at most 0.1666 | 0.0071 (offset sigma 6.4 mV, split 812 to 950 mV, 100 samples) | sense |
 | array_leakage | at most 1 uA at ff_hot | 0.0071 uA at tt, ring 0.0012 uA of it | leakage |
 | average_power | at most 200 uW | 121.0 uW, 2.42 pJ a cycle | power |
 | hold_snm_low_vdd (stretch) | at least 60 mV at 0.8 V | 318.7 mV at 0.8 V (200 samples) | hold_snm |
