@@ -48,6 +48,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: netlists
+	@echo "== signoff/pending"; cat signoff/pending
 	@set -e; for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config; done
 
 test: netlists pytest signoff
