@@ -95,7 +95,7 @@ following at tt.
 
 The tools come with the machine: ngspice, Yosys with read_slang, the IHP SG13G2 kit under
 `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not
-contain. Python needs numpy, scipy, matplotlib, spicelib and pytest (`python3 -m pip install -r
+contain. Python needs numpy, scipy, spicelib and pytest (`python3 -m pip install -r
 requirements.txt`).
 
 ```
