@@ -14,8 +14,8 @@ poisebank sense amplifier: bitline split of a column read and offset staircase
 
 * staircase schedule
 .param stair_first=-40.25m stair_step=3.5m stair_count=24
-.param stair_period=3.2n stair_edge=50p
-.param stair_settle=2.3n stair_sae_edge=80p stair_sae_width=0.8n
+.param stair_period=4n stair_edge=50p
+.param stair_settle=2.3n stair_sae_edge=80p stair_sae_width=1.6n
 .func stair_diff(k) {stair_first + k*stair_step}
 .func stair_p(k) {min(0, stair_diff(k))}
 .func stair_n(k) {min(0, -stair_diff(k))}

@@ -28,9 +28,9 @@ Measured at tt
      - 10
      - 33
    * - sense
-     - 31 s
+     - 33 s
      - 500
-     - 258
+     - 275
    * - read_snm, hold_snm, write_margin
      - 0.5 to 0.8 s
      - 1,600
@@ -52,7 +52,7 @@ Measured at tt
      - 0
      - 0
 
-That is about 445 CPU minutes, or about an hour on 8 cores. It is within CI's limit of 120 minutes
+That is about 460 CPU minutes, or about an hour on 8 cores. It is within CI's limit of 120 minutes
 but twice the 30 minutes that CI aims at. The first whole ``make test`` in a clean clone took 58.5
 minutes and 431 CPU minutes, which agrees. The checkerboard time at the other
 corners was not measured here, and ss_cold will be slower than tt.

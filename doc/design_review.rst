@@ -78,7 +78,7 @@ that now covers it. Rows 11 and 12 come from a second reading of the plan and th
      - critical_path presets the array and runs 8 cycles, sense finds the offset in one staircase
        transient, and planted faults aim at short benches.
      - The CPU minutes of each bench at tt are recorded in the CPU budget note. Scaled to a whole
-       sign-off run they come to about 445 CPU minutes, still twice CI's 30-minute aim on 8 cores, with
+       sign-off run they come to about 460 CPU minutes, still twice CI's 30-minute aim on 8 cores, with
        the sense column as the largest share.
    * - 10
      - The access plan did not close once the sequencer's flop and the amplifier's bitline load were

@@ -17,7 +17,11 @@ was a fault of the bench and not of the read path.
 Fix
 ---
 
-The staircase period is now 3.2 ns, with sae rising 2.3 ns after each input step. On the failing
+The staircase period is now 4 ns, with sae rising 2.3 ns after each input step. On the failing
 ss_cold sample the outputs then follow the input difference within 0.2 mV just before each sae pulse,
 and the decision changes once. The transient stops half a nanosecond after the last pulse, because the
 pulse source would otherwise start one more.
+
+The second whole run then failed one ss_cold sample out of 500, whose offset lay so close to a step
+that the outputs were only 460 mV apart when its 0.8 ns sae pulse ended. The pulse is now 1.6 ns long,
+and that sample resolves to the full rail on every step.
