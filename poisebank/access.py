@@ -89,3 +89,28 @@ def held(time, q_traces, vdd, start, end, share=0.1):
     if moved:
         raise QMoved(f"moved by more than {share * vdd:.3g} V between {start:.4g} s and {end:.4g} s: {', '.join(moved)}")
     return moves
+
+
+# Q is sampled this long before the rising edge after a read, where a capture flop would take it
+SAMPLE_LEAD = 0.5e-9
+
+
+def check_span(time, start, end, slack=1e-12):
+    """MeasureError unless time runs from start to end; the last point may fall slack short of end."""
+    time = np.asarray(time, dtype=float)
+    if len(time) < 2 or time[0] > start + slack or time[-1] < end - slack:
+        raise MeasureError(f"the run does not cover {start * 1e9:.3f} to {end * 1e9:.3f} ns")
+
+
+def levels_at(time, traces, vdd, moment):
+    """Logic level of each trace at moment: 0 under 10% of vdd, 1 over 90%, None in between."""
+    levels = []
+    for trace in traces:
+        level = float(value_at(time, trace, [moment])[0])
+        levels.append(0 if level < 0.1 * vdd else 1 if level > 0.9 * vdd else None)
+    return levels
+
+
+def bits_wrong(levels, word):
+    """Bits of word that levels miss, a level between the rails counted as wrong."""
+    return [bit for bit, level in enumerate(levels) if level != (word >> bit & 1)]

@@ -13,7 +13,8 @@ class RawError(Exception):
 def read(path, wanted=()):
     """Traces of the first plot in path, by lower-case name, as float arrays.
 
-    Every name in wanted must be present and every trace finite, or RawError is raised.
+    Every name in wanted must be present and every value of every trace finite, or RawError is
+    raised. Values are returned as written, so a negative voltage or current stays negative.
     """
     path = Path(path)
     if not path.is_file():

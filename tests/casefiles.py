@@ -3,7 +3,9 @@
 import atexit
 import csv
 import json
+import os
 import shutil
+import subprocess
 import sys
 import tempfile
 from functools import cache
@@ -12,6 +14,7 @@ from pathlib import Path
 import numpy as np
 
 CASES = Path(__file__).resolve().parent / "cases"
+ROOT = CASES.parents[1]
 sys.path.insert(0, str(CASES))
 
 import make_cases  # noqa: E402
@@ -45,3 +48,25 @@ def samples(name):
 def place(name, folder, as_name):
     """Copy a case into a run folder under the name a post script looks for."""
     shutil.copyfile(case(name), Path(folder) / as_name)
+
+
+def run_post(module, folder, vdd=1.2):
+    """Run a post script as sign-off does, in folder, and return the finished process."""
+    environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD=str(vdd))
+    return subprocess.run([sys.executable, "-m", module], cwd=ROOT, env=environment,
+                          capture_output=True, text=True, timeout=120)
+
+
+def figures(stdout):
+    """The name = value lines of a post script's output."""
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in stdout.splitlines() if "=" in line)}
+
+
+def measured(module, monkeypatch, folder, case_name, as_name, vdd=1.2):
+    """module.measure() on a case placed in folder under as_name, run in-process."""
+    if case_name:
+        place(case_name, folder, as_name)
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_VDD", str(vdd))
+    return module.measure()

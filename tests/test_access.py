@@ -1,7 +1,8 @@
 import pytest
 
 from casefiles import columns
-from poisebank.access import NoEdge, QMoved, clock_edges, crossings, edge_delays, held
+from poisebank.access import (MeasureError, NoEdge, QMoved, bits_wrong, check_span, clock_edges, crossings,
+                              edge_delays, held, levels_at)
 
 VDD = 1.2
 
@@ -78,3 +79,30 @@ def test_held_trace_that_moves():
 def test_held_moves_after_window():
     traces = columns("access_held.csv")
     assert held(traces["time"], {"q": traces["late"]}, VDD, 2e-9, 8e-9)["q"] == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("moment, levels", [(1.05e-9, [0, 1]), (1.5e-9, [None, None]), (1.95e-9, [1, 0])])
+def test_levels_at(moment, levels):
+    ramp = columns("access_ramp.csv")
+    assert levels_at(ramp["time"], [ramp["rise"], ramp["fall"]], VDD, moment) == levels
+
+
+def test_level_asked_after_the_trace_ends():
+    ramp = columns("access_ramp.csv")
+    with pytest.raises(MeasureError):
+        levels_at(ramp["time"], [ramp["rise"]], VDD, 10.5e-9)
+
+
+def test_bits_wrong_counts_a_level_between_the_rails():
+    assert bits_wrong([1, 0, None, 1], 0b1011) == [1, 2]
+    assert bits_wrong([1, 1, 0, 1], 0b1011) == []
+    assert bits_wrong([0, 0, 0, 0], 0b1011) == [0, 1, 3]
+
+
+def test_check_span():
+    time = columns("access_ramp.csv")["time"]
+    check_span(time, 0, 10e-9 + 0.5e-12)
+    with pytest.raises(MeasureError):
+        check_span(time, 0, 10.1e-9)
+    with pytest.raises(MeasureError):
+        check_span(time[4:], 0, 10e-9)

@@ -32,3 +32,13 @@ def test_cut_short(name):
 def test_missing_trace():
     with pytest.raises(RawError):
         read(case("raw_ascii.raw"), ("v(sae)",))
+
+
+def test_negative_voltage_is_read_as_it_is():
+    traces = read(case("raw_negative.raw"), ("v(bl)",))
+    assert traces["v(bl)"] == pytest.approx([1.2, -0.035, 0.0])
+
+
+def test_nan_fails():
+    with pytest.raises(RawError, match=r"v\(blb\).*not finite"):
+        read(case("raw_nan.raw"))

@@ -1,7 +1,7 @@
 import pytest
 
 from casefiles import columns
-from poisebank.resolved import count_resolved
+from poisebank.resolved import count_resolved, stored_bits
 
 
 def test_counts_full_swing_pairs():
@@ -20,3 +20,15 @@ def test_bad_input(name):
     cells = columns(name)
     with pytest.raises(ValueError):
         count_resolved(cells["q"], cells["qb"], 1.2)
+
+
+def test_stored_bits():
+    cells = columns("resolved_mixed.csv")
+    assert stored_bits(cells["q"], cells["qb"], 1.2) == [1, 0, None, 1, None]
+    assert stored_bits(cells["qb"], cells["q"], 1.2) == [0, 1, None, 0, None]
+
+
+def test_stored_bits_of_unequal_lists():
+    cells = columns("resolved_unequal.csv")
+    with pytest.raises(ValueError):
+        stored_bits(cells["q"], cells["qb"], 1.2)

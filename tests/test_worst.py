@@ -1,3 +1,5 @@
+from itertools import permutations
+
 import pytest
 
 from casefiles import samples
@@ -5,22 +7,24 @@ from poisebank.worst import worst
 
 SAMPLES = samples("worst_samples.json")
 CORNERS = [tuple(sample) for sample in SAMPLES["corners"]]
+NEGATIVE = [tuple(sample) for sample in SAMPLES["negative"]]
 
 
-@pytest.mark.parametrize("order", [CORNERS, CORNERS[::-1]])
+# every order of the three, so the answer stands first, in the middle and last
+@pytest.mark.parametrize("order", list(permutations(CORNERS)))
 def test_larger_is_worse(order):
     assert worst(order) == (4.2, "ss_cold")
 
 
-@pytest.mark.parametrize("order", [CORNERS, CORNERS[::-1]])
+@pytest.mark.parametrize("order", list(permutations(CORNERS)))
 def test_smaller_is_worse(order):
     assert worst(order, larger_is_worse=False) == (0.7, "ff_hot")
 
 
-def test_negative_values():
-    negative = [tuple(sample) for sample in SAMPLES["negative"]]
-    assert worst(negative, larger_is_worse=False) == (-3.0, "a")
-    assert worst(negative[::-1]) == (-1.0, "b")
+@pytest.mark.parametrize("order", [NEGATIVE, NEGATIVE[::-1]])
+def test_negative_values(order):
+    assert worst(order, larger_is_worse=False) == (-3.0, "a")
+    assert worst(order) == (-1.0, "b")
 
 
 def test_empty():

@@ -1,7 +1,7 @@
 """access_ns of the critical-path bench: CLK to the last of the 32 Q edges of the two reads of row 15."""
 
 from .. import access, schedule, worst
-from .common import BenchError, load, main, resolved_cells, supply
+from .common import BenchError, load, main, resolved_cells, storage_names, supply
 
 CORE = "xdut.xcore"
 STAGES = {"act": "v(xdut.act)", "wl": f"v({CORE}.wl{schedule.CRITICAL_ROW})", "sae": f"v({CORE}.sae)"}
@@ -17,9 +17,11 @@ def first_crossing(time, trace, level, start, end):
 def measure():
     vdd = supply()
     bits = [f"v(q{bit})" for bit in range(schedule.BITS)]
-    traces = load("critical_path.raw", ["v(clk)", *bits, *STAGES.values()])
+    cells = [name for pair in storage_names() for name in pair]
+    traces = load("critical_path.raw", ["v(clk)", *bits, *STAGES.values(), *cells])
     time = traces["time"]
     accesses = schedule.critical_path()
+    access.check_span(time, 0, schedule.stop_time(accesses))
 
     cells = resolved_cells(traces, schedule.edge_time(accesses[0].edge), vdd)
     if cells != schedule.WORDS * schedule.BITS:

@@ -1,29 +1,37 @@
 """The reset case: a read of row 15 cut by RST_N writes nothing into row 0, and WL0 stays low."""
 
-from .. import schedule
-from .common import BenchError, load, main, resolved_cells, supply, value_at
+import numpy as np
+
+from .. import access, schedule
+from .common import BenchError, load, main, resolved_cells, storage_names, supply
+
+BITS = [f"v(q{bit})" for bit in range(schedule.BITS)]
+WL0 = "v(xdut.xcore.wl0)"
 
 
 def measure():
     vdd = supply()
-    bits = [f"v(q{bit})" for bit in range(schedule.BITS)]
-    traces = load("reset_access.raw", [*bits, "v(xdut.xcore.wl0)"])
+    traces = load("reset_access.raw", [*BITS, WL0, *(name for pair in storage_names() for name in pair)])
     time = traces["time"]
     accesses = schedule.reset_case()
-    rows, pattern = schedule.reset_case_preset()
+    _, pattern = schedule.reset_case_preset()
+    access.check_span(time, 0, schedule.stop_time(accesses))
 
     cells = resolved_cells(traces, schedule.edge_time(accesses[0].edge), vdd)
     if cells != schedule.WORDS * schedule.BITS:
         raise BenchError(f"only {cells} of 256 cells are resolved when the first read starts")
 
+    # WL0 from reset until the read of row 0 launches; an undershoot counts as much as a rise
     reset_at = schedule.reset_case_reset()[2][0]
     row0_read = next(entry for entry in accesses if entry.row == 0)
     window = (time >= reset_at) & (time < schedule.edge_time(row0_read.edge))
-    wl0_peak = float(traces["v(xdut.xcore.wl0)"][window].max())
+    if window.sum() < 2:
+        raise BenchError("no time point between reset and the read of row 0")
+    wl0_peak = float(np.max(np.abs(traces[WL0][window])))
 
-    moment = schedule.edge_time(row0_read.edge + 1) - 0.5e-9
-    word = sum((value_at(time, traces[name], moment) > vdd / 2) << bit for bit, name in enumerate(bits))
-    right = sum((word >> bit & 1) == (pattern >> bit & 1) for bit in range(schedule.BITS))
+    moment = schedule.edge_time(row0_read.edge + 1) - access.SAMPLE_LEAD
+    levels = access.levels_at(time, [traces[name] for name in BITS], vdd, moment)
+    right = schedule.BITS - len(access.bits_wrong(levels, pattern))
     return {"resolved_cells": cells, "wl0_peak_share": wl0_peak / vdd, "row0_bits_ok": right}
 
 
