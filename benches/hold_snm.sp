@@ -24,7 +24,8 @@ Rin in_src in 200
 xbl in q bl wl wlb vddc 0 tg8t_half
 xblb in qb blb wl wlb vddc 0 tg8t_half
 
-.dc Vin 0 {vdd} 1m
+* 5 mV steps, since the curves are steep at 0.8 V: the post script redraws them on a 1 mV grid by PCHIP
+.dc Vin 0 {vdd} 5m
 
 .control
 set num_threads=1

@@ -24,7 +24,8 @@ Rin in_src in 200
 xbl in q bl wl wlb vddc 0 tg8t_half
 xblb in qb blb wl wlb vddc 0 tg8t_half
 
-.dc Vin 0 {vdd} 1m
+* 20 mV steps: the post script redraws both curves on a 1 mV grid by PCHIP
+.dc Vin 0 {vdd} 20m
 
 .control
 set num_threads=1

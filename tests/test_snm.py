@@ -3,11 +3,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from casefiles import columns, place
 from poisebank.post import snm as snm_post
-from poisebank.snm import SnmError, lobes, snm
+from poisebank.snm import SnmError, lobes, resample, snm
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -40,6 +41,31 @@ def test_lobes_of_known_butterflies(name, lobe1, lobe2):
 def test_swapped_curves_swap_the_lobes(name, lobe1, lobe2):
     in1, out1, in2, out2 = curves(name)
     assert lobes(in2, out2, in1, out1) == pytest.approx((lobe2, lobe1), abs=1e-4)
+    assert snm(in2, out2, in1, out1) == pytest.approx(min(lobe1, lobe2), abs=1e-4)
+
+
+def test_resample_keeps_a_straight_line_and_the_swept_points():
+    inputs = np.array([0.0, 0.02, 0.05, 0.06, 0.1])
+    grid, line = resample(inputs, 1.2 - 3 * inputs, 1e-3)
+    assert len(grid) == 101
+    assert line == pytest.approx(1.2 - 3 * grid, abs=1e-12)
+    _, bent = resample(inputs, inputs ** 2, 1e-3)
+    assert bent[[0, 20, 50, 60, 100]] == pytest.approx(inputs ** 2, abs=1e-12)
+
+
+def test_resample_does_not_overshoot_a_knee():
+    inputs = np.arange(13) * 0.1
+    outputs = np.clip(1.2 * (0.7 - inputs) / 0.2, 0, 1.2)
+    _, redrawn = resample(inputs, outputs, 1e-3)
+    assert redrawn.min() >= -1e-12 and redrawn.max() <= 1.2 + 1e-12
+
+
+def test_coarse_sweep_gives_the_fine_squares():
+    fine = lobes(*curves("butterfly_smooth_2mv.csv"))
+    in1, out1, in2, out2 = curves("butterfly_smooth_20mv.csv")
+    grid, out1 = resample(in1, out1, 1e-3)
+    _, out2 = resample(in2, out2, 1e-3)
+    assert lobes(grid, out1, grid, out2) == pytest.approx(fine, abs=3e-4)
 
 
 def test_mirrored_curve_is_not_a_butterfly():
@@ -70,12 +96,15 @@ def figures(stdout):
             (line.split("=") for line in stdout.splitlines() if "=" in line)}
 
 
-def test_post_prints_both_lobes(tmp_path):
-    place("butterfly_1v2.raw", tmp_path, snm_post.RAW_NAME)
+# PCHIP rounds the sharp knees of these piecewise-linear cases by up to 0.3 mV
+@pytest.mark.parametrize("name, high, low", [("butterfly_1v2.raw", 350.0, 508.0),
+                                             ("butterfly_1v2_swapped.raw", 508.0, 350.0)])
+def test_post_prints_both_lobes_and_the_smaller(tmp_path, name, high, low):
+    place(name, tmp_path, snm_post.RAW_NAME)
     result = run_post(tmp_path, 1.2)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == pytest.approx(
-        {"snm_mv": 350.0, "snm_lobe1_mv": 350.0, "snm_lobe2_mv": 508.0}, abs=0.1)
+        {"snm_mv": 350.0, "snm_lobe_high_mv": high, "snm_lobe_low_mv": low}, abs=0.5)
 
 
 def test_post_fails_on_a_sweep_short_of_the_supply(tmp_path):
