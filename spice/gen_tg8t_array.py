@@ -5,13 +5,17 @@ from pathlib import Path
 
 ROWS = COLUMNS = 16
 
-# wire estimates (Metal2 bitlines over 18 cells of 2.6 um, Metal1 wordlines over 18 cells of 3.6 um, 0.2 fF/um)
-BITLINE_WIRE_FF = 10
-WORDLINE_WIRE_FF = 13
-
 
 def cell(name, bl, blb, wl, wlb):
-    return f"x{name} {bl} {blb} {wl} {wlb} vddc vss tg8t_cell"
+    """One site as the two halves of tg8t_cell, with its storage nodes as nets of the array.
+
+    The extraction of the drawn array is flat, so a storage node inside a tg8t_cell instance would be
+    x{name}.q in the schematic and x{name}_q in the layout. Named at this level, the node is
+    x{name}_q in both, and the benches' .ic and probes reach either.
+    """
+    q, qb = f"x{name}_q", f"x{name}_qb"
+    return [f"x{name}_bl {qb} {q} {bl} {wl} {wlb} vddc vss tg8t_half",
+            f"x{name}_blb {q} {qb} {blb} {wl} {wlb} vddc vss tg8t_half"]
 
 
 def lines():
@@ -25,7 +29,7 @@ def lines():
     out.append("* cells")
     for r in range(ROWS):
         for c in range(COLUMNS):
-            out.append(cell(f"r{r}c{c}", f"bl{c}", f"blb{c}", f"wl{r}", f"wlb{r}"))
+            out.extend(cell(f"r{r}c{c}", f"bl{c}", f"blb{c}", f"wl{r}", f"wlb{r}"))
 
     # A dummy cell whose access devices open onto vddc on both sides draws a read current from
     # its 0 node for as long as its wordline is up. We tie the bl side to vddc and the blb side to
@@ -33,28 +37,21 @@ def lines():
     out.append("* side columns of the ring, on the real wordlines, bitline ties of their own")
     for r in range(ROWS):
         for side in ("w", "e"):
-            out.append(cell(f"d{side}{r}", "vddc", "vss", f"wl{r}", f"wlb{r}"))
+            out.extend(cell(f"d{side}{r}", "vddc", "vss", f"wl{r}", f"wlb{r}"))
 
     out.append("* top ring row, on the real bitlines, wordline pair held off")
     for c in range(COLUMNS):
-        out.append(cell(f"dt{c}", f"bl{c}", f"blb{c}", "vss", "vddc"))
+        out.extend(cell(f"dt{c}", f"bl{c}", f"blb{c}", "vss", "vddc"))
     for side in ("w", "e"):
-        out.append(cell(f"dt{side}", "vddc", "vddc", "vss", "vddc"))
+        out.extend(cell(f"dt{side}", "vddc", "vddc", "vss", "vddc"))
 
     out.append("* dwl row, tied as the side columns and never to a bitline")
     for c in range(COLUMNS):
-        out.append(cell(f"dd{c}", "vddc", "vss", "dwl", "vddc"))
+        out.extend(cell(f"dd{c}", "vddc", "vss", "dwl", "vddc"))
     for side in ("w", "e"):
-        out.append(cell(f"dd{side}", "vddc", "vss", "dwl", "vddc"))
+        out.extend(cell(f"dd{side}", "vddc", "vss", "dwl", "vddc"))
 
-    out.append("* wire loads, the kit's parasitic capacitor so that they follow the cap corner")
-    for c in range(COLUMNS):
-        out.append(f"XCwire_bl{c} bl{c} vss cparasitic c={BITLINE_WIRE_FF}f")
-        out.append(f"XCwire_blb{c} blb{c} vss cparasitic c={BITLINE_WIRE_FF}f")
-    for r in range(ROWS):
-        out.append(f"XCwire_wl{r} wl{r} vss cparasitic c={WORDLINE_WIRE_FF}f")
-        out.append(f"XCwire_wlb{r} wlb{r} vss cparasitic c={WORDLINE_WIRE_FF}f")
-    out.append(f"XCwire_dwl dwl vss cparasitic c={WORDLINE_WIRE_FF}f")
+    # no wire loads here: the array is drawn (layout/tg8t_array.py), and its extraction brings them
     out.append(".ends tg8t_array")
     return out
 
