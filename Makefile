@@ -10,19 +10,25 @@ STIMULI := benches/checkerboard_stim.sp benches/critical_path_stim.sp benches/po
            benches/reset_access_stim.sp benches/leakage_ic.sp benches/sense_column.sp
 GENERATED := spice/tg8t_array.spice spice/poisebank_core.spice $(STIMULI)
 
-.PHONY: all netlists seq lock test pytest signoff checkerboard reset-check bench clean
+.PHONY: all netlists seq lock test pytest signoff results checkerboard reset-check bench clean
 
 all: checkerboard
 
-netlists: $(GENERATED) seq
+# the Python packages that the scripts import, installed once a checkout
+DEPS := build/python.stamp
+$(DEPS): requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	@mkdir -p $(@D) && touch $@
 
-spice/tg8t_array.spice: spice/gen_tg8t_array.py
+netlists: $(DEPS) $(GENERATED) seq build/layout/tg8t_array.gds
+
+spice/tg8t_array.spice: spice/gen_tg8t_array.py | $(DEPS)
 	$(PYTHON) $<
 
-spice/poisebank_core.spice: spice/gen_poisebank_core.py
+spice/poisebank_core.spice: spice/gen_poisebank_core.py | $(DEPS)
 	$(PYTHON) $<
 
-$(STIMULI) &: benches/gen_stimulus.py poisebank/schedule.py spice/gen_tg8t_array.py
+$(STIMULI) &: benches/gen_stimulus.py poisebank/schedule.py spice/gen_tg8t_array.py build/seq/poisebank_seq.spice | $(DEPS)
 	$(PYTHON) benches/gen_stimulus.py
 
 seq: build/seq/poisebank_seq.spice
@@ -44,14 +50,53 @@ reset-check: netlists
 bench: netlists
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pytest:
+pytest: $(DEPS)
 	$(PYTHON) -m pytest -q tests
 
+# each configuration's table is kept in build/tables, since every run empties its own folder
 signoff: netlists
 	@echo "== signoff/pending"; cat signoff/pending
-	@set -e; for config in $(CONFIGS); do echo "== $$config"; $(SIGNOFF) run $$config; done
+	@mkdir -p build/tables
+	@set -e; for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); echo "== $$config"; \
+	    $(SIGNOFF) run $$config; cp build/signoff/$$name/spec/table.md build/tables/$$name.md; \
+	done
+
+# doc/results.md: the tables of the last whole run, with its revision
+results:
+	$(PYTHON) doc/gen_results.py build/tables doc/results.md
 
 test: netlists pytest signoff
 
 clean:
 	rm -rf build
+
+# cell sizing candidates under mismatch, through signoff
+.PHONY: sizing ncurve-plot
+sizing:
+	$(SIGNOFF) sim $(CONFIG) cell_sizing --corner ss_cold --samples 200 --at temp=-40,85 -j 2 --out build/signoff/sizing
+
+# N-curve at every corner, plotted at tt and the worst corners
+ncurve-plot:
+	$(SIGNOFF) sim $(CONFIG) ncurve --corner tt,ss_cold,sf_cold,fs_hot,ff_hot -j 2 --out build/signoff/ncurve_plot
+	$(PYTHON) -m poisebank.ncurve_plot build/signoff/ncurve_plot doc/ncurve.png
+
+# the drawn bitcell and array, and their pictures in doc/ (KLayout's Python)
+.PHONY: layout layout-plots
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
+layout: build/layout/tg8t_array.gds
+
+build/layout/tg8t_array.gds build/layout/tg8t_cell.gds &: layout/tg8t_array.py
+	$(KLAYOUT_PYTHON) layout/tg8t_array.py
+
+layout-plots: build/layout/tg8t_array.gds
+	$(KLAYOUT_PYTHON) layout/plots.py
+
+# each block's shortest bench, nominal, at the crossings of the ranges that the sign-off corners
+# leave out; outside CI, its figures are recorded in doc/crossings.rst
+CROSSINGS := ss_hot_low,ff_hot_low,fs_hot_low,ss_cold_high,sf_hot,fs_cold,ss_cold_bcs,ff_hot_wcs
+CROSSING_BENCHES := read_snm hold_snm write_margin ncurve node_current decoder_path wl_skew leakage sense critical_path
+.PHONY: crossings
+crossings: netlists
+	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
+	    -j $(or $(JOBS),2) --out build/signoff/crossings

@@ -13,8 +13,10 @@ poisebank critical path, row 15 and column 15 read in both polarities
 .include critical_path_stim.sp
 
 .param vdd=1.2 vdd_logic=1.2
-* KLU at reltol 1e-3 halves the run time of the whole macro, for a 0.4% change in power at tt
-.options method=gear reltol=1e-3 klu
+* KLU at reltol 1e-3 halves the run time of the whole macro, for a 0.4% change in power at tt.
+* The direct Newton attempt at the operating point never converges here, so it goes straight to
+* gmin stepping, which saves a quarter of the operating point's time.
+.options method=gear reltol=1e-3 klu noopiter
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -25,11 +27,14 @@ xdut clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda vdd 0 poisebank
 
 .save v(xdut.act) v(xdut.xcore.wl15) v(xdut.xcore.sae)
-.tran 20p {tstop} 0 2n
+* A 0.25 ns maximum step: with 2 ns, ngspice once stepped an idle output latch into its other
+* state during the write at tt and -40 C, which the bench's held check then reported as Q moving.
+.tran 20p {tstop} 0 0.25n
 
 .control
 set num_threads=1
 run
+rusage all
 write critical_path.raw
 .endc
 .end

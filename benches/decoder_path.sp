@@ -47,147 +47,180 @@ xwl15 sel_n15 wl15 wlb15 vdda 0 wl_driver
 
 * precharge gates of 16 columns, 16 x 3 pMOS of 0.5 um, and their wire
 XMpre_load vdda pre_n vdda vdda sg13_lv_pmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
-Cwire_pre_n pre_n 0 40f
+XCwire_pre_n pre_n 0 cparasitic c=40f
 
 * write driver gates of 16 columns, 32 nMOS of 1 um, and their wire
 XMwen_load 0 wen 0 0 sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
-Cwire_wen wen 0 40f
+XCwire_wen wen 0 cparasitic c=40f
 
 * wlen wire and the sense timer's gate pair
-Cwire_wlen wlen 0 6f
+XCwire_wlen wlen 0 cparasitic c=6f
 XMwlen_load_n 0 wlen 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
 XMwlen_load_p vdda wlen vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
-* wordline pairs: wire to the far end, and the access gates of 16 cells and 2 ring cells
-* lumped there, 36 nMOS on wl and 36 pMOS on wlb, 0.15/0.2 um each
-Cwire_wl0_near wl0 0 6.5f
-Rwire_wl0 wl0 wl0_far 40
-Cwire_wl0_far wl0_far 0 6.5f
-XMgate_wl0 0 wl0_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb0_near wlb0 0 6.5f
-Rwire_wlb0 wlb0 wlb0_far 40
-Cwire_wlb0_far wlb0_far 0 6.5f
-XMgate_wlb0 vdda wlb0_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl1_near wl1 0 6.5f
-Rwire_wl1 wl1 wl1_far 40
-Cwire_wl1_far wl1_far 0 6.5f
-XMgate_wl1 0 wl1_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb1_near wlb1 0 6.5f
-Rwire_wlb1 wlb1 wlb1_far 40
-Cwire_wlb1_far wlb1_far 0 6.5f
-XMgate_wlb1 vdda wlb1_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl2_near wl2 0 6.5f
-Rwire_wl2 wl2 wl2_far 40
-Cwire_wl2_far wl2_far 0 6.5f
-XMgate_wl2 0 wl2_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb2_near wlb2 0 6.5f
-Rwire_wlb2 wlb2 wlb2_far 40
-Cwire_wlb2_far wlb2_far 0 6.5f
-XMgate_wlb2 vdda wlb2_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl3_near wl3 0 6.5f
-Rwire_wl3 wl3 wl3_far 40
-Cwire_wl3_far wl3_far 0 6.5f
-XMgate_wl3 0 wl3_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb3_near wlb3 0 6.5f
-Rwire_wlb3 wlb3 wlb3_far 40
-Cwire_wlb3_far wlb3_far 0 6.5f
-XMgate_wlb3 vdda wlb3_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl4_near wl4 0 6.5f
-Rwire_wl4 wl4 wl4_far 40
-Cwire_wl4_far wl4_far 0 6.5f
-XMgate_wl4 0 wl4_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb4_near wlb4 0 6.5f
-Rwire_wlb4 wlb4 wlb4_far 40
-Cwire_wlb4_far wlb4_far 0 6.5f
-XMgate_wlb4 vdda wlb4_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl5_near wl5 0 6.5f
-Rwire_wl5 wl5 wl5_far 40
-Cwire_wl5_far wl5_far 0 6.5f
-XMgate_wl5 0 wl5_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb5_near wlb5 0 6.5f
-Rwire_wlb5 wlb5 wlb5_far 40
-Cwire_wlb5_far wlb5_far 0 6.5f
-XMgate_wlb5 vdda wlb5_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl6_near wl6 0 6.5f
-Rwire_wl6 wl6 wl6_far 40
-Cwire_wl6_far wl6_far 0 6.5f
-XMgate_wl6 0 wl6_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb6_near wlb6 0 6.5f
-Rwire_wlb6 wlb6 wlb6_far 40
-Cwire_wlb6_far wlb6_far 0 6.5f
-XMgate_wlb6 vdda wlb6_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl7_near wl7 0 6.5f
-Rwire_wl7 wl7 wl7_far 40
-Cwire_wl7_far wl7_far 0 6.5f
-XMgate_wl7 0 wl7_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb7_near wlb7 0 6.5f
-Rwire_wlb7 wlb7 wlb7_far 40
-Cwire_wlb7_far wlb7_far 0 6.5f
-XMgate_wlb7 vdda wlb7_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl8_near wl8 0 6.5f
-Rwire_wl8 wl8 wl8_far 40
-Cwire_wl8_far wl8_far 0 6.5f
-XMgate_wl8 0 wl8_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb8_near wlb8 0 6.5f
-Rwire_wlb8 wlb8 wlb8_far 40
-Cwire_wlb8_far wlb8_far 0 6.5f
-XMgate_wlb8 vdda wlb8_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl9_near wl9 0 6.5f
-Rwire_wl9 wl9 wl9_far 40
-Cwire_wl9_far wl9_far 0 6.5f
-XMgate_wl9 0 wl9_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb9_near wlb9 0 6.5f
-Rwire_wlb9 wlb9 wlb9_far 40
-Cwire_wlb9_far wlb9_far 0 6.5f
-XMgate_wlb9 vdda wlb9_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl10_near wl10 0 6.5f
-Rwire_wl10 wl10 wl10_far 40
-Cwire_wl10_far wl10_far 0 6.5f
-XMgate_wl10 0 wl10_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb10_near wlb10 0 6.5f
-Rwire_wlb10 wlb10 wlb10_far 40
-Cwire_wlb10_far wlb10_far 0 6.5f
-XMgate_wlb10 vdda wlb10_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl11_near wl11 0 6.5f
-Rwire_wl11 wl11 wl11_far 40
-Cwire_wl11_far wl11_far 0 6.5f
-XMgate_wl11 0 wl11_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb11_near wlb11 0 6.5f
-Rwire_wlb11 wlb11 wlb11_far 40
-Cwire_wlb11_far wlb11_far 0 6.5f
-XMgate_wlb11 vdda wlb11_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl12_near wl12 0 6.5f
-Rwire_wl12 wl12 wl12_far 40
-Cwire_wl12_far wl12_far 0 6.5f
-XMgate_wl12 0 wl12_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb12_near wlb12 0 6.5f
-Rwire_wlb12 wlb12 wlb12_far 40
-Cwire_wlb12_far wlb12_far 0 6.5f
-XMgate_wlb12 vdda wlb12_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl13_near wl13 0 6.5f
-Rwire_wl13 wl13 wl13_far 40
-Cwire_wl13_far wl13_far 0 6.5f
-XMgate_wl13 0 wl13_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb13_near wlb13 0 6.5f
-Rwire_wlb13 wlb13 wlb13_far 40
-Cwire_wlb13_far wlb13_far 0 6.5f
-XMgate_wlb13 vdda wlb13_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl14_near wl14 0 6.5f
-Rwire_wl14 wl14 wl14_far 40
-Cwire_wl14_far wl14_far 0 6.5f
-XMgate_wl14 0 wl14_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb14_near wlb14 0 6.5f
-Rwire_wlb14 wlb14 wlb14_far 40
-Cwire_wlb14_far wlb14_far 0 6.5f
-XMgate_wlb14 vdda wlb14_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wl15_near wl15 0 6.5f
-Rwire_wl15 wl15 wl15_far 40
-Cwire_wl15_far wl15_far 0 6.5f
-XMgate_wl15 0 wl15_far 0 0 sg13_lv_nmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
-Cwire_wlb15_near wlb15 0 6.5f
-Rwire_wlb15 wlb15 wlb15_far 40
-Cwire_wlb15_far wlb15_far 0 6.5f
-XMgate_wlb15 vdda wlb15_far vdda vdda sg13_lv_pmos w=5.4u l=0.2u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+* wordline pairs: the drawn array's wiring (22.8 fF to ground and 10 fF between the pair), and the
+* access gates of 16 cells and 2 ring cells
+* lumped there, 36 nMOS of 0.15/0.13 um on wl and 36 pMOS of 0.15/0.4 um on wlb, as in the cell
+XCwire_wl0_near wl0 0 cparasitic c=11.4f
+XRwire_wl0 wl0 wl0_far Rparasitic r=40
+XCwire_wl0_far wl0_far 0 cparasitic c=11.4f
+XMgate_wl0 0 wl0_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb0_near wlb0 0 cparasitic c=11.4f
+XCpair_wl0_near wl0 wlb0 cparasitic c=5f
+XRwire_wlb0 wlb0 wlb0_far Rparasitic r=40
+XCwire_wlb0_far wlb0_far 0 cparasitic c=11.4f
+XCpair_wl0_far wl0_far wlb0_far cparasitic c=5f
+XMgate_wlb0 vdda wlb0_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl1_near wl1 0 cparasitic c=11.4f
+XRwire_wl1 wl1 wl1_far Rparasitic r=40
+XCwire_wl1_far wl1_far 0 cparasitic c=11.4f
+XMgate_wl1 0 wl1_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb1_near wlb1 0 cparasitic c=11.4f
+XCpair_wl1_near wl1 wlb1 cparasitic c=5f
+XRwire_wlb1 wlb1 wlb1_far Rparasitic r=40
+XCwire_wlb1_far wlb1_far 0 cparasitic c=11.4f
+XCpair_wl1_far wl1_far wlb1_far cparasitic c=5f
+XMgate_wlb1 vdda wlb1_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl2_near wl2 0 cparasitic c=11.4f
+XRwire_wl2 wl2 wl2_far Rparasitic r=40
+XCwire_wl2_far wl2_far 0 cparasitic c=11.4f
+XMgate_wl2 0 wl2_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb2_near wlb2 0 cparasitic c=11.4f
+XCpair_wl2_near wl2 wlb2 cparasitic c=5f
+XRwire_wlb2 wlb2 wlb2_far Rparasitic r=40
+XCwire_wlb2_far wlb2_far 0 cparasitic c=11.4f
+XCpair_wl2_far wl2_far wlb2_far cparasitic c=5f
+XMgate_wlb2 vdda wlb2_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl3_near wl3 0 cparasitic c=11.4f
+XRwire_wl3 wl3 wl3_far Rparasitic r=40
+XCwire_wl3_far wl3_far 0 cparasitic c=11.4f
+XMgate_wl3 0 wl3_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb3_near wlb3 0 cparasitic c=11.4f
+XCpair_wl3_near wl3 wlb3 cparasitic c=5f
+XRwire_wlb3 wlb3 wlb3_far Rparasitic r=40
+XCwire_wlb3_far wlb3_far 0 cparasitic c=11.4f
+XCpair_wl3_far wl3_far wlb3_far cparasitic c=5f
+XMgate_wlb3 vdda wlb3_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl4_near wl4 0 cparasitic c=11.4f
+XRwire_wl4 wl4 wl4_far Rparasitic r=40
+XCwire_wl4_far wl4_far 0 cparasitic c=11.4f
+XMgate_wl4 0 wl4_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb4_near wlb4 0 cparasitic c=11.4f
+XCpair_wl4_near wl4 wlb4 cparasitic c=5f
+XRwire_wlb4 wlb4 wlb4_far Rparasitic r=40
+XCwire_wlb4_far wlb4_far 0 cparasitic c=11.4f
+XCpair_wl4_far wl4_far wlb4_far cparasitic c=5f
+XMgate_wlb4 vdda wlb4_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl5_near wl5 0 cparasitic c=11.4f
+XRwire_wl5 wl5 wl5_far Rparasitic r=40
+XCwire_wl5_far wl5_far 0 cparasitic c=11.4f
+XMgate_wl5 0 wl5_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb5_near wlb5 0 cparasitic c=11.4f
+XCpair_wl5_near wl5 wlb5 cparasitic c=5f
+XRwire_wlb5 wlb5 wlb5_far Rparasitic r=40
+XCwire_wlb5_far wlb5_far 0 cparasitic c=11.4f
+XCpair_wl5_far wl5_far wlb5_far cparasitic c=5f
+XMgate_wlb5 vdda wlb5_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl6_near wl6 0 cparasitic c=11.4f
+XRwire_wl6 wl6 wl6_far Rparasitic r=40
+XCwire_wl6_far wl6_far 0 cparasitic c=11.4f
+XMgate_wl6 0 wl6_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb6_near wlb6 0 cparasitic c=11.4f
+XCpair_wl6_near wl6 wlb6 cparasitic c=5f
+XRwire_wlb6 wlb6 wlb6_far Rparasitic r=40
+XCwire_wlb6_far wlb6_far 0 cparasitic c=11.4f
+XCpair_wl6_far wl6_far wlb6_far cparasitic c=5f
+XMgate_wlb6 vdda wlb6_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl7_near wl7 0 cparasitic c=11.4f
+XRwire_wl7 wl7 wl7_far Rparasitic r=40
+XCwire_wl7_far wl7_far 0 cparasitic c=11.4f
+XMgate_wl7 0 wl7_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb7_near wlb7 0 cparasitic c=11.4f
+XCpair_wl7_near wl7 wlb7 cparasitic c=5f
+XRwire_wlb7 wlb7 wlb7_far Rparasitic r=40
+XCwire_wlb7_far wlb7_far 0 cparasitic c=11.4f
+XCpair_wl7_far wl7_far wlb7_far cparasitic c=5f
+XMgate_wlb7 vdda wlb7_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl8_near wl8 0 cparasitic c=11.4f
+XRwire_wl8 wl8 wl8_far Rparasitic r=40
+XCwire_wl8_far wl8_far 0 cparasitic c=11.4f
+XMgate_wl8 0 wl8_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb8_near wlb8 0 cparasitic c=11.4f
+XCpair_wl8_near wl8 wlb8 cparasitic c=5f
+XRwire_wlb8 wlb8 wlb8_far Rparasitic r=40
+XCwire_wlb8_far wlb8_far 0 cparasitic c=11.4f
+XCpair_wl8_far wl8_far wlb8_far cparasitic c=5f
+XMgate_wlb8 vdda wlb8_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl9_near wl9 0 cparasitic c=11.4f
+XRwire_wl9 wl9 wl9_far Rparasitic r=40
+XCwire_wl9_far wl9_far 0 cparasitic c=11.4f
+XMgate_wl9 0 wl9_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb9_near wlb9 0 cparasitic c=11.4f
+XCpair_wl9_near wl9 wlb9 cparasitic c=5f
+XRwire_wlb9 wlb9 wlb9_far Rparasitic r=40
+XCwire_wlb9_far wlb9_far 0 cparasitic c=11.4f
+XCpair_wl9_far wl9_far wlb9_far cparasitic c=5f
+XMgate_wlb9 vdda wlb9_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl10_near wl10 0 cparasitic c=11.4f
+XRwire_wl10 wl10 wl10_far Rparasitic r=40
+XCwire_wl10_far wl10_far 0 cparasitic c=11.4f
+XMgate_wl10 0 wl10_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb10_near wlb10 0 cparasitic c=11.4f
+XCpair_wl10_near wl10 wlb10 cparasitic c=5f
+XRwire_wlb10 wlb10 wlb10_far Rparasitic r=40
+XCwire_wlb10_far wlb10_far 0 cparasitic c=11.4f
+XCpair_wl10_far wl10_far wlb10_far cparasitic c=5f
+XMgate_wlb10 vdda wlb10_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl11_near wl11 0 cparasitic c=11.4f
+XRwire_wl11 wl11 wl11_far Rparasitic r=40
+XCwire_wl11_far wl11_far 0 cparasitic c=11.4f
+XMgate_wl11 0 wl11_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb11_near wlb11 0 cparasitic c=11.4f
+XCpair_wl11_near wl11 wlb11 cparasitic c=5f
+XRwire_wlb11 wlb11 wlb11_far Rparasitic r=40
+XCwire_wlb11_far wlb11_far 0 cparasitic c=11.4f
+XCpair_wl11_far wl11_far wlb11_far cparasitic c=5f
+XMgate_wlb11 vdda wlb11_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl12_near wl12 0 cparasitic c=11.4f
+XRwire_wl12 wl12 wl12_far Rparasitic r=40
+XCwire_wl12_far wl12_far 0 cparasitic c=11.4f
+XMgate_wl12 0 wl12_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb12_near wlb12 0 cparasitic c=11.4f
+XCpair_wl12_near wl12 wlb12 cparasitic c=5f
+XRwire_wlb12 wlb12 wlb12_far Rparasitic r=40
+XCwire_wlb12_far wlb12_far 0 cparasitic c=11.4f
+XCpair_wl12_far wl12_far wlb12_far cparasitic c=5f
+XMgate_wlb12 vdda wlb12_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl13_near wl13 0 cparasitic c=11.4f
+XRwire_wl13 wl13 wl13_far Rparasitic r=40
+XCwire_wl13_far wl13_far 0 cparasitic c=11.4f
+XMgate_wl13 0 wl13_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb13_near wlb13 0 cparasitic c=11.4f
+XCpair_wl13_near wl13 wlb13 cparasitic c=5f
+XRwire_wlb13 wlb13 wlb13_far Rparasitic r=40
+XCwire_wlb13_far wlb13_far 0 cparasitic c=11.4f
+XCpair_wl13_far wl13_far wlb13_far cparasitic c=5f
+XMgate_wlb13 vdda wlb13_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl14_near wl14 0 cparasitic c=11.4f
+XRwire_wl14 wl14 wl14_far Rparasitic r=40
+XCwire_wl14_far wl14_far 0 cparasitic c=11.4f
+XMgate_wl14 0 wl14_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb14_near wlb14 0 cparasitic c=11.4f
+XCpair_wl14_near wl14 wlb14 cparasitic c=5f
+XRwire_wlb14 wlb14 wlb14_far Rparasitic r=40
+XCwire_wlb14_far wlb14_far 0 cparasitic c=11.4f
+XCpair_wl14_far wl14_far wlb14_far cparasitic c=5f
+XMgate_wlb14 vdda wlb14_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wl15_near wl15 0 cparasitic c=11.4f
+XRwire_wl15 wl15 wl15_far Rparasitic r=40
+XCwire_wl15_far wl15_far 0 cparasitic c=11.4f
+XMgate_wl15 0 wl15_far 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
+XCwire_wlb15_near wlb15 0 cparasitic c=11.4f
+XCpair_wl15_near wl15 wlb15 cparasitic c=5f
+XRwire_wlb15 wlb15 wlb15_far Rparasitic r=40
+XCwire_wlb15_far wlb15_far 0 cparasitic c=11.4f
+XCpair_wl15_far wl15_far wlb15_far cparasitic c=5f
+XMgate_wlb15 vdda wlb15_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u
 
 .control
 set num_threads=1

@@ -10,6 +10,7 @@ from poisebank import schedule  # noqa: E402
 from spice.gen_tg8t_array import ring_sites  # noqa: E402
 
 HERE = Path(__file__).parent
+SEQUENCER = HERE.parent / "build" / "seq" / "poisebank_seq.spice"
 SOURCE_OHMS = 200
 HIGH = "{vdd_logic}"
 
@@ -70,7 +71,7 @@ def cell_levels(prefix, rows, ring_word):
 
     def put(instance, bit):
         high, low = ("'vdd'", "0") if bit else ("0", "'vdd'")
-        out.append(f".ic v({prefix}.x{instance}.q)={high} v({prefix}.x{instance}.qb)={low}")
+        out.append(f".ic v({prefix}.x{instance}_q)={high} v({prefix}.x{instance}_qb)={low}")
 
     for row, word in rows.items():
         for column in range(schedule.BITS):
@@ -80,8 +81,42 @@ def cell_levels(prefix, rows, ring_word):
     return out
 
 
-def latch_levels(prefix):
-    return [f".ic v({prefix}.xlatch{column}.state)=0 v({prefix}.xlatch{column}.state_n)='vdd'" for column in range(schedule.BITS)]
+def latch_levels(prefix, word):
+    """Output latches holding word, which each bench sets to the inverse of its first read so that every Q bit must move."""
+    out = []
+    for column in range(schedule.BITS):
+        high, low = ("'vdd'", "0") if word >> column & 1 else ("0", "'vdd'")
+        out.append(f".ic v({prefix}.xlatch{column}.state)={high} v({prefix}.xlatch{column}.state_n)={low}")
+    return out
+
+
+def flops():
+    """(instance, Q net, clock net) of every flip-flop of the synthesised sequencer."""
+    found = []
+    for line in SEQUENCER.read_text().splitlines():
+        words = line.split()
+        if words and words[-1].startswith("sg13g2_dfrbpq"):
+            found.append((words[0].lower(), words[1], words[2]))
+    if not found:
+        raise SystemExit(f"{SEQUENCER} holds no flip-flop; run make seq first")
+    return found
+
+
+def flop_levels(prefix, high_nets):
+    """.ic lines for the storage loops of every sequencer flop, 1 for the Q nets in high_nets and 0 for the rest.
+
+    The kit's dfrbpq holds Q on net5 (with net2 and net1 its inverse) in the slave and on net4 (net6
+    its inverse) in the master. A flop on the main clock has its slave latched while CLK is low at the
+    start, and the negedge flop its master, so both latches are set alike.
+    """
+    out = []
+    for instance, q_net, clock in flops():
+        high, low = ("'vdd_logic'", "0") if q_net in high_nets else ("0", "'vdd_logic'")
+        node = f"{prefix}.{instance}"
+        out.append(f".ic v({node}.net5)={high} v({node}.net2)={low} v({node}.net1)={low}")
+        if clock != "clk":
+            out.append(f".ic v({node}.net4)={high} v({node}.net6)={low}")
+    return out
 
 
 def write(name, lines):
@@ -90,7 +125,7 @@ def write(name, lines):
 
 
 def storage_saves(prefix):
-    nodes = [f"v({prefix}.xr{row}c{column}.{node})" for row in range(schedule.WORDS) for column in range(schedule.BITS) for node in ("q", "qb")]
+    nodes = [f"v({prefix}.xr{row}c{column}_{node})" for row in range(schedule.WORDS) for column in range(schedule.BITS) for node in ("q", "qb")]
     return [".save " + " ".join(nodes[start:start + 8]) for start in range(0, len(nodes), 8)]
 
 
@@ -103,11 +138,23 @@ def q_load():
     return out
 
 
-def whole_macro(name, accesses, rows, ring_word, reset=None):
+def whole_macro(name, accesses, rows, ring_word, reset=None, preset=False):
+    """A whole-macro stimulus. With preset, RST_N is high from the start and the synchroniser is set by .ic."""
     stop = schedule.stop_time(accesses)
+    if preset:
+        reset, running = reset or [(0, 1)], {"release_first", "run"}
+    else:
+        running = set()
+    contents = dict(rows)
+    for access in accesses:
+        if not access.write:
+            first_word = contents[access.row]
+            break
+        contents[access.row] = access.data
     lines = [f".param tstop={nanoseconds(stop)}", "", "* clock and inputs"] + clock(stop) + inputs(accesses, stop, reset)
     lines += ["", "* output load"] + q_load()
-    lines += ["", "* initial state"] + cell_levels("xdut.xcore.xarray", rows, ring_word) + latch_levels("xdut.xcore")
+    lines += ["", "* initial state"] + cell_levels("xdut.xcore.xarray", rows, ring_word)
+    lines += latch_levels("xdut.xcore", first_word ^ 0xFFFF) + flop_levels("xdut.xseq", running)
     lines += ["", "* saved nodes"] + [".save v(clk) " + " ".join(f"v(q{bit})" for bit in range(schedule.BITS))]
     lines += storage_saves("xdut.xcore.xarray")
     write(name, lines)
@@ -117,6 +164,9 @@ def sense_column():
     """One column reading row 15 through its own periphery, for the split at sense enable."""
     rows = range(schedule.WORDS)
     lines = [
+        "* KLU gives the same split as the sparse solver at reltol 1e-4, in three quarters of the time",
+        ".options method=gear reltol=1e-4 klu",
+        "",
         "* act for one read, through the sequencer's output impedance",
         "Vcolumn_act act_source 0 pwl(0 0 0.5n 0 0.6n {vdd} 8.5n {vdd} 8.6n 0)",
         f"Rcolumn_act act_source act {SOURCE_OHMS}",
@@ -148,11 +198,12 @@ def sense_column():
         "xcapture capture capture_n 0 q vdda vdda 0 sg13g2_dfrbp_1",
         "",
         "* wires",
-        "XCwire_bl bl 0 cparasitic c=10f",
-        "XCwire_blb blb 0 cparasitic c=10f",
-        "XCwire_wl wl15 0 cparasitic c=13f",
-        "XCwire_wlb wlb15 0 cparasitic c=13f",
-        "XCwire_dwl dwl 0 cparasitic c=13f",
+        "* the array's wiring as the extraction of the drawn array gives it (20.5 fF a bitline, 32.8 fF a wordline)",
+        "XCwire_bl bl 0 cparasitic c=20.5f",
+        "XCwire_blb blb 0 cparasitic c=20.5f",
+        "XCwire_wl wl15 0 cparasitic c=32.8f",
+        "XCwire_wlb wlb15 0 cparasitic c=32.8f",
+        "XCwire_dwl dwl 0 cparasitic c=32.8f",
         "XCwire_sae sae 0 cparasitic c=14f",
         "XCwire_pre pre_n 0 cparasitic c=14f",
         "XCwire_wen wen 0 cparasitic c=14f",
@@ -171,7 +222,6 @@ def sense_column():
         one = name != "xr15"
         lines.append(f".ic v({name}.q)={high if one else low} v({name}.qb)={low if one else high}")
     lines.append(".ic v(xlatch.state)='vdd' v(xlatch.state_n)=0")
-    lines += ["", "* saved nodes", ".save v(act) v(bl) v(blb) v(sae) v(q) " + " ".join(f"v(xr{row}.q)" for row in rows)]
     write("sense_column.sp", lines)
 
 
@@ -182,13 +232,13 @@ def main():
     whole_macro("checkerboard_stim.sp", schedule.checkerboard(), inverse, ring)
 
     preset = schedule.critical_path_preset()
-    whole_macro("critical_path_stim.sp", schedule.critical_path(), preset, ring)
+    whole_macro("critical_path_stim.sp", schedule.critical_path(), preset, ring, preset=True)
 
-    whole_macro("power_stim.sp", schedule.power(), schedule.power_preset(), ring)
+    whole_macro("power_stim.sp", schedule.power(), schedule.power_preset(), ring, preset=True)
 
     rows, _ = schedule.reset_case_preset()
     reset = schedule.reset_case_reset()
-    whole_macro("reset_access_stim.sp", schedule.reset_case(), rows, ring, reset)
+    whole_macro("reset_access_stim.sp", schedule.reset_case(), rows, ring, reset, preset=True)
 
     sense_column()
     write("leakage_ic.sp", cell_levels("xarray", schedule.power_preset(), ring))

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each
 finding below is a case that fails on the plan as first written, with the fix taken and the test or run
-that now covers it. Rows 11 and 12 come from a second reading of the plan and the specification.
+that now covers it. Rows 11 and 12 come from a second reading of the plan and the specification, and
+rows 13 to 20 from the review of the first landing, which read its code and reran its benches.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +31,8 @@ that now covers it. Rows 11 and 12 come from a second reading of the plan and th
      - The dwl row's access devices go to vddc on the bl side and to vss on the blb side, never to a
        bitline, so that a dwl pulse draws no read current.
      - checkerboard presets every ring cell to the inverse of row 0, so a ring or dwl cell that reached
-       a column would show as bit errors. LVS of the drawn array is not built yet.
+       a column would show as bit errors. LVS of the drawn array (signoff/tg8t_array.toml) matches the
+       schematic, in which every dwl cell's access devices go to vddc and vss.
    * - 3
      - critical_path had no sure Q edge. A write then a read of the critical cell can read back what Q
        already holds, and a bit with no crossing drops out of the worst pick.
@@ -65,8 +67,8 @@ that now covers it. Rows 11 and 12 come from a second reading of the plan and th
      - serious
      - RST_N clears only the act flops asynchronously, through a two-flop release synchroniser. The
        address, write and data registers clear synchronously, and wlen falls with act at once.
-     - reset_access bench (``make reset-check``): row 0 reads its pattern after the reset, and WL0's peak
-       is printed as a share of VDDA.
+     - reset_access bench, judged at all five corners by the rows reset_row0_kept (16 bits) and
+       reset_wl0_quiet (WL0 under 10% of VDDA).
    * - 8
      - The leakage budget left out the dummy ring, 68 of the 324 cells.
      - serious
@@ -106,3 +108,74 @@ that now covers it. Rows 11 and 12 come from a second reading of the plan and th
      - checkerboard writes row 0 on exactly the third edge over a preset inverse, so a dropped access
        shows as 16 bit errors. The logic bench must check the same edge. It is not built yet and stands
        in signoff/pending.
+   * - 13
+     - Post scripts without tests. critical_path, checkerboard, leakage, power and sense had no test,
+       and 18 of 38 small mutations of the measurement code passed every test (the smallest Q delay
+       picked, access_ns, leakage or power halved, the split doubled or taken at the wrong sae edge,
+       any defined level counted as right, Q sampled 0.5 ns after launch).
+     - serious
+     - Each post has a known-answer test on raw files typed out by tests/cases/make_cases.py from a
+       behavioural run of the schedule, with its missing, cut-short and garbled inputs. The worst-case
+       picker is tried on unequal samples in every order, and the raw reader on a NaN and a negative
+       trace.
+     - tests/test_checkerboard.py, test_critical_path.py, test_leakage.py, test_power.py,
+       test_reset_access.py, test_sense.py, test_worst.py, test_raw.py. All 43 mutations tried on a
+       scratch copy, the six above among them, fail at least one test.
+   * - 14
+     - The power figure passed from a run that did nothing. The post checked only the preset cells,
+       so a sequencer that accepted no access still gave a low power, and the checkerboard's latches
+       started at 0, which row 0's even bits expect.
+     - serious
+     - The power post checks each read's Q word against the row it read and each written row's
+       cells at the end of the run. Every whole-macro bench presets its output latches to the inverse
+       of the word its first read expects, so every Q bit must move.
+     - tests/test_power.py, with runs that write nothing and accept nothing. power prints
+       words_checked and bits_checked.
+   * - 15
+     - Benches that guard findings 7 and 10 judged nothing. reset_access only printed, decoder_path and
+       wl_skew had no bound and ran at tt only, decoder_path loaded WLB with 0.15/0.2 um pMOS where the
+       cell's access pMOS is 0.15/0.4 um, wl_skew loaded the pair with plain capacitors (12.1 ps at tt
+       against 16.3 ps for a real row), and the nets from the sequencer to the core had no wire load.
+     - serious
+     - Rows of the project's own at all five corners: reset_row0_kept, reset_wl0_quiet,
+       precharge_off_before_wordline (at least 50 ps), precharge_on_after_wordline (above 0 ps),
+       wordline_pair_skew (at most 30 ps) and wordline_far_slew (at most 100 ps). decoder_path's
+       lumped gates have the cell's lengths, wl_skew drives a row of 16 cells and two ring sites on a
+       split Metal1 wire, and act, wr, ra and wd carry 6 to 12 fF of wire each.
+     - ``signoff run`` on signoff/poisebank.toml.
+   * - 16
+     - The cell sizing script repeated the sign-off. It wrote its own corner and mismatch header, ran
+       ngspice, computed mean minus 3 sigma and kept a second copy of the cell.
+     - minor
+     - cell_sizing is a command bench that takes the cell from signoff's netlist, sets each
+       candidate's sizes in its run folder and prints their figures; the statistics are signoff's.
+     - ``make sizing``; doc/cell_sizing.rst.
+   * - 17
+     - Read SNM is not worst at ss for this cell, whose pMOS access disturbs the read: over 30
+       samples at 85 C mean minus 3 sigma was 146 mV at sf_cold against 164 mV at ss_cold.
+     - serious
+     - read_snm is judged at every corner and both temperature ends (rows read_snm_tt,
+       read_snm_sf_cold, read_snm_fs_hot, read_snm_ff_hot beside the locked ss_cold row), and
+       read_snm and write_margin print each lobe and each side apart.
+     - ``signoff run`` on signoff/poisebank.toml; doc/cell_sizing.rst.
+   * - 18
+     - Figures without their runs. The README's sense figures predated the last staircase change, and
+       no committed record held the figures at the other corners.
+     - minor
+     - ``make signoff`` keeps each configuration's table, and ``make results`` writes them with the
+       revision into doc/results.md, to which the README points.
+     - doc/results.md.
+   * - 19
+     - ``make`` failed on a fresh machine until the Python packages were installed by a third command.
+     - minor
+     - ``make`` and ``make test`` install requirements.txt themselves, once a checkout.
+     - .ci/run in a clean clone with an empty HOME.
+   * - 20
+     - CI did not fit two cores. A whole run took 431 CPU minutes, 275 of them in the sense bench,
+       whose 650-device column was simulated through the whole 96 ns staircase.
+     - serious
+     - The column read and the staircases run as three short simulations of one sample; the
+       whole-macro benches other than checkerboard preset the synchroniser and start on the first
+       edge; the cell benches sweep coarsely.
+     - doc/cpu_budget.rst, from a whole run.
+

@@ -11,6 +11,10 @@ RESET_RELEASE = 15e-9   # RST_N rises here, between edges 0 and 1
 FIRST_ACCESS = 3        # the release synchroniser lets the third rising edge after RST_N rises through
 EDGE_TIME = 100e-12
 
+# critical_path and power start with the synchroniser preset by .ic and RST_N high, since reset has
+# its own bench, so their first access is on the first edge
+PRESET_FIRST_ACCESS = 0
+
 
 @dataclass(frozen=True)
 class Access:
@@ -62,7 +66,7 @@ def critical_path_preset():
 
 def critical_path():
     """Read row 0, read row 15, write its inverse, read row 1, read row 15: both reads of row 15 move every Q bit."""
-    edge = FIRST_ACCESS
+    edge = PRESET_FIRST_ACCESS
     return [
         Access(edge, False, 0),
         Access(edge + 1, False, CRITICAL_ROW),
@@ -73,13 +77,16 @@ def critical_path():
 
 
 def power():
-    """Eight alternating writes and reads of changing data to rows spread over the array."""
-    accesses, edge = [], FIRST_ACCESS
+    """Eight alternating writes and reads of changing data to rows spread over the array.
+
+    Every other read returns the word just written, so the run reads fresh data as well as preset data.
+    """
+    accesses, edge = [], PRESET_FIRST_ACCESS
     for index in range(4):
         row = (5 * index + 2) % WORDS
         data = (0x3C5A * (index + 1)) & 0xFFFF
         accesses.append(Access(edge, True, row, data))
-        accesses.append(Access(edge + 1, False, (row + 7) % WORDS))
+        accesses.append(Access(edge + 1, False, row if index % 2 else (row + 7) % WORDS))
         edge += 2
     return accesses
 
@@ -100,12 +107,17 @@ def reset_case_preset():
 
 def reset_case():
     """A read of row 15 cut short by reset, then reads of row 0 and row 15 once the synchroniser lets go."""
-    return [Access(FIRST_ACCESS, False, CRITICAL_ROW), Access(8, False, 0), Access(9, False, CRITICAL_ROW)]
+    start = PRESET_FIRST_ACCESS
+    return [Access(start, False, CRITICAL_ROW), Access(start + 5, False, 0), Access(start + 6, False, CRITICAL_ROW)]
 
 
 def reset_case_reset():
-    """RST_N as (time, level): released at the start, asserted 1 ns into the read of row 15, released after edge 5."""
-    return [(0, 0), (RESET_RELEASE, 1), (edge_time(FIRST_ACCESS) + 1e-9, 0), (edge_time(5) + 5e-9, 1)]
+    """RST_N as (time, level): high from the start, asserted 1 ns into the read of row 15, released after two more edges.
+
+    The release falls between edges start + 2 and start + 3, so the synchroniser lets edge start + 5 through.
+    """
+    start = PRESET_FIRST_ACCESS
+    return [(0, 1), (edge_time(start) + 1e-9, 0), (edge_time(start + 2) + 5e-9, 1)]
 
 
 def stop_time(accesses):

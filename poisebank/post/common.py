@@ -28,7 +28,7 @@ def supply():
 
 
 def storage_names(prefix="xdut.xcore.xarray"):
-    return [(f"v({prefix}.xr{row}c{column}.q)", f"v({prefix}.xr{row}c{column}.qb)")
+    return [(f"v({prefix}.xr{row}c{column}_q)", f"v({prefix}.xr{row}c{column}_qb)")
             for row in range(schedule.WORDS) for column in range(schedule.BITS)]
 
 

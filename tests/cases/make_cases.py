@@ -8,6 +8,10 @@ from pathlib import Path
 import numpy as np
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parents[1]))
+
+from poisebank import schedule  # noqa: E402
+
 MARK = "Written by tests/cases/make_cases.py"
 VDD = 1.2
 
@@ -19,7 +23,7 @@ RAMP_STOP = 42e-9
 def tidy(name, values):
     """Values rounded to nine digits, and voltages to the nanovolt, so no file hangs on the last bit of a float."""
     values = np.asarray(values, dtype=float)
-    if name != "time":
+    if name != "time" and not name.startswith("i("):
         values = np.round(values, 9) + 0.0
     return np.array([float(f"{value:.9g}") for value in values])
 
@@ -49,7 +53,9 @@ def raw_header(note, plot, traces, points):
     lines = [f"Title: {MARK}: {note}", "Date: Thu Jan  1 00:00:00  1970", "Command: ngspice-45",
              f"Plotname: {plot}", "Flags: real", f"No. Variables: {len(traces)}", f"No. Points: {points}",
              "Variables:"]
-    lines += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(traces)]
+    for index, name in enumerate(traces):
+        kind = "time" if name == "time" else "current" if name.startswith("i(") else "voltage"
+        lines.append(f"\t{index}\t{name}\t{kind}")
     return lines
 
 
@@ -88,6 +94,10 @@ def raw_cases(folder):
     binary = binary_raw("raw reader case, cut off in its second point", "Transient Analysis", traces)
     put(folder, "raw_binary_cut_short.raw", binary[: binary.index(b"Binary:\n") + len("Binary:\n") + 3 * 8 + 5])
     put(folder, "raw_garbled.raw", f"{MARK}: this is not a raw file\n" + "0 1 2 3\n" * 5)
+    put(folder, "raw_negative.raw", binary_raw("v(bl) undershoots to -35 mV", "Transient Analysis",
+                                               {**traces, "v(bl)": [1.2, -0.035, 0.0]}))
+    put(folder, "raw_nan.raw", binary_raw("v(blb) holds a nan", "Transient Analysis",
+                                          {**traces, "v(blb)": [1.1, float("nan"), 0.25]}))
 
 
 # Butterflies
@@ -310,10 +320,429 @@ def worst_cases(folder):
     put(folder, "worst_samples.json", "{\n" + ",\n".join(members) + "\n}\n")
 
 
+# Whole-macro runs
+
+# A behavioural macro: every trace is piecewise linear, so the raw file holds only its knees. Q
+# starts between the rails because it is undefined until the first read.
+Q_DELAY = 1.5e-9
+Q_RAMP = 0.2e-9
+CELL_DELAY = 2e-9
+WORDLINE_RISE = 0.8e-9
+
+
+class MacroRun:
+    def __init__(self, stop, prefix="xdut.xcore.xarray"):
+        self.stop = stop
+        self.prefix = prefix
+        self.start = {}
+        self.changes = {}
+
+    def trace(self, name, level):
+        self.start[name] = level
+        self.changes[name] = []
+
+    def move(self, name, time, level, ramp):
+        self.changes[name].append((time, level, ramp))
+
+    def pulse(self, name, rise, fall, high, ramp=0.1e-9):
+        low = self.start[name]
+        self.move(name, rise, high, ramp)
+        self.move(name, fall, low, ramp)
+
+    def cells(self, rows, unresolved=()):
+        for row in range(16):
+            for column in range(16):
+                bit = rows[row] >> column & 1
+                level = 0.5 * VDD if (row, column) in unresolved else VDD * bit
+                self.trace(f"v({self.prefix}.xr{row}c{column}_q)", level)
+                self.trace(f"v({self.prefix}.xr{row}c{column}_qb)", VDD - level)
+
+    def write_row(self, row, word, time):
+        for column in range(16):
+            bit = word >> column & 1
+            self.move(f"v({self.prefix}.xr{row}c{column}_q)", time, VDD * bit, Q_RAMP)
+            self.move(f"v({self.prefix}.xr{row}c{column}_qb)", time, VDD * (1 - bit), Q_RAMP)
+
+    def traces(self, knees=()):
+        """Every trace on one time grid, made of the knees of all traces and the extra knees given."""
+        knots = {}
+        for name, level in self.start.items():
+            times, levels = [0.0], [level]
+            for time, new, ramp in sorted(self.changes[name]):
+                times += [time, time + ramp]
+                levels += [levels[-1], new]
+            knots[name] = (times + [self.stop], levels + [levels[-1]])
+        grid = np.unique(np.round([*knees, *(time for times, _ in knots.values() for time in times)], 15))
+        grid = grid[grid <= round(self.stop, 15)]
+        return {"time": grid, **{name: np.interp(grid, *knots[name]) for name in knots}}
+
+
+def macro_run(accesses, preset, stop=None, q_delay=None, q_level=None, accepted=None, cell_word=None,
+              unresolved=(), wordlines=(), prefix="xdut.xcore.xarray"):
+    """Traces of a macro that runs accesses on the rows in preset.
+
+    q_delay(read, bit) sets when each Q bit starts to move after CLK starts to rise, q_level(read, bit, volts)
+    may change the level it moves to, accepted(access) may drop an access, and cell_word(access) may
+    change the word that a write leaves in its row.
+    """
+    stop = stop or schedule.stop_time(accesses)
+    run = MacroRun(stop, prefix)
+    run.cells(preset, unresolved)
+    run.trace("v(clk)", 0.0)
+    edge = 0
+    while schedule.edge_time(edge) < stop:
+        run.pulse("v(clk)", schedule.edge_time(edge), schedule.edge_time(edge) + schedule.PERIOD / 2, VDD)
+        edge += 1
+    for name in ["v(xdut.act)", "v(xdut.xcore.sae)", *(f"v(xdut.xcore.wl{row})" for row in wordlines)]:
+        run.trace(name, 0.0)
+    for bit in range(16):
+        run.trace(f"v(q{bit})", 0.5 * VDD)
+
+    rows, read = dict(preset), 0
+    for entry in accesses:
+        if accepted and not accepted(entry):
+            continue
+        launch = schedule.edge_time(entry.edge)
+        fall = launch + schedule.PERIOD / 2
+        run.pulse("v(xdut.act)", launch + 0.3e-9, fall + 0.3e-9, VDD)
+        if entry.row in wordlines:
+            run.pulse(f"v(xdut.xcore.wl{entry.row})", launch + WORDLINE_RISE, fall + 0.5e-9, VDD)
+        if entry.write:
+            rows[entry.row] = cell_word(entry) if cell_word else entry.data
+            run.write_row(entry.row, rows[entry.row], launch + CELL_DELAY)
+            continue
+        run.pulse("v(xdut.xcore.sae)", launch + 1.0e-9, fall + 0.6e-9, VDD)
+        for bit in range(16):
+            level = VDD * (rows[entry.row] >> bit & 1)
+            level = q_level(read, bit, level) if q_level else level
+            delay = q_delay(read, bit) if q_delay else Q_DELAY
+            run.move(f"v(q{bit})", launch + delay, level, Q_RAMP)
+        read += 1
+    return run
+
+
+def cut_short(content):
+    """A binary raw file that ends a little past the middle of its values."""
+    start = content.index(b"Binary:\n") + len(b"Binary:\n")
+    return content[:start + (len(content) - start) // 2 + 5]
+
+
+def macro_case(folder, name, note, traces):
+    put(folder, name, binary_raw(note, "Transient Analysis", traces))
+
+
+def without(traces, name):
+    return {key: value for key, value in traces.items() if key != name}
+
+
+def stopped_at(traces, time):
+    keep = traces["time"] <= time
+    return {name: values[keep] for name, values in traces.items()}
+
+
+def checkerboard_cases(folder):
+    accesses = schedule.checkerboard()
+    inverse = {row: schedule.checkerboard_word(row, inverse=True) for row in range(16)}
+    reads = [entry for entry in accesses if not entry.write]
+
+    def case(name, note, **options):
+        traces = macro_run(accesses, inverse, **options).traces()
+        macro_case(folder, name, note, traces)
+        return traces
+
+    right = case("checkerboard_right.raw", "every read right, Q 1.5 ns after CLK")
+    # read 22 is row 6 of the inverse pass and read 9 is row 9 of the first
+    case("checkerboard_wrong_bit.raw", "bit 11 of the inverse read of row 6 wrong",
+         q_level=lambda read, bit, level: VDD - level if (read, bit) == (22, 11) else level)
+    case("checkerboard_mid_rail.raw", "bit 2 of the first read of row 9 stops at half the supply",
+         q_level=lambda read, bit, level: 0.5 * VDD if (read, bit) == (9, 2) else level)
+    case("checkerboard_slow_q.raw", "every read right, Q 18.5 ns after CLK", q_delay=lambda read, bit: 18.5e-9)
+    case("checkerboard_late_q.raw", "Q 20.3 ns after CLK, after the next rising edge",
+         q_delay=lambda read, bit: 20.3e-9)
+    case("checkerboard_no_writes.raw", "no write accepted", accepted=lambda entry: not entry.write)
+    case("checkerboard_unresolved.raw", "cell r4c9 between the rails, and the first write of row 4 dropped",
+         unresolved={(4, 9)}, accepted=lambda entry: entry != accesses[4])
+
+    last_read = schedule.edge_time(reads[-1].edge)
+    macro_case(folder, "checkerboard_stops_early.raw", "the run stops in the last read", stopped_at(right, last_read))
+    macro_case(folder, "checkerboard_no_q7.raw", "v(q7) not saved", without(right, "v(q7)"))
+    put(folder, "checkerboard_cut_short.raw", cut_short(binary_raw("cut short", "Transient Analysis", right)))
+
+
+# worst Q edge of the known critical-path runs, from the delays below: 90% or 10% is reached 0.18 ns
+# into a 0.2 ns ramp, and CLK crosses 50% 0.05 ns after it starts to rise
+def critical_delay(worst_read):
+    def delay(read, bit):
+        if read in (0, 2):
+            return 2.5e-9
+        first, second = (1.2e-9 + 0.013e-9 * (5 * bit % 16)), (1.1e-9 + 0.011e-9 * ((3 * bit + 7) % 16))
+        if worst_read == 2:
+            first, second = second, first
+        return first if read == 1 else second
+    return delay
+
+
+def critical_path_cases(folder):
+    accesses = schedule.critical_path()
+
+    def case(name, note, run=None, **options):
+        run = run or macro_run(accesses, schedule.critical_path_preset(), wordlines=(15,), **options)
+        traces = run.traces()
+        macro_case(folder, name, note, traces)
+        return traces
+
+    right = case("critical_path_worst_first.raw", "worst edge q3 of the first read of row 15, 1.525 ns",
+                 q_delay=critical_delay(1))
+    case("critical_path_worst_second.raw", "worst edge q3 of the second read of row 15, 1.525 ns",
+         q_delay=critical_delay(2))
+
+    run = macro_run(accesses, schedule.critical_path_preset(), wordlines=(15,), q_delay=critical_delay(1))
+    write = schedule.edge_time(accesses[2].edge)
+    run.move("v(q4)", write + 3e-9, 0.7 * VDD, 0.1e-9)
+    run.move("v(q4)", write + 3.5e-9, VDD, 0.1e-9)
+    case("critical_path_q_moves.raw", "q4 dips by 30% of the supply during the write", run=run)
+    case("critical_path_silent_bit.raw", "q12 holds through the second read of row 15",
+         q_delay=critical_delay(1), q_level=lambda read, bit, level: VDD - level if (read, bit) == (3, 12) else level)
+    case("critical_path_no_write.raw", "the write is dropped, so the second read of row 15 moves no bit",
+         q_delay=critical_delay(1), accepted=lambda entry: not entry.write)
+    macro_case(folder, "critical_path_stops_early.raw", "the run stops 5 ns into the second read of row 15",
+               stopped_at(right, schedule.edge_time(accesses[-1].edge) + 5e-9))
+    macro_case(folder, "critical_path_no_sae.raw", "sae not saved", without(right, "v(xdut.xcore.sae)"))
+    put(folder, "critical_path_cut_short.raw", cut_short(binary_raw("cut short", "Transient Analysis", right)))
+
+
+POWER_SPIKE = schedule.edge_time(schedule.power()[0].edge) - 5e-9
+
+
+def power_current(accesses, time):
+    """VDDA source current: 50 uA, a 3 mA triangle at each write and 1 mA at each read, 0.4 ns wide.
+
+    A 5 mA triangle 5 ns before the first access lies outside the window.
+    """
+    current = np.full_like(time, -50e-6)
+    for entry in accesses:
+        peak = 3e-3 if entry.write else 1e-3
+        middle = schedule.edge_time(entry.edge) + 0.4e-9
+        current -= peak * np.clip(1 - np.abs(time - middle) / 0.2e-9, 0, None)
+    current -= 5e-3 * np.clip(1 - np.abs(time - POWER_SPIKE) / 0.2e-9, 0, None)
+    return current
+
+
+def power_cases(folder):
+    accesses = schedule.power()
+    preset = schedule.power_preset()
+
+    def case(name, note, **options):
+        accepted = [entry for entry in accesses if options.get("accepted", bool)(entry)]
+        middles = [schedule.edge_time(entry.edge) + 0.4e-9 for entry in accesses] + [POWER_SPIKE]
+        traces = macro_run(accesses, preset, **options).traces([time + step for time in middles
+                                                                 for step in (-0.2e-9, 0, 0.2e-9)])
+        traces["i(vdda)"] = power_current(accepted, traces["time"])
+        macro_case(folder, name, note, traces)
+        return traces
+
+    right = case("power_right.raw", "every read and write right, 84 uW")
+    case("power_wrong_read.raw", "bit 6 of the third read wrong",
+         q_level=lambda read, bit, level: VDD - level if (read, bit) == (2, 6) else level)
+    case("power_wrong_cell.raw", "the write to row 7 leaves bit 4 wrong",
+         cell_word=lambda entry: entry.data ^ 0x10 if entry.row == 7 else entry.data)
+    case("power_no_writes.raw", "no write accepted", accepted=lambda entry: not entry.write)
+    case("power_nothing.raw", "no access accepted", accepted=lambda entry: False)
+
+    macro_case(folder, "power_stops_early.raw", "the run stops in the last read",
+               stopped_at(right, schedule.edge_time(accesses[-1].edge) + 5e-9))
+    macro_case(folder, "power_no_q3.raw", "v(q3) not saved", without(right, "v(q3)"))
+    put(folder, "power_cut_short.raw", cut_short(binary_raw("cut short", "Transient Analysis", right)))
+
+
+def reset_access_cases(folder):
+    accesses = schedule.reset_case()
+    rows, _ = schedule.reset_case_preset()
+    reset_at = schedule.reset_case_reset()[2][0]
+
+    def case(name, note, blip=0.03, **options):
+        run = macro_run(accesses, rows, wordlines=(0,), accepted=lambda entry: entry is not accesses[0], **options)
+        run.pulse("v(xdut.xcore.wl0)", reset_at + 0.3e-9, reset_at + 0.6e-9, blip)
+        traces = run.traces()
+        macro_case(folder, name, note, traces)
+        return traces
+
+    right = case("reset_access_right.raw", "row 0 read right, WL0 peaks at 30 mV after reset")
+    case("reset_access_wrong_bit.raw", "bit 9 of the read of row 0 wrong",
+         q_level=lambda read, bit, level: VDD - level if (read, bit) == (0, 9) else level)
+    case("reset_access_mid_rail.raw", "bit 3 of the read of row 0 stops at 70% of the supply",
+         q_level=lambda read, bit, level: 0.7 * VDD if (read, bit) == (0, 3) else level)
+    case("reset_access_wl0_high.raw", "WL0 rises to 0.36 V after reset", blip=0.36)
+    case("reset_access_wl0_undershoot.raw", "WL0 falls to -60 mV after reset", blip=-0.06)
+    case("reset_access_unresolved.raw", "cell r15c0 between the rails", unresolved={(15, 0)})
+    row0_read = schedule.edge_time(accesses[1].edge)
+    macro_case(folder, "reset_access_stops_early.raw", "the run stops in the read of row 0",
+               stopped_at(right, row0_read + 10e-9))
+    macro_case(folder, "reset_access_no_wl0.raw", "WL0 not saved", without(right, "v(xdut.xcore.wl0)"))
+    put(folder, "reset_access_cut_short.raw", cut_short(binary_raw("cut short", "Transient Analysis", right)))
+
+
+def leakage_traces(stop=20e-9, cells=-6e-9, unresolved=()):
+    """Supply currents of the leakage bench: a settling transient to 10 ns, then steady leakage.
+
+    The cells' current steps from cells to -4 nA halfway through the window, and the window holds
+    20 points before the step and 4 after it, so its time average (-5 nA for the default) differs
+    from the mean of its points.
+    """
+    run = MacroRun(stop, "xarray")
+    run.cells(schedule.power_preset(), unresolved)
+    traces = run.traces(np.concatenate([np.linspace(0, 10e-9, 21), np.linspace(10e-9, 14.9e-9, 20),
+                                        np.linspace(15.1e-9, 20e-9, 4)]))
+    time = traces["time"]
+    settle = np.exp(-time / 0.3e-9)
+    steady = {"i(vcells)": np.interp(time, [0, 14.9e-9, 15.1e-9, 20e-9], [cells, cells, -4e-9, -4e-9]),
+              "i(vbitlines)": -2e-9, "i(vlone_cell)": -30e-12, "i(vlone_bitlines)": -10e-12, "i(vtied_cell)": -25e-12}
+    for name, current in steady.items():
+        traces[name] = current - 1e-6 * settle
+    return traces
+
+
+def leakage_cases(folder):
+    def case(name, note, traces):
+        macro_case(folder, name, note, traces)
+
+    right = leakage_traces()
+    case("leakage_right.raw", "cells 5 nA and bitlines 2 nA averaged over 10 to 20 ns", right)
+    case("leakage_sinking.raw", "the cells' supply sinks 12 nA before the step", leakage_traces(cells=12e-9))
+    case("leakage_stops_early.raw", "the run stops at 16 ns", leakage_traces(stop=16e-9))
+    case("leakage_unresolved.raw", "cell r7c7 between the rails", leakage_traces(unresolved={(7, 7)}))
+    case("leakage_no_tied_cell.raw", "i(vtied_cell) not saved", without(right, "i(vtied_cell)"))
+    put(folder, "leakage_cut_short.raw", cut_short(binary_raw("cut short", "Transient Analysis", right)))
+
+
+# N-curve
+
+NCURVE_KNEES = {
+    # node voltage, current into the node: crossings at 0.1, 0.6 and 1.2 V, peak 50 uA, valley -20 uA
+    "voltage": [0.0, 0.1, 0.3, 0.6, 0.9, 1.2, 1.3],
+    "current": [-30e-6, 0.0, 50e-6, 0.0, -20e-6, 0.0, 10e-6],
+}
+
+
+def ncurve(knees=NCURVE_KNEES):
+    voltage = np.arange(131) * 0.01
+    return voltage, np.interp(voltage, knees["voltage"], knees["current"])
+
+
+def ncurve_cases(folder):
+    voltage, current = ncurve()
+    note = "N-curve crossing zero at 0.1, 0.6 and 1.2 V, 50 uA peak at 0.3 V, -20 uA valley at 0.9 V"
+    put(folder, "ncurve_known.csv", csv_text(note, {"voltage": voltage, "current": current}))
+    put(folder, "ncurve_known.raw", binary_raw(note, "DC transfer characteristic",
+                                               {"v(v-sweep)": voltage, "v(node)": voltage, "i(into_cell)": current}))
+    put(folder, "ncurve_monostable.csv", csv_text("curve that crosses zero once, at 0.1 V",
+                                                  {"voltage": voltage, "current": np.abs(current) * (voltage > 0.1)
+                                                   + current * (voltage <= 0.1)}))
+    with_nan = current.copy()
+    with_nan[40] = np.nan
+    put(folder, "ncurve_nan.csv", csv_text("N-curve with a nan at 0.4 V", {"voltage": voltage, "current": with_nan}))
+    put(folder, "ncurve_garbled.raw", garbled_binary_raw(3))
+
+
+# Node currents
+
+def node_current_cases(folder):
+    voltage = np.arange(121) * 0.01
+    put(folder, "node_resistors.csv", csv_text(
+        "10 kohm from 1.2 V into the node and 20 kohm from the node to ground: 0.8 V and 40 uA",
+        {"voltage": voltage, "inflow": (1.2 - voltage) / 10e3, "outflow": voltage / 20e3}))
+    put(folder, "node_square_law.csv", csv_text(
+        "20 kohm from 1.2 V against 100 uA/V2 times v squared: v = (sqrt(10.6) - 1) / 4",
+        {"voltage": voltage, "inflow": (1.2 - voltage) / 20e3, "outflow": 100e-6 * voltage ** 2}))
+    put(folder, "node_no_crossing.csv", csv_text(
+        "inflow above outflow everywhere", {"voltage": voltage, "inflow": 50e-6 + 0 * voltage,
+                                            "outflow": voltage / 40e3}))
+    with_nan = (1.2 - voltage) / 10e3
+    with_nan[60] = np.nan
+    put(folder, "node_nan.csv", csv_text("inflow with a nan at 0.6 V",
+                                         {"voltage": voltage, "inflow": with_nan, "outflow": voltage / 20e3}))
+
+
+# Write-margin DC sweep
+
+def write_sweep(trip_bl, trip_blb, start_q=VDD):
+    """The write-margin bench's sweep: bl ramps down over phase 0 to 1, back up by 1.1, blb down by 2.1.
+
+    A node flips through a 12 mV wide linear crossing centred on its trip, so interpolating
+    between any two sweep points finds the trip exactly. A trip of None never flips.
+    """
+    phase = np.round(np.arange(421) * 0.005, 6)
+    bl = VDD * (1 - np.clip(phase, 0, 1) + np.clip((phase - 1) / 0.1, 0, 1))
+    blb = VDD * (1 - np.clip(phase - 1.1, 0, 1))
+    q = []
+    high = start_q == VDD
+    for step, level_bl, level_blb in zip(phase, bl, blb):
+        if step <= 1.0 and high and trip_bl is not None:
+            level = VDD * np.clip((level_bl - trip_bl) / 0.012 + 0.5, 0, 1)
+            high = level > 0
+        elif step >= 1.1 and not high and trip_blb is not None:
+            level = VDD * np.clip((trip_blb - level_blb) / 0.012 + 0.5, 0, 1)
+            high = level == VDD
+        else:
+            level = VDD if high else 0.0
+        q.append(level)
+    q = np.array(q)
+    return {"v(phase)": phase, "v(bl)": bl, "v(blb)": blb, "v(xcell.q)": q, "v(xcell.qb)": VDD - q}
+
+
+def write_sweep_cases(folder):
+    for trip_bl, trip_blb in ((0.45, 0.7), (0.7, 0.45)):
+        put(folder, f"wm_dc_{round(1e3 * trip_bl)}_{round(1e3 * trip_blb)}mv.raw",
+            binary_raw(f"DC write sweep, bl side trips at {trip_bl} V, blb side at {trip_blb} V",
+                       "DC transfer characteristic", write_sweep(trip_bl, trip_blb)))
+    put(folder, "wm_dc_blb_no_flip.raw", binary_raw("DC write sweep, bl side trips at 0.6 V, blb side never",
+                                                    "DC transfer characteristic", write_sweep(0.6, None)))
+    put(folder, "wm_dc_wrong_state.raw", binary_raw("DC write sweep that starts with q = 0",
+                                                    "DC transfer characteristic", write_sweep(0.6, 0.6, start_q=0.0)))
+    put(folder, "wm_dc_garbled.raw", garbled_binary_raw(5))
+
+
+# Butterflies on a coarse sweep
+
+def logistic(x, vdd, middle, spread):
+    return vdd / (1 + np.exp((x - middle) / spread))
+
+
+def coarse_snm_cases(folder):
+    for step in (0.02, 0.002):
+        x = np.arange(round(1.2 / step) + 1) * step
+        put(folder, f"butterfly_smooth_{round(1e3 * step)}mv.csv",
+            csv_text(f"logistic halves at 1.2 V, swept in {1e3 * step:g} mV steps",
+                     {"in": x, "out1": logistic(x, 1.2, 0.55, 0.05), "out2": logistic(x, 1.2, 0.65, 0.04)}))
+    x, out1, out2 = butterfly(*BUTTERFLIES["butterfly_1v2"])
+    put(folder, "butterfly_1v2_swapped.raw",
+        binary_raw("butterfly_1v2 with q and qb swapped, so the smaller lobe is that of q = 0",
+                   "DC transfer characteristic", {"v(v-sweep)": x, "v(in)": x, "v(q)": out2, "v(qb)": out1}))
+
+
+# Sizing netlists
+
+HALF = """.subckt tg8t_half in out bl wl wlb vddc vss
+XMpd out in vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.072p as=0.072p pd=0.78u ps=0.78u
+XMpu out in vddc vddc sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.036p as=0.036p pd=0.63u ps=0.63u
+XMan out wl bl vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.036p as=0.036p pd=0.63u ps=0.63u
+XMap out wlb bl vddc sg13_lv_pmos w=0.15u l=0.4u ng=1 ad=0.036p as=0.036p pd=0.63u ps=0.63u
+.ends tg8t_half
+"""
+
+
+def sizing_cases(folder):
+    put(folder, "sizing_half.spice", f"* {MARK}: tg8t_half at the chosen sizes\n{HALF}")
+    put(folder, "sizing_no_access_p.spice", f"* {MARK}: tg8t_half without its access pMOS\n"
+        + "".join(line + "\n" for line in HALF.splitlines() if not line.startswith("XMap")))
+
+
 def write_cases(folder):
     folder.mkdir(parents=True, exist_ok=True)
     for write in (raw_cases, snm_cases, write_margin_cases, access_cases, offset_cases, deck_cases,
-                  resolved_cases, worst_cases):
+                  resolved_cases, worst_cases, checkerboard_cases, critical_path_cases, power_cases,
+                  reset_access_cases, leakage_cases, ncurve_cases, node_current_cases,
+                  write_sweep_cases, coarse_snm_cases, sizing_cases):
         write(folder)
 
 

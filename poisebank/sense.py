@@ -1,0 +1,168 @@
+"""Sense margin of one sample: the amplifier's offset over the bitline split of a column read.
+
+Run by signoff as the command of the sense bench. It writes three decks into the run folder, each
+on signoff's header and netlist of this sample: the column read, a coarse staircase and a fine one.
+"""
+
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from poisebank import command, raw
+from poisebank.access import MeasureError, crossings, value_at
+from poisebank.offset import decisions, offset
+
+ROOT = Path(__file__).resolve().parents[1]
+ROWS = 16
+READ_ROW = 15
+
+# column read: act rises at 0.5 ns and falls at 8.5 ns
+COLUMN_STOP = 9e-9
+COLUMN = ("v(act)", "v(bl)", "v(blb)", "v(sae)", "v(q)") + tuple(f"v(xr{row}.q)" for row in range(ROWS))
+
+# staircase timing, as in the failure note on the staircase's memory
+STAIR_PERIOD = 4e-9
+STAIR_EDGE = 50e-12
+STAIR_SETTLE = 2.3e-9
+SAE_EDGE = 80e-12
+SAE_WIDTH = 1.6e-9
+STAIR = ("v(inp)", "v(inn)", "v(sae_stair)", "v(xstair_so)", "v(xstair_sob)")
+
+# The coarse staircase spans 7 sigma of a 6.4 mV offset; the fine one splits its bracket in 0.5 mV steps.
+COARSE_FIRST, COARSE_STEP, COARSE_COUNT = -48e-3, 8e-3, 13
+FINE_STEP = 0.5e-3
+FINE_MARGIN = 1e-3
+
+
+class BenchError(MeasureError):
+    """A simulation of the bench that failed or gave nothing to measure."""
+
+
+# Measurements
+
+def split(traces, vdd):
+    """|v(bl) - v(blb)| where sae first rises through 50% of vdd, after checking the column's cells and Q."""
+    time = traces["time"]
+    rises = crossings(time, traces["v(sae)"], 0.5 * vdd, +1)
+    if len(rises) == 0:
+        raise MeasureError("sae never rises in the column read")
+    starts = crossings(time, traces["v(act)"], 0.5 * vdd, +1)
+    if len(starts) == 0:
+        raise MeasureError("act never rises in the column read")
+    if rises[0] < starts[0]:
+        raise MeasureError("sae rises before act, so the column was not read")
+
+    # every cell of the column holds a rail when the read starts, and the read cell keeps its 0
+    levels = [value_at(time, traces[f"v(xr{row}.q)"], starts[:1])[0] for row in range(ROWS)]
+    resolved = sum(level < 0.1 * vdd or level > 0.9 * vdd for level in levels)
+    if resolved != ROWS:
+        raise MeasureError(f"only {resolved} of {ROWS} column cells hold a rail when the read starts")
+    if traces[f"v(xr{READ_ROW}.q)"][-1] > 0.1 * vdd:
+        raise MeasureError(f"the read cell ends at {traces[f'v(xr{READ_ROW}.q)'][-1]:.3f} V, so the read flipped it")
+    if traces["v(q)"][-1] > 0.1 * vdd:
+        raise MeasureError(f"Q ends at {traces['v(q)'][-1]:.3f} V after reading a 0")
+
+    moment = rises[:1]
+    difference = value_at(time, traces["v(blb)"], moment)[0] - value_at(time, traces["v(bl)"], moment)[0]
+    if difference <= 0:
+        raise MeasureError(f"bl is {-difference * 1e3:.1f} mV above blb at sae, where the read of a 0 pulls bl down")
+    return difference
+
+
+def stair_steps(first, step, count):
+    return first + step * np.arange(count)
+
+
+def stair_offset(traces, steps, vdd):
+    """Input-referred offset, v(inp) - v(inn) where the decisions change, from one staircase run."""
+    time = traces["time"]
+    made = decisions(time, traces["v(xstair_so)"], traces["v(xstair_sob)"], traces["v(sae_stair)"], vdd)
+    if len(made) != len(steps):
+        raise MeasureError(f"{len(made)} sae pulses for {len(steps)} steps")
+    return offset(steps, made)
+
+
+def fine_steps(coarse_steps, coarse_offset):
+    """Steps of FINE_STEP over the coarse bracket around coarse_offset, with FINE_MARGIN beyond each end."""
+    below = coarse_steps[coarse_steps < coarse_offset].max()
+    above = coarse_steps[coarse_steps > coarse_offset].min()
+    count = int(round((above - below + 2 * FINE_MARGIN) / FINE_STEP)) + 1
+    return stair_steps(below - FINE_MARGIN, FINE_STEP, count)
+
+
+# Decks
+
+def staircase_sources(steps):
+    """PWL sources of the two inputs, the lower side falling by the differential, and the sae pulses."""
+    lines = []
+    for name, sign in (("p", 1), ("n", -1)):
+        levels = np.minimum(0.0, sign * np.asarray(steps))
+        points = [f"0 {levels[0]:.6g}"]
+        for index in range(1, len(steps)):
+            start = index * STAIR_PERIOD
+            points.append(f"{start:.6g} {levels[index - 1]:.6g} {start + STAIR_EDGE:.6g} {levels[index]:.6g}")
+        lines.append(f"Vstair_{name} in{name}_source stair_level pwl(" + " ".join(points) + ")")
+    lines.append(f"Vstair_sae sae_stair_source 0 pulse(0 {{vdd}} {STAIR_SETTLE:.6g} {SAE_EDGE:.6g} {SAE_EDGE:.6g} "
+                 f"{SAE_WIDTH:.6g} {STAIR_PERIOD:.6g})")
+    return lines
+
+
+def stair_stop(count):
+    # half a nanosecond after the last pulse, before the source starts another
+    return (count - 1) * STAIR_PERIOD + STAIR_SETTLE + 2 * SAE_EDGE + SAE_WIDTH + 0.5e-9
+
+
+def deck(title, body, stop, saved, raw_name, extra=()):
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    lines = [title, f".include {header}", f".include {netlist}", f".include {ROOT / 'benches' / body}", *extra,
+             ".save " + " ".join(saved), f".tran 20p {stop:.6g} 0 0.5n", ".control", "set num_threads=1", "run",
+             f"write {raw_name} time " + " ".join(saved), ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def simulate(folder, name, text, raw_name, saved, stop):
+    command.run(folder, name, text)
+    traces = raw.read(folder / raw_name, saved)
+    if traces["time"][-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name}.sp stopped at {traces['time'][-1] * 1e9:.3f} ns of {stop * 1e9:.3f} ns, see {name}.log")
+    return traces
+
+
+def run_staircase(folder, name, steps, vdd):
+    stop = stair_stop(len(steps))
+    text = deck(f"sense amplifier staircase, {name}", "sense_stair.sp", stop, STAIR, f"{name}.raw", staircase_sources(steps))
+    return stair_offset(simulate(folder, name, text, f"{name}.raw", STAIR, stop), steps, vdd)
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not Path(os.environ[name]).is_file()]
+    except (KeyError, ValueError) as error:
+        print(f"sense: the signoff environment is incomplete ({error})", file=sys.stderr)
+        return 1
+    if missing:
+        print(f"sense: {' and '.join(missing)} name no file", file=sys.stderr)
+        return 1
+
+    try:
+        coarse = stair_steps(COARSE_FIRST, COARSE_STEP, COARSE_COUNT)
+        rough = run_staircase(folder, "sense_coarse", coarse, vdd)
+        offset_volts = run_staircase(folder, "sense_fine", fine_steps(coarse, rough), vdd)
+        print(f"offset_mv = {offset_volts * 1e3:.3f}")
+
+        text = deck("sense column read of row 15", "sense_column.sp", COLUMN_STOP, COLUMN, "sense_column.raw")
+        split_volts = split(simulate(folder, "sense_column", text, "sense_column.raw", COLUMN, COLUMN_STOP), vdd)
+        print(f"split_mv = {split_volts * 1e3:.3f}")
+        print(f"offset_over_split = {offset_volts / split_volts:.5f}")
+    except (MeasureError, raw.RawError, command.CommandError) as error:
+        print(f"sense: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
