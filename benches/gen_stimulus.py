@@ -164,8 +164,9 @@ def sense_column():
     """One column reading row 15 through its own periphery, for the split at sense enable."""
     rows = range(schedule.WORDS)
     lines = [
-        "* KLU gives the same split as the sparse solver at reltol 1e-4, in three quarters of the time",
-        ".options method=gear reltol=1e-4 klu",
+        "* KLU gives the same split as the sparse solver at reltol 1e-4, in three quarters of the time, and",
+        "* the operating point goes straight to gmin stepping, since the direct Newton attempt fails here",
+        ".options method=gear reltol=1e-4 klu noopiter",
         "",
         "* act for one read, through the sequencer's output impedance",
         "Vcolumn_act act_source 0 pwl(0 0 0.5n 0 0.6n {vdd} 8.5n {vdd} 8.6n 0)",

@@ -133,8 +133,8 @@ two rows of bitcells.
      - Metal1
      - right spine
 
-Every storage node carries a Metal1 text label in the top cell with the name that the extraction
-gives the schematic's net (``xr0c0_q``, ``xdw0_qb``). The tied ring cells are wired alike, so
+Every storage node carries a Metal1 text label in the top cell with the schematic's net name
+(``xr0c0_q``, ``xdw0_qb``). The tied ring cells are wired alike, so
 without these labels the extraction could not tell them apart (see the failure note on ring cell
 names).
 
@@ -146,9 +146,10 @@ capacitance-only extraction on both the bitcell and the array, then the leakage 
 extracted array at ff_hot. The bitcell is checked with a tie column of its own beside it, so its
 layout measures 5.18 by 3.40 um.
 
-The results of the run on this revision are below. The leakage figure was printed by the project's
-leakage post reading the extracted storage nodes under their extracted names (``xr0c0_q``), since the
-post as committed looks for the schematic's form (``xr0c0.q``).
+The schematic builds every site of the array from the cell's two halves, with the storage nodes as
+nets of the array (``xr0c0_q``), so the benches' .ic lines and probes reach the same names on the
+schematic and on the flat extraction. The results of ``signoff run signoff/tg8t_array.toml`` on this
+revision are below.
 
 .. list-table::
    :header-rows: 1

@@ -18,8 +18,8 @@ ROOT = Path(__file__).resolve().parents[1]
 ROWS = 16
 READ_ROW = 15
 
-# column read: act rises at 0.5 ns and falls at 8.5 ns
-COLUMN_STOP = 9e-9
+# column read: act rises at 0.5 ns, and Q has its value about 3.5 ns later at ss_cold
+COLUMN_STOP = 6e-9
 COLUMN = ("v(act)", "v(bl)", "v(blb)", "v(sae)", "v(q)") + tuple(f"v(xr{row}.q)" for row in range(ROWS))
 
 # staircase timing, as in the failure note on the staircase's memory
