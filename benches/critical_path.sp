@@ -14,9 +14,7 @@ poisebank critical path, row 15 and column 15 read in both polarities
 
 .param vdd=1.2 vdd_logic=1.2
 * KLU at reltol 1e-3 halves the run time of the whole macro, for a 0.4% change in power at tt.
-* The direct Newton attempt at the operating point never converges here, so it goes straight to
-* gmin stepping, which saves a quarter of the operating point's time.
-.options method=gear reltol=1e-3 klu noopiter
+.options method=gear reltol=1e-3 klu
 
 * supplies
 Vdda vdda 0 {vdd}
@@ -33,6 +31,9 @@ xdut clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d
 
 .control
 set num_threads=1
+* The operating point comes from a 5 ns pseudo-transient with every source at its start value,
+* since the direct Newton attempt fails here and gmin stepping took a third of critical_path's time.
+optran 0 0 0 100p 5n 0
 run
 rusage all
 write critical_path.raw

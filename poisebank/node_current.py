@@ -4,13 +4,13 @@ The equations are those of Islam and Hasan, "A technique to mitigate impact of p
 and temperature variations on design metrics of SRAM Cell", Section 2.2, Eqs. 1 and 2.
 """
 
-import sys
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from poisebank import command, raw
+from poisebank.post.common import main
 
 STEP = 2e-3
 
@@ -210,16 +210,5 @@ def figures():
     }
 
 
-def main():
-    try:
-        found = figures()
-    except Exception as error:  # any failure fails the run and prints no figure
-        print(f"node_current: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    main(figures)

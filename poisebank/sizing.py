@@ -1,11 +1,11 @@
 """Sizing candidates of the TG8T cell, each run through the read SNM and write-margin benches."""
 
 import re
-import sys
 from pathlib import Path
 
 from poisebank import command
 from poisebank.deck import number
+from poisebank.post.common import main
 from poisebank.post import snm as snm_post
 from poisebank.post import write_margin as wm_post
 
@@ -91,16 +91,5 @@ def figures():
     return found
 
 
-def main():
-    try:
-        found = figures()
-    except Exception as error:  # any failure fails the run and prints no figure
-        print(f"sizing: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main())
+    main(figures)

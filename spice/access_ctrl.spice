@@ -36,14 +36,14 @@ XMwlen_p wlen wlen_n vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p 
 XMwlen_n wlen wlen_n vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u              ; p/n current ratio 1
 
 * pre_n, rising edge with act, falling edge once the wordlines are off
-* late_n follows wlen through five inverters, one stage more than the path from wlen to a
+* late_n follows wlen through five inverters, three of them long, which outlasts the path from wlen to a
 * wordline, plus the wordline's fall time, so that precharge waits for the pair to close.
 XMlate1_p late1 wlen vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u              ; minimum load on wlen
 XMlate1_n late1 wlen vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              ; p/n current ratio 1
 XMlate2_p late2 late1 vdda vdda sg13_lv_pmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u              ; long channel for delay
 XMlate2_n late2 late1 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              ; long channel for delay
-XMlate3_p late3 late2 vdda vdda sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; shorter than late2, to trim the chain
-XMlate3_n late3 late2 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     ; shorter than late2, to trim the chain
+XMlate3_p late3 late2 vdda vdda sg13_lv_pmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; long channel for delay, since the wordline driver loads sel_n with about 20 um of gate
+XMlate3_n late3 late2 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     ; long channel for delay
 XMlate4_p late4 late3 vdda vdda sg13_lv_pmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; long channel for delay
 XMlate4_n late4 late3 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     ; long channel for delay
 XMlate5_p late_n late4 vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; restores the polarity

@@ -93,13 +93,13 @@ following at tt.
 
 ## Set-up
 
-The tools come with the machine: ngspice, Yosys with read_slang, the IHP SG13G2 kit under
-`$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project needs and does not
-contain. Python needs numpy, scipy, spicelib and pytest (`python3 -m pip install -r
-requirements.txt`).
+The tools come with the machine: ngspice, Yosys with read_slang, KLayout with its Python module
+(`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command,
+which the project needs and does not contain. The Python packages (numpy, scipy, spicelib, pytest and
+matplotlib) are installed from requirements.txt by the first `make`.
 
 ```
-make         # builds the netlists and runs the checkerboard bench at tt
+make         # installs the Python packages, builds the netlists and the array's GDS, runs checkerboard at tt
 make test    # the pytest tests, then signoff run on each configuration in signoff/
 ```
 
@@ -111,13 +111,17 @@ failing item stands in `signoff/pending` with its reason, and that list is print
 | folder | contents |
 |---|---|
 | spice/ | one subcircuit a block; tg8t_array and poisebank_core are typed out by the scripts beside them |
+| layout/ | the KLayout script that draws the bitcell and the array, and the one that draws their pictures |
 | rtl/ | the sequencer, poisebank_seq, in SystemVerilog |
 | synth/ | the Yosys script that maps the sequencer onto sg13g2_stdcell and writes it as SPICE |
 | benches/ | ngspice decks; the whole-macro stimulus and initial states are typed out by gen_stimulus.py |
-| poisebank/ | measurement code that the benches' post scripts run, and the cell sizing script |
-| signoff/ | the sign-off configuration, the locked limits copied from the lock, and the pending list |
-| doc/ | design review, design notes and failure notes |
-| tests/ | pytest tests, with self-made inputs in tests/cases/ |
+| poisebank/ | measurement code that the benches' post scripts run, and the command benches (sense, node_current, cell_sizing) |
+| signoff/ | the two configurations, the locked limits copied from the lock, the pending list, and the crossing corners |
+| doc/ | design review, design notes, failure notes, the CPU budget, the crossings and the last run's results |
+| tests/ | pytest tests, with self-made inputs in tests/cases/ and the planted faults in tests/faults/ |
 
 Other make targets are `make bench BENCH=name CORNER=corner` (one bench at one corner),
-`make reset-check` (a read cut short by reset) and `make lock` (copies the locked limits).
+`make reset-check` (a read cut short by reset), `make layout` and `make layout-plots` (the array's GDS
+and its pictures), `make sizing` (the cell's sizing candidates under mismatch), `make ncurve-plot`
+(doc/ncurve.png), `make crossings` (each block's shortest bench at the crossings of the ranges),
+`make results` (doc/results.md from the last `make signoff`) and `make lock` (copies the locked limits).
