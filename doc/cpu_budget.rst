@@ -2,96 +2,91 @@ CPU budget
 ==========
 
 Every bench runs ngspice on one thread, so a bench's cost is the CPU time of one run times the runs
-that ``signoff run`` schedules for it. The times below are the user CPU time of
-``signoff sim signoff/poisebank.toml BENCH --corner tt`` on this machine (8 cores), divided by the runs
-it made. The schedule follows the locked rows: five corners for the function and margin rows, both
-temperature ends for read access and read SNM, and the samples of each mismatch row. The project's own
-benches (reset_access, decoder_path, wl_skew) have no row, so ``signoff run`` leaves them out. They run
-from make (``make reset-check``, ``make bench BENCH=decoder_path``).
+that ``signoff run`` schedules for it. The whole-macro benches dominate, because ngspice evaluates
+every one of the macro's 4,800 devices at every Newton iteration of every time point, whether it
+switches or not: on the checkerboard at tt, 92% of the time went into device evaluation (``rusage``
+in the deck's control block).
 
-Measured at tt
---------------
+Whole run
+---------
 
-.. list-table::
-   :header-rows: 1
+RUN_TABLE
 
-   * - Bench
-     - CPU a run
-     - Runs in ``signoff run``
-     - CPU minutes
-   * - checkerboard
-     - 25.1 min
-     - 5
-     - 126
-   * - critical_path
-     - 3.3 min
-     - 10
-     - 33
-   * - sense
-     - 33 s
-     - 500
-     - 275
-   * - read_snm, hold_snm, write_margin
-     - 0.5 to 0.8 s
-     - 1,600
-     - 19
-   * - power
-     - 4.7 min
-     - 1
-     - 5
-   * - leakage
-     - 12 s
-     - 1
-     - 0.2
-   * - reset_access
-     - 3.1 min
-     - 0
-     - 0
-   * - decoder_path, wl_skew
-     - 32 s and 1 s
-     - 0
-     - 0
+Where the time goes
+-------------------
 
-That is about 460 CPU minutes, or about an hour on 8 cores. It is within CI's limit of 120 minutes
-but twice the 30 minutes that CI aims at. The first whole ``make test`` in a clean clone took 58.5
-minutes and 431 CPU minutes, which agrees. The checkerboard time at the other
-corners was not measured here, and ss_cold will be slower than tt.
+BENCH_TABLE
 
-The two benches over their plan are sense and checkerboard. The plan counted 3 s a sense sample, but
-the column that gives the split has about 650 devices, and ngspice evaluates all of them at each of the
-staircase's 2,000 time points, although the column is idle after its read in the first 9 ns. The
-checkerboard's 67 cycles cost 25 minutes against the 15 planned, at about 100 time points a cycle.
-Shortening the sense column's share, for example by running the column read and the staircase as two
-decks, is the first thing to try when the budget is reworked.
+checkerboard is the bench that keeps a whole run above 200 CPU minutes. Its 64 accesses of 20 ns,
+with the three edges of the reset preamble, take about 7,700 accepted and 2,200 rejected time
+points at tt (about 120 a cycle, most of them in the first 2 ns after each clock edge) and 4.5 Newton
+iterations a point. None of the settings tried moved that by more than a fifth without moving a
+figure, as the table below shows.
 
-Solver settings
----------------
+Solver settings tried
+---------------------
 
-The whole-macro benches (checkerboard, critical_path, power, reset_access) run with KLU, reltol 1e-3
-and a maximum step of 2 ns. We compared the settings on the power bench at tt, each run on one thread.
+Each row is the critical_path bench at tt and 27 C (eight cycles, the same deck and netlist, before
+the array was drawn), run by hand from its assembled deck on one thread. The access time is that of the reads of row 15 as the
+post measures it; the reference is the first row.
 
 .. list-table::
    :header-rows: 1
 
-   * - Settings
-     - CPU time
-     - avg_uw
-   * - sparse, reltol 1e-4, maximum step 0.5 ns
-     - 550 s
-     - 121.49
-   * - KLU, reltol 1e-4, maximum step 0.5 ns
-     - 541 s
-     - 121.49
-   * - sparse, reltol 1e-3, maximum step 0.5 ns
-     - 406 s
-     - 121.44
-   * - KLU, reltol 1e-3, maximum step 0.5 ns
-     - 307 s
-     - 121.44
-   * - KLU, reltol 1e-3, maximum step 2 ns
-     - 257 s
-     - 120.97
+   * - settings
+     - accepted / rejected points
+     - Newton iterations
+     - access_ns
+   * - gear, reltol 1e-3, KLU (the benches' setting)
+     - 756 / 201
+     - 4,168
+     - 2.006, 2.083
+   * - the same with trtol 14
+     - 594 / 93
+     - 3,462
+     - 2.034, 2.108
+   * - reltol 2e-3
+     - 594 / 93
+     - 3,406
+     - 2.034, 2.108
+   * - reltol 5e-3
+     - 447 / 39
+     - 3,238
+     - no Q edge in the second read
+   * - reltol 2e-3, trtol 14
+     - 478 / 61
+     - 3,126
+     - 2.083, 2.144
+   * - trapezoidal, reltol 1e-3
+     - 571 / 83
+     - 3,160
+     - 2.093, 2.170
+   * - gear with maxord 3 or 5
+     - 756 / 201
+     - 4,168
+     - 2.006, 2.083 (maxord is not used)
+   * - abstol 1e-10, vntol 1e-5
+     - 756 / 201
+     - 4,102
+     - 2.006, 2.083
+   * - itl4 30
+     - no change
+     - no change
+     - no change
 
-The power figure moves by 0.4%. The sense bench keeps the sparse solver at reltol 1e-4, because at
-1e-3 the staircase's decisions near the offset came out in the wrong order (the decision flipped back
-and forth over three steps), and KLU did not make it faster.
+Looser tolerances cut the iterations by a quarter at most and moved the access time by 1.4 to 4.3%, and
+at reltol 5e-3 a read was lost, so the benches keep gear at reltol 1e-3. Two changes cost nothing in
+any figure and are in the decks:
+
+- The operating point of the whole macro never converged by direct Newton iteration, and gmin
+  stepping took 55 to 70 s of critical_path's 230 s. ``optran 0 0 0 100p 5n 0`` finds it by a 5 ns
+  pseudo-transient instead, in 13 s, with the same access time to 0.1 ps and all 256 cells resolved.
+- critical_path, power and reset_access start with the sequencer's synchroniser and act flops set
+  by .ic and RST_N high, so their first access is on the first edge. reset_access asserts its own
+  reset in the middle of a read.
+
+The sense bench, once 33 s a sample because its 650-device column was simulated through the whole
+96 ns staircase, is now three short simulations of each sample: the column read (6 ns, with KLU),
+a coarse staircase of 13 steps of 8 mV and a fine one of 0.5 mV steps over the coarse bracket. The
+cell benches sweep in 20 mV (read SNM) and 5 mV (hold SNM) steps and interpolate, and write_margin
+finds its trip from one DC sweep; doc/cell_sizing.rst has the before and after.

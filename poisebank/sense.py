@@ -78,7 +78,8 @@ def stair_steps(first, step, count):
 def stair_offset(traces, steps, vdd):
     """Input-referred offset, v(inp) - v(inn) where the decisions change, from one staircase run."""
     time = traces["time"]
-    made = decisions(time, traces["v(xstair_so)"], traces["v(xstair_sob)"], traces["v(sae_stair)"], vdd)
+    # a step that lands within microvolts of the offset can leave the latch unresolved, and is then the offset
+    made = decisions(time, traces["v(xstair_so)"], traces["v(xstair_sob)"], traces["v(sae_stair)"], vdd, balanced=True)
     if len(made) != len(steps):
         raise MeasureError(f"{len(made)} sae pulses for {len(steps)} steps")
     return offset(steps, made)
@@ -136,6 +137,20 @@ def run_staircase(folder, name, steps, vdd):
     return stair_offset(simulate(folder, name, text, f"{name}.raw", STAIR, stop), steps, vdd)
 
 
+def staircase_offset(folder, name, steps, vdd):
+    """The staircase's offset, run once more shifted by a quarter step if ngspice stops on the first.
+
+    A step within microvolts of the offset leaves the latch regenerating from almost nothing, and
+    ngspice has stopped there with a time step too small (one ss_cold sample in 500). The shifted
+    staircase keeps every step at least a quarter step away from that point.
+    """
+    try:
+        return run_staircase(folder, name, steps, vdd)
+    except command.CommandError as error:
+        print(f"{name}: {error}; running it shifted by a quarter step", file=sys.stderr)
+        return run_staircase(folder, f"{name}_shifted", steps + (steps[1] - steps[0]) / 4, vdd)
+
+
 def main():
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
@@ -150,8 +165,8 @@ def main():
 
     try:
         coarse = stair_steps(COARSE_FIRST, COARSE_STEP, COARSE_COUNT)
-        rough = run_staircase(folder, "sense_coarse", coarse, vdd)
-        offset_volts = run_staircase(folder, "sense_fine", fine_steps(coarse, rough), vdd)
+        rough = staircase_offset(folder, "sense_coarse", coarse, vdd)
+        offset_volts = staircase_offset(folder, "sense_fine", fine_steps(coarse, rough), vdd)
         print(f"offset_mv = {offset_volts * 1e3:.3f}")
 
         text = deck("sense column read of row 15", "sense_column.sp", COLUMN_STOP, COLUMN, "sense_column.raw")

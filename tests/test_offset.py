@@ -69,3 +69,26 @@ def test_swapped_polarity():
 def test_garbled_input(steps, found):
     with pytest.raises(OffsetError):
         offset(steps, found)
+
+
+def test_balanced_step_is_the_offset():
+    found = decisions(*stair("offset_balanced_step.csv"), VDD, balanced=True)
+    assert list(found[22:25]) == [-1, 0, 1]
+    assert offset(STEPS, found) == pytest.approx(STEPS[23], abs=1e-12)
+
+
+def test_balanced_step_fails_unless_asked_for():
+    with pytest.raises(OffsetError, match="apart"):
+        decisions(*stair("offset_balanced_step.csv"), VDD)
+
+
+def test_balanced_step_away_from_the_change_fails():
+    found = decisions(*stair("offset_balanced_early.csv"), VDD, balanced=True)
+    with pytest.raises(OffsetError, match="away from the change"):
+        offset(STEPS, found)
+
+
+def test_amplifier_that_never_resolves_fails_even_when_balanced_steps_are_allowed():
+    found = decisions(*stair("offset_unresolved.csv"), VDD, balanced=True)
+    with pytest.raises(OffsetError, match="unresolved"):
+        offset(STEPS, found)

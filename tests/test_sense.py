@@ -144,3 +144,43 @@ def test_main_needs_the_signoff_environment(monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
         monkeypatch.delenv(name, raising=False)
     assert sense.main() == 1
+
+
+def test_stair_offset_takes_a_balanced_step():
+    steps = columns("offset_decisions.csv")["step"]
+    assert sense.stair_offset(stair("offset_balanced_step.csv"), steps, VDD) == pytest.approx(0.007, abs=1e-9)
+
+
+def signoff_files(monkeypatch, tmp_path):
+    for name in ("HEADER", "NETLIST"):
+        (tmp_path / name).write_text("* empty\n")
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(tmp_path / name))
+
+
+def test_staircase_runs_once_more_shifted_when_ngspice_stops(monkeypatch, tmp_path):
+    signoff_files(monkeypatch, tmp_path)
+    steps = columns("offset_decisions.csv")["step"]
+    names = []
+
+    def simulate(folder, name, text, raw_name, saved, stop):
+        names.append(name)
+        if len(names) == 1:
+            raise command.CommandError("Timestep too small")
+        return stair("offset_plus_8mv.csv")
+
+    monkeypatch.setattr(sense, "simulate", simulate)
+    found = sense.staircase_offset(tmp_path, "sense_fine", steps, VDD)
+    assert names == ["sense_fine", "sense_fine_shifted"]
+    assert found == pytest.approx(0.008 + 0.0005, abs=1e-9)
+
+
+def test_staircase_fails_when_the_shifted_run_stops_too(monkeypatch, tmp_path):
+    signoff_files(monkeypatch, tmp_path)
+    steps = columns("offset_decisions.csv")["step"]
+
+    def simulate(folder, name, text, raw_name, saved, stop):
+        raise command.CommandError("Timestep too small")
+
+    monkeypatch.setattr(sense, "simulate", simulate)
+    with pytest.raises(command.CommandError):
+        sense.staircase_offset(tmp_path, "sense_fine", steps, VDD)

@@ -232,7 +232,7 @@ def ramp(time, start, length):
     return np.clip((time - start) / length, 0, 1)
 
 
-def staircase(true_offset, settle=0.4e-9, width=0.6e-9, swing=1.0, high_at_end=False):
+def staircase(true_offset, settle=0.4e-9, width=0.6e-9, swing=1.0, high_at_end=False, balanced_step=None):
     """so, sob and sae of an amplifier that decides for so once v(inp) - v(inn) exceeds true_offset.
 
     The traces are piecewise linear, so only their knees are written.
@@ -246,10 +246,10 @@ def staircase(true_offset, settle=0.4e-9, width=0.6e-9, swing=1.0, high_at_end=F
     sae = np.zeros_like(time)
     so = np.full_like(time, VDD)
     sob = np.full_like(time, VDD)
-    for rise, step in zip(rises, STAIR_STEPS):
+    for index, (rise, step) in enumerate(zip(rises, STAIR_STEPS)):
         sae += VDD * (ramp(time, rise, 80e-12) - ramp(time, rise + width, 80e-12))
         pull = ramp(time, rise + 40e-12, 150e-12) - ramp(time, rise + width + 60e-12, 150e-12)
-        fall = swing * VDD * np.clip(pull, 0, 1)
+        fall = (0.1 if index == balanced_step else swing) * VDD * np.clip(pull, 0, 1)
         if step > true_offset:
             sob -= fall
         else:
@@ -266,6 +266,11 @@ def offset_cases(folder):
                                             staircase(true_offset)))
     put(folder, "offset_unresolved.csv", csv_text("staircase whose outputs swing only 30% of the supply",
                                                   staircase(0.008, swing=0.3)))
+    # step 23 is +7 mV; its pulse leaves the outputs 10% apart, as a latch balanced at its offset does
+    put(folder, "offset_balanced_step.csv", csv_text("staircase whose pulse at +7 mV does not resolve",
+                                                     staircase(0.007, balanced_step=23)))
+    put(folder, "offset_balanced_early.csv", csv_text("staircase whose pulse at -29 mV does not resolve",
+                                                      staircase(0.007, balanced_step=5)))
     flat = staircase(0.008)
     flat["sae"] = np.zeros_like(flat["time"])
     put(folder, "offset_sae_flat.csv", csv_text("staircase whose sae never rises", flat))

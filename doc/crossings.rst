@@ -1,0 +1,262 @@
+Crossings of the ranges
+=======================
+
+The five sign-off corners put the slow processes at 1.08 V and -40 C and the fast ones at 1.32 V and
+85 C. Before those corners count as closed, each block's shortest bench was run once, nominal and
+without mismatch, at the crossings that the ranges also allow. The corners are in
+signoff/crossings/crossings.toml, which adds them to the sign-off configuration, and the runs are
+``make crossings`` (outside CI). Every figure below is from the schematic, except that leakage and
+critical_path simulate the extracted array.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - MOS
+     - VDDA
+     - temperature
+     - passives
+   * - ss_hot_low
+     - ss
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - ff_hot_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - fs_hot_low
+     - fs
+     - 1.08 V
+     - 85 C
+     - bcs
+   * - ss_cold_high
+     - ss
+     - 1.32 V
+     - -40 C
+     - wcs
+   * - sf_hot
+     - sf
+     - 1.08 V
+     - 85 C
+     - wcs
+   * - fs_cold
+     - fs
+     - 1.32 V
+     - -40 C
+     - bcs
+   * - ss_cold_bcs
+     - ss
+     - 1.08 V
+     - -40 C
+     - bcs
+   * - ff_hot_wcs
+     - ff
+     - 1.32 V
+     - 85 C
+     - wcs
+
+What failed, and what was mended
+--------------------------------
+
+The first pass (``signoff sim signoff/crossings/crossings.toml ... --samples 0``) missed one row.
+wordline_far_slew gave 102.3 ps at ss_hot_low against its 100 ps, with the wordline driver as it was
+first resized for the drawn row. Slow MOS at 85 C and 1.08 V is slower than ss_cold for the pMOS
+pull-up of WL. The driver was resized again, and the larger sel_n load then made precharge turn on
+14 ps before the wordline pair had closed at ss_cold, so the precharge delay chain got one more long
+stage (doc/failures/wordline_slew_drawn_row.rst). Both benches were then run again at the five
+corners and the eight crossings, and every row holds at all thirteen. The rows stay as they are, at
+the five sign-off corners; the crossing figures are recorded here.
+
+Cell
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - read SNM (mV)
+     - hold SNM (mV)
+     - write margin (mV)
+     - SINM (uA)
+     - WTI (uA)
+     - I_READ (uA)
+     - I_READ error
+   * - ss_hot_low
+     - 207.6
+     - 440.9
+     - 628.7
+     - 41.2
+     - -6.50
+     - 32.6
+     - 0.002%
+   * - ff_hot_low
+     - 138.8
+     - 374.4
+     - 692.1
+     - 45.1
+     - -8.49
+     - 53.1
+     - 0.087%
+   * - fs_hot_low
+     - 156.1
+     - 385.3
+     - 676.1
+     - 46.3
+     - -6.88
+     - 46.6
+     - 0.031%
+   * - ss_cold_high
+     - 250.8
+     - 555.6
+     - 774.2
+     - 82.0
+     - -16.58
+     - 70.3
+     - 0.001%
+   * - sf_hot
+     - 189.6
+     - 425.3
+     - 628.7
+     - 43.0
+     - -8.41
+     - 38.1
+     - 0.004%
+   * - fs_cold
+     - 207.3
+     - 502.4
+     - 785.7
+     - 94.0
+     - -17.56
+     - 92.2
+     - 0.001%
+   * - ss_cold_bcs
+     - 227.8
+     - 487.4
+     - 730.9
+     - 44.8
+     - -8.37
+     - 34.8
+     - 0.002%
+   * - ff_hot_wcs
+     - 139.9
+     - 423.9
+     - 870.8
+     - 57.5
+     - -12.76
+     - 86.8
+     - 0.141%
+
+Hold SNM here is at the crossing's own VDDA, not at the stretch row's 0.8 V. The nominal read SNM
+is lowest at ff_hot_low (138.8 mV), where the mismatch rows at ff_hot, 85 C give the thinnest margin
+of the locked limit (89.4 mV, mean minus 3 sigma).
+
+Array leakage
+-------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - array (uA)
+     - ring share (uA)
+   * - ss_hot_low
+     - 0.0054
+     - 0.0009
+   * - ff_hot_low
+     - 0.404
+     - 0.053
+   * - fs_hot_low
+     - 0.122
+     - 0.017
+   * - ss_cold_high
+     - 0.0012
+     - 0.0002
+   * - sf_hot
+     - 0.045
+     - 0.006
+   * - fs_cold
+     - 0.0052
+     - 0.0011
+   * - ss_cold_bcs
+     - 0.0004
+     - 0.0001
+   * - ff_hot_wcs
+     - 0.457
+     - 0.062
+
+ff_hot_wcs equals ff_hot, since the passives do not bear on a leakage with no resistor in it.
+
+Decoder, wordline and sense
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - wlen to sel_n (ps)
+     - precharge off before WL (ps)
+     - WL off before precharge (ps)
+     - WL/WLB skew (ps)
+     - far-end slew (ps)
+     - split at sae (mV)
+   * - ss_hot_low
+     - 289
+     - 792
+     - 336
+     - 12.2
+     - 94.5
+     - 510
+   * - ff_hot_low
+     - 227
+     - 512
+     - 323
+     - 14.2
+     - 67.6
+     - 498
+   * - fs_hot_low
+     - 229
+     - 612
+     - 312
+     - 13.9
+     - 80.1
+     - 614
+   * - ss_cold_high
+     - 170
+     - 464
+     - 161
+     - 6.2
+     - 65.6
+     - 638
+   * - sf_hot
+     - 281
+     - 650
+     - 354
+     - 13.9
+     - 80.1
+     - 425
+   * - fs_cold
+     - 145
+     - 385
+     - 148
+     - 7.6
+     - 57.8
+     - 712
+   * - ss_cold_bcs
+     - 277
+     - 849
+     - 164
+     - 5.3
+     - 83.6
+     - 451
+   * - ff_hot_wcs
+     - 169
+     - 346
+     - 268
+     - 13.4
+     - 59.0
+     - 628
+
+The split is the nominal column's; against an offset sigma of about 9 mV the narrowest, 425 mV at
+sf_hot, is 47 sigma.
