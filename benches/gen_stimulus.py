@@ -130,11 +130,16 @@ def storage_saves(prefix):
 
 
 def q_load():
-    """20 fF and one flip-flop input on every Q."""
-    out = []
+    """20 fF and one flip-flop input on every Q.
+
+    The capture flops take the clock from a source resistor of their own, as a flop downstream of
+    the macro takes it from its own clock buffer. On the macro's CLK net, the kick of 16 flop inputs
+    switching together stopped ngspice with a time step too small in three runs out of about forty.
+    """
+    out = [f"Rsource_clk_capture clk_source clk_capture {SOURCE_OHMS}"]
     for bit in range(schedule.BITS):
         out.append(f"XCload_q{bit} q{bit} 0 cparasitic c=20f")
-        out.append(f"xcapture{bit} capture{bit} capture_n{bit} clk q{bit} vdd vdd 0 sg13g2_dfrbp_1")
+        out.append(f"xcapture{bit} capture{bit} capture_n{bit} clk_capture q{bit} vdd vdd 0 sg13g2_dfrbp_1")
     return out
 
 

@@ -52,38 +52,39 @@ Vrst_n rst_n_source 0 pwl(0 {vdd_logic} 11.000n {vdd_logic} 11.100n 0 55.000n 0 
 Rsource_rst_n rst_n_source rst_n 200
 
 * output load
+Rsource_clk_capture clk_source clk_capture 200
 XCload_q0 q0 0 cparasitic c=20f
-xcapture0 capture0 capture_n0 clk q0 vdd vdd 0 sg13g2_dfrbp_1
+xcapture0 capture0 capture_n0 clk_capture q0 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q1 q1 0 cparasitic c=20f
-xcapture1 capture1 capture_n1 clk q1 vdd vdd 0 sg13g2_dfrbp_1
+xcapture1 capture1 capture_n1 clk_capture q1 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q2 q2 0 cparasitic c=20f
-xcapture2 capture2 capture_n2 clk q2 vdd vdd 0 sg13g2_dfrbp_1
+xcapture2 capture2 capture_n2 clk_capture q2 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q3 q3 0 cparasitic c=20f
-xcapture3 capture3 capture_n3 clk q3 vdd vdd 0 sg13g2_dfrbp_1
+xcapture3 capture3 capture_n3 clk_capture q3 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q4 q4 0 cparasitic c=20f
-xcapture4 capture4 capture_n4 clk q4 vdd vdd 0 sg13g2_dfrbp_1
+xcapture4 capture4 capture_n4 clk_capture q4 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q5 q5 0 cparasitic c=20f
-xcapture5 capture5 capture_n5 clk q5 vdd vdd 0 sg13g2_dfrbp_1
+xcapture5 capture5 capture_n5 clk_capture q5 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q6 q6 0 cparasitic c=20f
-xcapture6 capture6 capture_n6 clk q6 vdd vdd 0 sg13g2_dfrbp_1
+xcapture6 capture6 capture_n6 clk_capture q6 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q7 q7 0 cparasitic c=20f
-xcapture7 capture7 capture_n7 clk q7 vdd vdd 0 sg13g2_dfrbp_1
+xcapture7 capture7 capture_n7 clk_capture q7 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q8 q8 0 cparasitic c=20f
-xcapture8 capture8 capture_n8 clk q8 vdd vdd 0 sg13g2_dfrbp_1
+xcapture8 capture8 capture_n8 clk_capture q8 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q9 q9 0 cparasitic c=20f
-xcapture9 capture9 capture_n9 clk q9 vdd vdd 0 sg13g2_dfrbp_1
+xcapture9 capture9 capture_n9 clk_capture q9 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q10 q10 0 cparasitic c=20f
-xcapture10 capture10 capture_n10 clk q10 vdd vdd 0 sg13g2_dfrbp_1
+xcapture10 capture10 capture_n10 clk_capture q10 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q11 q11 0 cparasitic c=20f
-xcapture11 capture11 capture_n11 clk q11 vdd vdd 0 sg13g2_dfrbp_1
+xcapture11 capture11 capture_n11 clk_capture q11 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q12 q12 0 cparasitic c=20f
-xcapture12 capture12 capture_n12 clk q12 vdd vdd 0 sg13g2_dfrbp_1
+xcapture12 capture12 capture_n12 clk_capture q12 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q13 q13 0 cparasitic c=20f
-xcapture13 capture13 capture_n13 clk q13 vdd vdd 0 sg13g2_dfrbp_1
+xcapture13 capture13 capture_n13 clk_capture q13 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q14 q14 0 cparasitic c=20f
-xcapture14 capture14 capture_n14 clk q14 vdd vdd 0 sg13g2_dfrbp_1
+xcapture14 capture14 capture_n14 clk_capture q14 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q15 q15 0 cparasitic c=20f
-xcapture15 capture15 capture_n15 clk q15 vdd vdd 0 sg13g2_dfrbp_1
+xcapture15 capture15 capture_n15 clk_capture q15 vdd vdd 0 sg13g2_dfrbp_1
 
 * initial state
 .ic v(xdut.xcore.xarray.xr0c0_q)=0 v(xdut.xcore.xarray.xr0c0_qb)='vdd'

@@ -260,3 +260,51 @@ Decoder, wordline and sense
 
 The split is the nominal column's; against an offset sigma of about 9 mV the narrowest, 425 mV at
 sf_hot, is 47 sigma.
+
+Critical path
+-------------
+
+critical_path runs both temperature ends at each corner, since its row does (``at`` temperatures
+replace the corner's own), so ss_hot_low gives the same runs as ss_cold at 1.08 V. The access time of
+the worst of the 32 Q edges, on the extracted array:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - -40 C (ns)
+     - 85 C (ns)
+   * - ss_hot_low (ss, 1.08 V, wcs)
+     - 3.432
+     - 3.541
+   * - ff_hot_low (ff, 1.08 V, bcs)
+     - 2.136
+     - 2.207 (see below)
+   * - fs_hot_low (fs, 1.08 V, bcs)
+     - 2.737
+     - 2.828
+   * - ss_cold_high (ss, 1.32 V, wcs)
+     - 2.090
+     - 2.343
+   * - sf_hot (sf, 1.08 V, wcs)
+     - 2.705
+     - 2.764
+   * - fs_cold (fs, 1.32 V, bcs)
+     - 1.753
+     - 1.957
+   * - ss_cold_bcs (ss, 1.08 V, bcs)
+     - 3.372
+     - 3.468
+   * - ff_hot_wcs (ff, 1.32 V, wcs)
+     - 1.474
+     - 1.633
+
+Every run resolved its 256 cells, found all 32 Q edges and held Q through the write, except one.
+At ff, 1.08 V and 85 C ngspice stopped 1.95 ns into the first read with a time step too small
+(``trouble with node "clk"``), while the 16 sense amplifiers were regenerating. The circuit had done
+nothing wrong up to there. Run by hand from the same assembled deck, the first 16 ns went through
+with the operating point found by gmin stepping instead of the pseudo-transient, with reltol 1e-4,
+and with the trapezoidal method, and the whole bench with gmin stepping gave the 2.207 ns above
+(256 cells resolved, 32 edges, Q held through the write). So this is a convergence failure of the
+simulator at that one corner and not of the macro. The case stays listed in signoff/pending, since
+the same stop could meet any whole-macro bench.
