@@ -278,8 +278,8 @@ the worst of the 32 Q edges, on the extracted array:
      - 3.432
      - 3.541
    * - ff_hot_low (ff, 1.08 V, bcs)
-     - 2.136
-     - 2.207 (see below)
+     - 2.115
+     - 2.203
    * - fs_hot_low (fs, 1.08 V, bcs)
      - 2.737
      - 2.828
@@ -299,12 +299,14 @@ the worst of the 32 Q edges, on the extracted array:
      - 1.474
      - 1.633
 
-Every run resolved its 256 cells, found all 32 Q edges and held Q through the write, except one.
-At ff, 1.08 V and 85 C ngspice stopped 1.95 ns into the first read with a time step too small
-(``trouble with node "clk"``), while the 16 sense amplifiers were regenerating. The circuit had done
-nothing wrong up to there. Run by hand from the same assembled deck, the first 16 ns went through
-with the operating point found by gmin stepping instead of the pseudo-transient, with reltol 1e-4,
-and with the trapezoidal method, and the whole bench with gmin stepping gave the 2.207 ns above
-(256 cells resolved, 32 edges, Q held through the write). So this is a convergence failure of the
-simulator at that one corner and not of the macro. The case stays listed in signoff/pending, since
-the same stop could meet any whole-macro bench.
+Every run resolved its 256 cells, found all 32 Q edges and held Q through the write. In the first
+pass one did not finish: at ff, 1.08 V and 85 C ngspice stopped 1.95 ns into the first read with a
+time step too small (``trouble with node "clk"``), while the 16 sense amplifiers were regenerating
+and the 16 capture flops' inputs were about to switch together on the macro's CLK net. Run by hand
+from the same deck, it went through with the capture flops removed, with a 50 ohm clock source, and
+with the capture flops on a clock net of their own. The benches now clock the capture flops through a
+source resistor of their own, as a downstream flop is clocked from its own buffer, and the crossing
+was run again (``signoff sim signoff/crossings/crossings.toml critical_path --corner ff_hot_low
+--samples 0``): 2.115 ns at -40 C and 2.203 ns at 85 C, all 32 edges, Q held through the write. The
+figures of the other corners above are from before that change, which moves the CLK edge at the
+macro's pin by a few picoseconds.
