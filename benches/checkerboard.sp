@@ -14,7 +14,9 @@ poisebank checkerboard and its inverse, whole macro at 50 MHz
 
 .param vdd=1.2 vdd_logic=1.2
 * KLU at reltol 1e-3 halves the run time of the whole macro, for a 0.4% change in power at tt.
-.options method=gear reltol=1e-3 klu
+* chgtol 1e-15: with the default 1e-14, ngspice stopped with a time step too small on an input pin
+* at tt and sf_cold as the sense amplifiers of a read regenerated (doc/failures).
+.options method=gear reltol=1e-3 klu chgtol=1e-15
 
 * supplies
 Vdda vdda 0 {vdd}
