@@ -10,12 +10,57 @@ in the deck's control block).
 Whole run
 ---------
 
-RUN_TABLE
+``make test`` in a clean clone of revision e6ba020 on this 8-core machine (``/usr/bin/time -v bash
+.ci/run``) took 39.4 minutes and 290 CPU minutes (17,425 s of user time), pytest and both
+configurations included. That is over the 200 CPU minutes that a 2-core machine needs to stay within
+CI's 120 minutes, so the budget is not met; signoff/pending lists it. Two checkerboard runs of that
+revision stopped early in ngspice (doc/failures, time step too small), so a run where all five
+finish costs about 20 CPU minutes more.
 
 Where the time goes
 -------------------
 
-BENCH_TABLE
+The CPU time of one run of each bench, measured here on one thread, and the runs that ``signoff run``
+schedules. The whole-macro benches were measured on the extracted array; the machine was loaded with
+other runs, so these are upper bounds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - CPU a run
+     - runs
+     - CPU minutes
+   * - checkerboard
+     - 33 min (tt, 2,009 s), 34 to 38 min at the other corners
+     - 5
+     - about 175
+   * - critical_path
+     - 3.5 to 4.5 min
+     - 10
+     - about 40
+   * - sense (three simulations a sample)
+     - 6 to 10 s
+     - 500
+     - about 60
+   * - read_snm, hold_snm, write_margin
+     - 0.5 to 0.9 s
+     - 3,200
+     - about 35
+   * - reset_access, power
+     - 3 to 5 min
+     - 6
+     - about 20
+   * - decoder_path, wl_skew, ncurve, node_current, leakage
+     - 1 to 45 s
+     - 25
+     - about 5
+   * - tg8t_array (DRC, LVS, extraction, leakage, layout fault)
+     - 1 min
+     - 1
+     - 1
+
+The first whole run of the first landing took 431 CPU minutes, 275 of them in sense.
 
 checkerboard is the bench that keeps a whole run above 200 CPU minutes. Its 64 accesses of 20 ns,
 with the three edges of the reset preamble, take about 7,700 accepted and 2,200 rejected time

@@ -177,5 +177,6 @@ rows 13 to 20 from the review of the first landing, which read its code and rera
      - The column read and the staircases run as three short simulations of one sample; the
        whole-macro benches other than checkerboard preset the synchroniser and start on the first
        edge; the cell benches sweep coarsely.
-     - doc/cpu_budget.rst, from a whole run.
+     - doc/cpu_budget.rst: a whole run of revision e6ba020 took 290 CPU minutes, 175 of them in
+       checkerboard, so the 200-minute budget is not met and stands in signoff/pending.
 

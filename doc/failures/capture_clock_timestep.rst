@@ -22,5 +22,8 @@ Fix
 
 The capture flops take the clock from the same source through a 200 ohm resistor of their own, since
 a flop downstream of the macro is clocked from its own buffer and not through the macro's CLK pin.
-The critical_path case then ran through (2.203 ns), and so did every whole-macro bench of the next
-whole run.
+The critical_path case then ran through (2.203 ns). In the next whole run (revision e6ba020, a clean
+clone) every critical_path, power and reset_access run went through, but checkerboard stopped the same
+way at tt (552 ns, on node we) and sf_cold (612 ns, on node ce), again about 2 ns after a rising edge
+of a read. On the critical_path case the run also went through with chgtol 1e-15, so checkerboard now
+runs at chgtol 1e-15. A whole run of that revision had not finished when this note was written.

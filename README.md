@@ -62,34 +62,51 @@ accepted        no    no    yes
 
 ## Results
 
-Every figure below is from the schematic with estimated wire loads, since nothing is drawn yet. Each
-was printed by `signoff sim signoff/poisebank.toml BENCH --corner tt` on the sources of this
-revision, one run a bench, so it is the typical corner only. The other corners are run by
-`signoff run` in `make test`, which leaves the whole table in spec/table.md.
+The array is drawn (layout/, doc/layout.rst), and every bench that holds it simulates its
+capacitance-only extraction: critical_path, checkerboard, power, reset_access and leakage. The rest
+of the macro is schematic with estimated wire loads. `make test` runs `signoff run` on
+signoff/poisebank.toml (every locked row and the project's own) and signoff/tg8t_array.toml (DRC,
+LVS, extraction and the array's own leakage row), and `make results` keeps the tables of the last
+whole run, with its revision, in doc/results.md.
 
-| row | specification | figure at tt | bench |
+The figures below were printed by `signoff sim` on this session's sources, each run named beside it
+(schematic periphery, extracted array where the bench holds it).
+
+| row | specification | figure | where, and the run |
 |---|---|---|---|
-| checkerboard_tt | 256 bits | 256 bits, 256 of 256 cells resolved | checkerboard |
-| read_access | at most 5.0 ns | 2.16 ns at 85 C, 2.01 ns at -40 C | critical_path |
-| read_snm | at least 80 mV, mean - 3 sigma | 128.2 mV at 85 C, 164.8 mV at -40 C (200 samples) | read_snm |
-| write_margin | at least 250 mV, mean - 3 sigma | 556 mV (200 samples) | write_margin |
-| sense_margin | offset sigma over split at most 0.1666 | 0.0071 (offset sigma 6.4 mV, split 812 to 950 mV, 100 samples) | sense |
-| array_leakage | at most 1 uA at ff_hot | 0.0071 uA at tt, ring 0.0012 uA of it | leakage |
-| average_power | at most 200 uW | 121.0 uW, 2.42 pJ a cycle | power |
-| hold_snm_low_vdd (stretch) | at least 60 mV at 0.8 V | 318.7 mV at 0.8 V (200 samples) | hold_snm |
+| read_access | at most 5.0 ns | 3.54 ns worst, 2.12 and 2.27 ns at tt | ss_cold at 85 C; `signoff run`, revision 8eff6df with the wordline driver before its last resize |
+| checkerboard | 256 bits at every corner | 256 bits at ff_hot, fs_hot, ss_cold; tt and sf_cold stopped in ngspice | `make test` in a clean clone, revision e6ba020 (see doc/failures, time step too small) |
+| read_snm | at least 80 mV, mean - 3 sigma | 158.5 mV | ss_cold at 85 C, 200 samples, `signoff sim ... read_snm --corner ss_cold` |
+| write_margin | at least 250 mV, mean - 3 sigma | 558.1 mV | ss_cold, 200 samples, DC trip |
+| sense_margin | sigma of offset over split at most 0.1666 | 0.019 at ss_cold on 2 samples; every corner in the whole run | `signoff sim ... sense --samples 2` |
+| array_leakage | at most 1 uA at ff_hot | 0.457 uA, ring 0.062 uA of it | extracted array, `signoff run signoff/tg8t_array.toml` |
+| average_power | at most 200 uW at tt | 135.2 uW | `signoff run`, revision 8eff6df |
+| hold_snm_low_vdd (stretch) | at least 60 mV at 0.8 V | 346.7 mV | ss_cold at 0.8 V, 200 samples |
 
-The rows are judged at the corners that the specification names (read SNM and hold SNM at ss_cold,
-leakage at ff_hot), so the tt figures of those three are for orientation only.
+Read access on the schematic with the plan's estimated wire loads (revision ac093d0, the first
+landing) was 3.34 ns at ss_cold and 85 C and 2.16 ns at tt and 85 C. On the extracted array it is
+3.54 ns and 2.27 ns, since the drawn bitline carries 20.5 fF of wire against the 10 fF estimate and
+the drawn wordline 32.8 fF against 13 fF, for which the wordline driver was resized.
 
-The critical path at tt, 85 C, splits into 0.31 ns from CLK to act, 0.72 ns from act to the wordline,
-0.61 ns from the wordline to sae and 0.43 ns from sae to Q. The project's own benches give the
-following at tt.
+The project's own rows, at all five corners unless noted, on the final wordline driver and
+precharge delay (`signoff sim signoff/crossings/crossings.toml decoder_path wl_skew`, which adds the
+eight crossings of doc/crossings.rst to the five corners):
 
-| bench | what it shows | figure at tt |
+| row | bound | worst of 13 corners |
 |---|---|---|
-| reset_access | RST_N asserted 1 ns into a read of row 15, then row 0 read back | row 0 reads its pattern (16 of 16 bits), WL0 peaks at 0.12% of VDDA |
-| decoder_path | precharge and wordline overlap over three accesses | precharge off 379 ps before any wordline, on 255 ps after the last, stray wordline 0.3 mV |
-| wl_skew | WL and WLB of one driver at the far end | 12 ps between the 50% crossings, 68 ps 10-90% |
+| wordline_pair_skew | at most 30 ps | 16.2 ps |
+| wordline_far_slew | at most 100 ps | 94.5 ps (ss, 1.08 V, 85 C) |
+| precharge_off_before_wordline | at least 50 ps | 346 ps |
+| precharge_on_after_wordline | at least 0 ps | 148 ps |
+| reset_row0_kept, reset_wl0_quiet | 16 bits, WL0 under 10% of VDDA | 16 bits, 3.3e-6 of VDDA (revision 8eff6df) |
+| read_snm at tt, sf_cold, fs_hot, ff_hot | at least 80 mV, mean - 3 sigma, both temperature ends | 89.4 mV (ff_hot, 85 C) |
+| ncurve_sinm, ncurve_wti | above 0, below 0 | 41.2 uA, -6.5 uA (ss, 1.08 V, 85 C) |
+| node_current errors, cell_read_current | within 2%, at least 20 uA at ss_cold | 0.14%, 34.8 uA |
+
+The drawn bitcell is 4.07 by 2.195 um (8.93 um²). Sign-off reports `tg8t_cell.area_um2` = 17.586
+um² for the cell's own test layout, which adds a tie column and completed rails so that it passes DRC
+and LVS alone, and `tg8t_array.area_um2` = 3153.6 um² for the array with its ring, tie rows, spines
+and pins.
 
 ## Set-up
 
