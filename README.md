@@ -74,18 +74,18 @@ The figures below were printed by `signoff sim` on this session's sources, each 
 
 | row | specification | figure | where, and the run |
 |---|---|---|---|
-| read_access | at most 5.0 ns | 3.54 ns worst, 2.12 and 2.27 ns at tt | ss_cold at 85 C; `signoff run`, revision 8eff6df with the wordline driver before its last resize |
+| read_access | at most 5.0 ns | 3.54 ns worst, 2.12 ns (-40 C) and 2.29 ns (85 C) at tt | ss_cold at 85 C; `make test` in a clean clone, revision cd0601b |
 | checkerboard | 256 bits at every corner | 256 bits at ff_hot, fs_hot, ss_cold; tt and sf_cold stopped in ngspice | `make test` in a clean clone, revision e6ba020 (see doc/failures, time step too small) |
 | read_snm | at least 80 mV, mean - 3 sigma | 158.5 mV | ss_cold at 85 C, 200 samples, `signoff sim ... read_snm --corner ss_cold` |
 | write_margin | at least 250 mV, mean - 3 sigma | 558.1 mV | ss_cold, 200 samples, DC trip |
 | sense_margin | sigma of offset over split at most 0.1666 | 0.019 at ss_cold on 2 samples; every corner in the whole run | `signoff sim ... sense --samples 2` |
 | array_leakage | at most 1 uA at ff_hot | 0.457 uA, ring 0.062 uA of it | extracted array, `signoff run signoff/tg8t_array.toml` |
-| average_power | at most 200 uW at tt | 135.2 uW | `signoff run`, revision 8eff6df |
+| average_power | at most 200 uW at tt | 135.2 uW | `signoff run`, revision ef9cba5, before the last resize of the wordline driver |
 | hold_snm_low_vdd (stretch) | at least 60 mV at 0.8 V | 346.7 mV | ss_cold at 0.8 V, 200 samples |
 
 Read access on the schematic with the plan's estimated wire loads (revision ac093d0, the first
 landing) was 3.34 ns at ss_cold and 85 C and 2.16 ns at tt and 85 C. On the extracted array it is
-3.54 ns and 2.27 ns, since the drawn bitline carries 20.5 fF of wire against the 10 fF estimate and
+3.54 ns and 2.29 ns, since the drawn bitline carries 20.5 fF of wire against the 10 fF estimate and
 the drawn wordline 32.8 fF against 13 fF, for which the wordline driver was resized.
 
 The project's own rows, at all five corners unless noted, on the final wordline driver and
@@ -98,7 +98,7 @@ eight crossings of doc/crossings.rst to the five corners):
 | wordline_far_slew | at most 100 ps | 94.5 ps (ss, 1.08 V, 85 C) |
 | precharge_off_before_wordline | at least 50 ps | 346 ps |
 | precharge_on_after_wordline | at least 0 ps | 148 ps |
-| reset_row0_kept, reset_wl0_quiet | 16 bits, WL0 under 10% of VDDA | 16 bits, 3.3e-6 of VDDA (revision 8eff6df) |
+| reset_row0_kept, reset_wl0_quiet | 16 bits, WL0 under 10% of VDDA | 16 bits, 3.3e-6 of VDDA (revision ef9cba5) |
 | read_snm at tt, sf_cold, fs_hot, ff_hot | at least 80 mV, mean - 3 sigma, both temperature ends | 89.4 mV (ff_hot, 85 C) |
 | ncurve_sinm, ncurve_wti | above 0, below 0 | 41.2 uA, -6.5 uA (ss, 1.08 V, 85 C) |
 | node_current errors, cell_read_current | within 2%, at least 20 uA at ss_cold | 0.14%, 34.8 uA |
