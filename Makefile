@@ -100,3 +100,15 @@ CROSSING_BENCHES := read_snm hold_snm write_margin ncurve node_current decoder_p
 crossings: netlists
 	$(SIGNOFF) sim signoff/crossings/crossings.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 \
 	    -j $(or $(JOBS),2) --out build/signoff/crossings
+
+# the sequencer's stock OpenROAD flow as its command bench; the flow's work stays in build/signoff/flow
+.PHONY: flow logic logic-reset
+flow: $(DEPS)
+	$(SIGNOFF) sim $(CONFIG) flow --out build/signoff/flow -j 1
+
+# the logic bench under Verilator and the reset test under Icarus, each in a folder of its own
+logic: $(DEPS)
+	$(SIGNOFF) sim $(CONFIG) logic --out build/signoff/logic
+
+logic-reset: $(DEPS)
+	$(SIGNOFF) sim $(CONFIG) logic_reset --out build/signoff/logic_reset

@@ -12,6 +12,7 @@ from spice.gen_tg8t_array import ring_sites  # noqa: E402
 HERE = Path(__file__).parent
 SEQUENCER = HERE.parent / "build" / "seq" / "poisebank_seq.spice"
 SOURCE_OHMS = 200
+WIRE_FF = 10
 HIGH = "{vdd_logic}"
 
 
@@ -31,7 +32,16 @@ def pwl(name, changes, stop):
         level = new
     points.append(f"{nanoseconds(stop)} {HIGH if level else 0}")
     body = " ".join(points)
-    return [f"V{name} {name}_source 0 pwl({body})", f"Rsource_{name} {name}_source {name} {SOURCE_OHMS}"]
+    return [f"V{name} {name}_source 0 pwl({body})", *driven(name, f"{name}_source")]
+
+
+def driven(name, source):
+    """A pin driven through the source resistor and a wire.
+
+    Without the wire, a pin's 200 ohm and its few fF of gate load form a pole under a picosecond,
+    and ngspice stopped on such a pin with a time step too small as the sense amplifiers fired.
+    """
+    return [f"Rsource_{name} {source} {name} {SOURCE_OHMS}", f"XCwire_{name} {name} 0 cparasitic c={WIRE_FF}f"]
 
 
 def clock(stop):
@@ -136,7 +146,7 @@ def q_load():
     the macro takes it from its own clock buffer. On the macro's CLK net, the kick of 16 flop inputs
     switching together stopped ngspice with a time step too small in three runs out of about forty.
     """
-    out = [f"Rsource_clk_capture clk_source clk_capture {SOURCE_OHMS}"]
+    out = driven("clk_capture", "clk_source")
     for bit in range(schedule.BITS):
         out.append(f"XCload_q{bit} q{bit} 0 cparasitic c=20f")
         out.append(f"xcapture{bit} capture{bit} capture_n{bit} clk_capture q{bit} vdd vdd 0 sg13g2_dfrbp_1")

@@ -13,9 +13,13 @@ Whole run
 ``make test`` in a clean clone of revision e6ba020 on this 8-core machine (``/usr/bin/time -v bash
 .ci/run``) took 39.4 minutes and 290 CPU minutes (17,425 s of user time), pytest and both
 configurations included. That is over the 200 CPU minutes that a 2-core machine needs to stay within
-CI's 120 minutes, so the budget is not met; signoff/pending lists it. Two checkerboard runs of that
-revision stopped early in ngspice (doc/failures, time step too small), so a run where all five
-finish costs about 20 CPU minutes more.
+CI's 120 minutes, so the budget is not met; signoff/pending lists it. Revision a999fd5 ran the
+checkerboard at chgtol 1e-15, which doubled its time points, and its CI run on two cores stopped at
+the bench's 60-minute limit.
+
+The checkerboard now runs at reltol 2e-3 and trtol 14 with a wire load on every input pin, which took
+20 to 23 CPU minutes a corner by hand (the failure note on the time step too small on the clock), so
+a whole run comes to about 225 CPU minutes: still over 200.
 
 Where the time goes
 -------------------
@@ -32,9 +36,9 @@ other runs, so these are upper bounds.
      - runs
      - CPU minutes
    * - checkerboard
-     - 33 min (tt, 2,009 s), 34 to 38 min at the other corners
+     - 20 to 23 min (gear, reltol 2e-3, trtol 14, by hand from assembled decks)
      - 5
-     - about 175
+     - about 105
    * - critical_path
      - 3.5 to 4.5 min
      - 10
@@ -59,14 +63,24 @@ other runs, so these are upper bounds.
      - 1 min
      - 1
      - 1
+   * - flow (ORFS and the two corner reports)
+     - 76 to 84 s
+     - 1
+     - about 1.5
+   * - logic, logic_reset, and the logic fault's rerun
+     - 37 s (35 of them the Verilator build), 1.7 s
+     - 3
+     - about 2
 
 The first whole run of the first landing took 431 CPU minutes, 275 of them in sense.
 
 checkerboard is the bench that keeps a whole run above 200 CPU minutes. Its 64 accesses of 20 ns,
 with the three edges of the reset preamble, take about 7,700 accepted and 2,200 rejected time
 points at tt (about 120 a cycle, most of them in the first 2 ns after each clock edge) and 4.5 Newton
-iterations a point. None of the settings tried moved that by more than a fifth without moving a
-figure, as the table below shows.
+iterations a point at reltol 1e-3 (revision e6ba020). At reltol 2e-3 and trtol 14 it takes about 4,600
+accepted points and 7 iterations a point. The checkerboard judges only the bits on Q, so its looser
+settings move no figure it gives. The other whole-macro benches keep reltol 1e-3, since none of the
+settings below moved their cost by more than a fifth without moving a figure.
 
 Solver settings tried
 ---------------------

@@ -94,10 +94,11 @@ rows 13 to 20 from the review of the first landing, which read its code and rera
        the predecoder, and the flow's slack at a 20 ns period would still pass with ra late by 1 ns,
        so wlen could rise on a mixed address with wen on.
      - serious
-     - Not fixed yet, since the OpenROAD flow is not built. The flow must constrain and report the skew
-       of ra, wr and wd against act at both corners, and the whole-macro benches must run once with the
-       routed netlist and its wire loads.
-     - Pending, listed in signoff/pending.
+     - The SDC makes act a generated clock once the tree is built and requires ra, wr and wd to arrive
+       before its rising edge in the same cycle. The routed skew is at most -0.085 ns (ra at the fast
+       corner). The whole-macro benches do not run the routed netlist yet.
+     - The flow bench's rows seq_skew_* at both flow corners. The routed-netlist run stays in
+       signoff/pending.
    * - 12
      - Accesses on the first two rising edges after reset are lost, because the act flops are still held
        by the release synchroniser, and nothing tells the user.

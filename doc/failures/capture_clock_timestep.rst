@@ -25,5 +25,51 @@ a flop downstream of the macro is clocked from its own buffer and not through th
 The critical_path case then ran through (2.203 ns). In the next whole run (revision e6ba020, a clean
 clone) every critical_path, power and reset_access run went through, but checkerboard stopped the same
 way at tt (552 ns, on node we) and sf_cold (612 ns, on node ce), again about 2 ns after a rising edge
-of a read. On the critical_path case the run also went through with chgtol 1e-15, so checkerboard now
-runs at chgtol 1e-15. A whole run of that revision had not finished when this note was written.
+of a read. On the critical_path case the run also went through with chgtol 1e-15, so checkerboard then
+ran at chgtol 1e-15.
+
+That doubled the checkerboard's time points. Its five runs took about 55 CPU minutes each, and in CI
+on two cores they ran into the bench's 60-minute limit, so the whole run failed. The checkerboard
+was then run by hand, whole (1350 ns), from the decks that signoff assembled at revision a999fd5,
+with the settings below. Every stop was ``Timestep too small`` at a step of 1e-21 s on an input pin
+(clk, ce, we, clk_capture) or on q0, 1.5 to 3 ns after a clock edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - settings
+     - went through
+     - stopped
+   * - gear, reltol 1e-3 (revision e6ba020)
+     - ss_cold, fs_hot, ff_hot
+     - tt (552 ns), sf_cold (612 ns)
+   * - trapezoidal, reltol 2e-3, trtol 14, chgtol 1e-15
+     - ss_cold (23 min)
+     - tt (1292 ns), sf_cold (613 ns)
+   * - trapezoidal, reltol 2e-3, trtol 14
+     -
+     - tt (392 ns), sf_cold (402 ns)
+   * - gear, reltol 2e-3, trtol 14
+     -
+     - tt (592 ns)
+   * - gear, reltol 2e-3, trtol 14, 10 fF on every input pin
+     - tt (20 min), sf_cold (23 min)
+     -
+   * - gear, reltol 1e-3, 10 fF on every input pin
+     - tt (30 min)
+     -
+   * - the same as the fifth row, capture flops replaced by their D pin capacitance
+     - tt, ff_hot (19 to 20 min)
+     - ss_cold (693 ns), sf_cold (1172 ns), fs_hot (1252 ns)
+   * - the seventh row with cshunt 1e-17
+     -
+     - ss_cold (473 ns), fs_hot (592 ns)
+   * - the fifth row with a maximum step of 0.5 ns
+     -
+     - ss_cold (280 ns), sf_cold (492 ns)
+
+The stops follow no setting: a change that lets one corner through stops another at a different
+time, and the same deck stops at the same point each time it is run. We did not find the cause.
+
+The input pins now carry 10 fF of wire from their driver, and checkerboard runs at gear, reltol
+2e-3 and trtol 14 (the fifth row), which took 20 to 23 minutes a corner where it was run.

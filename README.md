@@ -108,12 +108,65 @@ um² for the cell's own test layout, which adds a tie column and completed rails
 and LVS alone, and `tg8t_array.area_um2` = 3153.6 um² for the array with its ring, tie rows, spines
 and pins.
 
+## Sequencer flow
+
+The sequencer goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) from
+flow/run.sh, with the slow and fast Liberty corners, a 5% derate and a 20 ns clock. `make flow` runs
+it as the command bench flow. After routing, flow/report.tcl times the design at each corner alone
+with the flow's RCX parasitics, and poisebank.flow prints the route violations, the worst slacks and
+the skew of ra, wr and wd against the rising edge of act. Once the clock tree is built, the SDC makes
+act a generated clock and requires the three groups to arrive before it in the same cycle, because
+access_ctrl's replica assumes that the address and write data have settled when act rises. The
+flow's own `make lvs` fails as installed and is not used.
+
+| figure | bound | slow | fast |
+|---|---|---|---|
+| route_violations | 0 | 0 | |
+| worst setup slack | at least 0 ns | 0.231 ns | 0.094 ns |
+| worst hold slack | at least 0 ns | 0.405 ns | 0.141 ns |
+| skew of ra, wr, wd against act | at most 0 ns | -0.208, -0.214, -0.221 ns | -0.085, -0.089, -0.089 ns |
+| earliest rise of act after clk | | 0.978 ns | 0.412 ns |
+
+These figures are from `signoff sim signoff/poisebank.toml flow` runs while the flow was written; the
+whole run's table is doc/results.md.
+
+## Model and logic benches
+
+model/poisebank_model.sv is a real-number SystemVerilog model of the macro with the macro's pins. It
+instantiates the sequencer's RTL, so it accepts exactly the accesses that rtl/poisebank_seq.sv does,
+and it describes the core behind it by four stage delays and the bitline split. The access time is
+t_seq + t_wordline + t_sae + t_sense (clock to act, act to the wordline pair, wordline to sae, sae to
+Q), and the split at sae is I_READ times t_sae over the bitline capacitance. A read whose split is
+under six offset sigma drives Q unknown. Read SNM, write margin and leakage are parameters that the
+model reports as given when it is run with +poisebank_report. The defaults are typical figures from
+the project's runs (2.274 ns access at tt), and every parameter can be set on a bench with -G under
+Verilator or -P under Icarus. Q is unknown from power-up until the first read, and after a read of a
+word never written. Verilator is two-state, so the model also raises q_unknown, which the benches
+check together with Q.
+
+tb/logic_bench.sv runs under Verilator at 50 MHz. It checks that the first access taken after RST_N
+rises is the one on the third edge, writes and reads the checkerboard and its inverse, writes and
+reads the same word on consecutive edges in both polarities, and resets again with every word known.
+tb/logic_reset.sv runs under Icarus with every input unknown during reset, and counts the bits of
+act, wr, ra, wd, and of Q after the first read, that are ever X or Z once reset has been held for
+three cycles.
+
+| bench | make target | figures | result |
+|---|---|---|---|
+| logic | `make logic` | checked_bits, failures | 2304 bits, 0 failures |
+| logic_reset | `make logic-reset` | unknown_outputs | 0 of 38 bits over 680 samples |
+
+The planted fault tests/faults/sync_one_flop_short.patch takes one flop out of the release
+synchroniser, and the logic bench then reports 48 failures. The benches need Verilator 5.046 or later
+and Icarus Verilog 13 or later first on PATH, and poisebank.logic refuses older ones.
+
 ## Set-up
 
-The tools come with the machine: ngspice, Yosys with read_slang, KLayout with its Python module
-(`$PYTHON_EXE`), the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command,
-which the project needs and does not contain. The Python packages (numpy, scipy, spicelib, pytest and
-matplotlib) are installed from requirements.txt by the first `make`.
+The tools come with the machine: ngspice, Yosys with read_slang, OpenROAD with its flow scripts
+under `$FLOW_HOME`, Verilator, Icarus Verilog, KLayout with its Python module (`$PYTHON_EXE`), the
+IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command, which the project
+needs and does not contain. The Python packages (numpy, scipy, spicelib, pytest and matplotlib) are
+installed from requirements.txt by the first `make`.
 
 ```
 make         # installs the Python packages, builds the netlists and the array's GDS, runs checkerboard at tt
@@ -131,6 +184,9 @@ failing item stands in `signoff/pending` with its reason, and that list is print
 | layout/ | the KLayout script that draws the bitcell and the array, and the one that draws their pictures |
 | rtl/ | the sequencer, poisebank_seq, in SystemVerilog |
 | synth/ | the Yosys script that maps the sequencer onto sg13g2_stdcell and writes it as SPICE |
+| flow/ | the sequencer's ORFS configuration, SDC, flow hooks, the run script and the report of each corner |
+| model/ | the real-number model of the macro, around the sequencer's RTL |
+| tb/ | the Verilator bench and the Icarus reset test of the model |
 | benches/ | ngspice decks; the whole-macro stimulus and initial states are typed out by gen_stimulus.py |
 | poisebank/ | measurement code that the benches' post scripts run, and the command benches (sense, node_current, cell_sizing) |
 | signoff/ | the two configurations, the locked limits copied from the lock, the pending list, and the crossing corners |
