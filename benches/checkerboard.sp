@@ -13,10 +13,10 @@ poisebank checkerboard and its inverse, whole macro at 50 MHz
 .include checkerboard_stim.sp
 
 .param vdd=1.2 vdd_logic=1.2
-* The checkerboard judges bits alone, so it runs at reltol 2e-3 and trtol 14, which take about half
-* the time of reltol 1e-3 at chgtol 1e-15. The input pins carry their wire load, without which these
-* settings stopped with a time step too small (failure note: time step too small on the clock).
-.options method=gear reltol=2e-3 trtol=14 klu
+* KLU at reltol 1e-3 halves the run time of the whole macro, for a 0.4% change in power at tt.
+* reltol 2e-3 and trtol 14 would save a third more, but stopped with a time step too small at fs_hot even with the
+* input pins' wire load (failure note: time step too small on the clock).
+.options method=gear reltol=1e-3 klu
 
 * supplies
 Vdda vdda 0 {vdd}

@@ -17,9 +17,10 @@ CI's 120 minutes, so the budget is not met; signoff/pending lists it. Revision a
 checkerboard at chgtol 1e-15, which doubled its time points, and its CI run on two cores stopped at
 the bench's 60-minute limit.
 
-The checkerboard now runs at reltol 2e-3 and trtol 14 with a wire load on every input pin, which took
-20 to 23 CPU minutes a corner by hand (the failure note on the time step too small on the clock), so
-a whole run comes to about 225 CPU minutes: still over 200.
+The checkerboard runs at gear and reltol 1e-3 with a wire load on every input pin, which took 30 CPU
+minutes at tt by hand, so a whole run comes to about 265 CPU minutes. reltol 2e-3 and trtol 14 took
+20 to 23 minutes a corner but stopped at fs_hot (the failure note on the time step too small on the
+clock).
 
 Where the time goes
 -------------------
@@ -36,9 +37,9 @@ other runs, so these are upper bounds.
      - runs
      - CPU minutes
    * - checkerboard
-     - 20 to 23 min (gear, reltol 2e-3, trtol 14, by hand from assembled decks)
+     - 30 min at tt (gear, reltol 1e-3, by hand from the assembled deck)
      - 5
-     - about 105
+     - about 150
    * - critical_path
      - 3.5 to 4.5 min
      - 10
@@ -78,9 +79,9 @@ checkerboard is the bench that keeps a whole run above 200 CPU minutes. Its 64 a
 with the three edges of the reset preamble, take about 7,700 accepted and 2,200 rejected time
 points at tt (about 120 a cycle, most of them in the first 2 ns after each clock edge) and 4.5 Newton
 iterations a point at reltol 1e-3 (revision e6ba020). At reltol 2e-3 and trtol 14 it takes about 4,600
-accepted points and 7 iterations a point. The checkerboard judges only the bits on Q, so its looser
-settings move no figure it gives. The other whole-macro benches keep reltol 1e-3, since none of the
-settings below moved their cost by more than a fifth without moving a figure.
+accepted points and 7 iterations a point, which would save a third, but that setting stopped at one
+corner. None of the settings below moved the cost of the other whole-macro benches by more than a
+fifth without moving a figure.
 
 Solver settings tried
 ---------------------

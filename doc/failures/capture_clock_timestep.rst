@@ -54,7 +54,7 @@ with the settings below. Every stop was ``Timestep too small`` at a step of 1e-2
      - tt (592 ns)
    * - gear, reltol 2e-3, trtol 14, 10 fF on every input pin
      - tt (20 min), sf_cold (23 min)
-     -
+     - fs_hot (500 ns)
    * - gear, reltol 1e-3, 10 fF on every input pin
      - tt (30 min)
      -
@@ -67,9 +67,16 @@ with the settings below. Every stop was ``Timestep too small`` at a step of 1e-2
    * - the fifth row with a maximum step of 0.5 ns
      -
      - ss_cold (280 ns), sf_cold (492 ns)
+   * - the trapezoidal case of the third row with 10 fF on every input pin, with itl4 100 or with gmin 1e-10
+     -
+     - tt at 182 ns in each, with the same time points and iterations as without the option
 
 The stops follow no setting: a change that lets one corner through stops another at a different
-time, and the same deck stops at the same point each time it is run. We did not find the cause.
+time, and the same deck stops at the same point each time it is run. itl4 and gmin left the stop
+unchanged to the iteration, so it is the step control and not a Newton iteration that gives up. We
+did not find the cause.
 
-The input pins now carry 10 fF of wire from their driver, and checkerboard runs at gear, reltol
-2e-3 and trtol 14 (the fifth row), which took 20 to 23 minutes a corner where it was run.
+The input pins now carry 10 fF of wire from their driver, as a pin does from the wire of the logic
+that drives it, and checkerboard is back at gear and reltol 1e-3 without chgtol (the sixth row),
+which took 30 minutes at tt. Whether it goes through at the other corners is open: a setting that
+no corner stops on, or a bench that reruns a stopped stretch, is still to be found.
