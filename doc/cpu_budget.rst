@@ -68,6 +68,14 @@ other runs, so these are upper bounds.
      - 76 to 84 s
      - 1
      - about 1.5
+   * - model (block simulations, Verilator build, critical path)
+     - 4.5 min at tt, 5.2 min at ss_cold
+     - 2
+     - about 10
+   * - cell_pulldown_narrow fault (read_snm_ff_hot rerun)
+     - 1 to 2 min
+     - 400 samples
+     - about 4
    * - logic, logic_reset, and the logic fault's rerun
      - 37 s (35 of them the Verilator build), 1.7 s
      - 3

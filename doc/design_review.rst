@@ -46,8 +46,9 @@ rows 13 to 20 from the review of the first landing, which read its code and rera
      - The model's sense delay left out sae_timer, so the model would run about 0.35 ns fast on 1.6 ns.
      - serious
      - The model takes wordline-to-sae from a sae_timer simulation at the corner.
-     - Not built yet: the model and its agreement row are pending. critical_path already prints
-       wl_to_sae_ns for it.
+     - The model bench simulates sae_timer under its dummy row at the corner and passes wordline to
+       sae to the model; model_agreement (tt) and model_agreement_ss_cold judge the model's access
+       time against the extracted critical path.
    * - 5
      - Unwritten cells sit at their metastable point, where each draws tens of microamperes, so leakage
        and power read far high.

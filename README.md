@@ -144,6 +144,22 @@ Verilator or -P under Icarus. Q is unknown from power-up until the first read, a
 word never written. Verilator is two-state, so the model also raises q_unknown, which the benches
 check together with Q.
 
+The model bench, `python3 -m poisebank.model_bench`, sets the model's parameters from simulations of
+each block on its own at the corner being run. The synthesised sequencer gives clk to act.
+access_ctrl, the row decoder and the wordline drivers under a row of cells give act to the far end of
+row 15. sae_timer under its dummy row gives wordline to sae, and the cell's node-current equations
+give I_READ. C_BL comes from a charge simulation of bitline 15 in the extracted array together with
+its column's periphery. The sense amplifier and output latch, driven by the split that the model
+computes, give sae to Q. The amplifier's offset sigma cannot come from a single run, so the bench
+holds the sense bench's figure for each corner as a constant, and the margins and leakage are passed
+through as given. We then run the model under Verilator, read row 15 in both polarities, and compare
+its access time with the extracted critical path that the bench simulates itself. In `signoff sim`
+runs of the bench, the model read in 2.161 ns against 2.204 ns on the transistors at tt (1.96%), and
+in 3.386 ns against 3.426 ns at ss_cold (1.15%). The planted fault
+tests/faults/cell_pulldown_narrow.patch draws the cell's pull-down at the access width, which drops
+I_READ from 61.2 to 53.5 uA at tt and the read SNM at ff_hot, 85 C, to 18.9 mV, so read_snm_ff_hot
+fails.
+
 tb/logic_bench.sv runs under Verilator at 50 MHz. It checks that the first access taken after RST_N
 rises is the one on the third edge, writes and reads the checkerboard and its inverse, writes and
 reads the same word on consecutive edges in both polarities, and resets again with every word known.
