@@ -18,7 +18,7 @@ checkerboard at chgtol 1e-15, which doubled its time points, and its CI run on t
 the bench's 60-minute limit.
 
 The checkerboard runs at gear and reltol 1e-3 with a wire load on every input pin, which took 30 CPU
-minutes at tt by hand, so a whole run comes to about 265 CPU minutes. reltol 2e-3 and trtol 14 took
+minutes at tt by hand, so a whole run comes to about 280 CPU minutes with the model bench and the two faults. reltol 2e-3 and trtol 14 took
 20 to 23 minutes a corner but stopped at fs_hot (the failure note on the time step too small on the
 clock).
 
@@ -76,6 +76,10 @@ other runs, so these are upper bounds.
      - 1 to 2 min
      - 400 samples
      - about 4
+   * - wlb_pulldown_digit fault (wl_skew rerun)
+     - a few seconds
+     - 5
+     - under 1
    * - logic, logic_reset, and the logic fault's rerun
      - 37 s (35 of them the Verilator build), 1.7 s
      - 3

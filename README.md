@@ -160,6 +160,10 @@ tests/faults/cell_pulldown_narrow.patch draws the cell's pull-down at the access
 I_READ from 61.2 to 53.5 uA at tt and the read SNM at ff_hot, 85 C, to 18.9 mV, so read_snm_ff_hot
 fails.
 
+The planted fault tests/faults/wlb_pulldown_digit.patch draws the wordline driver's WLB pull-down at
+0.84 um instead of 8.4 um. In a `signoff sim` run of wl_skew at tt on a patched copy, the pair skew
+rose from 9.2 to 149.7 ps, so wordline_pair_skew fails.
+
 tb/logic_bench.sv runs under Verilator at 50 MHz. It checks that the first access taken after RST_N
 rises is the one on the third edge, writes and reads the checkerboard and its inverse, writes and
 reads the same word on consecutive edges in both polarities, and resets again with every word known.
