@@ -112,3 +112,8 @@ logic: $(DEPS)
 
 logic-reset: $(DEPS)
 	$(SIGNOFF) sim $(CONFIG) logic_reset --out build/signoff/logic_reset
+
+# doc/datasheet.md and its access plot, from the values of the last whole run of poisebank.toml
+.PHONY: datasheet
+datasheet: $(DEPS)
+	$(PYTHON) doc/gen_datasheet.py build/signoff/poisebank/spec/values.csv "the whole run of revision $$(git rev-parse --short HEAD)"
