@@ -14,8 +14,8 @@ poisebank checkerboard and its inverse, whole macro at 50 MHz
 
 .param vdd=1.2 vdd_logic=1.2
 * KLU at reltol 1e-3 halves the run time of the whole macro, for a 0.4% change in power at tt.
-* reltol 2e-3 and trtol 14 would save a third more, but stopped with a time step too small at fs_hot even with the
-* input pins' wire load (failure note: time step too small on the clock).
+* ngspice stops this deck with a time step too small at some corner at every setting tried, this
+* one included (failure note: time step too small on the clock).
 .options method=gear reltol=1e-3 klu
 
 * supplies

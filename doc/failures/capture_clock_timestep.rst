@@ -57,7 +57,7 @@ with the settings below. Every stop was ``Timestep too small`` at a step of 1e-2
      - fs_hot (500 ns)
    * - gear, reltol 1e-3, 10 fF on every input pin
      - tt (30 min)
-     -
+     - ss_cold (513 ns) and fs_hot (432 ns), in the clean-clone run of revision 9888a6b
    * - the same as the fifth row, capture flops replaced by their D pin capacitance
      - tt, ff_hot (19 to 20 min)
      - ss_cold (693 ns), sf_cold (1172 ns), fs_hot (1252 ns)
@@ -77,6 +77,9 @@ unchanged to the iteration, so it is the step control and not a Newton iteration
 did not find the cause.
 
 The input pins now carry 10 fF of wire from their driver, as a pin does from the wire of the logic
-that drives it, and checkerboard is back at gear and reltol 1e-3 without chgtol (the sixth row),
-which took 30 minutes at tt. Whether it goes through at the other corners is open: a setting that
-no corner stops on, or a bench that reruns a stopped stretch, is still to be found.
+that drives it, and checkerboard is back at gear and reltol 1e-3 without chgtol (the sixth row). It
+still stops at ss_cold and fs_hot, so the checkerboard rows are unmet there. No setting tried goes
+through at every corner. What is left is a bench that survives a stop: the checkerboard as a
+command bench through the sign-off's header and netlist, run as four stretches of 16 accesses, each
+preset to the cell states that the one before left in its raw file, which reruns a stretch that
+stops with a shifted setting.
