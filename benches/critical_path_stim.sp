@@ -4,80 +4,55 @@
 * clock and inputs
 Vclk clk_source 0 pwl(0 0 10.000n 0 10.100n {vdd_logic} 20.000n {vdd_logic} 20.100n 0 30.000n 0 30.100n {vdd_logic} 40.000n {vdd_logic} 40.100n 0 50.000n 0 50.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 70.000n 0 70.100n {vdd_logic} 80.000n {vdd_logic} 80.100n 0 90.000n 0 90.100n {vdd_logic} 100.000n {vdd_logic} 100.100n 0 110.000n 0)
 Rsource_clk clk_source clk 200
-XCwire_clk clk 0 cparasitic c=10f
 Vce ce_source 0 pwl(0 {vdd_logic} 100.000n {vdd_logic} 100.100n 0 110.000n 0)
 Rsource_ce ce_source ce 200
-XCwire_ce ce 0 cparasitic c=10f
 Vwe we_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
 Rsource_we we_source we 200
-XCwire_we we 0 cparasitic c=10f
 Va0 a0_source 0 pwl(0 0 20.000n 0 20.100n {vdd_logic} 110.000n {vdd_logic})
 Rsource_a0 a0_source a0 200
-XCwire_a0 a0 0 cparasitic c=10f
 Va1 a1_source 0 pwl(0 0 20.000n 0 20.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 80.000n 0 80.100n {vdd_logic} 110.000n {vdd_logic})
 Rsource_a1 a1_source a1 200
-XCwire_a1 a1 0 cparasitic c=10f
 Va2 a2_source 0 pwl(0 0 20.000n 0 20.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 80.000n 0 80.100n {vdd_logic} 110.000n {vdd_logic})
 Rsource_a2 a2_source a2 200
-XCwire_a2 a2 0 cparasitic c=10f
 Va3 a3_source 0 pwl(0 0 20.000n 0 20.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 80.000n 0 80.100n {vdd_logic} 110.000n {vdd_logic})
 Rsource_a3 a3_source a3 200
-XCwire_a3 a3 0 cparasitic c=10f
 Vd0 d0_source 0 pwl(0 0 110.000n 0)
 Rsource_d0 d0_source d0 200
-XCwire_d0 d0 0 cparasitic c=10f
 Vd1 d1_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
 Rsource_d1 d1_source d1 200
-XCwire_d1 d1 0 cparasitic c=10f
 Vd2 d2_source 0 pwl(0 0 110.000n 0)
 Rsource_d2 d2_source d2 200
-XCwire_d2 d2 0 cparasitic c=10f
 Vd3 d3_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
 Rsource_d3 d3_source d3 200
-XCwire_d3 d3 0 cparasitic c=10f
 Vd4 d4_source 0 pwl(0 0 110.000n 0)
 Rsource_d4 d4_source d4 200
-XCwire_d4 d4 0 cparasitic c=10f
 Vd5 d5_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
 Rsource_d5 d5_source d5 200
-XCwire_d5 d5 0 cparasitic c=10f
 Vd6 d6_source 0 pwl(0 0 110.000n 0)
 Rsource_d6 d6_source d6 200
-XCwire_d6 d6 0 cparasitic c=10f
 Vd7 d7_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
 Rsource_d7 d7_source d7 200
-XCwire_d7 d7 0 cparasitic c=10f
 Vd8 d8_source 0 pwl(0 0 110.000n 0)
 Rsource_d8 d8_source d8 200
-XCwire_d8 d8 0 cparasitic c=10f
 Vd9 d9_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
 Rsource_d9 d9_source d9 200
-XCwire_d9 d9 0 cparasitic c=10f
 Vd10 d10_source 0 pwl(0 0 110.000n 0)
 Rsource_d10 d10_source d10 200
-XCwire_d10 d10 0 cparasitic c=10f
 Vd11 d11_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
 Rsource_d11 d11_source d11 200
-XCwire_d11 d11 0 cparasitic c=10f
 Vd12 d12_source 0 pwl(0 0 110.000n 0)
 Rsource_d12 d12_source d12 200
-XCwire_d12 d12 0 cparasitic c=10f
 Vd13 d13_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
 Rsource_d13 d13_source d13 200
-XCwire_d13 d13 0 cparasitic c=10f
 Vd14 d14_source 0 pwl(0 0 110.000n 0)
 Rsource_d14 d14_source d14 200
-XCwire_d14 d14 0 cparasitic c=10f
 Vd15 d15_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
 Rsource_d15 d15_source d15 200
-XCwire_d15 d15 0 cparasitic c=10f
 Vrst_n rst_n_source 0 pwl(0 {vdd_logic} 110.000n {vdd_logic})
 Rsource_rst_n rst_n_source rst_n 200
-XCwire_rst_n rst_n 0 cparasitic c=10f
 
 * output load
 Rsource_clk_capture clk_source clk_capture 200
-XCwire_clk_capture clk_capture 0 cparasitic c=10f
 XCload_q0 q0 0 cparasitic c=20f
 xcapture0 capture0 capture_n0 clk_capture q0 vdd vdd 0 sg13g2_dfrbp_1
 XCload_q1 q1 0 cparasitic c=20f

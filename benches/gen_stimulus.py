@@ -12,7 +12,6 @@ from spice.gen_tg8t_array import ring_sites  # noqa: E402
 HERE = Path(__file__).parent
 SEQUENCER = HERE.parent / "build" / "seq" / "poisebank_seq.spice"
 SOURCE_OHMS = 200
-WIRE_FF = 10
 HIGH = "{vdd_logic}"
 
 
@@ -36,12 +35,7 @@ def pwl(name, changes, stop):
 
 
 def driven(name, source):
-    """A pin driven through the source resistor and a wire.
-
-    Without the wire, a pin's 200 ohm and its few fF of gate load form a pole under a picosecond,
-    and ngspice stopped on such a pin with a time step too small as the sense amplifiers fired.
-    """
-    return [f"Rsource_{name} {source} {name} {SOURCE_OHMS}", f"XCwire_{name} {name} 0 cparasitic c={WIRE_FF}f"]
+    return [f"Rsource_{name} {source} {name} {SOURCE_OHMS}"]
 
 
 def clock(stop):

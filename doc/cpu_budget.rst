@@ -17,10 +17,10 @@ CI's 120 minutes, so the budget is not met; signoff/pending lists it. Revision a
 checkerboard at chgtol 1e-15, which doubled its time points, and its CI run on two cores stopped at
 the bench's 60-minute limit.
 
-The checkerboard runs at gear and reltol 1e-3 with a wire load on every input pin, which took 30 CPU
-minutes at tt by hand, so a whole run comes to about 280 CPU minutes with the model bench and the two faults. reltol 2e-3 and trtol 14 took
-20 to 23 minutes a corner but stopped at fs_hot (the failure note on the time step too small on the
-clock).
+``make test`` in a clean clone of revision 9888a6b took 37.4 minutes on 8 cores and 281 CPU minutes
+(16,858 s of user and system time), with checkerboard at gear and reltol 1e-3. Two of its checkerboard
+runs stopped early, so a run where all five finish costs more. reltol 2e-3 and trtol 14 took 20 to 23
+minutes a corner but stopped at fs_hot too (the failure note on the time step too small on the clock).
 
 Where the time goes
 -------------------

@@ -94,14 +94,14 @@ def access_plot(values_path, run, out):
 def main(values_path, run):
     config = ROOT / "signoff" / "poisebank.toml"
     head = (ROOT / "doc" / "datasheet.in.md").read_text().rstrip()
-    lines = [head, "", "## Figures", "",
+    lines = ["<!-- written by doc/gen_datasheet.py from doc/datasheet.in.md and a run's values.csv -->", head, "", "## Figures", "",
              f"Every row of the specification and of the project's own, at each corner that the row names, from",
              f"{run}. The view is what the bench simulates: the schematic, the schematic with the drawn array's",
              "extraction, the real-number model, or the routed sequencer.", ""]
     lines += table(config, values_path, run)
     access_plot(values_path, run, ROOT / "doc" / "access_corners.png")
     lines += ["", "![Read access at each corner](access_corners.png)"]
-    lines += ["", "Written by doc/gen_datasheet.py from doc/datasheet.in.md and that run's values.csv.", ""]
+    lines += [""]
     (ROOT / "doc" / "datasheet.md").write_text("\n".join(lines))
 
 

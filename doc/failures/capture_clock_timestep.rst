@@ -76,10 +76,11 @@ time, and the same deck stops at the same point each time it is run. itl4 and gm
 unchanged to the iteration, so it is the step control and not a Newton iteration that gives up. We
 did not find the cause.
 
-The input pins now carry 10 fF of wire from their driver, as a pin does from the wire of the logic
-that drives it, and checkerboard is back at gear and reltol 1e-3 without chgtol (the sixth row). It
-still stops at ss_cold and fs_hot, so the checkerboard rows are unmet there. No setting tried goes
-through at every corner. What is left is a bench that survives a stop: the checkerboard as a
+In the clean-clone run of revision 9888a6b, with the wire load on every input pin, power also
+stopped at tt (93 ns, on clk_capture), where it had gone through without it in the runs of e6ba020
+and a999fd5. The wire load is taken out again, and checkerboard stays at gear and reltol 1e-3
+without chgtol, the setting of e6ba020. No setting tried goes through at every corner, so the
+checkerboard rows are unmet. What is left is a bench that survives a stop: the checkerboard as a
 command bench through the sign-off's header and netlist, run as four stretches of 16 accesses, each
 preset to the cell states that the one before left in its raw file, which reruns a stretch that
 stops with a shifted setting.

@@ -1,0 +1,207 @@
+<!-- written by doc/gen_datasheet.py from doc/datasheet.in.md and a run's values.csv -->
+# poisebank datasheet
+
+poisebank is a 256-bit SRAM macro, 16 words of 16 bits, for the packet and coefficient buffers of a
+low-power 2.4 GHz transceiver on IHP SG13G2. Every device is sg13_lv. The bitcell is the
+transmission-gate-access 8T cell, whose nMOS access devices each have a pMOS in parallel driven by a
+complementary wordline pair. A row is one word, so every access reads or writes all 16 columns and no
+cell is half-selected. The macro is specified at a 50 MHz clock.
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| CLK | input | clock; a rising edge launches an access |
+| RST_N | input | asynchronous reset of the sequencer, active low |
+| CE | input | access enable, sampled at the rising edge |
+| WE | input | 1 writes and 0 reads, sampled at the rising edge |
+| A[3:0] | input | word address, sampled at the rising edge |
+| D[15:0] | input | write data, sampled at the rising edge |
+| Q[15:0] | output | read data, valid one access time after the rising edge, held until the next read completes |
+| VDDA | supply | array and periphery |
+| VDD | supply | sequencer logic, at the same voltage as VDDA |
+| VSS | ground | common |
+
+Q drives up to 20 fF plus one sg13g2 flip-flop input. A write leaves Q unchanged, and Q is undefined
+from power-up until the first read.
+
+## Timing
+
+An access takes the high phase of CLK and precharge takes the low phase. CE, WE, A and D are sampled
+at the rising edge and must meet the setup and hold of the sequencer's flip-flops. Q takes the word
+read one access time (t_acc) after the edge.
+
+```
+             edge 1              edge 2              edge 3
+CLK   __________/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾\_________/‾‾‾‾‾‾‾‾‾\_________
+CE    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______
+WE    __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________________________________
+A     ==X row 5 ============X row 5 ============X row 9 ============X  =====
+D     ==X 0xA5A5 ===========X  =============================================
+Q     === old word =====================X 0xA5A5 ===========X word 9 =======
+                                    |<->| t_acc
+```
+
+Edge 1 writes 0xA5A5 to row 5 and leaves Q unchanged. Edge 2 reads row 5, and edge 3 reads row 9.
+
+RST_N is released through a two-flop synchroniser. After RST_N rises, accesses on the first and
+second rising edges are dropped, and the first access accepted is the one on the third.
+
+```
+CLK     __/‾‾\__/‾‾\__/‾‾\__/‾‾\__
+RST_N   ___/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+edge            1     2     3
+accepted        no    no    yes
+```
+
+## Operating range
+
+| parameter | range |
+|---|---|
+| VDDA, VDD | 1.08 to 1.32 V |
+| temperature | -40 to 85 C |
+| clock | 50 MHz |
+| process corners judged | tt at 1.2 V and 27 C; ss and sf at 1.08 V and -40 C; fs and ff at 1.32 V and 85 C |
+
+## Area
+
+| part | area | from |
+|---|---|---|
+| bitcell, as drawn in the array | 4.07 by 2.195 um (8.93 um²) | layout/tg8t_array.py |
+| 16x16 array with its dummy ring, tie rows, spines and pins | 3153.6 um² | `signoff run signoff/tg8t_array.toml` (tg8t_array.area_um2) |
+| macro | not reported: the periphery and the sequencer are not drawn into one macro yet | |
+
+The sequencer alone is placed and routed by the stock OpenROAD flow (the README gives its figures).
+
+![Corner of the drawn array](tg8t_array_corner.png)
+
+![N-curve of the cell](ncurve.png)
+
+## Figures
+
+Every row of the specification and of the project's own, at each corner that the row names, from
+the clean-clone run of revision 9888a6b, which ended SIGNOFF FAIL because ngspice stopped checkerboard at ss_cold and fs_hot and power at tt. The view is what the bench simulates: the schematic, the schematic with the drawn array's
+extraction, the real-number model, or the routed sequencer.
+
+| row | limit | unit | corner | figure | view |
+|---|---|---|---|---|---|
+| read_access | at most 5 | ns | tt temp=-40 | 2.11349 | extracted |
+| read_access | at most 5 | ns | tt temp=85 | 2.26799 | extracted |
+| read_access | at most 5 | ns | ss_cold temp=-40 | 3.42547 | extracted |
+| read_access | at most 5 | ns | ss_cold temp=85 | 3.52179 | extracted |
+| read_access | at most 5 | ns | sf_cold temp=-40 | 2.69155 | extracted |
+| read_access | at most 5 | ns | sf_cold temp=85 | 2.75571 | extracted |
+| read_access | at most 5 | ns | fs_hot temp=-40 | 1.73714 | extracted |
+| read_access | at most 5 | ns | fs_hot temp=85 | 1.94784 | extracted |
+| read_access | at most 5 | ns | ff_hot temp=-40 | 1.44799 | extracted |
+| read_access | at most 5 | ns | ff_hot temp=85 | 1.60996 | extracted |
+| checkerboard_tt | at least 256 | bits | tt | 256.0 | extracted |
+| checkerboard | at least 256 | bits | | not measured in the clean-clone run of revision 9888a6b, which ended SIGNOFF FAIL because ngspice stopped checkerboard at ss_cold and fs_hot and power at tt | extracted |
+| read_snm | at least 80 | mV | ss_cold temp=-40, 3sigma of 200 samples | 180.2362476518805 | schematic |
+| read_snm | at least 80 | mV | ss_cold temp=-40, 3sigma of 200 samples | 250.25543234811948 | schematic |
+| read_snm | at least 80 | mV | ss_cold temp=85, 3sigma of 200 samples | 158.53806247119073 | schematic |
+| read_snm | at least 80 | mV | ss_cold temp=85, 3sigma of 200 samples | 231.64617752880926 | schematic |
+| write_margin | at least 250 | mV | tt, 3sigma of 200 samples | 586.5968914015516 | schematic |
+| write_margin | at least 250 | mV | tt, 3sigma of 200 samples | 778.0489785984485 | schematic |
+| write_margin | at least 250 | mV | ss_cold, 3sigma of 200 samples | 558.0891001711308 | schematic |
+| write_margin | at least 250 | mV | ss_cold, 3sigma of 200 samples | 842.6575398288691 | schematic |
+| write_margin | at least 250 | mV | sf_cold, 3sigma of 200 samples | 573.4917482741391 | schematic |
+| write_margin | at least 250 | mV | sf_cold, 3sigma of 200 samples | 788.798891725861 | schematic |
+| write_margin | at least 250 | mV | fs_hot, 3sigma of 200 samples | 732.9145674774447 | schematic |
+| write_margin | at least 250 | mV | fs_hot, 3sigma of 200 samples | 908.3750625225553 | schematic |
+| write_margin | at least 250 | mV | ff_hot, 3sigma of 200 samples | 758.9790135994837 | schematic |
+| write_margin | at least 250 | mV | ff_hot, 3sigma of 200 samples | 939.6284964005162 | schematic |
+| sense_margin | at most 0.1666 |  | tt, sigma of 100 samples | 0.011383543081611677 | schematic |
+| sense_margin | at most 0.1666 |  | ss_cold, sigma of 100 samples | 0.014817402224302601 | schematic |
+| sense_margin | at most 0.1666 |  | sf_cold, sigma of 100 samples | 0.018109110803709003 | schematic |
+| sense_margin | at most 0.1666 |  | fs_hot, sigma of 100 samples | 0.008946075997753192 | schematic |
+| sense_margin | at most 0.1666 |  | ff_hot, sigma of 100 samples | 0.01051915275806349 | schematic |
+| array_leakage | at most 1 | uA | ff_hot | 0.457071 | extracted |
+| average_power | at most 200 | uW | | not measured in the clean-clone run of revision 9888a6b, which ended SIGNOFF FAIL because ngspice stopped checkerboard at ss_cold and fs_hot and power at tt | extracted |
+| model_agreement | at most 15 | % | | not measured in the clean-clone run of revision 9888a6b, which ended SIGNOFF FAIL because ngspice stopped checkerboard at ss_cold and fs_hot and power at tt | model |
+| logic_bench | at most 0 | failures | tt | 0.0 | model |
+| logic_checked | at least 512 | bits | tt | 2304.0 | model |
+| logic_reset | at most 0 | outputs | tt | 0.0 | model |
+| flow_violations | at most 0 |  | tt | 0.0 | routed sequencer |
+| flow_setup_slow | at least 0 | ns | tt | 0.231 | routed sequencer |
+| flow_hold_slow | at least 0 | ns | tt | 0.405 | routed sequencer |
+| flow_setup_fast | at least 0 | ns | tt | 0.094 | routed sequencer |
+| flow_hold_fast | at least 0 | ns | tt | 0.141 | routed sequencer |
+| hold_snm_low_vdd (stretch) | at least 60 | mV | ss_cold vdd=0.8, 3sigma of 200 samples | 346.7199615292545 | schematic |
+| hold_snm_low_vdd (stretch) | at least 60 | mV | ss_cold vdd=0.8, 3sigma of 200 samples | 377.11214847074547 | schematic |
+| reset_row0_kept | at least 16 | bits | tt | 16.0 | extracted |
+| reset_row0_kept | at least 16 | bits | ss_cold | 16.0 | extracted |
+| reset_row0_kept | at least 16 | bits | sf_cold | 16.0 | extracted |
+| reset_row0_kept | at least 16 | bits | fs_hot | 16.0 | extracted |
+| reset_row0_kept | at least 16 | bits | ff_hot | 16.0 | extracted |
+| reset_wl0_quiet | at most 0.1 |  | tt | 5.16765e-08 | extracted |
+| reset_wl0_quiet | at most 0.1 |  | ss_cold | 1.12256e-08 | extracted |
+| reset_wl0_quiet | at most 0.1 |  | sf_cold | 1.70906e-08 | extracted |
+| reset_wl0_quiet | at most 0.1 |  | fs_hot | 2.13568e-07 | extracted |
+| reset_wl0_quiet | at most 0.1 |  | ff_hot | 2.88822e-06 | extracted |
+| precharge_off_before_wordline | at least 50 | ps | tt | 489.951 | schematic |
+| precharge_off_before_wordline | at least 50 | ps | ss_cold | 844.16 | schematic |
+| precharge_off_before_wordline | at least 50 | ps | sf_cold | 703.719 | schematic |
+| precharge_off_before_wordline | at least 50 | ps | fs_hot | 401.765 | schematic |
+| precharge_off_before_wordline | at least 50 | ps | ff_hot | 350.294 | schematic |
+| precharge_on_after_wordline | at least 0 | ps | tt | 235.253 | schematic |
+| precharge_on_after_wordline | at least 0 | ps | ss_cold | 157.357 | schematic |
+| precharge_on_after_wordline | at least 0 | ps | sf_cold | 200.518 | schematic |
+| precharge_on_after_wordline | at least 0 | ps | fs_hot | 264.198 | schematic |
+| precharge_on_after_wordline | at least 0 | ps | ff_hot | 270.39 | schematic |
+| wordline_pair_skew | at most 30 | ps | tt | 9.174 | schematic |
+| wordline_pair_skew | at most 30 | ps | ss_cold | 3.17 | schematic |
+| wordline_pair_skew | at most 30 | ps | sf_cold | 9.92 | schematic |
+| wordline_pair_skew | at most 30 | ps | fs_hot | 16.169 | schematic |
+| wordline_pair_skew | at most 30 | ps | ff_hot | 14.052 | schematic |
+| wordline_far_slew | at most 100 | ps | tt | 67.157 | schematic |
+| wordline_far_slew | at most 100 | ps | ss_cold | 89.77 | schematic |
+| wordline_far_slew | at most 100 | ps | sf_cold | 76.449 | schematic |
+| wordline_far_slew | at most 100 | ps | fs_hot | 62.733 | schematic |
+| wordline_far_slew | at most 100 | ps | ff_hot | 55.825 | schematic |
+| read_snm_tt | at least 80 | mV | tt temp=-40, 3sigma of 200 samples | 164.7868468456075 | schematic |
+| read_snm_tt | at least 80 | mV | tt temp=-40, 3sigma of 200 samples | 238.34474315439252 | schematic |
+| read_snm_tt | at least 80 | mV | tt temp=85, 3sigma of 200 samples | 128.2360314032721 | schematic |
+| read_snm_tt | at least 80 | mV | tt temp=85, 3sigma of 200 samples | 202.86560859672787 | schematic |
+| read_snm_sf_cold | at least 80 | mV | sf_cold temp=-40, 3sigma of 200 samples | 164.02783575877282 | schematic |
+| read_snm_sf_cold | at least 80 | mV | sf_cold temp=-40, 3sigma of 200 samples | 234.0193242412272 | schematic |
+| read_snm_sf_cold | at least 80 | mV | sf_cold temp=85, 3sigma of 200 samples | 140.81733165612343 | schematic |
+| read_snm_sf_cold | at least 80 | mV | sf_cold temp=85, 3sigma of 200 samples | 213.26103834387658 | schematic |
+| read_snm_fs_hot | at least 80 | mV | fs_hot temp=-40, 3sigma of 200 samples | 157.54863711937534 | schematic |
+| read_snm_fs_hot | at least 80 | mV | fs_hot temp=-40, 3sigma of 200 samples | 231.73806288062465 | schematic |
+| read_snm_fs_hot | at least 80 | mV | fs_hot temp=85, 3sigma of 200 samples | 111.01334024757932 | schematic |
+| read_snm_fs_hot | at least 80 | mV | fs_hot temp=85, 3sigma of 200 samples | 186.30300975242068 | schematic |
+| read_snm_ff_hot | at least 80 | mV | ff_hot temp=-40, 3sigma of 200 samples | 140.8121080187177 | schematic |
+| read_snm_ff_hot | at least 80 | mV | ff_hot temp=-40, 3sigma of 200 samples | 215.10210198128232 | schematic |
+| read_snm_ff_hot | at least 80 | mV | ff_hot temp=85, 3sigma of 200 samples | 89.4201931257271 | schematic |
+| read_snm_ff_hot | at least 80 | mV | ff_hot temp=85, 3sigma of 200 samples | 164.7702118742729 | schematic |
+| ncurve_sinm | at least 0 | uA | tt | 66.6274 | schematic |
+| ncurve_sinm | at least 0 | uA | ss_cold | 44.8286 | schematic |
+| ncurve_sinm | at least 0 | uA | sf_cold | 48.5881 | schematic |
+| ncurve_sinm | at least 0 | uA | fs_hot | 61.8151 | schematic |
+| ncurve_sinm | at least 0 | uA | ff_hot | 57.5489 | schematic |
+| ncurve_wti | at most 0 | uA | tt | -11.7943 | schematic |
+| ncurve_wti | at most 0 | uA | ss_cold | -8.37333 | schematic |
+| ncurve_wti | at most 0 | uA | sf_cold | -10.7566 | schematic |
+| ncurve_wti | at most 0 | uA | fs_hot | -11.5152 | schematic |
+| ncurve_wti | at most 0 | uA | ff_hot | -12.7604 | schematic |
+| node_current_read_error | from -2 to 2 | % | tt | 0.00186726 | schematic |
+| node_current_read_error | from -2 to 2 | % | ss_cold | 0.00213439 | schematic |
+| node_current_read_error | from -2 to 2 | % | sf_cold | 0.00176484 | schematic |
+| node_current_read_error | from -2 to 2 | % | fs_hot | 0.0448705 | schematic |
+| node_current_read_error | from -2 to 2 | % | ff_hot | 0.141269 | schematic |
+| node_current_write_error | from -2 to 2 | % | tt | -1.78842e-05 | schematic |
+| node_current_write_error | from -2 to 2 | % | ss_cold | -5.62069e-05 | schematic |
+| node_current_write_error | from -2 to 2 | % | sf_cold | 2.23108e-05 | schematic |
+| node_current_write_error | from -2 to 2 | % | fs_hot | -5.00867e-05 | schematic |
+| node_current_write_error | from -2 to 2 | % | ff_hot | -0.000182321 | schematic |
+| cell_read_current | at least 20 | uA | ss_cold | 34.8477 | schematic |
+| seq_skew_ra_slow | at most 0 | ns | tt | -0.208 | routed sequencer |
+| seq_skew_wr_slow | at most 0 | ns | tt | -0.214 | routed sequencer |
+| seq_skew_wd_slow | at most 0 | ns | tt | -0.221 | routed sequencer |
+| seq_skew_ra_fast | at most 0 | ns | tt | -0.085 | routed sequencer |
+| seq_skew_wr_fast | at most 0 | ns | tt | -0.089 | routed sequencer |
+| seq_skew_wd_fast | at most 0 | ns | tt | -0.089 | routed sequencer |
+| model_agreement_ss_cold | at most 15 | % | | not measured in the clean-clone run of revision 9888a6b, which ended SIGNOFF FAIL because ngspice stopped checkerboard at ss_cold and fs_hot and power at tt | model |
+
+![Read access at each corner](access_corners.png)
