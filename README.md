@@ -62,6 +62,8 @@ accepted        no    no    yes
 
 ## Results
 
+The datasheet, doc/datasheet.md, gives every row at every corner from one whole run (`make datasheet`).
+
 The array is drawn (layout/, doc/layout.rst), and every bench that holds it simulates its
 capacitance-only extraction: critical_path, checkerboard, power, reset_access and leakage. The rest
 of the macro is schematic with estimated wire loads. `make test` runs `signoff run` on
