@@ -31,11 +31,7 @@ def pwl(name, changes, stop):
         level = new
     points.append(f"{nanoseconds(stop)} {HIGH if level else 0}")
     body = " ".join(points)
-    return [f"V{name} {name}_source 0 pwl({body})", *driven(name, f"{name}_source")]
-
-
-def driven(name, source):
-    return [f"Rsource_{name} {source} {name} {SOURCE_OHMS}"]
+    return [f"V{name} {name}_source 0 pwl({body})", f"Rsource_{name} {name}_source {name} {SOURCE_OHMS}"]
 
 
 def clock(stop):
@@ -140,7 +136,7 @@ def q_load():
     the macro takes it from its own clock buffer. On the macro's CLK net, the kick of 16 flop inputs
     switching together stopped ngspice with a time step too small in three runs out of about forty.
     """
-    out = driven("clk_capture", "clk_source")
+    out = [f"Rsource_clk_capture clk_source clk_capture {SOURCE_OHMS}"]
     for bit in range(schedule.BITS):
         out.append(f"XCload_q{bit} q{bit} 0 cparasitic c=20f")
         out.append(f"xcapture{bit} capture{bit} capture_n{bit} clk_capture q{bit} vdd vdd 0 sg13g2_dfrbp_1")
