@@ -129,8 +129,7 @@ flow's own `make lvs` fails as installed and is not used.
 | skew of ra, wr, wd against act | at most 0 ns | -0.208, -0.214, -0.221 ns | -0.085, -0.089, -0.089 ns |
 | earliest rise of act after clk | | 0.978 ns | 0.412 ns |
 
-These figures are from `signoff sim signoff/poisebank.toml flow` runs while the flow was written; the
-whole run's table is doc/results.md.
+These figures are the routed sequencer's, from the clean-clone run of revision 9888a6b (`bash .ci/run`).
 
 ## Model and logic benches
 
@@ -177,6 +176,8 @@ three cycles.
 |---|---|---|---|
 | logic | `make logic` | checked_bits, failures | 2304 bits, 0 failures |
 | logic_reset | `make logic-reset` | unknown_outputs | 0 of 38 bits over 680 samples |
+
+Both are the model's figures from the clean-clone run of revision 9888a6b.
 
 The planted fault tests/faults/sync_one_flop_short.patch takes one flop out of the release
 synchroniser, and the logic bench then reports 48 failures. The benches need Verilator 5.046 or later
