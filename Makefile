@@ -28,7 +28,8 @@ spice/tg8t_array.spice: spice/gen_tg8t_array.py | $(DEPS)
 spice/poisebank_core.spice: spice/gen_poisebank_core.py | $(DEPS)
 	$(PYTHON) $<
 
-$(STIMULI) &: benches/gen_stimulus.py poisebank/schedule.py spice/gen_tg8t_array.py build/seq/poisebank_seq.spice | $(DEPS)
+$(STIMULI) &: benches/gen_stimulus.py poisebank/schedule.py poisebank/checkerboard.py poisebank/stretches.py \
+              spice/gen_tg8t_array.py build/seq/poisebank_seq.spice | $(DEPS)
 	$(PYTHON) benches/gen_stimulus.py
 
 seq: build/seq/poisebank_seq.spice
@@ -72,7 +73,7 @@ clean:
 	rm -rf build
 
 # cell sizing candidates under mismatch, through signoff
-.PHONY: sizing ncurve-plot
+.PHONY: sizing ncurve-plot butterfly-plot
 sizing:
 	$(SIGNOFF) sim $(CONFIG) cell_sizing --corner ss_cold --samples 200 --at temp=-40,85 -j 2 --out build/signoff/sizing
 
@@ -80,6 +81,19 @@ sizing:
 ncurve-plot:
 	$(SIGNOFF) sim $(CONFIG) ncurve --corner tt,ss_cold,sf_cold,fs_hot,ff_hot -j 2 --out build/signoff/ncurve_plot
 	$(PYTHON) -m poisebank.ncurve_plot build/signoff/ncurve_plot doc/ncurve.png
+
+# read butterfly of the nominal cell at both temperature ends, plotted at ss_cold and the weakest corner
+butterfly-plot:
+	$(SIGNOFF) sim $(CONFIG) read_snm --corner tt,ss_cold,sf_cold,fs_hot,ff_hot --samples 0 --at temp=-40,85 -j 2 \
+	    --out build/signoff/butterfly_plot
+	$(PYTHON) -m poisebank.butterfly_plot build/signoff/butterfly_plot doc/butterfly.png
+
+# March C- on the whole macro at tt and ss_cold, outside CI; doc/march.rst records the run,
+# failures too, so a failing run still writes its record before make stops
+.PHONY: march
+march: netlists
+	$(SIGNOFF) sim $(CONFIG) march --corner tt,ss_cold -j 2 --out build/signoff/march; status=$$?; \
+	    $(PYTHON) doc/gen_march.py build/signoff/march doc/march.rst && exit $$status
 
 # the drawn bitcell and array, and their pictures in doc/ (KLayout's Python)
 .PHONY: layout layout-plots

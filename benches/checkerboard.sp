@@ -1,4 +1,7 @@
 poisebank checkerboard and its inverse, whole macro at 50 MHz
+* One stretch of the checkerboard bench (poisebank/checkerboard.py), which runs this deck five times
+* on sign-off's header and netlist, each time with the stimulus and initial state of one stretch.
+* checkerboard_stim.sp holds the first stretch, from reset, so that the deck also runs by hand.
 .include ../spice/poisebank.spice
 .include ../spice/tg8t_cell.spice
 .include ../spice/tg8t_array.spice
@@ -14,8 +17,8 @@ poisebank checkerboard and its inverse, whole macro at 50 MHz
 
 .param vdd=1.2 vdd_logic=1.2
 * KLU at reltol 1e-3 halves the run time of the whole macro, for a 0.4% change in power at tt.
-* ngspice stops this deck with a time step too small at some corner at every setting tried, this
-* one included (failure note: time step too small on the clock).
+* ngspice stops some whole-macro runs with a time step too small (failure note: time step too small
+* on the clock); the bench reruns a stretch that stops with a smaller largest step or chgtol.
 .options method=gear reltol=1e-3 klu
 
 * supplies

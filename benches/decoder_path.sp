@@ -226,7 +226,8 @@ XMgate_wlb15 vdda wlb15_far vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p 
 set num_threads=1
 option method=gear reltol=1e-4
 save vdda act wlen pre_n wen sel_n0 sel_n5 sel_n15 wl0_far wlb0_far wl5_far wlb5_far wl15_far wlb15_far wl1_far wl2_far wl3_far wl4_far wl6_far wl7_far wl8_far wl9_far wl10_far wl11_far wl12_far wl13_far wl14_far wlb1_far wlb2_far wlb3_far wlb4_far wlb6_far wlb7_far wlb8_far wlb9_far wlb10_far wlb11_far wlb12_far wlb13_far wlb14_far
-tran 2p 16n
+* a 10 ps largest step moves every gap by under 2 ps against 2 ps, in a quarter of the time
+tran 2p 16n 0 10p
 meas tran vtop max v(vdda)
 let half = vtop / 2
 let low = vtop * 0.1

@@ -6,7 +6,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from poisebank import schedule  # noqa: E402
+from poisebank import checkerboard, schedule, stretches  # noqa: E402
 from spice.gen_tg8t_array import ring_sites  # noqa: E402
 
 HERE = Path(__file__).parent
@@ -65,8 +65,11 @@ def inputs(accesses, stop, reset=None):
     return out
 
 
-def cell_levels(prefix, rows, ring_word):
-    """.ic lines for every storage node of the array: rows maps a row to its word, the ring takes ring_word."""
+def cell_levels(prefix, rows, ring):
+    """.ic lines for every storage node of the array: rows maps a row to its word.
+
+    ring is a word whose bit of each site's column that site takes, or a map of site to bit.
+    """
     out = []
 
     def put(instance, bit):
@@ -77,7 +80,7 @@ def cell_levels(prefix, rows, ring_word):
         for column in range(schedule.BITS):
             put(f"r{row}c{column}", word >> column & 1)
     for site, column in ring_sites():
-        put(site, ring_word >> column & 1)
+        put(site, ring[site] if isinstance(ring, dict) else ring >> column & 1)
     return out
 
 
@@ -143,26 +146,40 @@ def q_load():
     return out
 
 
-def whole_macro(name, accesses, rows, ring_word, reset=None, preset=False):
-    """A whole-macro stimulus. With preset, RST_N is high from the start and the synchroniser is set by .ic."""
-    stop = schedule.stop_time(accesses)
-    if preset:
-        reset, running = reset or [(0, 1)], {"release_first", "run"}
-    else:
-        running = set()
+def first_read_word(accesses, rows):
+    """The word that the first read of accesses expects, from the preset rows and the writes before it."""
     contents = dict(rows)
     for access in accesses:
         if not access.write:
-            first_word = contents[access.row]
-            break
+            return contents[access.row]
         contents[access.row] = access.data
+    raise SystemExit("the accesses hold no read")
+
+
+def stimulus(accesses, rows, ring, latch_word, flop_high=frozenset(), reset=None):
+    """Stimulus and initial state of a whole-macro run, as deck lines.
+
+    flop_high names the Q nets of the sequencer's flops that start high, the rest starting low.
+    reset is RST_N as (time, level), by default low until schedule.RESET_RELEASE, so that the first
+    access is on the third edge.
+    """
+    stop = schedule.stop_time(accesses)
     lines = [f".param tstop={nanoseconds(stop)}", "", "* clock and inputs"] + clock(stop) + inputs(accesses, stop, reset)
     lines += ["", "* output load"] + q_load()
-    lines += ["", "* initial state"] + cell_levels("xdut.xcore.xarray", rows, ring_word)
-    lines += latch_levels("xdut.xcore", first_word ^ 0xFFFF) + flop_levels("xdut.xseq", running)
+    lines += ["", "* initial state"] + cell_levels("xdut.xcore.xarray", rows, ring)
+    lines += latch_levels("xdut.xcore", latch_word) + flop_levels("xdut.xseq", flop_high)
     lines += ["", "* saved nodes"] + [".save v(clk) " + " ".join(f"v(q{bit})" for bit in range(schedule.BITS))]
     lines += storage_saves("xdut.xcore.xarray")
-    write(name, lines)
+    return lines
+
+
+def whole_macro(name, accesses, rows, ring_word, reset=None, preset=False):
+    """A whole-macro stimulus. With preset, RST_N is high from the start and the synchroniser is set by .ic."""
+    latch_word = first_read_word(accesses, rows) ^ 0xFFFF
+    if preset:
+        write(name, stimulus(accesses, rows, ring_word, latch_word, {"release_first", "run"}, reset or [(0, 1)]))
+    else:
+        write(name, stimulus(accesses, rows, ring_word, latch_word, reset=reset))
 
 
 def sense_column():
@@ -235,7 +252,9 @@ def main():
     inverse = {row: schedule.checkerboard_word(row, inverse=True) for row in range(schedule.WORDS)}
     # the ring holds the inverse of row 0, so a ring cell that reaches a column shows as a bit error
     ring = schedule.checkerboard_word(0, inverse=True)
-    whole_macro("checkerboard_stim.sp", schedule.checkerboard(), inverse, ring)
+    # the first of the checkerboard bench's stretches, from reset; the bench writes the others in its run
+    first, _ = stretches.stretch(schedule.checkerboard(), checkerboard.expected_words(), *checkerboard.STRETCHES[0])
+    write("checkerboard_stim.sp", stimulus(first, inverse, ring, schedule.checkerboard_word(0) ^ 0xFFFF))
 
     preset = schedule.critical_path_preset()
     whole_macro("critical_path_stim.sp", schedule.critical_path(), preset, ring, preset=True)

@@ -36,10 +36,10 @@ other runs, so these are upper bounds.
      - CPU a run
      - runs
      - CPU minutes
-   * - checkerboard
-     - 30 min at tt (gear, reltol 1e-3, by hand from the assembled deck)
+   * - checkerboard (five stretches, with a rerun of any stretch that stops)
+     - 32 min at fs_hot (288, 450, 469, 449 and 248 s), 8 min more at tt and ss_cold for one rerun each
      - 5
-     - about 150
+     - about 165
    * - critical_path
      - 3.5 to 4.5 min
      - 10
@@ -57,9 +57,13 @@ other runs, so these are upper bounds.
      - 6
      - about 20
    * - decoder_path, wl_skew, ncurve, node_current, leakage
-     - 1 to 45 s
+     - 1 to 19 s (decoder_path 11 s and wl_skew 2 s at tt, once their largest step was set)
      - 25
-     - about 5
+     - about 2
+   * - skew (the core with ra and wr at act's edge)
+     - 46 to 59 s
+     - 5
+     - about 4.5
    * - tg8t_array (DRC, LVS, extraction, leakage, layout fault)
      - 1 min
      - 1
@@ -86,6 +90,15 @@ other runs, so these are upper bounds.
      - about 2
 
 The first whole run of the first landing took 431 CPU minutes, 275 of them in sense.
+
+Outside ``make test``, ``make march`` runs the march bench at tt and ss_cold (160 accesses in ten
+stretches, about 80 CPU minutes a corner), and ``make butterfly-plot`` runs read_snm nominal at the
+five corners and both temperature ends in 9 CPU seconds.
+
+decoder_path and wl_skew had no largest step, so ngspice took the print step of 2 ps and 1 ps as its
+largest. With 10 ps and 5 ps, decoder_path went from 45 s to 11 s at tt with every gap moved by under
+2 ps, and wl_skew from 9.4 s to 2.1 s with the skew moved from 9.17 to 9.39 ps (by hand on the decks
+assembled in the clean-clone run of 9888a6b).
 
 checkerboard is the bench that keeps a whole run above 200 CPU minutes. Its 64 accesses of 20 ns,
 with the three edges of the reset preamble, take about 7,700 accepted and 2,200 rejected time

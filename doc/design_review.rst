@@ -98,8 +98,15 @@ rows 13 to 20 from the review of the first landing, which read its code and rera
      - The SDC makes act a generated clock once the tree is built and requires ra, wr and wd to arrive
        before its rising edge in the same cycle. The routed skew is at most -0.085 ns (ra at the fast
        corner). The whole-macro benches do not run the routed netlist yet.
-     - The flow bench's rows seq_skew_* at both flow corners. The routed-netlist run stays in
-       signoff/pending.
+     - The flow bench's rows seq_skew_* at both flow corners. The skew bench drives the core's blocks,
+       on the extracted array's wire capacitance, from a write of row 0 into a read of row 15 with ra
+       and wr changing at act's own edge, the latest that the constraints allow, and is judged at all
+       five corners by skew_address_margin, skew_wordline_quiet, skew_late_write_bitline and
+       skew_column_bits (margin 265 ps at tt and 186 ps at ff_hot). In scratch runs with ra and wr
+       0.25 ns after act, wlen rose 17 and 62 ps before the address settled at fs_hot and ff_hot, and
+       wen stayed open for up to 0.2 ns into the read and pulled bl by 0.3 to 0.5 V at tt, fs_hot and
+       ff_hot. At ff_hot a wr 0.10 ns late moved bl by under 0.2 mV and one 0.15 ns late by 52 mV, so
+       the core's own tolerance of a late wr is about 0.1 ns, on top of the routed lead of 0.085 ns.
    * - 12
      - Accesses on the first two rising edges after reset are lost, because the act flops are still held
        by the release synchroniser, and nothing tells the user.
@@ -107,9 +114,9 @@ rows 13 to 20 from the review of the first landing, which read its code and rera
      - The pin table in the README states that the first access accepted is on the third rising edge
        after RST_N rises, with a timing diagram, and every whole-macro bench starts its accesses on that
        edge.
-     - checkerboard writes row 0 on exactly the third edge over a preset inverse, so a dropped access
-       shows as 16 bit errors. The logic bench must check the same edge. It is not built yet and stands
-       in signoff/pending.
+     - checkerboard's first stretch starts from reset and writes row 0 on exactly the third edge over a
+       preset inverse, so a dropped access shows as 16 bit errors. The logic bench checks the same
+       edge and that accesses on the first two are dropped.
    * - 13
      - Post scripts without tests. critical_path, checkerboard, leakage, power and sense had no test,
        and 18 of 38 small mutations of the measurement code passed every test (the smallest Q delay

@@ -1,9 +1,13 @@
 """What a command bench needs from sign-off: its header, the cells, its run folder, and ngspice."""
 
+import importlib.util
 import os
 import re
 import subprocess
 from pathlib import Path
+
+
+ROOT = Path(__file__).resolve().parents[1]
 
 
 class CommandError(Exception):
@@ -68,3 +72,11 @@ def run(place, name, text, minutes=10):
         cause = failure[0].strip() if failure else f"exit code {done.returncode}"
         raise CommandError(f"{deck}: ngspice failed ({cause}); see {log}")
     return output
+
+
+def stimulus_generator():
+    """benches/gen_stimulus.py as a module, for benches that write their stimulus in the run."""
+    specification = importlib.util.spec_from_file_location("gen_stimulus", ROOT / "benches" / "gen_stimulus.py")
+    module = importlib.util.module_from_spec(specification)
+    specification.loader.exec_module(module)
+    return module

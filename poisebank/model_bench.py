@@ -1,6 +1,5 @@
 """Command bench of the real-number model: block simulations set its parameters, and the critical path checks it."""
 
-import importlib.util
 import re
 import subprocess
 import sys
@@ -155,13 +154,6 @@ def given(table, corner, what):
 
 
 # Decks
-
-def stimulus_module():
-    specification = importlib.util.spec_from_file_location("gen_stimulus", ROOT / "benches" / "gen_stimulus.py")
-    module = importlib.util.module_from_spec(specification)
-    specification.loader.exec_module(module)
-    return module
-
 
 def deck(title, lines, stop, saved, raw_name, step=10e-12, maximum=50e-12, includes=(), options=""):
     text = [title, f".include {command.header()}", f".include {command.setting('NETLIST')}",
@@ -427,7 +419,7 @@ def run_logged(place, name, arguments, seconds):
 def parameters_at_corner(place, vdd, corner):
     netlist = command.netlist_text()
     check_sequencer(netlist)
-    stimulus = stimulus_module()
+    stimulus = command.stimulus_generator()
     figures = {}
 
     # sequencer: clk to act

@@ -1,78 +1,242 @@
+import shutil
+
+import numpy as np
 import pytest
 
-from casefiles import figures, measured, place, run_post
+from casefiles import case
+from poisebank import checkerboard, command, raw, schedule, stretches
 from poisebank.access import MeasureError
-from poisebank.post import checkerboard
-from poisebank.post.common import BenchError
 from poisebank.raw import RawError
 
-RAW = "checkerboard.raw"
+VDD = 1.2
+ALL_READS = schedule.checkerboard_expected()
 
 
-def measure(monkeypatch, folder, name):
-    return measured(checkerboard, monkeypatch, folder, name, RAW)
+def traces_of(name):
+    return raw.read(case(name))
 
+
+def stretch(first, end):
+    return stretches.stretch(schedule.checkerboard(), checkerboard.expected_words(), first, end)
+
+
+def wrong(name):
+    return stretches.wrong_bits(traces_of(name), ALL_READS, VDD)
+
+
+# the stretches
+
+def test_stretches_run_every_access_once_in_order():
+    accesses = schedule.checkerboard()
+    ran = []
+    for first, end in checkerboard.STRETCHES:
+        chosen, _ = stretch(first, end)
+        ran += [(entry.write, entry.row, entry.data) for entry in chosen]
+    assert ran == [(entry.write, entry.row, entry.data) for entry in accesses]
+
+
+def test_each_boundary_falls_between_accesses_of_one_kind():
+    accesses = schedule.checkerboard()
+    for first, _ in checkerboard.STRETCHES[1:]:
+        assert accesses[first - 1].write == accesses[first].write
+
+
+def test_first_stretch_starts_on_the_third_edge_and_the_others_on_the_first():
+    first, _ = stretch(*checkerboard.STRETCHES[0])
+    assert first[0].edge == schedule.FIRST_ACCESS
+    for start, end in checkerboard.STRETCHES[1:]:
+        chosen, _ = stretch(start, end)
+        assert [entry.edge for entry in chosen] == list(range(end - start))
+
+
+def test_reads_expect_the_checkerboard_then_its_inverse():
+    _, reads = stretch(8, 24)
+    assert [(entry.row, word) for entry, word in reads] == [(row, schedule.checkerboard_word(row)) for row in range(8)]
+    _, reads = stretch(56, 64)
+    assert [(entry.row, word) for entry, word in reads] == \
+        [(row, schedule.checkerboard_word(row, inverse=True)) for row in range(8, 16)]
+    _, reads = stretch(0, 8)
+    assert reads == []
+
+
+# judging the reads, on the behavioural runs of tests/cases
 
 @pytest.mark.parametrize("name", ["checkerboard_right.raw", "checkerboard_slow_q.raw"])
-def test_every_bit_right(monkeypatch, tmp_path, name):
-    assert measure(monkeypatch, tmp_path, name) == {"resolved_cells": 256, "bits_ok": 256, "bit_errors": 0}
+def test_every_bit_right(name):
+    assert wrong(name) == set()
 
 
-def test_one_wrong_bit(monkeypatch, tmp_path):
-    found = measure(monkeypatch, tmp_path, "checkerboard_wrong_bit.raw")
-    assert (found["bits_ok"], found["bit_errors"]) == (255, 1)
+def test_one_wrong_bit():
+    assert wrong("checkerboard_wrong_bit.raw") == {(6, 11)}
 
 
-def test_bit_between_the_rails_is_wrong(monkeypatch, tmp_path):
-    found = measure(monkeypatch, tmp_path, "checkerboard_mid_rail.raw")
-    assert (found["bits_ok"], found["bit_errors"]) == (255, 1)
+def test_bit_between_the_rails_is_wrong():
+    assert wrong("checkerboard_mid_rail.raw") == {(9, 2)}
 
 
-def test_q_after_the_next_edge_is_wrong(monkeypatch, tmp_path):
+def test_q_after_the_next_edge_is_wrong():
     # each sample then sees the word before, and neighbouring rows hold opposite words
-    found = measure(monkeypatch, tmp_path, "checkerboard_late_q.raw")
-    assert (found["bits_ok"], found["bit_errors"]) == (0, 256)
+    assert len(wrong("checkerboard_late_q.raw")) == 256
 
 
-def test_run_that_writes_nothing(monkeypatch, tmp_path):
-    found = measure(monkeypatch, tmp_path, "checkerboard_no_writes.raw")
-    assert (found["bits_ok"], found["bit_errors"]) == (0, 256)
+def test_run_that_writes_nothing():
+    assert len(wrong("checkerboard_no_writes.raw")) == 256
 
 
-def test_unresolved_cell_fails(monkeypatch, tmp_path):
-    with pytest.raises(BenchError, match="255 of 256"):
-        measure(monkeypatch, tmp_path, "checkerboard_unresolved.raw")
+def test_reads_of_a_run_that_stops_early_fail():
+    with pytest.raises(MeasureError, match="outside the trace"):
+        wrong("checkerboard_stops_early.raw")
 
 
-def test_run_that_stops_early_fails(monkeypatch, tmp_path):
-    with pytest.raises(MeasureError, match="does not cover"):
-        measure(monkeypatch, tmp_path, "checkerboard_stops_early.raw")
+def test_missing_q_fails():
+    with pytest.raises(KeyError, match=r"v\(q7\)"):
+        wrong("checkerboard_no_q7.raw")
 
 
-def test_missing_trace_fails(monkeypatch, tmp_path):
-    with pytest.raises(RawError, match=r"v\(q7\)"):
-        measure(monkeypatch, tmp_path, "checkerboard_no_q7.raw")
-
-
-def test_cut_short_fails(monkeypatch, tmp_path):
+def test_cut_short_raw_fails():
     with pytest.raises(RawError):
-        measure(monkeypatch, tmp_path, "checkerboard_cut_short.raw")
+        traces_of("checkerboard_cut_short.raw")
 
 
-def test_missing_raw_file_fails(monkeypatch, tmp_path):
-    with pytest.raises(RawError, match="no such raw file"):
-        measure(monkeypatch, tmp_path, None)
+# the state carried from one stretch to the next
+
+def test_cells_after_the_first_writes_hold_the_checkerboard():
+    traces = traces_of("checkerboard_right.raw")
+    after_writes = schedule.edge_time(schedule.FIRST_ACCESS + 16) - 0.5e-9
+    bits = stretches.stored(traces, stretches.cell_pairs(), after_writes, VDD, "cells")
+    assert stretches.words(bits) == {row: schedule.checkerboard_word(row) for row in range(16)}
 
 
-def test_post_prints_its_figures(tmp_path):
-    place("checkerboard_wrong_bit.raw", tmp_path, RAW)
-    result = run_post("poisebank.post.checkerboard", tmp_path)
-    assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == {"resolved_cells": 256, "bits_ok": 255, "bit_errors": 1}
+def test_cells_at_the_end_hold_the_inverse():
+    traces = traces_of("checkerboard_right.raw")
+    end = schedule.stop_time(schedule.checkerboard()) - 0.5e-9
+    bits = stretches.stored(traces, stretches.cell_pairs(), end, VDD, "cells")
+    assert stretches.words(bits) == {row: schedule.checkerboard_word(row, inverse=True) for row in range(16)}
 
 
-def test_post_exits_non_zero_without_a_figure(tmp_path):
-    place("checkerboard_cut_short.raw", tmp_path, RAW)
-    result = run_post("poisebank.post.checkerboard", tmp_path)
-    assert result.returncode != 0
-    assert "bits_ok" not in result.stdout
+def test_cells_before_the_first_write_hold_the_preset():
+    traces = traces_of("checkerboard_right.raw")
+    bits = stretches.stored(traces, stretches.cell_pairs(), 1e-9, VDD, "cells")
+    assert stretches.words(bits) == {row: schedule.checkerboard_word(row, inverse=True) for row in range(16)}
+
+
+def test_a_cell_between_the_rails_is_not_carried():
+    traces = traces_of("checkerboard_unresolved.raw")
+    with pytest.raises(stretches.BenchError, match=r"\(4, 9\)"):
+        stretches.stored(traces, stretches.cell_pairs(), 1e-9, VDD, "cells")
+
+
+def test_unresolved_cell_is_counted():
+    traces = traces_of("checkerboard_unresolved.raw")
+    assert stretches.resolved_at(traces, 1e-9, VDD) == 255
+    assert stretches.resolved_at(traces_of("checkerboard_right.raw"), 1e-9, VDD) == 256
+
+
+def pairs_run(levels):
+    """Traces of (high, low) pairs holding levels in volts, flat over 10 ns."""
+    traces = {"time": np.array([0.0, 10e-9])}
+    pairs = {}
+    for key, (high, low) in levels.items():
+        pairs[key] = (f"v(h{key})", f"v(l{key})")
+        traces[f"v(h{key})"] = np.full(2, high)
+        traces[f"v(l{key})"] = np.full(2, low)
+    return traces, pairs
+
+
+def test_stored_reads_each_pair_the_right_way_round():
+    traces, pairs = pairs_run({"a": (1.2, 0.0), "b": (0.0, 1.2), "c": (1.15, 0.03)})
+    assert stretches.stored(traces, pairs, 5e-9, VDD, "flops") == {"a": 1, "b": 0, "c": 1}
+
+
+def test_stored_refuses_a_pair_at_half_swing():
+    traces, pairs = pairs_run({"a": (1.2, 0.0), "b": (0.9, 0.3)})
+    with pytest.raises(stretches.BenchError, match="flops between the rails at 5.000 ns: b"):
+        stretches.stored(traces, pairs, 5e-9, VDD, "flops")
+
+
+def test_flop_pairs_name_the_slave_loop():
+    pairs = stretches.flop_pairs([("x45", "wr", "clk")])
+    assert pairs == {"wr": ("v(xdut.xseq.x45.net5)", "v(xdut.xseq.x45.net2)")}
+
+
+# the deck and its reruns
+
+@pytest.fixture
+def signoff_run(monkeypatch, tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "netlist.spice").write_text("* netlist\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "netlist.spice"))
+    return tmp_path
+
+
+def test_deck_takes_the_run_and_the_setting(signoff_run):
+    text = stretches.deck("poisebank checkerboard", "checkerboard_2", signoff_run / "stim_2.sp", stretches.SETTINGS[3])
+    lines = text.splitlines()
+    assert lines[0] == "poisebank checkerboard, checkerboard_2"
+    assert lines[1:4] == [f".include {signoff_run / 'header.spice'}", f".include {signoff_run / 'netlist.spice'}",
+                          f".include {stretches.ROOT / 'spice' / 'poisebank.spice'}"]
+    assert f".include {signoff_run / 'stim_2.sp'}" in lines
+    assert ".options method=gear reltol=1e-3 chgtol=1e-15 klu" in lines
+    assert ".tran 20p {tstop} 0 2n" in lines
+    assert "write checkerboard_2.raw" in lines
+    assert not [line for line in lines if "../spice/" in line or line.startswith(".param vdd=")]
+    assert sum(line.startswith(".options") for line in lines) == 1
+
+
+def test_rerun_on_the_sparse_solver(signoff_run):
+    text = stretches.deck("poisebank checkerboard", "checkerboard_0_rerun2", signoff_run / "stim.sp", stretches.SETTINGS[2])
+    assert ".options method=gear reltol=1e-3" in text.splitlines()
+    assert "klu" not in text
+
+
+def test_rerun_with_a_smaller_step(signoff_run):
+    text = stretches.deck("poisebank checkerboard", "checkerboard_0_rerun1", signoff_run / "stim.sp", stretches.SETTINGS[1])
+    assert ".tran 20p {tstop} 0 1n" in text.splitlines()
+
+
+def fake_runs(monkeypatch, outcomes):
+    """command.run that fails or copies a right run, one outcome a call: 'stop', 'error' or 'done'."""
+    calls = []
+
+    def run(place, name, text, minutes=10):
+        outcome = outcomes[len(calls)]
+        calls.append(name)
+        if outcome == "stop":
+            raise command.CommandError(f"{name}.sp: ngspice failed (Timestep too small); see {name}.log")
+        if outcome == "error":
+            raise command.CommandError(f"{name}.sp: ngspice failed (exit code 1); see {name}.log")
+        shutil.copyfile(case("checkerboard_right.raw"), place / f"{name}.raw")
+        return ""
+
+    monkeypatch.setattr(command, "run", run)
+    return calls
+
+
+def test_stretch_that_stops_is_rerun(monkeypatch, signoff_run, capsys):
+    calls = fake_runs(monkeypatch, ["stop", "stop", "done"])
+    traces, reruns = stretches.run_stretch(signoff_run, 3, ["* stimulus"], ["v(q0)"], 100e-9)
+    assert reruns == 2
+    assert calls == ["checkerboard_3", "checkerboard_3_rerun1", "checkerboard_3_rerun2"]
+    assert "v(q0)" in traces
+    assert "see checkerboard_3_rerun1.log" in capsys.readouterr().err
+
+
+def test_stretch_that_stops_at_every_setting_fails(monkeypatch, signoff_run):
+    fake_runs(monkeypatch, ["stop"] * len(stretches.SETTINGS))
+    with pytest.raises(stretches.BenchError, match=f"any of the {len(stretches.SETTINGS)} settings"):
+        stretches.run_stretch(signoff_run, 0, ["* stimulus"], ["v(q0)"], 100e-9)
+
+
+def test_other_failures_are_not_rerun(monkeypatch, signoff_run):
+    calls = fake_runs(monkeypatch, ["error", "done"])
+    with pytest.raises(command.CommandError, match="exit code 1"):
+        stretches.run_stretch(signoff_run, 0, ["* stimulus"], ["v(q0)"], 100e-9)
+    assert calls == ["checkerboard_0"]
+
+
+def test_stretch_that_ends_early_fails(monkeypatch, signoff_run):
+    fake_runs(monkeypatch, ["done"])
+    stop = schedule.stop_time(schedule.checkerboard())
+    with pytest.raises(MeasureError, match="does not cover"):
+        stretches.run_stretch(signoff_run, 0, ["* stimulus"], ["v(q0)"], stop + 5e-9)

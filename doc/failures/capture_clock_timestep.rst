@@ -84,3 +84,21 @@ checkerboard rows are unmet. What is left is a bench that survives a stop: the c
 command bench through the sign-off's header and netlist, run as four stretches of 16 accesses, each
 preset to the cell states that the one before left in its raw file, which reruns a stretch that
 stops with a shifted setting.
+
+Stretches with reruns
+---------------------
+
+The checkerboard is now a command bench (poisebank/checkerboard.py on poisebank/stretches.py) that
+runs its 64 accesses as five stretches of 8 to 16 accesses. The first starts from reset, and each
+later one starts from the levels that the one before left in every cell, ring cell, output latch and
+sequencer flop. A stretch that ngspice stops is run again from the same start with a largest step of
+1 ns, then on the sparse solver in place of KLU, then with chgtol 1e-15. None of these loosens a
+tolerance.
+
+In the first runs of the bench (``signoff sim signoff/poisebank.toml checkerboard`` at the five
+corners, on the working tree that became the next commit), fs_hot, sf_cold and ff_hot read 256 of 256
+bits with no rerun. The second stretch at ss_cold stopped at 312.6 ns of 330 ns (node we) and went
+through with the 1 ns step; the fifth stretch at tt stopped and went through with the 1 ns step. Run
+by hand on the sparse solver, the ss_cold stretch that had stopped went through as well (687 s against
+512 s with KLU), so the sparse solver is the second rerun. The bench costs what the whole deck did,
+about 32 CPU minutes a corner.

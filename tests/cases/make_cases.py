@@ -742,12 +742,122 @@ def sizing_cases(folder):
         + "".join(line + "\n" for line in HALF.splitlines() if not line.startswith("XMap")))
 
 
+# Address and write-enable skew in the core
+
+# A write of row 0 at 1 ns, then reads of row 15 at 21 and 41 ns, act high for 10 ns each. In the read
+# at 21 ns the old row's predecoder lines are below 10% by 21.51 ns and wlen crosses 50% at 21.55 ns.
+SKEW_LAUNCHES = (1e-9, 21e-9, 41e-9)
+SKEW_STOP = 52e-9
+
+
+def skew_run(wlen_rise=0.5e-9, old_line_fall=(21.40e-9, 21.42e-9), blips=(), bl_dip=1.157, wen_pulse=None,
+             bl_pull=None, flipped=(), unresolved=(), bounce=False):
+    """Traces of the skew bench. blips are (name, time, level) pulses of 0.2 ns on wordlines."""
+    run = MacroRun(SKEW_STOP)
+    for name, level in [("v(act)", 0.0), ("v(wr)", VDD), ("v(wd)", 0.0), ("v(wlen)", 0.0), ("v(wen)", 0.0),
+                        ("v(pre_n)", 0.0), ("v(sae)", 0.0), ("v(bl)", VDD), ("v(blb)", VDD), ("v(q)", 0.0),
+                        *((f"v(ra{bit})", 0.0) for bit in range(4))]:
+        run.trace(name, level)
+    for group in "ab":
+        for index in range(4):
+            run.trace(f"v(xdecoder.p{group}{index})", VDD if index == 0 else 0.0)
+    for row in range(16):
+        run.trace(f"v(wl{row})", 0.0)
+        run.trace(f"v(wlb{row})", VDD)
+        level = 0.5 * VDD if row in unresolved else VDD
+        run.trace(f"v(xc{row}.q)", level)
+        run.trace(f"v(xc{row}.qb)", VDD - level)
+
+    for index, launch in enumerate(SKEW_LAUNCHES):
+        row = 0 if index == 0 else 15
+        run.pulse("v(act)", launch, launch + 10e-9, VDD)
+        run.pulse("v(pre_n)", launch + 0.1e-9, launch + 10.2e-9, VDD)
+        run.pulse("v(wlen)", launch + (wlen_rise if index == 1 else 0.5e-9), launch + 10.05e-9, VDD)
+        run.pulse(f"v(wl{row})", launch + 0.8e-9, launch + 10.1e-9, VDD)
+        run.pulse(f"v(wlb{row})", launch + 0.8e-9, launch + 10.1e-9, 0.0)
+        if index == 0:
+            run.pulse("v(wen)", launch + 0.3e-9, launch + 10.05e-9, VDD)
+            run.pulse("v(bl)", launch + 0.5e-9, launch + 10.2e-9, 0.0)
+            continue
+        # bl dips before sae and falls further after it, which the figure must leave out
+        dip = bl_dip if index == 1 else 1.16
+        run.move("v(bl)", launch + 0.9e-9, dip, 0.1e-9)
+        run.move("v(bl)", launch + 1.25e-9, 1.1, 0.25e-9)
+        run.move("v(bl)", launch + 10.2e-9, VDD, 0.1e-9)
+        run.move("v(blb)", launch + 0.9e-9, 0.0, 2.1e-9)
+        run.move("v(blb)", launch + 10.2e-9, VDD, 0.1e-9)
+        run.pulse("v(sae)", launch + 1.2e-9, launch + 10.3e-9, VDD)
+
+    late = SKEW_LAUNCHES[1] + 0.25e-9
+    run.move("v(wr)", late, 0.0, 0.1e-9)
+    for bit in range(4):
+        run.move(f"v(ra{bit})", late, VDD, 0.1e-9)
+    falls = dict(zip(("v(xdecoder.pa0)", "v(xdecoder.pb0)"), old_line_fall))
+    for name, start in falls.items():
+        run.move(name, start, 0.0, 0.1e-9)
+    if bounce:
+        run.move("v(xdecoder.pb0)", 21.6e-9, 0.3, 0.1e-9)
+        run.move("v(xdecoder.pb0)", 21.8e-9, 0.0, 0.1e-9)
+    run.move("v(xdecoder.pa3)", 21.38e-9, VDD, 0.1e-9)
+    run.move("v(xdecoder.pb3)", 21.40e-9, VDD, 0.1e-9)
+    run.move("v(q)", 22.5e-9, VDD, 0.1e-9)
+    run.move("v(xc0.q)", 2e-9, 0.0, 0.1e-9)
+    run.move("v(xc0.qb)", 2e-9, VDD, 0.1e-9)
+    for row in flipped:
+        run.move(f"v(xc{row}.q)", 22e-9, 0.0, 0.1e-9)
+        run.move(f"v(xc{row}.qb)", 22e-9, VDD, 0.1e-9)
+    for name, time, level in (("v(wl1)", 1.9e-9, 0.012), *blips):
+        run.pulse(name, time, time + 0.2e-9, level)
+    if wen_pulse:
+        run.pulse("v(wen)", *wen_pulse, VDD)
+    if bl_pull:
+        run.move("v(bl)", *bl_pull, 0.25e-9)
+    return run.traces()
+
+
+def skew_cases(folder):
+    def case(name, note, **options):
+        traces = skew_run(**options)
+        macro_case(folder, name, note, traces)
+        return traces
+
+    right = case("skew_right.raw", "wlen 40 ps after the address settles, WL1 up 12 mV, bl 3 mV lower in the late read")
+    case("skew_early_wlen.raw", "wlen crosses 50% at 21.35 ns, before the old row's lines fall", wlen_rise=0.3e-9)
+    case("skew_lines_swapped.raw", "pb0 never falls", old_line_fall=(21.40e-9, 60e-9))
+    case("skew_line_bounce.raw", "pb0 bounces back to 0.3 V and is below 10% again at 21.86 ns", bounce=True)
+    case("skew_glitch_row0.raw", "WL0 up 0.36 V and WLB12 down 0.24 V in the late read",
+         blips=(("v(wl0)", 21.6e-9, 0.36), ("v(wlb12)", 21.6e-9, VDD - 0.24)))
+    case("skew_glitch_row12.raw", "WL0 up 0.24 V and WLB12 down 0.36 V in the late read",
+         blips=(("v(wl0)", 21.6e-9, 0.24), ("v(wlb12)", 21.6e-9, VDD - 0.36)))
+    case("skew_wl15_early.raw", "WL15 up 0.18 V in the write of row 0, before row 15 is selected",
+         blips=(("v(wl15)", 5e-9, 0.18),))
+    case("skew_wl3_undershoot.raw", "WL3 down to -96 mV in the late read", blips=(("v(wl3)", 21.6e-9, -0.096),))
+    case("skew_pulled.raw", "wen pulses in the late read and bl falls to 0.7 V before sae",
+         wen_pulse=(21.2e-9, 21.45e-9), bl_pull=(21.2e-9, 0.7))
+    case("skew_flipped.raw", "the cell of row 15 flips to 0 in the late read", flipped=(15,))
+    case("skew_unresolved.raw", "the cell of row 7 between the rails", unresolved=(7,))
+    macro_case(folder, "skew_stops_early.raw", "the run stops in the late read", stopped_at(right, 30e-9))
+    macro_case(folder, "skew_no_wen.raw", "wen not saved", without(right, "v(wen)"))
+    put(folder, "skew_cut_short.raw", cut_short(binary_raw("cut short", "Transient Analysis", right)))
+
+    # a tg8t_array with a few wires: the pair and its neighbour, a bitline and the dummy wordline
+    caps = [("wl0", "wlb0", 18e-15), ("wl0", "vss", 4e-15), ("wl0", "wl1", 2.7e-15), ("wlb0", "vddc", 7.2e-15),
+            ("bl15", "blb14", 8.5e-15), ("bl15", "vss", 2.5e-15), ("bl15", "wl0", 0.18e-15), ("blb15", "vss", 3e-15),
+            ("dwl", "vddc", 20e-15)]
+    caps += [(f"{line}{row}", "vss", 1e-15) for row in range(1, 16) for line in ("wl", "wlb")] + [("wlb0", "vss", 1e-15)]
+    ports = " ".join([*(f"bl{column}" for column in range(16)), *(f"blb{column}" for column in range(16)),
+                      *(f"wl{row}" for row in range(16)), *(f"wlb{row}" for row in range(16)), "dwl vddc vss"])
+    body = [f"* {MARK}: a tg8t_array with the wires of row 0 and column 15, and 1 fF on every other line", f".subckt tg8t_array {ports}"]
+    body += [f"Cw{index} {first} {second} {farads:.4g}" for index, (first, second, farads) in enumerate(caps)]
+    put(folder, "skew_array.spice", "\n".join(body + [".ends tg8t_array"]) + "\n")
+
+
 def write_cases(folder):
     folder.mkdir(parents=True, exist_ok=True)
     for write in (raw_cases, snm_cases, write_margin_cases, access_cases, offset_cases, deck_cases,
                   resolved_cases, worst_cases, checkerboard_cases, critical_path_cases, power_cases,
                   reset_access_cases, leakage_cases, ncurve_cases, node_current_cases,
-                  write_sweep_cases, coarse_snm_cases, sizing_cases):
+                  write_sweep_cases, coarse_snm_cases, sizing_cases, skew_cases):
         write(folder)
 
 

@@ -77,7 +77,7 @@ The figures below were printed by `signoff sim` on this session's sources, each 
 | row | specification | figure | where, and the run |
 |---|---|---|---|
 | read_access | at most 5.0 ns | 3.54 ns worst, 2.12 ns (-40 C) and 2.29 ns (85 C) at tt | ss_cold at 85 C; `make test` in a clean clone, revision cd0601b |
-| checkerboard | 256 bits at every corner | 256 bits at ff_hot, fs_hot, ss_cold; tt and sf_cold stopped in ngspice | `make test` in a clean clone, revision e6ba020 (see doc/failures, time step too small) |
+| checkerboard | 256 bits at every corner | 256 bits at every corner, one stretch rerun at tt and one at ss_cold | `signoff sim signoff/poisebank.toml checkerboard` at the five corners, on the sources of the commit that made it a command bench |
 | read_snm | at least 80 mV, mean - 3 sigma | 158.5 mV | ss_cold at 85 C, 200 samples, `signoff sim ... read_snm --corner ss_cold` |
 | write_margin | at least 250 mV, mean - 3 sigma | 558.1 mV | ss_cold, 200 samples, DC trip |
 | sense_margin | sigma of offset over split at most 0.1666 | 0.019 at ss_cold on 2 samples; every corner in the whole run | `signoff sim ... sense --samples 2` |
@@ -161,6 +161,18 @@ tests/faults/cell_pulldown_narrow.patch draws the cell's pull-down at the access
 I_READ from 61.2 to 53.5 uA at tt and the read SNM at ff_hot, 85 C, to 18.9 mV, so read_snm_ff_hot
 fails.
 
+The whole-macro checkerboard runs as five stretches of 8 to 16 accesses (poisebank/stretches.py).
+The first starts from reset, and each later one starts from the levels that the stretch before it
+left in every cell, output latch and sequencer flop. ngspice stops some whole-macro transients with a
+time step too small at a point that moves with the settings, so a stretch that stops is run again
+from the same start with a smaller largest step, on the sparse solver, or with a tighter chgtol, and
+the bench prints how many reruns it took. `make march` runs March C- the same way, in ten stretches.
+
+The skew bench drives the core's blocks with ra and wr changing at act's own edge, the latest that
+the flow's constraints allow, from a write of row 0 into a read of row 15. wlen still rises 265 ps
+(tt) and 186 ps (ff_hot) after the address has settled, and the read's bitline is within 0.06 mV of
+a read alone (`signoff sim ... skew` at tt and ff_hot).
+
 The planted fault tests/faults/wlb_pulldown_digit.patch draws the wordline driver's WLB pull-down at
 0.84 um instead of 8.4 um. In a `signoff sim` run of wl_skew at tt on a patched copy, the pair skew
 rose from 9.2 to 149.7 ps, so wordline_pair_skew fails.
@@ -211,7 +223,7 @@ failing item stands in `signoff/pending` with its reason, and that list is print
 | model/ | the real-number model of the macro, around the sequencer's RTL |
 | tb/ | the Verilator bench and the Icarus reset test of the model |
 | benches/ | ngspice decks; the whole-macro stimulus and initial states are typed out by gen_stimulus.py |
-| poisebank/ | measurement code that the benches' post scripts run, and the command benches (sense, node_current, cell_sizing) |
+| poisebank/ | measurement code that the benches' post scripts run, and the command benches (sense, node_current, cell_sizing, model, checkerboard, march, skew) |
 | signoff/ | the two configurations, the locked limits copied from the lock, the pending list, and the crossing corners |
 | doc/ | design review, design notes, failure notes, the CPU budget, the crossings and the last run's results |
 | tests/ | pytest tests, with self-made inputs in tests/cases/ and the planted faults in tests/faults/ |
@@ -219,5 +231,6 @@ failing item stands in `signoff/pending` with its reason, and that list is print
 Other make targets are `make bench BENCH=name CORNER=corner` (one bench at one corner),
 `make reset-check` (a read cut short by reset), `make layout` and `make layout-plots` (the array's GDS
 and its pictures), `make sizing` (the cell's sizing candidates under mismatch), `make ncurve-plot`
-(doc/ncurve.png), `make crossings` (each block's shortest bench at the crossings of the ranges),
+(doc/ncurve.png), `make butterfly-plot` (doc/butterfly.png, the nominal read butterfly at ss_cold and
+the weakest corner), `make march` (March C- at tt and ss_cold, recorded in doc/march.rst), `make crossings` (each block's shortest bench at the crossings of the ranges),
 `make results` (doc/results.md from the last `make signoff`) and `make lock` (copies the locked limits).

@@ -68,10 +68,17 @@ accepted        no    no    yes
 |---|---|---|
 | bitcell, as drawn in the array | 4.07 by 2.195 um (8.93 um²) | layout/tg8t_array.py |
 | 16x16 array with its dummy ring, tie rows, spines and pins | 3153.6 um² | `signoff run signoff/tg8t_array.toml` (tg8t_array.area_um2) |
-| macro | not reported: the periphery and the sequencer are not drawn into one macro yet | |
+| sequencer, standard-cell area | 1558.6 um² (57 cells, 1018 transistors) | Yosys statistics of `make seq` (build/seq/stat.txt) |
+| periphery (control, sae timer, decoder, 16 wordline drivers, 16 columns of precharge, write driver, sense amplifier and latch), estimated | about 1500 um² (984 transistors) | the sequencer's 1.53 um² a transistor, applied to the periphery's transistor count in spice/ |
+| macro, estimated | about 6200 um² | the sum of the three lines above, before placement and routing |
 
-The sequencer alone is placed and routed by the stock OpenROAD flow (the README gives its figures).
+The periphery is not drawn yet, so the macro's area is an estimate. It sums the drawn array, the
+sequencer's standard cells and the periphery at the sequencer's density, and leaves out routing
+between the blocks and any power ring. The sequencer alone is placed and routed by the stock OpenROAD
+flow at 30% core utilisation (the README gives its figures).
 
 ![Corner of the drawn array](tg8t_array_corner.png)
 
 ![N-curve of the cell](ncurve.png)
+
+![Read butterfly of the nominal cell at ss_cold (-40 and 85 C) and at ff_hot (85 C), the run of lowest nominal read SNM, with the largest square of the smaller lobe, from `signoff sim signoff/poisebank.toml read_snm --corner tt,ss_cold,sf_cold,fs_hot,ff_hot --samples 0 --at temp=-40,85 -j 2` at revision cab5b3e (`make butterfly-plot`)](butterfly.png)
