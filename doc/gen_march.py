@@ -2,20 +2,15 @@
 """Writes doc/march.rst from the run folders that `make march` leaves."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+from gen_results import revision  # noqa: E402
+
 COMMAND = "make march"
 FIGURES = ("accesses", "bits_read", "cells_failed", "reruns")
-
-
-def revision():
-    found = subprocess.run(["git", "rev-parse", "--short", "HEAD"], capture_output=True, text=True)
-    if found.returncode != 0:
-        raise SystemExit("gen_march: not in a git checkout, so the run has no revision to name")
-    dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], capture_output=True, text=True)
-    return found.stdout.strip() + (" with uncommitted changes" if dirty.stdout.strip() else "")
 
 
 def corner_result(folder):

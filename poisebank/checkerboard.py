@@ -31,14 +31,8 @@ def measure(place, vdd, generator):
 
 
 def main():
-    try:
-        figures = measure(command.folder(), command.supply(), command.stimulus_generator())
-    except (MeasureError, raw.RawError, command.CommandError, ValueError) as failure:
-        print(f"checkerboard: {failure}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command.report("checkerboard", lambda: measure(command.folder(), command.supply(), command.stimulus_generator()),
+                          (MeasureError, raw.RawError, command.CommandError, ValueError))
 
 
 if __name__ == "__main__":

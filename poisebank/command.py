@@ -4,6 +4,7 @@ import importlib.util
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 
@@ -80,3 +81,15 @@ def stimulus_generator():
     module = importlib.util.module_from_spec(specification)
     specification.loader.exec_module(module)
     return module
+
+
+def report(bench, work, failures):
+    """Print the figures that work() returns as name = value, or the failure; the exit code."""
+    try:
+        figures = work()
+    except failures as failure:
+        print(f"{bench}: {failure}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0

@@ -336,18 +336,15 @@ def deck(netlist):
     return "\n".join(body) + "\n"
 
 
+def run():
+    place = command.folder()
+    vdd = command.supply()
+    command.run(place, "skew", deck(command.netlist_text()))
+    return measure_run(place, vdd)
+
+
 def main():
-    try:
-        place = command.folder()
-        vdd = command.supply()
-        command.run(place, "skew", deck(command.netlist_text()))
-        figures = measure_run(place, vdd)
-    except (MeasureError, raw.RawError, command.CommandError, ValueError) as failure:
-        print(f"skew: {failure}", file=sys.stderr)
-        return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return command.report("skew", run, (MeasureError, raw.RawError, command.CommandError, ValueError))
 
 
 if __name__ == "__main__":
