@@ -22,6 +22,29 @@ the bench's 60-minute limit.
 runs stopped early, so a run where all five finish costs more. reltol 2e-3 and trtol 14 took 20 to 23
 minutes a corner but stopped at fs_hot too (the failure note on the time step too small on the clock).
 
+``make test`` in a clean clone of revision 9b1f472, with the checkerboard in stretches and every run
+finished, took 67.3 minutes on 8 cores and 386 CPU minutes (22,825 s of user and 366 s of system
+time), and both configurations ended SIGNOFF PASS. The machine also ran the march bench on two cores
+for the whole hour, so the run was short of cores and its times are upper bounds. Its five
+checkerboard runs took 42 to 59 minutes of ngspice time each (the two with a rerun the longest),
+against 30 to 45 minutes in the less loaded ``signoff sim`` runs of the same revision.
+
+Why the budget is out of reach
+------------------------------
+
+Three rounds of cuts are recorded here: the sense bench split into three short simulations, the
+synchroniser preset and the coarser cell sweeps (431 to 290 CPU minutes, revision e6ba020); the
+solver settings of the whole-macro benches in the tables below; and the largest steps of
+decoder_path and wl_skew (about 3.5 CPU minutes). What is left is set by the rows themselves. The
+checkerboard must run the whole macro on transistors through 64 accesses at five corners, and at
+the tolerance of the access-time benches that costs 30 to 45 CPU minutes a corner, 150 to 220 in
+all, where ngspice spends nine tenths of its time evaluating the 4,800 PSP devices. The rows with
+samples add about 140 more: sense (500 runs, 7 s of each in the column read, 2.7 s of that in
+expanding the kit's MOS subcircuits), the cell rows (3,200 runs of about half a second, most of it
+the same expansion) and critical_path (10 runs of 3 to 5 minutes). Only a looser tolerance on the
+whole-macro benches would bring the run near 200 CPU minutes, and that moved the access time by 1.4
+to 4.3% and lost a read at reltol 5e-3, so the budget stays unmet in signoff/pending.
+
 Where the time goes
 -------------------
 

@@ -185,7 +185,10 @@ rows 13 to 20 from the review of the first landing, which read its code and rera
      - serious
      - The column read and the staircases run as three short simulations of one sample; the
        whole-macro benches other than checkerboard preset the synchroniser and start on the first
-       edge; the cell benches sweep coarsely.
+       edge; the cell benches sweep coarsely. The checkerboard runs as five stretches of at most 16
+       accesses, so no single simulation runs longer than 9 to 13 minutes.
      - doc/cpu_budget.rst: a whole run of revision e6ba020 took 290 CPU minutes, 175 of them in
-       checkerboard, so the 200-minute budget is not met and stands in signoff/pending.
+       checkerboard, and one of 9b1f472 386 CPU minutes on a machine short of cores. The 200-minute
+       budget is out of reach at the rows' corners and samples, and stands in signoff/pending with
+       the analysis.
 

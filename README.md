@@ -71,39 +71,42 @@ signoff/poisebank.toml (every locked row and the project's own) and signoff/tg8t
 LVS, extraction and the array's own leakage row), and `make results` keeps the tables of the last
 whole run, with its revision, in doc/results.md.
 
-The figures below were printed by `signoff sim` on this session's sources, each run named beside it
-(schematic periphery, extracted array where the bench holds it).
+The figures below are those of the clean-clone run of revision 9b1f472 (`bash .ci/run`, which runs
+`make test`), the run that doc/datasheet.md gives in full: schematic periphery, with the extracted
+array where the bench holds it. Both configurations ended SIGNOFF PASS.
 
-| row | specification | figure | where, and the run |
+| row | specification | figure | where |
 |---|---|---|---|
-| read_access | at most 5.0 ns | 3.54 ns worst, 2.12 ns (-40 C) and 2.29 ns (85 C) at tt | ss_cold at 85 C; `make test` in a clean clone, revision cd0601b |
-| checkerboard | 256 bits at every corner | 256 bits at every corner, one stretch rerun at tt and one at ss_cold | `signoff sim signoff/poisebank.toml checkerboard` at the five corners, on the sources of the commit that made it a command bench |
-| read_snm | at least 80 mV, mean - 3 sigma | 158.5 mV | ss_cold at 85 C, 200 samples, `signoff sim ... read_snm --corner ss_cold` |
+| read_access | at most 5.0 ns | 3.529 ns worst, 2.114 ns (-40 C) and 2.274 ns (85 C) at tt | ss_cold at 85 C |
+| checkerboard | 256 bits at every corner | 256 bits at every corner | one stretch rerun at tt and one at ss_cold |
+| read_snm | at least 80 mV, mean - 3 sigma | 158.5 mV | ss_cold at 85 C, 200 samples |
 | write_margin | at least 250 mV, mean - 3 sigma | 558.1 mV | ss_cold, 200 samples, DC trip |
-| sense_margin | sigma of offset over split at most 0.1666 | 0.019 at ss_cold on 2 samples; every corner in the whole run | `signoff sim ... sense --samples 2` |
-| array_leakage | at most 1 uA at ff_hot | 0.457 uA, ring 0.062 uA of it | extracted array, `signoff run signoff/tg8t_array.toml` |
-| average_power | at most 200 uW at tt | 135.2 uW | `signoff run`, revision ef9cba5, before the last resize of the wordline driver |
+| sense_margin | sigma of offset over split at most 0.1666 | 0.0181 | sf_cold, 100 samples |
+| array_leakage | at most 1 uA at ff_hot | 0.457 uA | extracted array, signoff/tg8t_array.toml |
+| average_power | at most 200 uW at tt | 139.2 uW | tt |
+| model_agreement | at most 15% at tt | 1.54% (1.23% at ss_cold) | model against the extracted critical path |
 | hold_snm_low_vdd (stretch) | at least 60 mV at 0.8 V | 346.7 mV | ss_cold at 0.8 V, 200 samples |
 
 Read access on the schematic with the plan's estimated wire loads (revision ac093d0, the first
 landing) was 3.34 ns at ss_cold and 85 C and 2.16 ns at tt and 85 C. On the extracted array it is
-3.54 ns and 2.29 ns, since the drawn bitline carries 20.5 fF of wire against the 10 fF estimate and
+3.53 ns and 2.27 ns, since the drawn bitline carries 20.5 fF of wire against the 10 fF estimate and
 the drawn wordline 32.8 fF against 13 fF, for which the wordline driver was resized.
 
-The project's own rows, at all five corners unless noted, on the final wordline driver and
-precharge delay (`signoff sim signoff/crossings/crossings.toml decoder_path wl_skew`, which adds the
-eight crossings of doc/crossings.rst to the five corners):
+The project's own rows from the same run, at all five corners unless noted
+(doc/crossings.rst gives decoder_path and wl_skew at eight more crossings of the ranges):
 
-| row | bound | worst of 13 corners |
+| row | bound | worst |
 |---|---|---|
-| wordline_pair_skew | at most 30 ps | 16.2 ps |
-| wordline_far_slew | at most 100 ps | 94.5 ps (ss, 1.08 V, 85 C) |
-| precharge_off_before_wordline | at least 50 ps | 346 ps |
-| precharge_on_after_wordline | at least 0 ps | 148 ps |
-| reset_row0_kept, reset_wl0_quiet | 16 bits, WL0 under 10% of VDDA | 16 bits, 3.3e-6 of VDDA (revision ef9cba5) |
+| wordline_pair_skew | at most 30 ps | 16.4 ps (fs_hot) |
+| wordline_far_slew | at most 100 ps | 90.2 ps (ss_cold) |
+| precharge_off_before_wordline | at least 50 ps | 353 ps (ff_hot) |
+| precharge_on_after_wordline | at least 0 ps | 157 ps (ss_cold) |
+| reset_row0_kept, reset_wl0_quiet | 16 bits, WL0 under 10% of VDDA | 16 bits, 0.0 of VDDA |
 | read_snm at tt, sf_cold, fs_hot, ff_hot | at least 80 mV, mean - 3 sigma, both temperature ends | 89.4 mV (ff_hot, 85 C) |
-| ncurve_sinm, ncurve_wti | above 0, below 0 | 41.2 uA, -6.5 uA (ss, 1.08 V, 85 C) |
+| ncurve_sinm, ncurve_wti | above 0, below 0 | 44.8 uA, -8.4 uA (ss_cold) |
 | node_current errors, cell_read_current | within 2%, at least 20 uA at ss_cold | 0.14%, 34.8 uA |
+| skew_address_margin, skew_wordline_quiet | at least 0 ps, at most 0.1 of VDDA | 186 ps (ff_hot), 0.0043 |
+| skew_late_write_bitline, skew_column_bits | at least -5 mV, 18 bits | -0.10 mV (ss_cold), 18 bits |
 
 The drawn bitcell is 4.07 by 2.195 um (8.93 um²). Sign-off reports `tg8t_cell.area_um2` = 17.586
 um² for the cell's own test layout, which adds a tie column and completed rails so that it passes DRC

@@ -69,34 +69,45 @@ accepted        no    no    yes
 |---|---|---|
 | bitcell, as drawn in the array | 4.07 by 2.195 um (8.93 um²) | layout/tg8t_array.py |
 | 16x16 array with its dummy ring, tie rows, spines and pins | 3153.6 um² | `signoff run signoff/tg8t_array.toml` (tg8t_array.area_um2) |
-| macro | not reported: the periphery and the sequencer are not drawn into one macro yet | |
+| sequencer, standard-cell area | 1558.6 um² (57 cells, 1018 transistors) | Yosys statistics of `make seq` (build/seq/stat.txt) |
+| periphery (control, sae timer, decoder, 16 wordline drivers, 16 columns of precharge, write driver, sense amplifier and latch), estimated | about 1500 um² (984 transistors) | the sequencer's 1.53 um² a transistor, applied to the periphery's transistor count in spice/ |
+| macro, estimated | about 6200 um² | the sum of the three lines above, before placement and routing |
 
-The sequencer alone is placed and routed by the stock OpenROAD flow (the README gives its figures).
+The periphery is not drawn yet, so the macro's area is an estimate. It sums the drawn array, the
+sequencer's standard cells and the periphery at the sequencer's density, and leaves out routing
+between the blocks and any power ring. The sequencer alone is placed and routed by the stock OpenROAD
+flow at 30% core utilisation (the README gives its figures).
 
 ![Corner of the drawn array](tg8t_array_corner.png)
 
 ![N-curve of the cell](ncurve.png)
 
+![Read butterfly of the nominal cell at ss_cold (-40 and 85 C) and at ff_hot (85 C), the run of lowest nominal read SNM, with the largest square of the smaller lobe, from `signoff sim signoff/poisebank.toml read_snm --corner tt,ss_cold,sf_cold,fs_hot,ff_hot --samples 0 --at temp=-40,85 -j 2` at revision cab5b3e (`make butterfly-plot`)](butterfly.png)
+
 ## Figures
 
 Every row of the specification and of the project's own, at each corner that the row names, from
-the clean-clone run of revision 9888a6b, which ended SIGNOFF FAIL because ngspice stopped checkerboard at ss_cold and fs_hot and power at tt. The view is what the bench simulates: the schematic, the schematic with the drawn array's
+the clean-clone run of revision 9b1f472 (bash .ci/run). The view is what the bench simulates: the schematic, the schematic with the drawn array's
 extraction, the real-number model, or the routed sequencer.
 
 | row | limit | unit | corner | figure | view |
 |---|---|---|---|---|---|
-| read_access | at most 5 | ns | tt temp=-40 | 2.11349 | extracted |
-| read_access | at most 5 | ns | tt temp=85 | 2.26799 | extracted |
-| read_access | at most 5 | ns | ss_cold temp=-40 | 3.42547 | extracted |
-| read_access | at most 5 | ns | ss_cold temp=85 | 3.52179 | extracted |
-| read_access | at most 5 | ns | sf_cold temp=-40 | 2.69155 | extracted |
-| read_access | at most 5 | ns | sf_cold temp=85 | 2.75571 | extracted |
-| read_access | at most 5 | ns | fs_hot temp=-40 | 1.73714 | extracted |
-| read_access | at most 5 | ns | fs_hot temp=85 | 1.94784 | extracted |
-| read_access | at most 5 | ns | ff_hot temp=-40 | 1.44799 | extracted |
-| read_access | at most 5 | ns | ff_hot temp=85 | 1.60996 | extracted |
+| read_access | at most 5 | ns | tt temp=-40 | 2.11422 | extracted |
+| read_access | at most 5 | ns | tt temp=85 | 2.27414 | extracted |
+| read_access | at most 5 | ns | ss_cold temp=-40 | 3.4283 | extracted |
+| read_access | at most 5 | ns | ss_cold temp=85 | 3.52919 | extracted |
+| read_access | at most 5 | ns | sf_cold temp=-40 | 2.68312 | extracted |
+| read_access | at most 5 | ns | sf_cold temp=85 | 2.75525 | extracted |
+| read_access | at most 5 | ns | fs_hot temp=-40 | 1.73537 | extracted |
+| read_access | at most 5 | ns | fs_hot temp=85 | 1.94851 | extracted |
+| read_access | at most 5 | ns | ff_hot temp=-40 | 1.44247 | extracted |
+| read_access | at most 5 | ns | ff_hot temp=85 | 1.60121 | extracted |
 | checkerboard_tt | at least 256 | bits | tt | 256.0 | extracted |
-| checkerboard | at least 256 | bits | | not measured in the clean-clone run of revision 9888a6b, which ended SIGNOFF FAIL because ngspice stopped checkerboard at ss_cold and fs_hot and power at tt | extracted |
+| checkerboard | at least 256 | bits | tt | 256.0 | extracted |
+| checkerboard | at least 256 | bits | ss_cold | 256.0 | extracted |
+| checkerboard | at least 256 | bits | sf_cold | 256.0 | extracted |
+| checkerboard | at least 256 | bits | fs_hot | 256.0 | extracted |
+| checkerboard | at least 256 | bits | ff_hot | 256.0 | extracted |
 | read_snm | at least 80 | mV | ss_cold temp=-40, 3sigma of 200 samples | 180.2362476518805 | schematic |
 | read_snm | at least 80 | mV | ss_cold temp=-40, 3sigma of 200 samples | 250.25543234811948 | schematic |
 | read_snm | at least 80 | mV | ss_cold temp=85, 3sigma of 200 samples | 158.53806247119073 | schematic |
@@ -117,8 +128,8 @@ extraction, the real-number model, or the routed sequencer.
 | sense_margin | at most 0.1666 |  | fs_hot, sigma of 100 samples | 0.008946075997753192 | schematic |
 | sense_margin | at most 0.1666 |  | ff_hot, sigma of 100 samples | 0.01051915275806349 | schematic |
 | array_leakage | at most 1 | uA | ff_hot | 0.457071 | extracted |
-| average_power | at most 200 | uW | | not measured in the clean-clone run of revision 9888a6b, which ended SIGNOFF FAIL because ngspice stopped checkerboard at ss_cold and fs_hot and power at tt | extracted |
-| model_agreement | at most 15 | % | | not measured in the clean-clone run of revision 9888a6b, which ended SIGNOFF FAIL because ngspice stopped checkerboard at ss_cold and fs_hot and power at tt | model |
+| average_power | at most 200 | uW | tt | 139.222 | extracted |
+| model_agreement | at most 15 | % | tt | 1.54409 | model |
 | logic_bench | at most 0 | failures | tt | 0.0 | model |
 | logic_checked | at least 512 | bits | tt | 2304.0 | model |
 | logic_reset | at most 0 | outputs | tt | 0.0 | model |
@@ -134,31 +145,31 @@ extraction, the real-number model, or the routed sequencer.
 | reset_row0_kept | at least 16 | bits | sf_cold | 16.0 | extracted |
 | reset_row0_kept | at least 16 | bits | fs_hot | 16.0 | extracted |
 | reset_row0_kept | at least 16 | bits | ff_hot | 16.0 | extracted |
-| reset_wl0_quiet | at most 0.1 |  | tt | 5.16765e-08 | extracted |
-| reset_wl0_quiet | at most 0.1 |  | ss_cold | 1.12256e-08 | extracted |
-| reset_wl0_quiet | at most 0.1 |  | sf_cold | 1.70906e-08 | extracted |
-| reset_wl0_quiet | at most 0.1 |  | fs_hot | 2.13568e-07 | extracted |
-| reset_wl0_quiet | at most 0.1 |  | ff_hot | 2.88822e-06 | extracted |
-| precharge_off_before_wordline | at least 50 | ps | tt | 489.951 | schematic |
-| precharge_off_before_wordline | at least 50 | ps | ss_cold | 844.16 | schematic |
-| precharge_off_before_wordline | at least 50 | ps | sf_cold | 703.719 | schematic |
-| precharge_off_before_wordline | at least 50 | ps | fs_hot | 401.765 | schematic |
-| precharge_off_before_wordline | at least 50 | ps | ff_hot | 350.294 | schematic |
-| precharge_on_after_wordline | at least 0 | ps | tt | 235.253 | schematic |
-| precharge_on_after_wordline | at least 0 | ps | ss_cold | 157.357 | schematic |
-| precharge_on_after_wordline | at least 0 | ps | sf_cold | 200.518 | schematic |
-| precharge_on_after_wordline | at least 0 | ps | fs_hot | 264.198 | schematic |
-| precharge_on_after_wordline | at least 0 | ps | ff_hot | 270.39 | schematic |
-| wordline_pair_skew | at most 30 | ps | tt | 9.174 | schematic |
-| wordline_pair_skew | at most 30 | ps | ss_cold | 3.17 | schematic |
-| wordline_pair_skew | at most 30 | ps | sf_cold | 9.92 | schematic |
-| wordline_pair_skew | at most 30 | ps | fs_hot | 16.169 | schematic |
-| wordline_pair_skew | at most 30 | ps | ff_hot | 14.052 | schematic |
-| wordline_far_slew | at most 100 | ps | tt | 67.157 | schematic |
-| wordline_far_slew | at most 100 | ps | ss_cold | 89.77 | schematic |
-| wordline_far_slew | at most 100 | ps | sf_cold | 76.449 | schematic |
-| wordline_far_slew | at most 100 | ps | fs_hot | 62.733 | schematic |
-| wordline_far_slew | at most 100 | ps | ff_hot | 55.825 | schematic |
+| reset_wl0_quiet | at most 0.1 |  | tt | 4.98064e-08 | extracted |
+| reset_wl0_quiet | at most 0.1 |  | ss_cold | 1.13747e-08 | extracted |
+| reset_wl0_quiet | at most 0.1 |  | sf_cold | 1.32863e-08 | extracted |
+| reset_wl0_quiet | at most 0.1 |  | fs_hot | 2.12543e-07 | extracted |
+| reset_wl0_quiet | at most 0.1 |  | ff_hot | 2.88819e-06 | extracted |
+| precharge_off_before_wordline | at least 50 | ps | tt | 491.317 | schematic |
+| precharge_off_before_wordline | at least 50 | ps | ss_cold | 845.13 | schematic |
+| precharge_off_before_wordline | at least 50 | ps | sf_cold | 704.948 | schematic |
+| precharge_off_before_wordline | at least 50 | ps | fs_hot | 404.062 | schematic |
+| precharge_off_before_wordline | at least 50 | ps | ff_hot | 352.728 | schematic |
+| precharge_on_after_wordline | at least 0 | ps | tt | 234.915 | schematic |
+| precharge_on_after_wordline | at least 0 | ps | ss_cold | 157.37 | schematic |
+| precharge_on_after_wordline | at least 0 | ps | sf_cold | 200.291 | schematic |
+| precharge_on_after_wordline | at least 0 | ps | fs_hot | 263.86 | schematic |
+| precharge_on_after_wordline | at least 0 | ps | ff_hot | 270.198 | schematic |
+| wordline_pair_skew | at most 30 | ps | tt | 9.391 | schematic |
+| wordline_pair_skew | at most 30 | ps | ss_cold | 3.271 | schematic |
+| wordline_pair_skew | at most 30 | ps | sf_cold | 10.04 | schematic |
+| wordline_pair_skew | at most 30 | ps | fs_hot | 16.392 | schematic |
+| wordline_pair_skew | at most 30 | ps | ff_hot | 14.239 | schematic |
+| wordline_far_slew | at most 100 | ps | tt | 67.754 | schematic |
+| wordline_far_slew | at most 100 | ps | ss_cold | 90.22 | schematic |
+| wordline_far_slew | at most 100 | ps | sf_cold | 76.872 | schematic |
+| wordline_far_slew | at most 100 | ps | fs_hot | 63.424 | schematic |
+| wordline_far_slew | at most 100 | ps | ff_hot | 56.315 | schematic |
 | read_snm_tt | at least 80 | mV | tt temp=-40, 3sigma of 200 samples | 164.7868468456075 | schematic |
 | read_snm_tt | at least 80 | mV | tt temp=-40, 3sigma of 200 samples | 238.34474315439252 | schematic |
 | read_snm_tt | at least 80 | mV | tt temp=85, 3sigma of 200 samples | 128.2360314032721 | schematic |
@@ -202,6 +213,26 @@ extraction, the real-number model, or the routed sequencer.
 | seq_skew_ra_fast | at most 0 | ns | tt | -0.085 | routed sequencer |
 | seq_skew_wr_fast | at most 0 | ns | tt | -0.089 | routed sequencer |
 | seq_skew_wd_fast | at most 0 | ns | tt | -0.089 | routed sequencer |
-| model_agreement_ss_cold | at most 15 | % | | not measured in the clean-clone run of revision 9888a6b, which ended SIGNOFF FAIL because ngspice stopped checkerboard at ss_cold and fs_hot and power at tt | model |
+| model_agreement_ss_cold | at most 15 | % | ss_cold | 1.23399 | model |
+| skew_address_margin | at least 0 | ps | tt | 265.345 | schematic |
+| skew_address_margin | at least 0 | ps | ss_cold | 420.749 | schematic |
+| skew_address_margin | at least 0 | ps | sf_cold | 324.031 | schematic |
+| skew_address_margin | at least 0 | ps | fs_hot | 226.17 | schematic |
+| skew_address_margin | at least 0 | ps | ff_hot | 185.581 | schematic |
+| skew_wordline_quiet | at most 0.1 |  | tt | 0.00406048 | schematic |
+| skew_wordline_quiet | at most 0.1 |  | ss_cold | 0.0036104 | schematic |
+| skew_wordline_quiet | at most 0.1 |  | sf_cold | 0.00404944 | schematic |
+| skew_wordline_quiet | at most 0.1 |  | fs_hot | 0.00381837 | schematic |
+| skew_wordline_quiet | at most 0.1 |  | ff_hot | 0.00428175 | schematic |
+| skew_late_write_bitline | at least -5 | mV | tt | -0.0380454 | schematic |
+| skew_late_write_bitline | at least -5 | mV | ss_cold | -0.0986706 | schematic |
+| skew_late_write_bitline | at least -5 | mV | sf_cold | -0.0522242 | schematic |
+| skew_late_write_bitline | at least -5 | mV | fs_hot | 0.0267165 | schematic |
+| skew_late_write_bitline | at least -5 | mV | ff_hot | 0.0568708 | schematic |
+| skew_column_bits | at least 18 | bits | tt | 18.0 | schematic |
+| skew_column_bits | at least 18 | bits | ss_cold | 18.0 | schematic |
+| skew_column_bits | at least 18 | bits | sf_cold | 18.0 | schematic |
+| skew_column_bits | at least 18 | bits | fs_hot | 18.0 | schematic |
+| skew_column_bits | at least 18 | bits | ff_hot | 18.0 | schematic |
 
 ![Read access at each corner](access_corners.png)
