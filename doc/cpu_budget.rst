@@ -115,7 +115,8 @@ other runs, so these are upper bounds.
 The first whole run of the first landing took 431 CPU minutes, 275 of them in sense.
 
 Outside ``make test``, ``make march`` runs the march bench at tt and ss_cold (160 accesses in ten
-stretches, about 80 CPU minutes a corner), and ``make butterfly-plot`` runs read_snm nominal at the
+stretches, 96 and 99 minutes of ngspice time at tt and ss_cold for revision 9b1f472, on a machine
+shared with a whole run), and ``make butterfly-plot`` runs read_snm nominal at the
 five corners and both temperature ends in 9 CPU seconds.
 
 decoder_path and wl_skew had no largest step, so ngspice took the print step of 2 ps and 1 ps as its

@@ -14,7 +14,7 @@ FIGURES = ("accesses", "bits_read", "cells_failed", "reruns")
 
 
 def corner_result(folder):
-    """(figures, CPU minutes of its ngspice runs, last line of its log) of one corner's run folder."""
+    """(figures, elapsed minutes of its ngspice runs, last line of its log) of one corner's run folder."""
     log = folder / "command.log"
     if not log.is_file():
         return {}, None, "no command.log, so the bench did not run"
@@ -49,7 +49,7 @@ def main(run, out):
              f"Written by doc/gen_march.py from ``{COMMAND}`` on revision {revision()}.", "",
              ".. list-table::", "   :header-rows: 1", "",
              "   * - corner", "     - result", "     - accesses", "     - bits read", "     - cells failed",
-             "     - ngspice CPU minutes", "     - note"]
+             "     - ngspice minutes, elapsed", "     - note"]
     for row in rows:
         lines += [f"   * - {row[0]}"] + [f"     - {cell}" for cell in row[1:]]
     Path(out).write_text("\n".join(lines) + "\n")

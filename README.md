@@ -169,7 +169,8 @@ The first starts from reset, and each later one starts from the levels that the 
 left in every cell, output latch and sequencer flop. ngspice stops some whole-macro transients with a
 time step too small at a point that moves with the settings, so a stretch that stops is run again
 from the same start with a smaller largest step, on the sparse solver, or with a tighter chgtol, and
-the bench prints how many reruns it took. `make march` runs March C- the same way, in ten stretches.
+the bench prints how many reruns it took. `make march` runs March C- the same way, in ten stretches,
+and at revision 9b1f472 it read all 1280 bits right at tt and at ss_cold with no rerun (doc/march.rst).
 
 The skew bench drives the core's blocks with ra and wr changing at act's own edge, the latest that
 the flow's constraints allow, from a write of row 0 into a read of row 15. wlen still rises 265 ps
