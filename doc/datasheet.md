@@ -63,6 +63,13 @@ accepted        no    no    yes
 | clock | 50 MHz |
 | process corners judged | tt at 1.2 V and 27 C; ss and sf at 1.08 V and -40 C; fs and ff at 1.32 V and 85 C |
 
+## Function
+
+The whole macro on transistors, with the extracted array, writes and reads the checkerboard and its
+inverse at every corner (the rows checkerboard_tt and checkerboard below). March C- over the 16
+words, with the all-zero and all-one words in both address orders, read all 1280 bits right at tt
+and at ss_cold in `make march` on revision 9b1f472 (doc/march.rst).
+
 ## Area
 
 | part | area | from |
