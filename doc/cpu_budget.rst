@@ -29,6 +29,11 @@ for the whole hour, so the run was short of cores and its times are upper bounds
 checkerboard runs took 42 to 59 minutes of ngspice time each (the two with a rerun the longest),
 against 30 to 45 minutes in the less loaded ``signoff sim`` runs of the same revision.
 
+The last whole run, ``make test`` in a clean clone of revision 88cf52a on an otherwise idle 8-core
+machine (``/usr/bin/time -v bash .ci/run``, empty HOME), took 49.3 minutes and 337 CPU minutes
+(19,870 s of user and 349 s of system time), and both configurations ended SIGNOFF PASS. That is over
+the 200 CPU minutes that a 2-core machine needs to stay within CI's 120 minutes.
+
 Why the budget is out of reach
 ------------------------------
 

@@ -50,6 +50,18 @@ def subcircuit(text, name):
     return match[0].splitlines()
 
 
+def capacitors(text, name):
+    """(first node, second node, farads) of every capacitor of one subcircuit in a netlist."""
+    for line in subcircuit(text, name)[1:-1]:
+        words = line.split()
+        if len(words) < 4 or not words[0].lower().startswith("c"):
+            continue
+        try:
+            yield words[1], words[2], float(words[3])
+        except ValueError:
+            raise CommandError(f"{name}: '{line.strip()}' has no value in farads") from None
+
+
 # ngspice prints these but still exits 0
 FAILURES = re.compile(r"(?im)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
                       r"no such vector|doanalyses: .*|gmin stepping failed|source stepping failed")

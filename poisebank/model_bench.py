@@ -102,20 +102,10 @@ def charge_capacitance(time, current, voltage, start, end):
 
 def wire_capacitance(netlist, net, subcircuit="tg8t_array"):
     """Sum of the capacitors of a subcircuit with one terminal on net, in farads."""
-    lines = command.subcircuit(netlist, subcircuit)
-    total, found = 0.0, 0
-    for line in lines[1:-1]:
-        words = line.split()
-        if len(words) < 4 or not words[0].lower().startswith("c") or net not in (words[1], words[2]):
-            continue
-        try:
-            total += float(words[3])
-        except ValueError:
-            raise BenchError(f"{subcircuit}: '{line.strip()}' has no value in farads") from None
-        found += 1
-    if found == 0:
+    found = [farads for first, second, farads in command.capacitors(netlist, subcircuit) if net in (first, second)]
+    if not found:
         raise BenchError(f"{subcircuit} holds no capacitor on {net}, so it is not an extracted netlist")
-    return total
+    return sum(found)
 
 
 READ_LINE = re.compile(r"^model read (\d+): access_ns (-?\d+\.\d+) moves (\d+) q ([0-9a-fA-FxXzZ]+) unknown ([01])\s*$", re.M)

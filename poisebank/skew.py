@@ -182,15 +182,8 @@ def array_loads(netlist):
     kept = {f"bl{COLUMN}": "bl", f"blb{COLUMN}": "blb", "dwl": "dwl"}
     kept |= {f"{line}{row}": f"{line}{row}" for row in range(ROWS) for line in ("wl", "wlb")}
     ground, coupling = defaultdict(float), defaultdict(float)
-    for line in command.subcircuit(netlist, "tg8t_array")[1:-1]:
-        words = line.split()
-        if len(words) < 4 or not words[0].lower().startswith("c"):
-            continue
-        try:
-            value = float(words[3])
-        except ValueError:
-            raise BenchError(f"tg8t_array: '{line.strip()}' has no value in farads") from None
-        first, second = kept.get(words[1]), kept.get(words[2])
+    for one, other, value in command.capacitors(netlist, "tg8t_array"):
+        first, second = kept.get(one), kept.get(other)
         if first and second:
             coupling[tuple(sorted((first, second)))] += value
         elif first or second:

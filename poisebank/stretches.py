@@ -17,6 +17,7 @@ from pathlib import Path
 
 from poisebank import access, command, raw, resolved, schedule
 from poisebank.access import MeasureError
+from poisebank.post.common import resolved_cells, storage_names
 
 ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "benches" / "checkerboard.sp"
@@ -71,8 +72,8 @@ def wrong_bits(traces, reads, vdd):
 # The state carried from one stretch to the next
 
 def cell_pairs():
-    return {(row, column): (f"v({ARRAY}.xr{row}c{column}_q)", f"v({ARRAY}.xr{row}c{column}_qb)")
-            for row in range(schedule.WORDS) for column in range(schedule.BITS)}
+    names = iter(storage_names(ARRAY))
+    return {(row, column): next(names) for row in range(schedule.WORDS) for column in range(schedule.BITS)}
 
 
 def ring_pairs(sites):
@@ -116,15 +117,6 @@ def carried(traces, moment, vdd, sites, flops):
     latch = sum(bit << column for column, bit in stored(traces, latch_pairs(), moment, vdd, "output latches").items())
     flop_high = {net for net, bit in stored(traces, flop_pairs(flops), moment, vdd, "sequencer flops").items() if bit}
     return rows, ring, latch, flop_high
-
-
-def resolved_at(traces, moment, vdd):
-    """How many of the 256 cells hold a full-swing level at moment."""
-    time = traces["time"]
-    pairs = list(cell_pairs().values())
-    high = [access.value_at(time, traces[name], [moment])[0] for name, _ in pairs]
-    low = [access.value_at(time, traces[name], [moment])[0] for _, name in pairs]
-    return resolved.count_resolved(high, low, vdd)
 
 
 # The runs
@@ -174,7 +166,7 @@ def run_stretch(place, index, stimulus_lines, saved, stop, bench="checkerboard",
 
 
 def run(place, vdd, generator, bench, title, accesses, expected, stretches, rows, ring):
-    """Run accesses in stretches from rows and ring; (cells read wrong, reruns, least cells resolved).
+    """Run accesses in stretches from rows and ring; (cells read wrong, reruns, cells resolved).
 
     The output latches start at the inverse of the word that the first read expects, so that every
     Q bit must move.
@@ -195,8 +187,10 @@ def run(place, vdd, generator, bench, title, accesses, expected, stretches, rows
         lines = generator.stimulus(chosen, rows, ring, latch, flop_high, reset) + ["", "* carried state"] + extra
         traces, rerun = run_stretch(place, index, lines, saved, stop, bench, title)
         reruns += rerun
-        least_resolved = min(least_resolved, resolved_at(traces, schedule.edge_time(chosen[0].edge), vdd))
+        least_resolved = min(least_resolved, resolved_cells(traces, schedule.edge_time(chosen[0].edge), vdd, ARRAY))
         wrong |= wrong_bits(traces, reads, vdd)
         rows, ring, latch, flop_high = carried(traces, stop - access.SAMPLE_LEAD, vdd, sites, flops)
         reset = [(0, 1)]
+    if least_resolved != schedule.WORDS * schedule.BITS:
+        raise BenchError(f"only {least_resolved} of 256 cells are resolved when a stretch's first access starts")
     return wrong, reruns, least_resolved

@@ -5,6 +5,7 @@ import pytest
 
 from casefiles import case
 from poisebank import checkerboard, command, raw, schedule, stretches
+from poisebank.post.common import resolved_cells
 from poisebank.access import MeasureError
 from poisebank.raw import RawError
 
@@ -128,8 +129,8 @@ def test_a_cell_between_the_rails_is_not_carried():
 
 def test_unresolved_cell_is_counted():
     traces = traces_of("checkerboard_unresolved.raw")
-    assert stretches.resolved_at(traces, 1e-9, VDD) == 255
-    assert stretches.resolved_at(traces_of("checkerboard_right.raw"), 1e-9, VDD) == 256
+    assert resolved_cells(traces, 1e-9, VDD, stretches.ARRAY) == 255
+    assert resolved_cells(traces_of("checkerboard_right.raw"), 1e-9, VDD, stretches.ARRAY) == 256
 
 
 def pairs_run(levels):

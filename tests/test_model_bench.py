@@ -141,7 +141,7 @@ def test_wire_capacitance_of_a_schematic_fails():
 
 
 def test_wire_capacitance_of_a_garbled_value_fails():
-    with pytest.raises(BenchError, match="no value"):
+    with pytest.raises(command.CommandError, match="no value"):
         model_bench.wire_capacitance(netlist("array_garbled.spice"), "bl15")
 
 

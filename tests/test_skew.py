@@ -1,7 +1,7 @@
 import pytest
 
 from casefiles import CASES, place
-from poisebank import skew
+from poisebank import command, skew
 from poisebank.access import MeasureError
 from poisebank.raw import RawError
 
@@ -111,6 +111,14 @@ def test_schematic_array_is_refused():
     bare = "\n".join(line for line in text.splitlines() if not line.startswith("Cw"))
     with pytest.raises(skew.BenchError, match="not extracted"):
         skew.array_loads(bare)
+
+
+def test_garbled_array_capacitor_fails():
+    text = (CASES / "skew_array.spice").read_text()
+    first = next(line for line in text.splitlines() if line.startswith("Cw"))
+    garbled = text.replace(first, " ".join(first.split()[:3] + ["twelve"]), 1)
+    with pytest.raises(command.CommandError, match="no value in farads"):
+        skew.array_loads(garbled)
 
 
 def farads(lines):

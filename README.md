@@ -75,24 +75,24 @@ The figures below are those of the clean-clone run of revision 9b1f472 (`bash .c
 `make test`), the run that doc/datasheet.md gives in full: schematic periphery, with the extracted
 array where the bench holds it. Both configurations ended SIGNOFF PASS.
 
-| row | specification | figure | where |
-|---|---|---|---|
-| read_access | at most 5.0 ns | 3.529 ns worst, 2.114 ns (-40 C) and 2.274 ns (85 C) at tt | ss_cold at 85 C |
-| checkerboard | 256 bits at every corner | 256 bits at every corner | one stretch rerun at tt and one at ss_cold |
-| read_snm | at least 80 mV, mean - 3 sigma | 158.5 mV | ss_cold at 85 C, 200 samples |
-| write_margin | at least 250 mV, mean - 3 sigma | 558.1 mV | ss_cold, 200 samples, DC trip |
-| sense_margin | sigma of offset over split at most 0.1666 | 0.0181 | sf_cold, 100 samples |
-| array_leakage | at most 1 uA at ff_hot | 0.457 uA | extracted array, signoff/tg8t_array.toml |
-| average_power | at most 200 uW at tt | 139.2 uW | tt |
-| model_agreement | at most 15% at tt | 1.54% (1.23% at ss_cold) | model against the extracted critical path |
-| hold_snm_low_vdd (stretch) | at least 60 mV at 0.8 V | 346.7 mV | ss_cold at 0.8 V, 200 samples |
+| row | specification | figure | where | view |
+|---|---|---|---|---|
+| read_access | at most 5.0 ns | 3.529 ns worst, 2.114 ns (-40 C) and 2.274 ns (85 C) at tt | ss_cold at 85 C | extracted array |
+| checkerboard | 256 bits at every corner | 256 bits at every corner | one stretch rerun at tt and one at ss_cold | extracted array |
+| read_snm | at least 80 mV, mean - 3 sigma | 158.5 mV | ss_cold at 85 C, 200 samples | schematic |
+| write_margin | at least 250 mV, mean - 3 sigma | 558.1 mV | ss_cold, 200 samples, DC trip | schematic |
+| sense_margin | sigma of offset over split at most 0.1666 | 0.0181 | sf_cold, 100 samples | schematic |
+| array_leakage | at most 1 uA at ff_hot | 0.457 uA | signoff/tg8t_array.toml | extracted array |
+| average_power | at most 200 uW at tt | 139.2 uW | tt | extracted array |
+| model_agreement | at most 15% at tt | 1.54% (1.23% at ss_cold) | against the extracted critical path | model |
+| hold_snm_low_vdd (stretch) | at least 60 mV at 0.8 V | 346.7 mV | ss_cold at 0.8 V, 200 samples | schematic |
 
 Read access on the schematic with the plan's estimated wire loads (revision ac093d0, the first
 landing) was 3.34 ns at ss_cold and 85 C and 2.16 ns at tt and 85 C. On the extracted array it is
 3.53 ns and 2.27 ns, since the drawn bitline carries 20.5 fF of wire against the 10 fF estimate and
 the drawn wordline 32.8 fF against 13 fF, for which the wordline driver was resized.
 
-The project's own rows from the same run, at all five corners unless noted
+The project's own rows from the same run, at all five corners unless noted, on the schematic (reset_access on the extracted array)
 (doc/crossings.rst gives decoder_path and wl_skew at eight more crossings of the ranges):
 
 | row | bound | worst |
@@ -175,7 +175,7 @@ and at revision 9b1f472 it read all 1280 bits right at tt and at ss_cold with no
 The skew bench drives the core's blocks with ra and wr changing at act's own edge, the latest that
 the flow's constraints allow, from a write of row 0 into a read of row 15. wlen still rises 265 ps
 (tt) and 186 ps (ff_hot) after the address has settled, and the read's bitline is within 0.06 mV of
-a read alone (`signoff sim ... skew` at tt and ff_hot).
+a read alone (schematic, in the clean-clone run of 9b1f472).
 
 The planted fault tests/faults/wlb_pulldown_digit.patch draws the wordline driver's WLB pull-down at
 0.84 um instead of 8.4 um. In a `signoff sim` run of wl_skew at tt on a patched copy, the pair skew
