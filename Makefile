@@ -51,8 +51,14 @@ reset-check: netlists
 bench: netlists
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
-pytest: $(DEPS)
+# the tests read the synthesised sequencer
+pytest: $(DEPS) seq
 	$(PYTHON) -m pytest -q tests
+
+# each mutant of the measurement code against the whole pytest suite, outside CI; doc/mutants.rst records it
+.PHONY: mutants
+mutants: $(DEPS) seq
+	$(PYTHON) tests/mutants/run.py --jobs $(or $(JOBS),4) --record doc/mutants.rst
 
 # each configuration's table is kept in build/tables, since every run empties its own folder
 signoff: netlists
