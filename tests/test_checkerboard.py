@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from casefiles import case
+from casefiles import StretchMacro, case, figures, stretched
 from poisebank import checkerboard, command, raw, schedule, stretches
 from poisebank.post.common import resolved_cells
 from poisebank.access import MeasureError
@@ -73,6 +73,14 @@ def test_one_wrong_bit():
 
 def test_bit_between_the_rails_is_wrong():
     assert wrong("checkerboard_mid_rail.raw") == {(9, 2)}
+
+
+def test_q_settled_just_before_the_sample_is_right():
+    assert wrong("checkerboard_q_before_sample.raw") == set()
+
+
+def test_q_settling_just_after_the_sample_is_wrong():
+    assert len(wrong("checkerboard_q_after_sample.raw")) == 256
 
 
 def test_q_after_the_next_edge_is_wrong():
@@ -153,6 +161,25 @@ def test_stored_refuses_a_pair_at_half_swing():
     traces, pairs = pairs_run({"a": (1.2, 0.0), "b": (0.9, 0.3)})
     with pytest.raises(stretches.BenchError, match="flops between the rails at 5.000 ns: b"):
         stretches.stored(traces, pairs, 5e-9, VDD, "flops")
+
+
+def test_stored_split_just_inside_and_outside_90_percent():
+    traces, pairs = pairs_run({"a": (0.91 * VDD, 0.0), "b": (0.0, 0.91 * VDD)})
+    assert stretches.stored(traces, pairs, 5e-9, VDD, "cells") == {"a": 1, "b": 0}
+    traces, pairs = pairs_run({"a": (0.91 * VDD, 0.0), "b": (0.0, 0.89 * VDD)})
+    with pytest.raises(stretches.BenchError, match="cells between the rails at 5.000 ns: b$"):
+        stretches.stored(traces, pairs, 5e-9, VDD, "cells")
+
+
+def test_cells_are_carried_in_their_own_row_and_column():
+    # the power run holds words that are not symmetric about the diagonal
+    traces = traces_of("power_right.raw")
+    rows = schedule.power_preset()
+    for entry in schedule.power():
+        if entry.write:
+            rows[entry.row] = entry.data
+    end = schedule.stop_time(schedule.power()) - 0.5e-9
+    assert stretches.words(stretches.stored(traces, stretches.cell_pairs(), end, VDD, "cells")) == rows
 
 
 def test_flop_pairs_name_the_slave_loop():
@@ -241,3 +268,101 @@ def test_stretch_that_ends_early_fails(monkeypatch, signoff_run):
     stop = schedule.stop_time(schedule.checkerboard())
     with pytest.raises(MeasureError, match="does not cover"):
         stretches.run_stretch(signoff_run, 0, ["* stimulus"], ["v(q0)"], stop + 5e-9)
+
+
+# whole runs on a behavioural macro
+
+def run_bench(monkeypatch, folder, capsys, **faults):
+    """checkerboard.main() on the behavioural macro; (exit code, printed figures, stderr, macro)."""
+    macro = stretched(monkeypatch, folder, StretchMacro(**faults))
+    code = checkerboard.main()
+    printed = capsys.readouterr()
+    return code, figures(printed.out), printed.err, macro
+
+
+def test_whole_run_reads_every_bit(monkeypatch, tmp_path, capsys):
+    code, found, _, macro = run_bench(monkeypatch, tmp_path, capsys)
+    assert code == 0
+    assert found == {"resolved_cells": 256, "bits_ok": 256, "bit_errors": 0, "reruns": 0}
+    assert macro.runs == [f"checkerboard_{index}" for index in range(5)]
+
+
+@pytest.mark.parametrize("faults, bits_ok", [
+    ({(2, 12, 5)}, 255),
+    ({(1, 3, 0), (1, 3, 15)}, 254),
+    ({(4, 8, 1), (4, 15, 1), (1, 0, 7)}, 253),
+    # the same cell wrong in the checkerboard and in its inverse is one bit
+    ({(1, 3, 0), (3, 3, 0)}, 255),
+])
+def test_whole_run_with_wrong_bits(monkeypatch, tmp_path, capsys, faults, bits_ok):
+    code, found, _, _ = run_bench(monkeypatch, tmp_path, capsys, wrong=faults)
+    assert code == 0
+    assert found == {"resolved_cells": 256, "bits_ok": bits_ok, "bit_errors": 256 - bits_ok, "reruns": 0}
+
+
+def test_whole_run_counts_reruns(monkeypatch, tmp_path, capsys):
+    stops = {"checkerboard_1", "checkerboard_3", "checkerboard_3_rerun1"}
+    code, found, _, macro = run_bench(monkeypatch, tmp_path, capsys, stops=stops)
+    assert code == 0
+    assert found == {"resolved_cells": 256, "bits_ok": 256, "bit_errors": 0, "reruns": 3}
+    assert macro.runs == ["checkerboard_0", "checkerboard_1", "checkerboard_1_rerun1", "checkerboard_2",
+                          "checkerboard_3", "checkerboard_3_rerun1", "checkerboard_3_rerun2", "checkerboard_4"]
+
+
+def test_whole_run_with_a_cell_unresolved_at_a_stretch_start_fails(monkeypatch, tmp_path, capsys):
+    # row 3 is written in the first stretch, so the cell is resolved when the state is carried
+    code, found, error, _ = run_bench(monkeypatch, tmp_path, capsys, unresolved={0: {(3, 5)}})
+    assert code == 1 and found == {}
+    assert "only 255 of 256 cells are resolved" in error
+
+
+def test_whole_run_with_a_cell_unresolved_at_a_later_stretch_fails(monkeypatch, tmp_path, capsys):
+    code, found, error, _ = run_bench(monkeypatch, tmp_path, capsys, unresolved={3: {(9, 2)}})
+    assert code == 1 and found == {}
+    assert "only 255 of 256 cells are resolved" in error
+
+
+def test_whole_run_with_a_cell_left_unresolved_fails(monkeypatch, tmp_path, capsys):
+    # the last stretch writes nothing, so the cell is still between the rails at its end
+    code, found, error, _ = run_bench(monkeypatch, tmp_path, capsys, unresolved={4: {(2, 7)}})
+    assert code == 1 and found == {}
+    assert "cells between the rails" in error and "(2, 7)" in error
+
+
+def flops_after(accesses, flop_high):
+    """Q nets of the sequencer flops that are high after accesses, as the behavioural macro sets them."""
+    high = set(flop_high) | {"release_first", "run"}
+    for entry in accesses:
+        taken = {"wr": entry.write, **{f"ra{i}": entry.row >> i & 1 for i in range(4)}}
+        if entry.write:
+            taken |= {f"wd{i}": entry.data >> i & 1 for i in range(16)}
+        high = (high - set(taken)) | {net for net, bit in taken.items() if bit}
+    return high
+
+
+def test_each_stretch_starts_from_the_state_the_one_before_left(monkeypatch, tmp_path, capsys):
+    _, _, _, macro = run_bench(monkeypatch, tmp_path, capsys)
+    accesses = schedule.checkerboard()
+    expected = checkerboard.expected_words()
+    rows = {row: schedule.checkerboard_word(row, inverse=True) for row in range(16)}
+    latch = schedule.checkerboard_word(0) ^ 0xFFFF
+    ring = schedule.checkerboard_word(0, inverse=True)
+    flop_high = set()
+    assert len(macro.started) == len(checkerboard.STRETCHES)
+    for index, ((first, end), start) in enumerate(zip(checkerboard.STRETCHES, macro.started)):
+        assert start["rows"] == rows, f"stretch {index + 1}"
+        assert start["latch"] == latch, f"stretch {index + 1}"
+        assert start["flop_high"] == flop_high, f"stretch {index + 1}"
+        if index:
+            assert start["reset"] == [(0, 1)]
+            assert start["ring"] == {site: ring >> column & 1 for site, column in macro.ring_sites()}
+        else:
+            assert start["reset"] is None and start["ring"] == ring
+        for number in range(first, end):
+            entry = accesses[number]
+            if entry.write:
+                rows[entry.row] = entry.data
+            else:
+                latch = expected[number]
+        flop_high = flops_after(accesses[first:end], flop_high)
+    assert rows == {row: schedule.checkerboard_word(row, inverse=True) for row in range(16)}

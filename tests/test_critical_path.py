@@ -37,6 +37,23 @@ def test_latest_of_the_32_edges(monkeypatch, tmp_path, capsys, name, read, sae_t
         assert found[f"sae_to_q_ns_{number}"] == pytest.approx(sae_to_q[number], abs=1e-3)
 
 
+def test_stages_take_the_first_crossing_after_the_edge(monkeypatch, tmp_path):
+    # act and sae dip to 20% and rise again 3 to 4.5 ns into each read, which changes no figure
+    found = measure(monkeypatch, tmp_path, "critical_path_bounce.raw")
+    assert found["access_ns"] == pytest.approx(WORST, abs=1e-3)
+    for number in (1, 2):
+        assert found[f"clk_to_act_ns_{number}"] == pytest.approx(0.30, abs=1e-3)
+        assert found[f"act_to_wl_ns_{number}"] == pytest.approx(0.50, abs=1e-3)
+        assert found[f"wl_to_sae_ns_{number}"] == pytest.approx(0.20, abs=1e-3)
+    assert found["sae_to_q_ns_1"] == pytest.approx(WORST - 1.0, abs=1e-3)
+    assert found["sae_to_q_ns_2"] == pytest.approx(OTHER - 1.0, abs=1e-3)
+
+
+def test_q_that_moves_late_in_the_write_fails(monkeypatch, tmp_path):
+    with pytest.raises(QMoved, match=r"v\(q4\)"):
+        measure(monkeypatch, tmp_path, "critical_path_q_moves_late.raw")
+
+
 def test_q_that_moves_in_the_write_fails(monkeypatch, tmp_path):
     with pytest.raises(QMoved, match=r"v\(q4\)"):
         measure(monkeypatch, tmp_path, "critical_path_q_moves.raw")

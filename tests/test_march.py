@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from casefiles import StretchMacro, figures, stretched
 from poisebank import march, schedule
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -44,6 +45,57 @@ def test_every_read_expects_what_the_last_write_left():
             assert expected[index] == rows[entry.row]
 
 
+# whole runs on a behavioural macro
+
+def run_bench(monkeypatch, folder, capsys, **faults):
+    """march.main() on the behavioural macro; (exit code, printed figures, stderr, macro)."""
+    macro = stretched(monkeypatch, folder, StretchMacro(**faults))
+    code = march.main()
+    printed = capsys.readouterr()
+    return code, figures(printed.out), printed.err, macro
+
+
+def test_whole_run_fails_no_cell(monkeypatch, tmp_path, capsys):
+    code, found, _, macro = run_bench(monkeypatch, tmp_path, capsys, stops={"march_6"})
+    assert code == 0
+    assert found == {"accesses": 160, "bits_read": 1280, "cells_failed": 0, "reruns": 1}
+    assert macro.runs == [f"march_{index}" for index in range(7)] + ["march_6_rerun1"] + \
+        [f"march_{index}" for index in range(7, 10)]
+
+
+# Stretch 1 holds (r0, w1) of rows 0 to 7 and stretch 3 (r1, w0) of the same rows.
+@pytest.mark.parametrize("faults, cells", [
+    ({(1, 4, 9)}, 1),
+    ({(1, 4, 9), (3, 4, 9)}, 1),
+    ({(1, 4, 9), (1, 4, 10), (9, 15, 0)}, 3),
+])
+def test_whole_run_counts_failed_cells(monkeypatch, tmp_path, capsys, faults, cells):
+    code, found, _, _ = run_bench(monkeypatch, tmp_path, capsys, wrong=faults)
+    assert code == 0
+    assert found == {"accesses": 160, "bits_read": 1280, "cells_failed": cells, "reruns": 0}
+
+
+def test_whole_run_with_an_unresolved_cell_fails(monkeypatch, tmp_path, capsys):
+    code, found, error, _ = run_bench(monkeypatch, tmp_path, capsys, unresolved={2: {(12, 3)}})
+    assert code == 1 and found == {}
+    assert "only 255 of 256 cells are resolved" in error
+
+
+def test_each_stretch_starts_from_the_rows_the_one_before_left(monkeypatch, tmp_path, capsys):
+    _, _, _, macro = run_bench(monkeypatch, tmp_path, capsys)
+    accesses, _ = march.march()
+    rows = {row: schedule.checkerboard_word(row) for row in range(16)}
+    assert len(macro.started) == 10
+    for index, start in enumerate(macro.started):
+        assert start["rows"] == rows, f"stretch {index + 1}"
+        chosen = accesses[16 * index:16 * (index + 1)]
+        assert [(entry.write, entry.row, entry.data) for entry in start["accesses"]] == \
+            [(entry.write, entry.row, entry.data) for entry in chosen]
+        for entry in chosen:
+            if entry.write:
+                rows[entry.row] = entry.data
+
+
 def run_folder(tmp_path, corner, log, stretch_seconds=()):
     folder = tmp_path / "spec" / "march" / corner
     folder.mkdir(parents=True)
@@ -58,7 +110,7 @@ def test_record_of_a_finished_corner(tmp_path):
     log = "stretch 1: gear\naccesses = 160\nbits_read = 1280\ncells_failed = 3\nreruns = 1\n"
     figures, minutes, _ = record_module().corner_result(run_folder(tmp_path, "tt", log, [60, 120, 180]))
     assert figures == {"accesses": 160, "bits_read": 1280, "cells_failed": 3, "reruns": 1}
-    assert minutes == pytest.approx(6.0)
+    assert minutes == pytest.approx(6.0, abs=1e-9)
 
 
 def test_record_of_a_corner_that_did_not_finish(tmp_path):
@@ -76,6 +128,16 @@ def test_record_table(tmp_path):
     text = out.read_text()
     assert "   * - ss_cold\n     - FAIL\n     - 160\n     - 1280\n     - 2\n     - 20\n     - 2 reruns" in text
     assert "   * - tt\n     - pass\n     - 160\n     - 1280\n     - 0\n     - 10\n" in text
+
+
+def test_record_judges_by_failed_cells_alone(tmp_path):
+    run_folder(tmp_path, "tt", "accesses = 160\nbits_read = 1280\ncells_failed = 0\nreruns = 3\n", [600])
+    run_folder(tmp_path, "ss_cold", "accesses = 160\nbits_read = 1280\ncells_failed = 1\nreruns = 0\n", [600])
+    out = tmp_path / "march.rst"
+    record_module().main(tmp_path, out)
+    text = out.read_text()
+    assert "   * - tt\n     - pass\n" in text
+    assert "   * - ss_cold\n     - FAIL\n" in text
 
 
 def test_record_without_a_run_fails(tmp_path):

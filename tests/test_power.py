@@ -22,7 +22,7 @@ def measure(monkeypatch, folder, name):
 
 
 def test_known_power_with_every_word_right(monkeypatch, tmp_path):
-    assert measure(monkeypatch, tmp_path, "power_right.raw") == pytest.approx(RIGHT, rel=1e-6)
+    assert measure(monkeypatch, tmp_path, "power_right.raw") == pytest.approx(RIGHT, rel=1e-6, abs=0)
 
 
 def test_wrong_bit_in_a_read_fails(monkeypatch, tmp_path):
@@ -78,14 +78,44 @@ def test_reads_see_earlier_writes():
 def test_average_power_of_a_ramp(start, end, watts):
     # 1 V and a source current from 0 to -4 uA over 4 ns, so the power in uW is the time in ns
     time = np.linspace(0, 4e-9, 41)
-    assert power.average_power(time, -1e3 * time, 1.0, start, end) == pytest.approx(watts, rel=1e-9)
+    assert power.average_power(time, -1e3 * time, 1.0, start, end) == pytest.approx(watts, rel=1e-9, abs=0)
+
+
+def pulse_current(time, middles):
+    """-1 mA a flat 1 ns wide at each middle, on a grid of 10 ps, and no current between."""
+    current = np.zeros_like(time)
+    for middle in middles:
+        current[np.abs(time - middle) <= 0.5e-9 + 1e-15] = -1e-3
+    return current
+
+
+@pytest.mark.parametrize("middles, uw", [
+    # a pulse whose edge lies 20 ps inside the window, or 20 ps outside it, at either end
+    ([10.48e-9], 98.5),
+    ([9.48e-9], 0.0),
+    ([19.52e-9], 98.5),
+    ([20.52e-9], 0.0),
+    ([15e-9, 9.48e-9, 20.52e-9], 101.0),
+])
+def test_average_power_window_edges(middles, uw):
+    # 1 V over a 10 ns window. A whole pulse holds 1.01 pC, its 10 ps edges counting half, so it
+    # averages to 101 uW, and one cut 20 ps inside an edge to 98.5 uW.
+    time = np.round(np.arange(0, 3001) * 10e-12, 15)
+    watts = power.average_power(time, pulse_current(time, middles), 1.0, 10e-9, 20e-9)
+    assert watts * 1e6 == pytest.approx(uw, abs=1e-6)
+
+
+def test_average_power_of_a_run_short_of_its_window_fails():
+    time = np.linspace(0, 19.9e-9, 200)
+    with pytest.raises(BenchError, match="does not cover 10.0 to 20.0 ns"):
+        power.average_power(time, np.zeros_like(time), 1.0, 10e-9, 20e-9)
 
 
 def test_post_prints_its_figures(tmp_path):
     place("power_right.raw", tmp_path, RAW)
     result = run_post("poisebank.post.power", tmp_path)
     assert result.returncode == 0, result.stderr
-    assert figures(result.stdout) == pytest.approx(RIGHT, rel=1e-5)
+    assert figures(result.stdout) == pytest.approx(RIGHT, rel=1e-5, abs=0)
 
 
 def test_post_exits_non_zero_without_a_figure(tmp_path):

@@ -29,6 +29,21 @@ def test_wl0_that_moves_after_reset(monkeypatch, tmp_path, name, share):
     assert measure(monkeypatch, tmp_path, name)["wl0_peak_share"] == pytest.approx(share, abs=1e-6)
 
 
+@pytest.mark.parametrize("name, share", [
+    ("reset_access_wl0_at_reset.raw", 0.3),
+    ("reset_access_wl0_before_read.raw", 0.15),
+    ("reset_access_wl0_before_reset.raw", 0.025),
+])
+def test_wl0_window_runs_from_reset_to_the_read_of_row_0(monkeypatch, tmp_path, name, share):
+    found = measure(monkeypatch, tmp_path, name)
+    assert found == pytest.approx({"resolved_cells": 256, "wl0_peak_share": share, "row0_bits_ok": 16}, abs=1e-6)
+
+
+@pytest.mark.parametrize("name, right", [("reset_access_q_at_89.raw", 15), ("reset_access_q_at_91.raw", 16)])
+def test_row_0_bit_just_below_and_above_90_percent(monkeypatch, tmp_path, name, right):
+    assert measure(monkeypatch, tmp_path, name)["row0_bits_ok"] == right
+
+
 def test_unresolved_cell_fails(monkeypatch, tmp_path):
     with pytest.raises(BenchError, match="255 of 256"):
         measure(monkeypatch, tmp_path, "reset_access_unresolved.raw")

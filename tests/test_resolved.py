@@ -32,3 +32,10 @@ def test_stored_bits_of_unequal_lists():
     cells = columns("resolved_unequal.csv")
     with pytest.raises(ValueError):
         stored_bits(cells["q"], cells["qb"], 1.2)
+
+
+@pytest.mark.parametrize("split, bit", [(0.91, 1), (-0.91, 0), (0.89, None), (-0.89, None)])
+def test_split_just_inside_and_outside_90_percent(split, bit):
+    q, qb = [max(split, 0.0) * 1.2], [max(-split, 0.0) * 1.2]
+    assert stored_bits(q, qb, 1.2) == [bit]
+    assert count_resolved(q, qb, 1.2) == (bit is not None)

@@ -21,8 +21,9 @@ def measure():
     if cells != schedule.WORDS * schedule.BITS:
         raise BenchError(f"only {cells} of 256 cells are resolved when the first read starts")
 
-    # WL0 from reset until the read of row 0 launches; an undershoot counts as much as a rise
-    reset_at = schedule.reset_case_reset()[2][0]
+    # WL0 from RST_N falling until the read of row 0 launches; an undershoot counts as much as a rise.
+    # The window opens at the assertion, since a reset that clears the address pulses WL0 there.
+    reset_at = next(moment for moment, level in schedule.reset_case_reset() if not level)
     row0_read = next(entry for entry in accesses if entry.row == 0)
     window = (time >= reset_at) & (time < schedule.edge_time(row0_read.edge))
     if window.sum() < 2:

@@ -383,12 +383,12 @@ class MacroRun:
 
 
 def macro_run(accesses, preset, stop=None, q_delay=None, q_level=None, accepted=None, cell_word=None,
-              unresolved=(), wordlines=(), prefix="xdut.xcore.xarray"):
+              unresolved=(), wordlines=(), prefix="xdut.xcore.xarray", q_start=None):
     """Traces of a macro that runs accesses on the rows in preset.
 
     q_delay(read, bit) sets when each Q bit starts to move after CLK starts to rise, q_level(read, bit, volts)
     may change the level it moves to, accepted(access) may drop an access, and cell_word(access) may
-    change the word that a write leaves in its row.
+    change the word that a write leaves in its row. Q starts at the word q_start where one is given.
     """
     stop = stop or schedule.stop_time(accesses)
     run = MacroRun(stop, prefix)
@@ -401,7 +401,7 @@ def macro_run(accesses, preset, stop=None, q_delay=None, q_level=None, accepted=
     for name in ["v(xdut.act)", "v(xdut.xcore.sae)", *(f"v(xdut.xcore.wl{row})" for row in wordlines)]:
         run.trace(name, 0.0)
     for bit in range(16):
-        run.trace(f"v(q{bit})", 0.5 * VDD)
+        run.trace(f"v(q{bit})", 0.5 * VDD if q_start is None else VDD * (q_start >> bit & 1))
 
     rows, read = dict(preset), 0
     for entry in accesses:
@@ -464,6 +464,11 @@ def checkerboard_cases(folder):
     case("checkerboard_slow_q.raw", "every read right, Q 18.5 ns after CLK", q_delay=lambda read, bit: 18.5e-9)
     case("checkerboard_late_q.raw", "Q 20.3 ns after CLK, after the next rising edge",
          q_delay=lambda read, bit: 20.3e-9)
+    # Q is sampled 19.5 ns after CLK starts to rise, and reaches 90% or 10% 0.18 ns into its ramp
+    case("checkerboard_q_before_sample.raw", "Q at 90% or 10% 30 ps before the sample",
+         q_delay=lambda read, bit: 19.29e-9)
+    case("checkerboard_q_after_sample.raw", "Q at 90% or 10% 30 ps after the sample",
+         q_delay=lambda read, bit: 19.35e-9)
     case("checkerboard_no_writes.raw", "no write accepted", accepted=lambda entry: not entry.write)
     case("checkerboard_unresolved.raw", "cell r4c9 between the rails, and the first write of row 4 dropped",
          unresolved={(4, 9)}, accepted=lambda entry: entry != accesses[4])
@@ -506,6 +511,22 @@ def critical_path_cases(folder):
     run.move("v(q4)", write + 3e-9, 0.7 * VDD, 0.1e-9)
     run.move("v(q4)", write + 3.5e-9, VDD, 0.1e-9)
     case("critical_path_q_moves.raw", "q4 dips by 30% of the supply during the write", run=run)
+
+    run = macro_run(accesses, schedule.critical_path_preset(), wordlines=(15,), q_delay=critical_delay(1))
+    run.move("v(q4)", write + 15e-9, 0.7 * VDD, 0.1e-9)
+    run.move("v(q4)", write + 15.5e-9, VDD, 0.1e-9)
+    case("critical_path_q_moves_late.raw", "q4 dips by 30% of the supply 15 ns into the write", run=run)
+
+    # a second rising crossing of act and sae in each read, after the first
+    run = macro_run(accesses, schedule.critical_path_preset(), wordlines=(15,), q_delay=critical_delay(1))
+    for entry in accesses:
+        if not entry.write:
+            launch = schedule.edge_time(entry.edge)
+            run.move("v(xdut.act)", launch + 4e-9, 0.2 * VDD, 0.1e-9)
+            run.move("v(xdut.act)", launch + 4.5e-9, VDD, 0.1e-9)
+            run.move("v(xdut.xcore.sae)", launch + 3e-9, 0.2 * VDD, 0.1e-9)
+            run.move("v(xdut.xcore.sae)", launch + 3.5e-9, VDD, 0.1e-9)
+    case("critical_path_bounce.raw", "act and sae fall to 20% and rise again 3 to 4.5 ns into each read", run=run)
     case("critical_path_silent_bit.raw", "q12 holds through the second read of row 15",
          q_delay=critical_delay(1), q_level=lambda read, bit, level: VDD - level if (read, bit) == (3, 12) else level)
     case("critical_path_no_write.raw", "the write is dropped, so the second read of row 15 moves no bit",
@@ -563,11 +584,14 @@ def power_cases(folder):
 def reset_access_cases(folder):
     accesses = schedule.reset_case()
     rows, _ = schedule.reset_case_preset()
-    reset_at = schedule.reset_case_reset()[2][0]
+    _, (asserted, _), (reset_at, _) = schedule.reset_case_reset()
+    row0_read = schedule.edge_time(accesses[1].edge)
 
-    def case(name, note, blip=0.03, **options):
+    def case(name, note, blip=0.03, pulses=(), **options):
         run = macro_run(accesses, rows, wordlines=(0,), accepted=lambda entry: entry is not accesses[0], **options)
         run.pulse("v(xdut.xcore.wl0)", reset_at + 0.3e-9, reset_at + 0.6e-9, blip)
+        for rise, height in pulses:
+            run.pulse("v(xdut.xcore.wl0)", rise, rise + 0.3e-9, height)
         traces = run.traces()
         macro_case(folder, name, note, traces)
         return traces
@@ -580,7 +604,18 @@ def reset_access_cases(folder):
     case("reset_access_wl0_high.raw", "WL0 rises to 0.36 V after reset", blip=0.36)
     case("reset_access_wl0_undershoot.raw", "WL0 falls to -60 mV after reset", blip=-0.06)
     case("reset_access_unresolved.raw", "cell r15c0 between the rails", unresolved={(15, 0)})
-    row0_read = schedule.edge_time(accesses[1].edge)
+    case("reset_access_q_at_89.raw", "bit 3 of the read of row 0 stops at 89% of the supply",
+         q_level=lambda read, bit, level: 0.89 * VDD if (read, bit) == (0, 3) else level)
+    case("reset_access_q_at_91.raw", "bit 3 of the read of row 0 stops at 91% of the supply",
+         q_level=lambda read, bit, level: 0.91 * VDD if (read, bit) == (0, 3) else level)
+
+    # WL0 pulses just inside and just outside the window from RST_N falling to the read of row 0
+    case("reset_access_wl0_at_reset.raw", "WL0 rises to 0.36 V 0.2 ns after RST_N falls",
+         pulses=[(asserted + 0.2e-9, 0.36)])
+    case("reset_access_wl0_before_reset.raw", "WL0 rises to 0.36 V and is back low 0.2 ns before RST_N falls",
+         pulses=[(asserted - 0.6e-9, 0.36)])
+    case("reset_access_wl0_before_read.raw", "WL0 rises to 0.18 V 0.5 ns before the read of row 0",
+         pulses=[(row0_read - 0.5e-9, 0.18)])
     macro_case(folder, "reset_access_stops_early.raw", "the run stops in the read of row 0",
                stopped_at(right, row0_read + 10e-9))
     macro_case(folder, "reset_access_no_wl0.raw", "WL0 not saved", without(right, "v(xdut.xcore.wl0)"))
