@@ -47,7 +47,13 @@ def number(text, where):
 
 def route_violations(path):
     """Violations after the last iteration of the detailed router."""
-    counts = [int(match[1]) for line in read(path).splitlines() if (match := VIOLATIONS.match(line.strip()))]
+    counts = []
+    for line in read(path).splitlines():
+        if line.strip().startswith("[INFO DRT-0199]"):
+            match = VIOLATIONS.match(line.strip())
+            if not match:
+                raise FlowError(f"{path}: can't read '{line.strip()}'")
+            counts.append(int(match[1]))
     if not counts:
         raise FlowError(f"{path}: no count of detailed-route violations")
     return counts[-1]

@@ -77,6 +77,57 @@ def test_reset_output_that_must_fail(name, message):
         read("reset", name)
 
 
+def bench_output(failures="0", bits="2304", extra=()):
+    return "\n".join([*extra, "q_delay_ns = 2.2740", f"checked_bits = {bits}", f"failures = {failures}",
+                      "end of logic_bench", "- tb/logic_bench.sv:185: Verilog $finish"]) + "\n"
+
+
+@pytest.mark.parametrize("failures, bits", [("0", "512"), ("1", "512"), ("0", "511"), ("2", "2305")])
+def test_bench_counts_are_read_exactly(failures, bits):
+    values, _ = logic.figures(BENCHES["bench"], bench_output(failures, bits))
+    assert values["failures"] == int(failures)
+    assert values["checked_bits"] == int(bits)
+
+
+@pytest.mark.parametrize("failures", ["1.0", "0x1", "+1", "1 bits", ""])
+def test_bench_count_that_is_not_a_whole_number_fails(failures):
+    with pytest.raises(LogicError, match="garbled"):
+        logic.figures(BENCHES["bench"], bench_output(failures))
+
+
+@pytest.mark.parametrize("samples, unknown", [(1, 0), (680, 1)])
+def test_reset_counts_near_their_limits(samples, unknown):
+    output = f"checked_samples = {samples}\nunknown_outputs = {unknown}\nend of logic_reset\n"
+    values, _ = logic.figures(BENCHES["reset"], output)
+    assert values == {"checked_samples": samples, "unknown_outputs": unknown}
+
+
+def fake_simulator(monkeypatch, output):
+    def simulate(bench, folder, parameters):
+        simulate.parameters = parameters
+        return output
+    monkeypatch.setattr(logic, "verilator_run", simulate)
+    monkeypatch.setattr(logic, "icarus_run", simulate)
+    return simulate
+
+
+def test_bench_prints_its_notes_and_counts(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    note = "mismatch: checkerboard read of word 3 at 629.900 ns, expected 5555, got 5554"
+    simulate = fake_simulator(monkeypatch, bench_output("1", "2304", [note]))
+    assert logic.main(["bench", "t_sense_ns=0.5"]) == 0
+    assert capsys.readouterr().out.splitlines() == [note, "q_delay_ns = 2.274", "checked_bits = 2304", "failures = 1"]
+    assert simulate.parameters == {"t_sense_ns": 0.5}
+
+
+def test_bench_with_garbled_output_prints_no_figure(monkeypatch, tmp_path, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    fake_simulator(monkeypatch, bench_output("4x8"))
+    assert logic.main(["bench"]) == 1
+    captured = capsys.readouterr()
+    assert "garbled" in captured.err and "=" not in captured.out
+
+
 # command line and tools
 
 def test_overrides_in_model_order():

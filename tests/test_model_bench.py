@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from casefiles import ROOT
+from casefiles import CASES, ROOT, figures, make_cases
 from poisebank import command, model_bench
 from poisebank.model_bench import BenchError
 
@@ -79,7 +79,7 @@ def test_transition_of_a_flat_trace_fails():
 # Split and capacitance
 
 def test_split_is_current_times_time_over_capacitance():
-    assert model_bench.split_mv(100.0, 1.0, 50.0) == pytest.approx(2000.0)
+    assert model_bench.split_mv(100.0, 1.0, 50.0) == pytest.approx(2000.0, abs=1e-9)
     assert model_bench.split_mv(61.2, 0.4568, 40.91) == pytest.approx(683.4, abs=0.1)
 
 
@@ -99,17 +99,17 @@ def ramp_source(capacitance=40e-15, steady=1e-6, step=-0.6):
 
 def test_charge_gives_the_capacitance():
     time, current, voltage = ramp_source()
-    assert model_bench.charge_capacitance(time, current, voltage, 0.1e-9, 1.05e-9) == pytest.approx(40e-15, rel=1e-3)
+    assert model_bench.charge_capacitance(time, current, voltage, 0.1e-9, 1.05e-9) == pytest.approx(40e-15, rel=1e-3, abs=0)
 
 
 def test_charge_removes_the_steady_current():
     time, current, voltage = ramp_source(steady=20e-6)
-    assert model_bench.charge_capacitance(time, current, voltage, 0.1e-9, 1.05e-9) == pytest.approx(40e-15, rel=1e-3)
+    assert model_bench.charge_capacitance(time, current, voltage, 0.1e-9, 1.05e-9) == pytest.approx(40e-15, rel=1e-3, abs=0)
 
 
 def test_charge_of_a_rising_ramp():
     time, current, voltage = ramp_source(step=+0.3)
-    assert model_bench.charge_capacitance(time, current, voltage, 0.1e-9, 1.05e-9) == pytest.approx(40e-15, rel=1e-3)
+    assert model_bench.charge_capacitance(time, current, voltage, 0.1e-9, 1.05e-9) == pytest.approx(40e-15, rel=1e-3, abs=0)
 
 
 def test_charge_with_the_current_reversed_fails():
@@ -132,7 +132,7 @@ def test_charge_without_a_step_fails():
 
 @pytest.mark.parametrize("net, farads", [("bl15", 17e-15), ("blb15", 9.2e-15), ("bl14", 4e-15), ("dwl", 32.8e-15)])
 def test_wire_capacitance_of_each_net(net, farads):
-    assert model_bench.wire_capacitance(netlist("array_extracted.spice"), net) == pytest.approx(farads, rel=1e-9)
+    assert model_bench.wire_capacitance(netlist("array_extracted.spice"), net) == pytest.approx(farads, rel=1e-9, abs=0)
 
 
 def test_wire_capacitance_of_a_schematic_fails():
@@ -153,7 +153,7 @@ def test_wire_capacitance_without_the_array_fails():
 # The model's log
 
 def test_reads_of_the_model():
-    assert model_bench.model_reads(log("log_good.txt"), [0xAAAA, 0x5555]) == pytest.approx([2.162, 2.3])
+    assert model_bench.model_reads(log("log_good.txt"), [0xAAAA, 0x5555]) == pytest.approx([2.162, 2.3], abs=1e-9)
 
 
 def test_reads_in_the_wrong_order_fail():
@@ -177,14 +177,14 @@ def test_bad_model_logs_fail(name, message):
 
 
 def test_error_is_against_the_transistors():
-    assert model_bench.error_pct(2.0, 2.5) == pytest.approx(20.0)
-    assert model_bench.error_pct(2.5, 2.0) == pytest.approx(25.0)
+    assert model_bench.error_pct(2.0, 2.5) == pytest.approx(20.0, abs=1e-9)
+    assert model_bench.error_pct(2.5, 2.0) == pytest.approx(25.0, abs=1e-9)
     with pytest.raises(BenchError):
         model_bench.error_pct(2.0, 0.0)
 
 
 def test_given_figure_of_an_unknown_corner_fails():
-    assert model_bench.given(model_bench.SIGMA_OFFSET_MV, "ss_cold", "offset") == pytest.approx(6.42)
+    assert model_bench.given(model_bench.SIGMA_OFFSET_MV, "ss_cold", "offset") == pytest.approx(6.42, abs=1e-9)
     with pytest.raises(BenchError, match="nokit_corner"):
         model_bench.given(model_bench.SIGMA_OFFSET_MV, "nokit_corner", "offset")
 
@@ -219,7 +219,7 @@ def test_sense_deck_splits_the_bitlines_by_the_model_split(signoff_files):
     points = [float(word.strip("{}").split("*")[0]) for word in source[source.index("(") + 1:-1].split()]
     times, shares = np.array(points[0::2]), np.array(points[1::2])
     # bl leaves the rail one split over the slope before sae, and is down by the split at sae
-    assert times[1] == pytest.approx(2e-9 - split / slope)
+    assert times[1] == pytest.approx(2e-9 - split / slope, rel=1e-9, abs=0)
     assert np.interp(2e-9, times, shares) == pytest.approx(1 - split, abs=1e-9)
 
 
@@ -251,3 +251,167 @@ def test_bench_outside_signoff_fails(tmp_path):
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0
     assert "access_error_pct" not in done.stdout
+
+
+# The whole bench, with each deck's run faked by traces of known delays and charge
+
+def ramp_trace(time, start, width, rising=True):
+    return edge(time, start * 1e-9, width * 1e-9, rising)
+
+
+def block_traces(sense_fall=2.21, sense_rise=7.33, q_falls=True):
+    """Traces of every block deck; the comments give the delays that the bench must find."""
+    runs = {}
+
+    # clk at 50% at 0.55 ns, act at 0.90 ns with a 0.2 ns ramp, ra2 last at 0.76 ns: t_seq 0.35 ns, lead 0.14 ns
+    time = np.linspace(0, 2.5e-9, 2501)
+    runs["sequencer"] = {"time": time, "v(clk)": ramp_trace(time, 0.50, 0.1), "v(act)": ramp_trace(time, 0.80, 0.2),
+                         "v(ra0)": ramp_trace(time, 0.64, 0.1), "v(ra1)": ramp_trace(time, 0.66, 0.1),
+                         "v(ra2)": ramp_trace(time, 0.71, 0.1), "v(ra3)": ramp_trace(time, 0.65, 0.1)}
+
+    # act at 0.60 ns, wlen at 0.75 ns with a 0.25 ns ramp, WL at 1.00 ns and WLB at 1.07 ns
+    time = np.linspace(0, 3.5e-9, 3501)
+    runs["wordline"] = {"time": time, "v(act)": ramp_trace(time, 0.55, 0.1), "v(wlen)": ramp_trace(time, 0.625, 0.25),
+                        "v(wl15_17)": ramp_trace(time, 0.95, 0.1), "v(wlb15_17)": ramp_trace(time, 1.01, 0.12, False)}
+
+    # wlen at 0.60 ns, sae at 1.30 ns with a 0.15 ns ramp: 0.70 ns less 0.25 ns of wlen to WL
+    time = np.linspace(0, 4e-9, 4001)
+    runs["timer"] = {"time": time, "v(wlen)": ramp_trace(time, 0.55, 0.1), "v(dwl)": ramp_trace(time, 0.8, 0.3),
+                     "v(sae)": ramp_trace(time, 1.225, 0.15)}
+
+    # bl15 moved down by half the supply, 40 fF on it, 3 uA of leakage
+    time = np.linspace(0, 1.1e-9, 1101)
+    voltage = VDD - 0.6 * np.clip((time - 0.2e-9) / 0.8e-9, 0, 1)
+    runs["column"] = {"time": time, "v(bl15)": voltage, "i(vbl)": 3e-6 - 40e-15 * np.gradient(voltage, time)}
+
+    # sae at 2.0 ns and 7.0 ns; Q under 10% at sense_fall + 0.09 ns and over 90% at sense_rise + 0.09 ns
+    time = np.linspace(0, 11e-9, 11001)
+    sae = ramp_trace(time, 1.925, 0.15) - ramp_trace(time, 4.425, 0.15) + ramp_trace(time, 6.925, 0.15)
+    q = VDD + ramp_trace(time, sense_rise, 0.1) - (ramp_trace(time, sense_fall, 0.1) if q_falls else 0)
+    runs["sense"] = {"time": time, "v(bl)": VDD - ramp_trace(time, 1.55, 1.0), "v(blb)": np.full_like(time, VDD),
+                     "v(sae)": sae, "v(q)": np.minimum(q, VDD)}
+
+    runs["devices"] = {"v(v-sweep)": np.linspace(0, VDD, 5), "v(node)": np.linspace(0, VDD, 5)}
+    return runs
+
+
+@pytest.fixture
+def bench_run(tmp_path, monkeypatch):
+    """A sign-off run of the model bench in which ngspice, the equations, the critical path and Verilator are faked."""
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    stubs = [f".subckt {cell} a b\n.ends {cell}" for cell in model_bench.sequencer_cells()]
+    cells.write_text("\n".join([netlist("array_extracted.spice"), (CASES / "sizing_half.spice").read_text(), *stubs]) + "\n")
+    for name, value in (("HEADER", header), ("NETLIST", cells), ("DIR", tmp_path), ("VDD", VDD), ("CORNER", "tt")):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+
+    state = {"runs": block_traces(), "decks": {}, "parameters": None, "reads": [2.20, 2.30]}
+
+    def run(place, name, text, minutes=10):
+        state["decks"][name] = text
+        if name in state["runs"]:
+            traces = state["runs"][name]
+            (place / f"{name}.raw").write_bytes(make_cases.binary_raw(name, "Transient Analysis", traces))
+        return ""
+
+    def equations(traces, vdd):
+        assert "v(node)" in traces and vdd == VDD
+        return 0.21, 50e-6, 0.98, 70e-6
+
+    def run_model(place, parameters):
+        state["parameters"] = dict(parameters)
+        return state["reads"]
+
+    monkeypatch.setattr(command, "run", run)
+    monkeypatch.setattr(model_bench.node_current, "equations", equations)
+    monkeypatch.setattr(model_bench.critical_path, "measure", lambda: {"resolved_cells": 256, "access_ns": 2.5})
+    monkeypatch.setattr(model_bench, "run_model", run_model)
+    return state
+
+
+def printed(capsys):
+    captured = capsys.readouterr()
+    return figures(captured.out), captured.err
+
+
+def pwl(text, name):
+    """Time in ns and share of the supply, alternating, of the points of the PWL source Vname in a deck."""
+    line = next(line for line in text.splitlines() if line.startswith(f"V{name} "))
+    words = line[line.index("(") + 1:line.rindex(")")].split()
+    return [value for time, level in zip(words[0::2], words[1::2])
+            for value in (1e9 * float(time), float(level.strip("{}").split("*")[0]))]
+
+
+BENCH_FIGURES = {
+    "t_seq_ns": 0.35, "t_wordline_ns": 0.40, "t_wordline_b_ns": 0.47, "t_sae_ns": 0.45, "i_read_ua": 50.0,
+    "c_bl_wire_ff": 17.0, "c_bl_ff": 40.0, "sigma_offset_mv": 6.67, "split_mv": 562.5, "t_sense_fall_ns": 0.30,
+    "t_sense_rise_ns": 0.42, "t_sense_ns": 0.42, "read_snm_mv": 128.2, "write_margin_mv": 586.6, "leakage_ua": 0.457,
+    "access_ns_1": 2.2, "access_ns_2": 2.3, "transistor_resolved_cells": 256, "transistor_access_ns": 2.5,
+    "access_ns": 2.3, "access_error_pct": 8.0,
+}
+
+
+@pytest.mark.parametrize("reads", [[2.20, 2.30], [2.30, 2.20]])
+def test_bench_prints_every_parameter(bench_run, capsys, reads):
+    bench_run["reads"] = reads
+    assert model_bench.main() == 0
+    found, _ = printed(capsys)
+    assert found.keys() == BENCH_FIGURES.keys()
+    assert found == pytest.approx(BENCH_FIGURES | {"access_ns_1": reads[0], "access_ns_2": reads[1]}, rel=2e-6, abs=0)
+    for name in model_bench.PARAMETERS:
+        assert bench_run["parameters"][name] == pytest.approx(BENCH_FIGURES[name], rel=2e-6, abs=0), name
+    assert set(bench_run["decks"]) == {"sequencer", "wordline", "timer", "devices", "column", "sense", "critical_path"}
+
+
+def test_bench_takes_the_slower_polarity_of_the_amplifier(bench_run, capsys):
+    # Q under 10% 0.50 ns after sae and over 90% 0.35 ns after it
+    bench_run["runs"] = block_traces(sense_fall=2.41, sense_rise=7.26)
+    assert model_bench.main() == 0
+    found, _ = printed(capsys)
+    assert found["t_sense_fall_ns"] == pytest.approx(0.50, abs=1e-6)
+    assert found["t_sense_rise_ns"] == pytest.approx(0.35, abs=1e-6)
+    assert found["t_sense_ns"] == pytest.approx(0.50, abs=1e-6)
+
+
+def test_bench_passes_edges_and_lead_between_decks(bench_run, capsys):
+    assert model_bench.main() == 0
+    decks = bench_run["decks"]
+    # act's 0.16 ns from 10 to 90% is a 0.2 ns ramp from LAUNCH, and the address leads act by 0.14 ns
+    assert pwl(decks["wordline"], "act")[2:6] == pytest.approx([0.5, 0, 0.7, 1], abs=1e-6)
+    for bit in range(4):
+        assert pwl(decks["wordline"], f"ra{bit}")[2:6] == pytest.approx([0.36, 0, 0.46, 1], abs=1e-6)
+    # wlen's 0.2 ns is a 0.25 ns ramp, and the timer's dummy wordline carries the extracted 32.8 fF
+    assert pwl(decks["timer"], "wlen")[2:6] == pytest.approx([0.5, 0, 0.75, 1], abs=1e-6)
+    assert "XCwire_dwl dwl 0 cparasitic c=32.8f" in decks["timer"].splitlines()
+    # sae's 0.12 ns is a 0.15 ns ramp centred on 2 ns; bl leaves the rail one t_sae before sae
+    # at 50 uA over 40 fF, a slope of 1.0417 vdd a ns, and is down by 562.5 mV at sae
+    assert pwl(decks["sense"], "sae")[2:6] == pytest.approx([1.925, 0, 2.075, 1], abs=1e-6)
+    bitline = pwl(decks["sense"], "bl")
+    assert bitline[2:6] == pytest.approx([1.55, 1, 2.3, 1 - 0.75 / 1.2 / 0.8], abs=1e-6)
+    times, shares = bitline[0::2], bitline[1::2]
+    assert VDD * (1 - np.interp(2.0, times, shares)) == pytest.approx(0.5625, abs=1e-5)
+
+
+def test_bench_with_an_amplifier_that_never_flips_fails(bench_run, capsys):
+    bench_run["runs"] = block_traces(q_falls=False)
+    assert model_bench.main() == 1
+    found, error = printed(capsys)
+    assert "no falling crossing" in error and error.startswith("model: ")
+    assert "access_error_pct" not in found and "t_sense_ns" not in found
+
+
+def test_bench_with_a_short_block_run_fails(bench_run, capsys):
+    runs = bench_run["runs"]
+    keep = runs["timer"]["time"] <= 3e-9
+    runs["timer"] = {name: values[keep] for name, values in runs["timer"].items()}
+    assert model_bench.main() == 1
+    found, error = printed(capsys)
+    assert "timer.sp stopped at 3.000 ns of 4.000 ns" in error
+    assert "access_error_pct" not in found
+
+
+def test_bench_with_a_trace_missing_fails(bench_run, capsys):
+    del bench_run["runs"]["wordline"]["v(wlen)"]
+    assert model_bench.main() == 1
+    _, error = printed(capsys)
+    assert "has no trace v(wlen)" in error
