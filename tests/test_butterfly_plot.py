@@ -83,7 +83,7 @@ def test_weakest_run_is_drawn_beside_ss_cold():
 
 
 def test_supplies_of_the_corners():
-    assert supplies() == pytest.approx({"tt": 1.2, "ss_cold": 1.08, "sf_cold": 1.08, "fs_hot": 1.32, "ff_hot": 1.32})
+    assert supplies() == pytest.approx({"tt": 1.2, "ss_cold": 1.08, "sf_cold": 1.08, "fs_hot": 1.32, "ff_hot": 1.32}, abs=1e-9)
 
 
 def test_missing_configuration_fails(tmp_path):

@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from casefiles import columns, place
@@ -83,3 +84,39 @@ def test_post_fails_on_a_garbled_raw_file(tmp_path):
     result = run_post(tmp_path)
     assert result.returncode != 0
     assert "sinm_ua" not in result.stdout
+
+
+def knees(currents, voltages=(0.0, 0.1, 0.3, 0.6, 0.9, 1.2, 1.3)):
+    voltage = np.arange(131) * 0.01
+    return voltage, np.interp(voltage, voltages, 1e-6 * np.array(currents))
+
+
+def test_lobes_just_either_side_of_zero():
+    # a cell barely bistable: 0.5 uA into q before the metastable point, 0.5 uA out after it
+    assert margins(*knees([-30, 0, 0.5, 0, -0.5, 0, 10])) == pytest.approx((0.5e-6, -0.5e-6), abs=1e-12)
+
+
+def test_sinm_is_taken_between_the_first_two_crossings_only():
+    # the tail past the stable 1 carries 10 uA, more than the 2 uA lobe
+    assert margins(*knees([-1, 0, 2, 0, -3, 0, 10])) == pytest.approx((2e-6, -3e-6), abs=1e-12)
+    assert margins(*knees([-10, 0, 2, 0, -3, 0, 1])) == pytest.approx((2e-6, -3e-6), abs=1e-12)
+
+
+def test_lobes_of_the_wrong_sign_fail():
+    # out of q at 0 V: the curve of a node that holds 1, or a current of the wrong sign
+    with pytest.raises(NcurveError, match="wrong sign"):
+        margins(*knees([30, 0, -50, 0, 20, 0, -10]))
+
+
+def spread(currents):
+    """Knees spread evenly over 0 to 1.3 V."""
+    return knees(currents, np.linspace(0.0, 1.3, len(currents)))
+
+
+@pytest.mark.parametrize("currents, count", [([-30, 0, 50, 0, -20, 0, -10], 2),
+                                             ([-30, 0, 50, 0, -20, 0, 10, 0, -5], 4),
+                                             ([-30, 0, 50, 0, -20, 0, 10, 0, -5, 0, 3], 5)])
+def test_curve_that_crosses_zero_other_than_three_times_fails(currents, count):
+    assert len(crossings(*spread(currents))) == count
+    with pytest.raises(NcurveError, match=f"{count} times"):
+        margins(*spread(currents))

@@ -81,16 +81,16 @@ def test_stair_offset_needs_a_pulse_a_step():
 def test_fine_steps_cover_the_bracket():
     coarse = sense.stair_steps(-48e-3, 8e-3, 13)
     fine = sense.fine_steps(coarse, 4e-3)
-    assert fine[0] == pytest.approx(-1e-3)
-    assert fine[-1] == pytest.approx(9e-3)
-    assert np.diff(fine) == pytest.approx(np.full(len(fine) - 1, 0.5e-3))
+    assert fine[0] == pytest.approx(-1e-3, abs=1e-12)
+    assert fine[-1] == pytest.approx(9e-3, abs=1e-12)
+    assert np.diff(fine) == pytest.approx(np.full(len(fine) - 1, 0.5e-3), abs=1e-12)
 
 
 def test_fine_steps_below_zero():
     coarse = sense.stair_steps(-48e-3, 8e-3, 13)
     fine = sense.fine_steps(coarse, -12e-3)
-    assert fine[0] == pytest.approx(-17e-3)
-    assert fine[-1] == pytest.approx(-7e-3)
+    assert fine[0] == pytest.approx(-17e-3, abs=1e-12)
+    assert fine[-1] == pytest.approx(-7e-3, abs=1e-12)
 
 
 def test_staircase_sources_lower_one_side():
@@ -184,3 +184,136 @@ def test_staircase_fails_when_the_shifted_run_stops_too(monkeypatch, tmp_path):
     monkeypatch.setattr(sense, "simulate", simulate)
     with pytest.raises(command.CommandError):
         sense.staircase_offset(tmp_path, "sense_fine", steps, VDD)
+
+
+# Whole runs of main, ngspice replaced by a latch of known offset and the column read above
+
+def applied_steps(text):
+    """v(inp) - v(inn) of each step, read back from the PWL sources of a staircase deck."""
+    levels = {}
+    for side in "pn":
+        line = next(line for line in text.splitlines() if line.startswith(f"Vstair_{side} "))
+        values = [float(word) for word in line.split("pwl(")[1].rstrip(")").split()]
+        pairs = list(zip(values[::2], values[1::2]))
+        levels[side] = np.array([pairs[0][1]] + [level for _, level in pairs[2::2]])
+    return levels["p"] - levels["n"]
+
+
+def latch(made, vdd=VDD):
+    """so, sob and sae of a latch that makes the given decisions, one sae pulse a nanosecond."""
+    knees = np.array([0.0, 0.1, 0.2, 0.3, 0.4, 0.6, 0.7, 0.8, 0.9])
+    time = np.concatenate([1e-9 * (index + knees) for index in range(len(made))] + [[1e-9 * len(made)]])
+    sae = np.tile([0, 0, vdd, vdd, vdd, vdd, 0, 0, 0], len(made))
+    so, sob = [], []
+    for decision in made:
+        loser = np.array([vdd, vdd, vdd, 0, 0, 0, 0, vdd, vdd])
+        high = np.full(9, vdd)
+        so.append(high if decision > 0 else loser)
+        sob.append(loser if decision > 0 else high)
+    return {"time": time, "v(sae_stair)": np.append(sae, 0.0), "v(xstair_so)": np.append(np.concatenate(so), vdd),
+            "v(xstair_sob)": np.append(np.concatenate(sob), vdd)}
+
+
+def bench(monkeypatch, tmp_path, true_offset, column_traces, stop_first=()):
+    """sense.simulate replaced: a latch that decides for so above true_offset, and the given column read."""
+    signoff_files(monkeypatch, tmp_path)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_VDD", str(VDD))
+    runs = []
+
+    def simulate(folder, name, text, raw_name, saved, stop):
+        runs.append((name, text))
+        if name in stop_first:
+            raise command.CommandError("Timestep too small")
+        if name == "sense_column":
+            return column_traces
+        return latch(np.where(applied_steps(text) > true_offset, 1, -1))
+
+    monkeypatch.setattr(sense, "simulate", simulate)
+    return runs
+
+
+def printed(capsys):
+    return {name.strip(): float(value) for name, value in
+            (line.split("=") for line in capsys.readouterr().out.splitlines() if "=" in line)}
+
+
+# With the true offset at 5.3 mV the coarse change lies between 0 and 8 mV, the fine steps run from -1 to
+# 9 mV, and the fine change between 5.0 and 5.5 mV gives 5.25 mV. The column read splits 400 mV at sae.
+@pytest.mark.parametrize("true_offset, offset_mv", [(5.3e-3, 5.25), (-12.2e-3, -12.25)])
+def test_main_prints_the_known_offset_split_and_ratio(monkeypatch, tmp_path, capsys, true_offset, offset_mv):
+    runs = bench(monkeypatch, tmp_path, true_offset, column())
+    assert sense.main() == 0
+    assert [name for name, _ in runs] == ["sense_coarse", "sense_fine", "sense_column"]
+    assert applied_steps(runs[0][1]) == pytest.approx(np.arange(-48e-3, 49e-3, 8e-3), abs=1e-9)
+    fine = applied_steps(runs[1][1])
+    assert len(fine) == 21 and fine[1] - fine[0] == pytest.approx(0.5e-3, abs=1e-9)
+    found = printed(capsys)
+    assert list(found) == ["offset_mv", "split_mv", "offset_over_split"]
+    assert found["offset_mv"] == pytest.approx(offset_mv, abs=1e-3)
+    assert found["split_mv"] == pytest.approx(400.0, abs=1e-3)
+    assert found["offset_over_split"] == pytest.approx(offset_mv / 400.0, abs=1e-5)
+
+
+def test_main_runs_a_stopped_staircase_shifted(monkeypatch, tmp_path, capsys):
+    # the fine steps shifted by 0.125 mV put the change between 5.125 and 5.625 mV
+    runs = bench(monkeypatch, tmp_path, 5.3e-3, column(), stop_first=("sense_fine",))
+    assert sense.main() == 0
+    assert [name for name, _ in runs] == ["sense_coarse", "sense_fine", "sense_fine_shifted", "sense_column"]
+    assert printed(capsys)["offset_mv"] == pytest.approx(5.375, abs=1e-3)
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"v(q)": np.full(901, VDD)}, "Q ends"),
+    ({"v(xr7.q)": np.full(901, 0.5 * VDD)}, "15 of 16"),
+    ({"v(sae)": np.zeros(901)}, "sae never rises"),
+])
+def test_main_fails_on_a_wrong_column_read(monkeypatch, tmp_path, capsys, change, message):
+    bench(monkeypatch, tmp_path, 5.3e-3, column(**change))
+    assert sense.main() == 1
+    output = capsys.readouterr()
+    assert "offset_over_split" not in output.out and "split_mv" not in output.out
+    assert message in output.err
+
+
+def test_main_fails_when_the_latch_never_changes(monkeypatch, tmp_path, capsys):
+    bench(monkeypatch, tmp_path, 0.2, column())
+    assert sense.main() == 1
+    output = capsys.readouterr()
+    assert "offset" not in output.out
+    assert "stays -1" in output.err
+
+
+def test_main_fails_on_a_missing_netlist(monkeypatch, tmp_path, capsys):
+    bench(monkeypatch, tmp_path, 5.3e-3, column())
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "absent.spice"))
+    assert sense.main() == 1
+    assert capsys.readouterr().out == ""
+
+
+# Column cells and Q near their bounds: a rail within 10% of the supply, Q and the read cell under 10%
+
+@pytest.mark.parametrize("level, resolved", [(0.91, True), (0.89, False), (0.85, False), (0.09, True),
+                                             (0.11, False)])
+def test_column_cell_near_its_rail(level, resolved):
+    traces = column(**{"v(xr3.q)": np.full(901, level * VDD)})
+    if resolved:
+        assert sense.split(traces, VDD) == pytest.approx(SPLIT, abs=1e-3)
+    else:
+        with pytest.raises(MeasureError, match="15 of 16"):
+            sense.split(traces, VDD)
+
+
+@pytest.mark.parametrize("name, message", [("v(q)", "Q ends"), (f"v(xr{sense.READ_ROW}.q)", "flipped")])
+@pytest.mark.parametrize("level, good", [(0.09, True), (0.11, False), (0.15, False), (0.3, False)])
+def test_read_zero_near_its_bound(name, message, level, good):
+    traces = column()
+    end = traces[name].copy()
+    end[-1] = level * VDD
+    traces[name] = end
+    if good:
+        assert sense.split(traces, VDD) == pytest.approx(SPLIT, abs=1e-3)
+    else:
+        with pytest.raises(MeasureError, match=message):
+            sense.split(traces, VDD)
+

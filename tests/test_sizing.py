@@ -15,12 +15,12 @@ def devices(text):
 def test_candidate_sizes_and_junctions():
     text = resized((CASES / "sizing_half.spice").read_text(), CANDIDATES["start"])
     pull_down = {key: float(value) for key, value in devices(text)["XMpd"].items()}
-    assert pull_down["w"] == pytest.approx(0.5e-6)
-    assert pull_down["l"] == pytest.approx(0.13e-6)
-    assert pull_down["ad"] == pytest.approx(0.12e-12)
-    assert pull_down["pd"] == pytest.approx(0.98e-6)
+    assert pull_down["w"] == pytest.approx(0.5e-6, rel=1e-9, abs=0)
+    assert pull_down["l"] == pytest.approx(0.13e-6, rel=1e-9, abs=0)
+    assert pull_down["ad"] == pytest.approx(0.12e-12, rel=1e-9, abs=0)
+    assert pull_down["pd"] == pytest.approx(0.98e-6, rel=1e-9, abs=0)
     access_p = {key: float(value) for key, value in devices(text)["XMap"].items()}
-    assert (access_p["w"], access_p["l"], access_p["as"]) == pytest.approx((0.15e-6, 0.2e-6, 0.036e-12))
+    assert (access_p["w"], access_p["l"], access_p["as"]) == pytest.approx((0.15e-6, 0.2e-6, 0.036e-12), rel=1e-9, abs=0)
 
 
 def test_chosen_candidate_keeps_the_cell():
@@ -29,7 +29,7 @@ def test_chosen_candidate_keeps_the_cell():
     for name, values in devices(text).items():
         for key, value in values.items():
             assert float(value) == pytest.approx(float(re.sub("[up]$", "", original[name][key]))
-                                                 * {"u": 1e-6, "p": 1e-12}.get(original[name][key][-1], 1))
+                                                 * {"u": 1e-6, "p": 1e-12}.get(original[name][key][-1], 1), rel=1e-9, abs=0)
 
 
 def test_half_without_a_device_fails():

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from casefiles import columns, place
+from casefiles import columns, make_cases, place
 from poisebank.post import snm as snm_post
 from poisebank.snm import SnmError, lobes, resample, snm
 
@@ -25,9 +25,13 @@ def curves(name):
 # to the knee of curve 2 at (1, 0.55), so 0.55 - s = 1 - 10 (0.6 - s) and s = 5.55 / 11.
 # For the 1.2 V one the squares run from the knee of curve 2 at (0, 0.55) to curve 1
 # at (0.35, 0.9), and from the knee of curve 1 at (0.5, 0) to curve 2 at (1.008, 0.508).
+# The 80 mV one has its square in lobe 1 from curve 2 at (0, 1.06) to curve 1 at (0.08, 1.14), and in
+# lobe 2 from curve 1 at (0.65, 0) to curve 2 at (0.65 + s, s), where 1.2 (1.06 - s) / 0.76 = 0.65 + s,
+# so s = 0.778 / 1.96.
 CASES = [
     ("butterfly_1v0.csv", 3.9 / 11, 5.55 / 11),
     ("butterfly_1v2.csv", 0.35, 0.508),
+    ("butterfly_80mv.csv", 0.08, 0.778 / 1.96),
 ]
 
 
@@ -98,13 +102,39 @@ def figures(stdout):
 
 # PCHIP rounds the sharp knees of these piecewise-linear cases by up to 0.3 mV
 @pytest.mark.parametrize("name, high, low", [("butterfly_1v2.raw", 350.0, 508.0),
-                                             ("butterfly_1v2_swapped.raw", 508.0, 350.0)])
+                                             ("butterfly_1v2_swapped.raw", 508.0, 350.0),
+                                             ("butterfly_80mv.raw", 80.0, 1e3 * 0.778 / 1.96)])
 def test_post_prints_both_lobes_and_the_smaller(tmp_path, name, high, low):
     place(name, tmp_path, snm_post.RAW_NAME)
     result = run_post(tmp_path, 1.2)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == pytest.approx(
-        {"snm_mv": 350.0, "snm_lobe_high_mv": high, "snm_lobe_low_mv": low}, abs=0.5)
+        {"snm_mv": min(high, low), "snm_lobe_high_mv": high, "snm_lobe_low_mv": low}, abs=0.5)
+
+
+def sweep_raw(folder, first, last):
+    """butterfly_1v2 with its first and last input points moved to first and last."""
+    x, out1, out2 = make_cases.butterfly(*make_cases.BUTTERFLIES["butterfly_1v2"])
+    x = x.copy()
+    x[0], x[-1] = first, last
+    traces = {"v(v-sweep)": x, "v(in)": x, "v(q)": out1, "v(qb)": out2}
+    (folder / snm_post.RAW_NAME).write_bytes(make_cases.binary_raw("moved sweep ends", "DC transfer characteristic",
+                                                                   traces))
+    return folder / snm_post.RAW_NAME
+
+
+# the sweep must start and end within 1% of the supply of 0 V and VDDA
+@pytest.mark.parametrize("first, last, vdd", [(0.0, 1.2, 1.211), (0.0, 1.2, 1.189), (-0.011, 1.2, 1.2),
+                                              (0.0, 1.211, 1.2)])
+def test_sweep_ends_just_inside_one_percent(tmp_path, first, last, vdd):
+    assert snm_post.measure(sweep_raw(tmp_path, first, last), vdd)[0] == pytest.approx(0.35, abs=5e-4)
+
+
+@pytest.mark.parametrize("first, last, vdd", [(0.0, 1.2, 1.22), (0.0, 1.2, 1.18), (-0.013, 1.2, 1.2),
+                                              (0.0, 1.213, 1.2), (0.0, 1.2, 1.32)])
+def test_sweep_ends_just_outside_one_percent(tmp_path, first, last, vdd):
+    with pytest.raises(snm_post.SweepError, match="not 0 to"):
+        snm_post.measure(sweep_raw(tmp_path, first, last), vdd)
 
 
 def test_post_fails_on_a_sweep_short_of_the_supply(tmp_path):

@@ -36,3 +36,16 @@ def test_empty():
 def test_not_finite(bad):
     with pytest.raises(ValueError):
         worst([(1.0, "tt"), (bad, "ss_cold")])
+
+
+@pytest.mark.parametrize("order", [[(True, "tt"), (0.5, "ss_cold")], [(0.5, "ss_cold"), (True, "tt")]])
+def test_flag_is_no_value(order):
+    with pytest.raises(ValueError, match="tt"):
+        worst(order)
+
+
+# values a hair apart, in both orders
+@pytest.mark.parametrize("order", [[(4.2, "ss_cold"), (4.2 + 1e-9, "sf_cold")], [(4.2 + 1e-9, "sf_cold"), (4.2, "ss_cold")]])
+def test_nearly_equal_values(order):
+    assert worst(order) == (4.2 + 1e-9, "sf_cold")
+    assert worst(order, larger_is_worse=False) == (4.2, "ss_cold")

@@ -116,6 +116,7 @@ def butterfly(vdd, first, second):
 BUTTERFLIES = {
     "butterfly_1v0": (1.0, (0.4, 0.5), (0.55, 0.65)),
     "butterfly_1v2": (1.2, (0.3, 0.5), (0.5, 0.55)),
+    "butterfly_80mv": (1.2, (0.05, 0.65), (0.3, 1.06)),
 }
 
 
