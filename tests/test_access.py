@@ -30,7 +30,7 @@ def test_sample_exactly_at_the_level_is_one_crossing():
 
 def test_crossings_bad_direction():
     ramp = columns("access_ramp.csv")
-    with pytest.raises(Exception):
+    with pytest.raises(MeasureError, match="direction must be"):
         crossings(ramp["time"], ramp["rise"], 0.5, 0)
 
 

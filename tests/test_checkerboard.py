@@ -141,6 +141,13 @@ def test_unresolved_cell_is_counted():
     assert resolved_cells(traces_of("checkerboard_right.raw"), 1e-9, VDD, stretches.ARRAY) == 256
 
 
+def test_cells_counted_outside_the_run_fail():
+    # a moment past the last point must not be read as the last point's levels
+    traces = traces_of("checkerboard_right.raw")
+    with pytest.raises(MeasureError, match="outside the trace"):
+        resolved_cells(traces, traces["time"][-1] + 1e-9, VDD, stretches.ARRAY)
+
+
 def pairs_run(levels):
     """Traces of (high, low) pairs holding levels in volts, flat over 10 ns."""
     traces = {"time": np.array([0.0, 10e-9])}

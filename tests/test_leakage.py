@@ -114,5 +114,5 @@ def test_run_that_starts_late_fails(monkeypatch, tmp_path):
     traces = make_cases.leakage_traces()
     late = traces["time"] >= 10.5e-9
     written(tmp_path, {name: values[late] for name, values in traces.items()})
-    with pytest.raises(MeasureError, match="does not cover"):
+    with pytest.raises(MeasureError, match="does not cover|outside the trace"):
         measure(monkeypatch, tmp_path, None)

@@ -4,9 +4,7 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
-from .. import raw, resolved, schedule
+from .. import access, raw, resolved, schedule
 
 
 class BenchError(Exception):
@@ -33,7 +31,7 @@ def storage_names(prefix="xdut.xcore.xarray"):
 
 
 def value_at(time, trace, moment):
-    return float(np.interp(moment, time, trace))
+    return float(access.value_at(time, trace, [moment])[0])
 
 
 def resolved_cells(traces, moment, vdd, prefix="xdut.xcore.xarray"):
