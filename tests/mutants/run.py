@@ -96,7 +96,9 @@ def try_mutant(entry, files):
         if entry:
             mutate(place, entry)
         try:
-            done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider", "tests"],
+            # test_mutants checks that each mutant's text still stands in its file, which every mutant breaks
+            done = subprocess.run([sys.executable, "-m", "pytest", "-q", "-x", "-p", "no:cacheprovider",
+                                   "--ignore=tests/test_mutants.py", "tests"],
                                   cwd=place, capture_output=True, text=True, timeout=PYTEST_SECONDS,
                                   env={**os.environ, "PYTHONDONTWRITEBYTECODE": "1"})
         except subprocess.TimeoutExpired:
