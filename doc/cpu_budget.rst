@@ -34,6 +34,15 @@ machine (``/usr/bin/time -v bash .ci/run``, empty HOME), took 49.3 minutes and 3
 (19,870 s of user and 349 s of system time), and both configurations ended SIGNOFF PASS. That is over
 the 200 CPU minutes that a 2-core machine needs to stay within CI's 120 minutes.
 
+``make test`` in a clean clone of revision 553308c (``/usr/bin/time -v bash .ci/run``, empty HOME)
+took 50.4 minutes and 264 CPU minutes (15,438 s of user and 413 s of system time), and both
+configurations ended SIGNOFF PASS with the figures of the 9b1f472 run. The machine ran other pytest
+suites beside it, so its wall time is an upper bound. Its pytest suite, 368 tests, took 36 s.
+
+The pytest suite grew from 359 to 709 tests with the known-answer runs of the command benches and the
+cases at every bound. On one machine, loaded alike, it took 51 CPU seconds at revision 2648cdd and 56
+at revision 12493ed, so it adds well under 1% to a whole run.
+
 Why the budget is out of reach
 ------------------------------
 
@@ -119,7 +128,8 @@ other runs, so these are upper bounds.
 
 The first whole run of the first landing took 431 CPU minutes, 275 of them in sense.
 
-Outside ``make test``, ``make march`` runs the march bench at tt and ss_cold (160 accesses in ten
+Outside ``make test``, ``make mutants`` runs the pytest suite once for each mutant in tests/mutants/
+(83 runs, 50 CPU minutes and 12 minutes on four jobs at revision 6779c11), and ``make march`` runs the march bench at tt and ss_cold (160 accesses in ten
 stretches, 96 and 99 minutes of ngspice time at tt and ss_cold for revision 9b1f472, on a machine
 shared with a whole run), and ``make butterfly-plot`` runs read_snm nominal at the
 five corners and both temperature ends in 9 CPU seconds.

@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reviewers who saw only the requirements and the plan. Each
 finding below is a case that fails on the plan as first written, with the fix taken and the test or run
 that now covers it. Rows 11 and 12 come from a second reading of the plan and the specification, and
-rows 13 to 20 from the review of the first landing, which read its code and reran its benches.
+rows 13 to 20 from the review of the first landing, which read its code and reran its benches. Rows 21 to
+26 come from a mutation run of the measurement code of revision 2648cdd (40 single slips, of which the
+pytest suite caught 23) and a reading of its tests, and rows 27 to 29 from the tests written for them.
 
 .. list-table::
    :header-rows: 1
@@ -191,4 +193,80 @@ rows 13 to 20 from the review of the first landing, which read its code and rera
        checkerboard, and one of 9b1f472 386 CPU minutes on a machine short of cores. The 200-minute
        budget is out of reach at the rows' corners and samples, and stands in signoff/pending with
        the analysis.
-
+   * - 21
+     - Command benches whose arithmetic no test ran. The sense margin's ratio could be taken with a unit
+       slip in sense.py, and checkerboard's bits_ok could ignore its wrong bits, and every test still
+       passed, because no test ran a command bench from its entry point.
+     - serious
+     - Each command bench that yields a row runs whole in a test, with ngspice faked and figures known
+       in advance: checkerboard and March C- on a behavioural macro that runs each stretch from the
+       state it is handed (``StretchMacro`` in tests/casefiles.py), sense.main on a fake latch that
+       decides from the staircase sources in its deck, node_current on linear devices with a known
+       node solution, and the model bench's main on synthetic block runs with known delays and charges.
+       Each has runs that must fail (a wrong bit, an unresolved cell, a latch that never decides, Q that
+       never falls, a missing trace).
+     - tests/test_checkerboard.py, test_march.py, test_sense.py, test_node_current.py and
+       test_model_bench.py. ``make mutants`` tries 83 slips listed in tests/mutants/ against the whole
+       suite; doc/mutants.rst records the run.
+   * - 22
+     - Test cases far from every threshold. Unresolved cells sat exactly at VDDA/2, Q at a rail, write
+       flips well inside the ramp and staircase outputs far from a tie, so a bound moved from 90% to 50%
+       of VDDA passed.
+     - serious
+     - Cases just inside and just outside each bound the code applies: cell splits of 0.89 and 0.91 of
+       VDDA, Q at 9, 11, 89 and 91%, a Q edge 30 ps either side of the sample instant, a crossing exactly
+       at its level, so and sob 0.48 and 0.52 of VDDA apart when sae falls through 90%, write flips in the
+       first step and at the last point, stray shares of 0.099 and 0.101, and counts one either side of
+       their limits.
+     - tests/test_access.py, test_resolved.py, test_checkerboard.py, test_offset.py, test_sense.py,
+       test_write_margin.py, test_leakage.py, test_skew.py, test_power.py, test_reset_access.py,
+       test_critical_path.py, test_flow.py and test_logic.py.
+   * - 23
+     - ``pytest.approx(x, rel=...)`` keeps an absolute tolerance of 1e-12, so every assert of a
+       capacitance in farads passed for any value under 1 pF.
+     - serious
+     - Every ``pytest.approx`` gives its absolute tolerance, and capacitances are compared in fF.
+     - tests/test_asserts.py fails on a ``pytest.approx`` without ``abs=``, on ``pytest.raises`` of any
+       exception, and on an assert of a tuple or a constant, with cases of each.
+   * - 24
+     - ``python3 -m pytest`` in a fresh clone failed at a test that reads build/seq, which only
+       ``make netlists`` wrote.
+     - minor
+     - ``make pytest`` builds the synthesised sequencer first.
+     - ``make pytest`` in a fresh clone.
+   * - 25
+     - The README said that ``make results`` keeps doc/results.md, which was not in the tree.
+     - minor
+     - doc/results.md is kept, written by ``make results`` from the tables of a whole run.
+     - tests/test_docs.py fails on any file that the README or a document in doc/ names and the tree
+       lacks.
+   * - 26
+     - The datasheet printed every sampled row twice, since sign-off writes mean minus and mean plus
+       3 sigma, with nothing to say which was judged.
+     - minor
+     - doc/gen_datasheet.py prints the judged figure with its statistic, and beside it the mean and
+       sigma and the least and greatest sample, read from each sample's own log.
+     - tests/test_datasheet.py, with both orders of the pair, an upper bound, a bound on the sigma, and
+       missing samples or figures that must fail.
+   * - 27
+     - reset_access judged WL0 only from the release of RST_N, so a pulse on WL0 when reset clears the
+       address, the hazard of finding 7, fell outside its window.
+     - serious
+     - The window opens when RST_N falls. In ``signoff sim signoff/poisebank.toml reset_access`` at the
+       five corners (revision 12493ed) WL0 then peaks at 0.0026 of VDDA at worst (ff_hot), against the
+       row's 0.1.
+     - tests/test_reset_access.py, with WL0 pulses just inside and outside the window;
+       reset_wl0_quiet at every corner.
+   * - 28
+     - The flow report skipped a detailed-route violations line that it could not read, and gave the
+       count of an earlier iteration.
+     - minor
+     - An unreadable violations line fails the flow bench.
+     - tests/test_flow.py.
+   * - 29
+     - The whole-macro posts counted resolved cells at a moment outside the run as the levels of its last
+       point, because their interpolation clamped the time.
+     - minor
+     - Cells are read through the same interpolation as every other level, which refuses a moment
+       outside the trace.
+     - tests/test_checkerboard.py and test_leakage.py, with runs that end early or start late.

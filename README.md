@@ -63,6 +63,8 @@ accepted        no    no    yes
 ## Results
 
 The datasheet, doc/datasheet.md, gives every row at every corner from one whole run (`make datasheet`).
+For a row judged over mismatch samples it gives the figure that sign-off judges (mean minus 3 sigma for
+a lower bound), with the mean, the sigma and the least and greatest sample beside it.
 
 The array is drawn (layout/, doc/layout.rst), and every bench that holds it simulates its
 capacitance-only extraction: critical_path, checkerboard, power, reset_access and leakage. The rest
@@ -71,9 +73,10 @@ signoff/poisebank.toml (every locked row and the project's own) and signoff/tg8t
 LVS, extraction and the array's own leakage row), and `make results` keeps the tables of the last
 whole run, with its revision, in doc/results.md.
 
-The figures below are those of the clean-clone run of revision 9b1f472 (`bash .ci/run`, which runs
-`make test`), the run that doc/datasheet.md gives in full: schematic periphery, with the extracted
-array where the bench holds it. Both configurations ended SIGNOFF PASS.
+The figures below are those of the clean-clone run of revision 553308c (`bash .ci/run`, which runs
+`make test`), the run that doc/datasheet.md and doc/results.md give in full: schematic periphery, with
+the extracted array where the bench holds it. Both configurations ended SIGNOFF PASS, with the same
+figures as the run of revision 9b1f472.
 
 | row | specification | figure | where | view |
 |---|---|---|---|---|
@@ -107,6 +110,11 @@ The project's own rows from the same run, at all five corners unless noted, on t
 | node_current errors, cell_read_current | within 2%, at least 20 uA at ss_cold | 0.14%, 34.8 uA |
 | skew_address_margin, skew_wordline_quiet | at least 0 ps, at most 0.1 of VDDA | 186 ps (ff_hot), 0.0043 |
 | skew_late_write_bitline, skew_column_bits | at least -5 mV, 18 bits | -0.10 mV (ss_cold), 18 bits |
+
+From revision 12493ed on, reset_access judges WL0 from the moment RST_N falls instead of from its
+release, because a reset that clears the address could pulse WL0 there. At that revision,
+`signoff sim signoff/poisebank.toml reset_access --corner tt,ss_cold,sf_cold,fs_hot,ff_hot` gave a peak
+of 0.0026 of VDDA at worst (ff_hot) and 16 bits at every corner.
 
 The drawn bitcell is 4.07 by 2.195 um (8.93 um²). Sign-off reports `tg8t_cell.area_um2` = 17.586
 um² for the cell's own test layout, which adds a tie column and completed rails so that it passes DRC
@@ -199,6 +207,21 @@ The planted fault tests/faults/sync_one_flop_short.patch takes one flop out of t
 synchroniser, and the logic bench then reports 48 failures. The benches need Verilator 5.046 or later
 and Icarus Verilog 13 or later first on PATH, and poisebank.logic refuses older ones.
 
+## Measurement tests
+
+Every figure that sign-off judges is computed by the Python in poisebank/, so a slip there would sign
+off a macro that fails. Each measurement has known-answer tests in tests/, with cases just inside and
+just outside every bound that it applies, and each command bench runs whole in a test on faked ngspice
+(a behavioural macro for the checkerboard and March C-, a fake latch for the sense staircases, linear
+devices for the node-current check, synthetic block runs for the model bench), including runs that must
+fail. tests/test_asserts.py fails on a `pytest.approx` without an absolute tolerance, whose default of
+1e-12 lets any capacitance in farads pass.
+
+`make mutants` tries each slip listed in tests/mutants/ (a unit, a sign, an edge, a pick or a bound
+changed in one line) against the whole pytest suite, each on a copy of the tree, and doc/mutants.rst
+records which test caught it. At revision 6779c11 all 83 mutants were caught, in 12 minutes on four
+jobs (50 CPU minutes), outside CI.
+
 ## Set-up
 
 The tools come with the machine: ngspice, Yosys with read_slang, OpenROAD with its flow scripts
@@ -230,11 +253,12 @@ failing item stands in `signoff/pending` with its reason, and that list is print
 | poisebank/ | measurement code that the benches' post scripts run, and the command benches (sense, node_current, cell_sizing, model, checkerboard, march, skew) |
 | signoff/ | the two configurations, the locked limits copied from the lock, the pending list, and the crossing corners |
 | doc/ | design review, design notes, failure notes, the CPU budget, the crossings and the last run's results |
-| tests/ | pytest tests, with self-made inputs in tests/cases/ and the planted faults in tests/faults/ |
+| tests/ | pytest tests, with self-made inputs in tests/cases/, the planted faults in tests/faults/ and the measurement code's mutants in tests/mutants/ |
 
 Other make targets are `make bench BENCH=name CORNER=corner` (one bench at one corner),
 `make reset-check` (a read cut short by reset), `make layout` and `make layout-plots` (the array's GDS
 and its pictures), `make sizing` (the cell's sizing candidates under mismatch), `make ncurve-plot`
 (doc/ncurve.png), `make butterfly-plot` (doc/butterfly.png, the nominal read butterfly at ss_cold and
 the weakest corner), `make march` (March C- at tt and ss_cold, recorded in doc/march.rst), `make crossings` (each block's shortest bench at the crossings of the ranges),
-`make results` (doc/results.md from the last `make signoff`) and `make lock` (copies the locked limits).
+`make results` (doc/results.md from the last `make signoff`), `make mutants` (the mutation run, outside CI) and
+`make lock` (copies the locked limits).

@@ -94,152 +94,141 @@ flow at 30% core utilisation (the README gives its figures).
 ## Figures
 
 Every row of the specification and of the project's own, at each corner that the row names, from
-the clean-clone run of revision 9b1f472 (bash .ci/run). The view is what the bench simulates: the schematic, the schematic with the drawn array's
+the clean-clone run of revision 553308c (bash .ci/run). The view is what the bench simulates: the schematic, the schematic with the drawn array's
 extraction, the real-number model, or the routed sequencer.
 
-| row | limit | unit | corner | figure | view |
-|---|---|---|---|---|---|
-| read_access | at most 5 | ns | tt temp=-40 | 2.11422 | extracted |
-| read_access | at most 5 | ns | tt temp=85 | 2.27414 | extracted |
-| read_access | at most 5 | ns | ss_cold temp=-40 | 3.4283 | extracted |
-| read_access | at most 5 | ns | ss_cold temp=85 | 3.52919 | extracted |
-| read_access | at most 5 | ns | sf_cold temp=-40 | 2.68312 | extracted |
-| read_access | at most 5 | ns | sf_cold temp=85 | 2.75525 | extracted |
-| read_access | at most 5 | ns | fs_hot temp=-40 | 1.73537 | extracted |
-| read_access | at most 5 | ns | fs_hot temp=85 | 1.94851 | extracted |
-| read_access | at most 5 | ns | ff_hot temp=-40 | 1.44247 | extracted |
-| read_access | at most 5 | ns | ff_hot temp=85 | 1.60121 | extracted |
-| checkerboard_tt | at least 256 | bits | tt | 256.0 | extracted |
-| checkerboard | at least 256 | bits | tt | 256.0 | extracted |
-| checkerboard | at least 256 | bits | ss_cold | 256.0 | extracted |
-| checkerboard | at least 256 | bits | sf_cold | 256.0 | extracted |
-| checkerboard | at least 256 | bits | fs_hot | 256.0 | extracted |
-| checkerboard | at least 256 | bits | ff_hot | 256.0 | extracted |
-| read_snm | at least 80 | mV | ss_cold temp=-40, 3sigma of 200 samples | 180.2362476518805 | schematic |
-| read_snm | at least 80 | mV | ss_cold temp=-40, 3sigma of 200 samples | 250.25543234811948 | schematic |
-| read_snm | at least 80 | mV | ss_cold temp=85, 3sigma of 200 samples | 158.53806247119073 | schematic |
-| read_snm | at least 80 | mV | ss_cold temp=85, 3sigma of 200 samples | 231.64617752880926 | schematic |
-| write_margin | at least 250 | mV | tt, 3sigma of 200 samples | 586.5968914015516 | schematic |
-| write_margin | at least 250 | mV | tt, 3sigma of 200 samples | 778.0489785984485 | schematic |
-| write_margin | at least 250 | mV | ss_cold, 3sigma of 200 samples | 558.0891001711308 | schematic |
-| write_margin | at least 250 | mV | ss_cold, 3sigma of 200 samples | 842.6575398288691 | schematic |
-| write_margin | at least 250 | mV | sf_cold, 3sigma of 200 samples | 573.4917482741391 | schematic |
-| write_margin | at least 250 | mV | sf_cold, 3sigma of 200 samples | 788.798891725861 | schematic |
-| write_margin | at least 250 | mV | fs_hot, 3sigma of 200 samples | 732.9145674774447 | schematic |
-| write_margin | at least 250 | mV | fs_hot, 3sigma of 200 samples | 908.3750625225553 | schematic |
-| write_margin | at least 250 | mV | ff_hot, 3sigma of 200 samples | 758.9790135994837 | schematic |
-| write_margin | at least 250 | mV | ff_hot, 3sigma of 200 samples | 939.6284964005162 | schematic |
-| sense_margin | at most 0.1666 |  | tt, sigma of 100 samples | 0.011383543081611677 | schematic |
-| sense_margin | at most 0.1666 |  | ss_cold, sigma of 100 samples | 0.014817402224302601 | schematic |
-| sense_margin | at most 0.1666 |  | sf_cold, sigma of 100 samples | 0.018109110803709003 | schematic |
-| sense_margin | at most 0.1666 |  | fs_hot, sigma of 100 samples | 0.008946075997753192 | schematic |
-| sense_margin | at most 0.1666 |  | ff_hot, sigma of 100 samples | 0.01051915275806349 | schematic |
-| array_leakage | at most 1 | uA | ff_hot | 0.457071 | extracted |
-| average_power | at most 200 | uW | tt | 139.222 | extracted |
-| model_agreement | at most 15 | % | tt | 1.54409 | model |
-| logic_bench | at most 0 | failures | tt | 0.0 | model |
-| logic_checked | at least 512 | bits | tt | 2304.0 | model |
-| logic_reset | at most 0 | outputs | tt | 0.0 | model |
-| flow_violations | at most 0 |  | tt | 0.0 | routed sequencer |
-| flow_setup_slow | at least 0 | ns | tt | 0.231 | routed sequencer |
-| flow_hold_slow | at least 0 | ns | tt | 0.405 | routed sequencer |
-| flow_setup_fast | at least 0 | ns | tt | 0.094 | routed sequencer |
-| flow_hold_fast | at least 0 | ns | tt | 0.141 | routed sequencer |
-| hold_snm_low_vdd (stretch) | at least 60 | mV | ss_cold vdd=0.8, 3sigma of 200 samples | 346.7199615292545 | schematic |
-| hold_snm_low_vdd (stretch) | at least 60 | mV | ss_cold vdd=0.8, 3sigma of 200 samples | 377.11214847074547 | schematic |
-| reset_row0_kept | at least 16 | bits | tt | 16.0 | extracted |
-| reset_row0_kept | at least 16 | bits | ss_cold | 16.0 | extracted |
-| reset_row0_kept | at least 16 | bits | sf_cold | 16.0 | extracted |
-| reset_row0_kept | at least 16 | bits | fs_hot | 16.0 | extracted |
-| reset_row0_kept | at least 16 | bits | ff_hot | 16.0 | extracted |
-| reset_wl0_quiet | at most 0.1 |  | tt | 4.98064e-08 | extracted |
-| reset_wl0_quiet | at most 0.1 |  | ss_cold | 1.13747e-08 | extracted |
-| reset_wl0_quiet | at most 0.1 |  | sf_cold | 1.32863e-08 | extracted |
-| reset_wl0_quiet | at most 0.1 |  | fs_hot | 2.12543e-07 | extracted |
-| reset_wl0_quiet | at most 0.1 |  | ff_hot | 2.88819e-06 | extracted |
-| precharge_off_before_wordline | at least 50 | ps | tt | 491.317 | schematic |
-| precharge_off_before_wordline | at least 50 | ps | ss_cold | 845.13 | schematic |
-| precharge_off_before_wordline | at least 50 | ps | sf_cold | 704.948 | schematic |
-| precharge_off_before_wordline | at least 50 | ps | fs_hot | 404.062 | schematic |
-| precharge_off_before_wordline | at least 50 | ps | ff_hot | 352.728 | schematic |
-| precharge_on_after_wordline | at least 0 | ps | tt | 234.915 | schematic |
-| precharge_on_after_wordline | at least 0 | ps | ss_cold | 157.37 | schematic |
-| precharge_on_after_wordline | at least 0 | ps | sf_cold | 200.291 | schematic |
-| precharge_on_after_wordline | at least 0 | ps | fs_hot | 263.86 | schematic |
-| precharge_on_after_wordline | at least 0 | ps | ff_hot | 270.198 | schematic |
-| wordline_pair_skew | at most 30 | ps | tt | 9.391 | schematic |
-| wordline_pair_skew | at most 30 | ps | ss_cold | 3.271 | schematic |
-| wordline_pair_skew | at most 30 | ps | sf_cold | 10.04 | schematic |
-| wordline_pair_skew | at most 30 | ps | fs_hot | 16.392 | schematic |
-| wordline_pair_skew | at most 30 | ps | ff_hot | 14.239 | schematic |
-| wordline_far_slew | at most 100 | ps | tt | 67.754 | schematic |
-| wordline_far_slew | at most 100 | ps | ss_cold | 90.22 | schematic |
-| wordline_far_slew | at most 100 | ps | sf_cold | 76.872 | schematic |
-| wordline_far_slew | at most 100 | ps | fs_hot | 63.424 | schematic |
-| wordline_far_slew | at most 100 | ps | ff_hot | 56.315 | schematic |
-| read_snm_tt | at least 80 | mV | tt temp=-40, 3sigma of 200 samples | 164.7868468456075 | schematic |
-| read_snm_tt | at least 80 | mV | tt temp=-40, 3sigma of 200 samples | 238.34474315439252 | schematic |
-| read_snm_tt | at least 80 | mV | tt temp=85, 3sigma of 200 samples | 128.2360314032721 | schematic |
-| read_snm_tt | at least 80 | mV | tt temp=85, 3sigma of 200 samples | 202.86560859672787 | schematic |
-| read_snm_sf_cold | at least 80 | mV | sf_cold temp=-40, 3sigma of 200 samples | 164.02783575877282 | schematic |
-| read_snm_sf_cold | at least 80 | mV | sf_cold temp=-40, 3sigma of 200 samples | 234.0193242412272 | schematic |
-| read_snm_sf_cold | at least 80 | mV | sf_cold temp=85, 3sigma of 200 samples | 140.81733165612343 | schematic |
-| read_snm_sf_cold | at least 80 | mV | sf_cold temp=85, 3sigma of 200 samples | 213.26103834387658 | schematic |
-| read_snm_fs_hot | at least 80 | mV | fs_hot temp=-40, 3sigma of 200 samples | 157.54863711937534 | schematic |
-| read_snm_fs_hot | at least 80 | mV | fs_hot temp=-40, 3sigma of 200 samples | 231.73806288062465 | schematic |
-| read_snm_fs_hot | at least 80 | mV | fs_hot temp=85, 3sigma of 200 samples | 111.01334024757932 | schematic |
-| read_snm_fs_hot | at least 80 | mV | fs_hot temp=85, 3sigma of 200 samples | 186.30300975242068 | schematic |
-| read_snm_ff_hot | at least 80 | mV | ff_hot temp=-40, 3sigma of 200 samples | 140.8121080187177 | schematic |
-| read_snm_ff_hot | at least 80 | mV | ff_hot temp=-40, 3sigma of 200 samples | 215.10210198128232 | schematic |
-| read_snm_ff_hot | at least 80 | mV | ff_hot temp=85, 3sigma of 200 samples | 89.4201931257271 | schematic |
-| read_snm_ff_hot | at least 80 | mV | ff_hot temp=85, 3sigma of 200 samples | 164.7702118742729 | schematic |
-| ncurve_sinm | at least 0 | uA | tt | 66.6274 | schematic |
-| ncurve_sinm | at least 0 | uA | ss_cold | 44.8286 | schematic |
-| ncurve_sinm | at least 0 | uA | sf_cold | 48.5881 | schematic |
-| ncurve_sinm | at least 0 | uA | fs_hot | 61.8151 | schematic |
-| ncurve_sinm | at least 0 | uA | ff_hot | 57.5489 | schematic |
-| ncurve_wti | at most 0 | uA | tt | -11.7943 | schematic |
-| ncurve_wti | at most 0 | uA | ss_cold | -8.37333 | schematic |
-| ncurve_wti | at most 0 | uA | sf_cold | -10.7566 | schematic |
-| ncurve_wti | at most 0 | uA | fs_hot | -11.5152 | schematic |
-| ncurve_wti | at most 0 | uA | ff_hot | -12.7604 | schematic |
-| node_current_read_error | from -2 to 2 | % | tt | 0.00186726 | schematic |
-| node_current_read_error | from -2 to 2 | % | ss_cold | 0.00213439 | schematic |
-| node_current_read_error | from -2 to 2 | % | sf_cold | 0.00176484 | schematic |
-| node_current_read_error | from -2 to 2 | % | fs_hot | 0.0448705 | schematic |
-| node_current_read_error | from -2 to 2 | % | ff_hot | 0.141269 | schematic |
-| node_current_write_error | from -2 to 2 | % | tt | -1.78842e-05 | schematic |
-| node_current_write_error | from -2 to 2 | % | ss_cold | -5.62069e-05 | schematic |
-| node_current_write_error | from -2 to 2 | % | sf_cold | 2.23108e-05 | schematic |
-| node_current_write_error | from -2 to 2 | % | fs_hot | -5.00867e-05 | schematic |
-| node_current_write_error | from -2 to 2 | % | ff_hot | -0.000182321 | schematic |
-| cell_read_current | at least 20 | uA | ss_cold | 34.8477 | schematic |
-| seq_skew_ra_slow | at most 0 | ns | tt | -0.208 | routed sequencer |
-| seq_skew_wr_slow | at most 0 | ns | tt | -0.214 | routed sequencer |
-| seq_skew_wd_slow | at most 0 | ns | tt | -0.221 | routed sequencer |
-| seq_skew_ra_fast | at most 0 | ns | tt | -0.085 | routed sequencer |
-| seq_skew_wr_fast | at most 0 | ns | tt | -0.089 | routed sequencer |
-| seq_skew_wd_fast | at most 0 | ns | tt | -0.089 | routed sequencer |
-| model_agreement_ss_cold | at most 15 | % | ss_cold | 1.23399 | model |
-| skew_address_margin | at least 0 | ps | tt | 265.345 | schematic |
-| skew_address_margin | at least 0 | ps | ss_cold | 420.749 | schematic |
-| skew_address_margin | at least 0 | ps | sf_cold | 324.031 | schematic |
-| skew_address_margin | at least 0 | ps | fs_hot | 226.17 | schematic |
-| skew_address_margin | at least 0 | ps | ff_hot | 185.581 | schematic |
-| skew_wordline_quiet | at most 0.1 |  | tt | 0.00406048 | schematic |
-| skew_wordline_quiet | at most 0.1 |  | ss_cold | 0.0036104 | schematic |
-| skew_wordline_quiet | at most 0.1 |  | sf_cold | 0.00404944 | schematic |
-| skew_wordline_quiet | at most 0.1 |  | fs_hot | 0.00381837 | schematic |
-| skew_wordline_quiet | at most 0.1 |  | ff_hot | 0.00428175 | schematic |
-| skew_late_write_bitline | at least -5 | mV | tt | -0.0380454 | schematic |
-| skew_late_write_bitline | at least -5 | mV | ss_cold | -0.0986706 | schematic |
-| skew_late_write_bitline | at least -5 | mV | sf_cold | -0.0522242 | schematic |
-| skew_late_write_bitline | at least -5 | mV | fs_hot | 0.0267165 | schematic |
-| skew_late_write_bitline | at least -5 | mV | ff_hot | 0.0568708 | schematic |
-| skew_column_bits | at least 18 | bits | tt | 18.0 | schematic |
-| skew_column_bits | at least 18 | bits | ss_cold | 18.0 | schematic |
-| skew_column_bits | at least 18 | bits | sf_cold | 18.0 | schematic |
-| skew_column_bits | at least 18 | bits | fs_hot | 18.0 | schematic |
-| skew_column_bits | at least 18 | bits | ff_hot | 18.0 | schematic |
+A sampled row gives the figure that sign-off judges, mean minus 3 sigma for a lower bound and mean
+plus 3 sigma for an upper one, or the sigma itself where the bound is on the sigma. Beside it stand
+the mean and sigma of the samples and the least and greatest sample, as each sample's bench printed
+it.
+
+| row | limit | unit | corner | figure | statistic | mean | sigma | samples, least to greatest | view |
+|---|---|---|---|---|---|---|---|---|---|
+| read_access | at most 5 | ns | tt temp=-40 | 2.114 | one run | | | | extracted |
+| read_access | at most 5 | ns | tt temp=85 | 2.274 | one run | | | | extracted |
+| read_access | at most 5 | ns | ss_cold temp=-40 | 3.428 | one run | | | | extracted |
+| read_access | at most 5 | ns | ss_cold temp=85 | 3.529 | one run | | | | extracted |
+| read_access | at most 5 | ns | sf_cold temp=-40 | 2.683 | one run | | | | extracted |
+| read_access | at most 5 | ns | sf_cold temp=85 | 2.755 | one run | | | | extracted |
+| read_access | at most 5 | ns | fs_hot temp=-40 | 1.735 | one run | | | | extracted |
+| read_access | at most 5 | ns | fs_hot temp=85 | 1.949 | one run | | | | extracted |
+| read_access | at most 5 | ns | ff_hot temp=-40 | 1.442 | one run | | | | extracted |
+| read_access | at most 5 | ns | ff_hot temp=85 | 1.601 | one run | | | | extracted |
+| checkerboard_tt | at least 256 | bits | tt | 256 | one run | | | | extracted |
+| checkerboard | at least 256 | bits | tt | 256 | one run | | | | extracted |
+| checkerboard | at least 256 | bits | ss_cold | 256 | one run | | | | extracted |
+| checkerboard | at least 256 | bits | sf_cold | 256 | one run | | | | extracted |
+| checkerboard | at least 256 | bits | fs_hot | 256 | one run | | | | extracted |
+| checkerboard | at least 256 | bits | ff_hot | 256 | one run | | | | extracted |
+| read_snm | at least 80 | mV | ss_cold temp=-40 | 180.2 | mean - 3 sigma of 200 | 215.2 | 11.67 | 170.8 to 237.9 | schematic |
+| read_snm | at least 80 | mV | ss_cold temp=85 | 158.5 | mean - 3 sigma of 200 | 195.1 | 12.18 | 150.4 to 219.9 | schematic |
+| write_margin | at least 250 | mV | tt | 586.6 | mean - 3 sigma of 200 | 682.3 | 31.91 | 565.9 to 775.6 | schematic |
+| write_margin | at least 250 | mV | ss_cold | 558.1 | mean - 3 sigma of 200 | 700.4 | 47.43 | 396.4 to 779.9 | schematic |
+| write_margin | at least 250 | mV | sf_cold | 573.5 | mean - 3 sigma of 200 | 681.1 | 35.88 | 434.4 to 758.1 | schematic |
+| write_margin | at least 250 | mV | fs_hot | 732.9 | mean - 3 sigma of 200 | 820.6 | 29.24 | 714.2 to 897 | schematic |
+| write_margin | at least 250 | mV | ff_hot | 759 | mean - 3 sigma of 200 | 849.3 | 30.11 | 740.1 to 923 | schematic |
+| sense_margin | at most 0.1666 |  | tt | 0.01138 | sigma of 100 | 0.001739 | 0.01138 | -0.02316 to 0.0239 | schematic |
+| sense_margin | at most 0.1666 |  | ss_cold | 0.01482 | sigma of 100 | 0.002372 | 0.01482 | -0.03386 to 0.03673 | schematic |
+| sense_margin | at most 0.1666 |  | sf_cold | 0.01811 | sigma of 100 | 0.002852 | 0.01811 | -0.04055 to 0.04308 | schematic |
+| sense_margin | at most 0.1666 |  | fs_hot | 0.008946 | sigma of 100 | 0.001251 | 0.008946 | -0.01888 to 0.01806 | schematic |
+| sense_margin | at most 0.1666 |  | ff_hot | 0.01052 | sigma of 100 | 0.001307 | 0.01052 | -0.02396 to 0.02073 | schematic |
+| array_leakage | at most 1 | uA | ff_hot | 0.4571 | one run | | | | extracted |
+| average_power | at most 200 | uW | tt | 139.2 | one run | | | | extracted |
+| model_agreement | at most 15 | % | tt | 1.544 | one run | | | | model |
+| logic_bench | at most 0 | failures | tt | 0 | one run | | | | model |
+| logic_checked | at least 512 | bits | tt | 2304 | one run | | | | model |
+| logic_reset | at most 0 | outputs | tt | 0 | one run | | | | model |
+| flow_violations | at most 0 |  | tt | 0 | one run | | | | routed sequencer |
+| flow_setup_slow | at least 0 | ns | tt | 0.231 | one run | | | | routed sequencer |
+| flow_hold_slow | at least 0 | ns | tt | 0.405 | one run | | | | routed sequencer |
+| flow_setup_fast | at least 0 | ns | tt | 0.094 | one run | | | | routed sequencer |
+| flow_hold_fast | at least 0 | ns | tt | 0.141 | one run | | | | routed sequencer |
+| hold_snm_low_vdd (stretch) | at least 60 | mV | ss_cold vdd=0.8 | 346.7 | mean - 3 sigma of 200 | 361.9 | 5.065 | 343.3 to 368.9 | schematic |
+| reset_row0_kept | at least 16 | bits | tt | 16 | one run | | | | extracted |
+| reset_row0_kept | at least 16 | bits | ss_cold | 16 | one run | | | | extracted |
+| reset_row0_kept | at least 16 | bits | sf_cold | 16 | one run | | | | extracted |
+| reset_row0_kept | at least 16 | bits | fs_hot | 16 | one run | | | | extracted |
+| reset_row0_kept | at least 16 | bits | ff_hot | 16 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | tt | 4.981e-08 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | ss_cold | 1.137e-08 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | sf_cold | 1.329e-08 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | fs_hot | 2.125e-07 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | ff_hot | 2.888e-06 | one run | | | | extracted |
+| precharge_off_before_wordline | at least 50 | ps | tt | 491.3 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | ss_cold | 845.1 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | sf_cold | 704.9 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | fs_hot | 404.1 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | ff_hot | 352.7 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | tt | 234.9 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | ss_cold | 157.4 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | sf_cold | 200.3 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | fs_hot | 263.9 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | ff_hot | 270.2 | one run | | | | schematic |
+| wordline_pair_skew | at most 30 | ps | tt | 9.391 | one run | | | | schematic |
+| wordline_pair_skew | at most 30 | ps | ss_cold | 3.271 | one run | | | | schematic |
+| wordline_pair_skew | at most 30 | ps | sf_cold | 10.04 | one run | | | | schematic |
+| wordline_pair_skew | at most 30 | ps | fs_hot | 16.39 | one run | | | | schematic |
+| wordline_pair_skew | at most 30 | ps | ff_hot | 14.24 | one run | | | | schematic |
+| wordline_far_slew | at most 100 | ps | tt | 67.75 | one run | | | | schematic |
+| wordline_far_slew | at most 100 | ps | ss_cold | 90.22 | one run | | | | schematic |
+| wordline_far_slew | at most 100 | ps | sf_cold | 76.87 | one run | | | | schematic |
+| wordline_far_slew | at most 100 | ps | fs_hot | 63.42 | one run | | | | schematic |
+| wordline_far_slew | at most 100 | ps | ff_hot | 56.31 | one run | | | | schematic |
+| read_snm_tt | at least 80 | mV | tt temp=-40 | 164.8 | mean - 3 sigma of 200 | 201.6 | 12.26 | 158.1 to 227.4 | schematic |
+| read_snm_tt | at least 80 | mV | tt temp=85 | 128.2 | mean - 3 sigma of 200 | 165.6 | 12.44 | 124.7 to 191.3 | schematic |
+| read_snm_sf_cold | at least 80 | mV | sf_cold temp=-40 | 164 | mean - 3 sigma of 200 | 199 | 11.67 | 154.6 to 221.9 | schematic |
+| read_snm_sf_cold | at least 80 | mV | sf_cold temp=85 | 140.8 | mean - 3 sigma of 200 | 177 | 12.07 | 133 to 201.4 | schematic |
+| read_snm_fs_hot | at least 80 | mV | fs_hot temp=-40 | 157.5 | mean - 3 sigma of 200 | 194.6 | 12.36 | 154.5 to 221.4 | schematic |
+| read_snm_fs_hot | at least 80 | mV | fs_hot temp=85 | 111 | mean - 3 sigma of 200 | 148.7 | 12.55 | 106.7 to 179.1 | schematic |
+| read_snm_ff_hot | at least 80 | mV | ff_hot temp=-40 | 140.8 | mean - 3 sigma of 200 | 178 | 12.38 | 138.1 to 204.1 | schematic |
+| read_snm_ff_hot | at least 80 | mV | ff_hot temp=85 | 89.42 | mean - 3 sigma of 200 | 127.1 | 12.56 | 85 to 158.4 | schematic |
+| ncurve_sinm | at least 0 | uA | tt | 66.63 | one run | | | | schematic |
+| ncurve_sinm | at least 0 | uA | ss_cold | 44.83 | one run | | | | schematic |
+| ncurve_sinm | at least 0 | uA | sf_cold | 48.59 | one run | | | | schematic |
+| ncurve_sinm | at least 0 | uA | fs_hot | 61.82 | one run | | | | schematic |
+| ncurve_sinm | at least 0 | uA | ff_hot | 57.55 | one run | | | | schematic |
+| ncurve_wti | at most 0 | uA | tt | -11.79 | one run | | | | schematic |
+| ncurve_wti | at most 0 | uA | ss_cold | -8.373 | one run | | | | schematic |
+| ncurve_wti | at most 0 | uA | sf_cold | -10.76 | one run | | | | schematic |
+| ncurve_wti | at most 0 | uA | fs_hot | -11.52 | one run | | | | schematic |
+| ncurve_wti | at most 0 | uA | ff_hot | -12.76 | one run | | | | schematic |
+| node_current_read_error | from -2 to 2 | % | tt | 0.001867 | one run | | | | schematic |
+| node_current_read_error | from -2 to 2 | % | ss_cold | 0.002134 | one run | | | | schematic |
+| node_current_read_error | from -2 to 2 | % | sf_cold | 0.001765 | one run | | | | schematic |
+| node_current_read_error | from -2 to 2 | % | fs_hot | 0.04487 | one run | | | | schematic |
+| node_current_read_error | from -2 to 2 | % | ff_hot | 0.1413 | one run | | | | schematic |
+| node_current_write_error | from -2 to 2 | % | tt | -1.788e-05 | one run | | | | schematic |
+| node_current_write_error | from -2 to 2 | % | ss_cold | -5.621e-05 | one run | | | | schematic |
+| node_current_write_error | from -2 to 2 | % | sf_cold | 2.231e-05 | one run | | | | schematic |
+| node_current_write_error | from -2 to 2 | % | fs_hot | -5.009e-05 | one run | | | | schematic |
+| node_current_write_error | from -2 to 2 | % | ff_hot | -0.0001823 | one run | | | | schematic |
+| cell_read_current | at least 20 | uA | ss_cold | 34.85 | one run | | | | schematic |
+| seq_skew_ra_slow | at most 0 | ns | tt | -0.208 | one run | | | | routed sequencer |
+| seq_skew_wr_slow | at most 0 | ns | tt | -0.214 | one run | | | | routed sequencer |
+| seq_skew_wd_slow | at most 0 | ns | tt | -0.221 | one run | | | | routed sequencer |
+| seq_skew_ra_fast | at most 0 | ns | tt | -0.085 | one run | | | | routed sequencer |
+| seq_skew_wr_fast | at most 0 | ns | tt | -0.089 | one run | | | | routed sequencer |
+| seq_skew_wd_fast | at most 0 | ns | tt | -0.089 | one run | | | | routed sequencer |
+| model_agreement_ss_cold | at most 15 | % | ss_cold | 1.234 | one run | | | | model |
+| skew_address_margin | at least 0 | ps | tt | 265.3 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | ss_cold | 420.7 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | sf_cold | 324 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | fs_hot | 226.2 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | ff_hot | 185.6 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | tt | 0.00406 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | ss_cold | 0.00361 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | sf_cold | 0.004049 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | fs_hot | 0.003818 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | ff_hot | 0.004282 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | tt | -0.03805 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | ss_cold | -0.09867 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | sf_cold | -0.05222 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | fs_hot | 0.02672 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | ff_hot | 0.05687 | one run | | | | schematic |
+| skew_column_bits | at least 18 | bits | tt | 18 | one run | | | | schematic |
+| skew_column_bits | at least 18 | bits | ss_cold | 18 | one run | | | | schematic |
+| skew_column_bits | at least 18 | bits | sf_cold | 18 | one run | | | | schematic |
+| skew_column_bits | at least 18 | bits | fs_hot | 18 | one run | | | | schematic |
+| skew_column_bits | at least 18 | bits | ff_hot | 18 | one run | | | | schematic |
 
 ![Read access at each corner](access_corners.png)
