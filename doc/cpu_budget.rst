@@ -29,7 +29,7 @@ for the whole hour, so the run was short of cores and its times are upper bounds
 checkerboard runs took 42 to 59 minutes of ngspice time each (the two with a rerun the longest),
 against 30 to 45 minutes in the less loaded ``signoff sim`` runs of the same revision.
 
-The last whole run, ``make test`` in a clean clone of revision 88cf52a on an otherwise idle 8-core
+A whole run, ``make test`` in a clean clone of revision 88cf52a on an otherwise idle 8-core
 machine (``/usr/bin/time -v bash .ci/run``, empty HOME), took 49.3 minutes and 337 CPU minutes
 (19,870 s of user and 349 s of system time), and both configurations ended SIGNOFF PASS. That is over
 the 200 CPU minutes that a 2-core machine needs to stay within CI's 120 minutes.
@@ -38,6 +38,12 @@ the 200 CPU minutes that a 2-core machine needs to stay within CI's 120 minutes.
 took 50.4 minutes and 264 CPU minutes (15,438 s of user and 413 s of system time), and both
 configurations ended SIGNOFF PASS with the figures of the 9b1f472 run. The machine ran other pytest
 suites beside it, so its wall time is an upper bound. Its pytest suite, 368 tests, took 36 s.
+
+The last whole run, ``make test`` in a clean clone of revision 21c32b8 under the project's parent
+folder, so that the lock was compared (``/usr/bin/time -v bash .ci/run``, empty HOME, no other work
+on the machine), took 52.5 minutes and 350 CPU minutes (20,454 s of user and 565 s of system time),
+within 10% of the 337 of revision 88cf52a, and both configurations ended SIGNOFF PASS. Its pytest
+suite, 742 tests, took 53 s; the spec items took 2,894 s of the run's wall time.
 
 The pytest suite grew from 359 to 709 tests with the known-answer runs of the command benches and the
 cases at every bound. On one machine, loaded alike, it took 51 CPU seconds at revision 2648cdd and 56
