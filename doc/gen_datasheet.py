@@ -93,6 +93,17 @@ def judged(row, statistic, values):
     raise SystemExit(f"gen_datasheet: {row['name']} has the statistic {statistic}, which the datasheet does not print")
 
 
+def described(row, statistic):
+    """What the judged figure of a sampled row is, in words."""
+    if statistic != "3sigma":
+        return statistic
+    if "min" in row and "max" not in row:
+        return "mean - 3 sigma"
+    if "max" in row and "min" not in row:
+        return "mean + 3 sigma"
+    return "mean -/+ 3 sigma"
+
+
 def table(spec_rows, values_path, run):
     spec = Path(values_path).parent
     values = {}
@@ -121,9 +132,7 @@ def table(spec_rows, values_path, run):
             samples = sample_figures(spec, bench, figure, point, count)
             if mean is None:
                 mean, sigma = statistics.fmean(samples), statistics.stdev(samples)
-            described = {"3sigma": "mean - 3 sigma" if "min" in row and "max" not in row else "mean + 3 sigma"
-                         if "max" in row and "min" not in row else "mean -/+ 3 sigma"}.get(statistic, statistic)
-            out.append(f"{head} {point} | {figure_text} | {described} of {count} | {number(mean)} | {number(sigma)} | "
+            out.append(f"{head} {point} | {figure_text} | {described(row, statistic)} of {count} | {number(mean)} | {number(sigma)} | "
                        f"{number(min(samples))} to {number(max(samples))} | {view} |")
     return out
 
