@@ -13,6 +13,7 @@ poisebank checkerboard and its inverse, whole macro at 50 MHz
 .include ../spice/dout_latch.spice
 .include ../spice/sae_timer.spice
 .include ../spice/access_ctrl.spice
+.include ../spice/replica_column.spice
 .include checkerboard_stim.sp
 
 .param vdd=1.2 vdd_logic=1.2
@@ -28,6 +29,11 @@ Vlogic vdd 0 {vdd_logic}
 * macro
 xdut clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda vdd 0 poisebank
+
+* the read path, for its edges and for precharge against the wordlines
+.save v(xdut.xcore.wlen) v(xdut.xcore.dwl) v(xdut.xcore.dwlb) v(xdut.xcore.sae) v(xdut.xcore.pre_n)
+.save v(xdut.xcore.wl0) v(xdut.xcore.wl1) v(xdut.xcore.wl2) v(xdut.xcore.wl3) v(xdut.xcore.wl4) v(xdut.xcore.wl5) v(xdut.xcore.wl6) v(xdut.xcore.wl7) v(xdut.xcore.wl8) v(xdut.xcore.wl9) v(xdut.xcore.wl10) v(xdut.xcore.wl11) v(xdut.xcore.wl12) v(xdut.xcore.wl13) v(xdut.xcore.wl14) v(xdut.xcore.wl15)
+.save v(xdut.xcore.wlb0) v(xdut.xcore.wlb1) v(xdut.xcore.wlb2) v(xdut.xcore.wlb3) v(xdut.xcore.wlb4) v(xdut.xcore.wlb5) v(xdut.xcore.wlb6) v(xdut.xcore.wlb7) v(xdut.xcore.wlb8) v(xdut.xcore.wlb9) v(xdut.xcore.wlb10) v(xdut.xcore.wlb11) v(xdut.xcore.wlb12) v(xdut.xcore.wlb13) v(xdut.xcore.wlb14) v(xdut.xcore.wlb15)
 
 .tran 20p {tstop} 0 2n
 

@@ -1,54 +1,54 @@
 * critical_path_stim.sp: written by benches/gen_stimulus.py, do not edit by hand
-.param tstop=110.000n
+.param tstop=150.000n
 
 * clock and inputs
-Vclk clk_source 0 pwl(0 0 10.000n 0 10.100n {vdd_logic} 20.000n {vdd_logic} 20.100n 0 30.000n 0 30.100n {vdd_logic} 40.000n {vdd_logic} 40.100n 0 50.000n 0 50.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 70.000n 0 70.100n {vdd_logic} 80.000n {vdd_logic} 80.100n 0 90.000n 0 90.100n {vdd_logic} 100.000n {vdd_logic} 100.100n 0 110.000n 0)
+Vclk clk_source 0 pwl(0 0 10.000n 0 10.100n {vdd_logic} 20.000n {vdd_logic} 20.100n 0 30.000n 0 30.100n {vdd_logic} 40.000n {vdd_logic} 40.100n 0 50.000n 0 50.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 70.000n 0 70.100n {vdd_logic} 80.000n {vdd_logic} 80.100n 0 90.000n 0 90.100n {vdd_logic} 100.000n {vdd_logic} 100.100n 0 110.000n 0 110.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 130.000n 0 130.100n {vdd_logic} 140.000n {vdd_logic} 140.100n 0 150.000n 0)
 Rsource_clk clk_source clk 200
-Vce ce_source 0 pwl(0 {vdd_logic} 100.000n {vdd_logic} 100.100n 0 110.000n 0)
+Vce ce_source 0 pwl(0 {vdd_logic} 140.000n {vdd_logic} 140.100n 0 150.000n 0)
 Rsource_ce ce_source ce 200
-Vwe we_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
+Vwe we_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 150.000n 0)
 Rsource_we we_source we 200
-Va0 a0_source 0 pwl(0 0 20.000n 0 20.100n {vdd_logic} 110.000n {vdd_logic})
+Va0 a0_source 0 pwl(0 0 20.000n 0 20.100n {vdd_logic} 100.000n {vdd_logic} 100.100n 0 120.000n 0 120.100n {vdd_logic} 150.000n {vdd_logic})
 Rsource_a0 a0_source a0 200
-Va1 a1_source 0 pwl(0 0 20.000n 0 20.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 80.000n 0 80.100n {vdd_logic} 110.000n {vdd_logic})
+Va1 a1_source 0 pwl(0 0 20.000n 0 20.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 80.000n 0 80.100n {vdd_logic} 120.000n {vdd_logic} 120.100n 0 150.000n 0)
 Rsource_a1 a1_source a1 200
-Va2 a2_source 0 pwl(0 0 20.000n 0 20.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 80.000n 0 80.100n {vdd_logic} 110.000n {vdd_logic})
+Va2 a2_source 0 pwl(0 0 20.000n 0 20.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 80.000n 0 80.100n {vdd_logic} 150.000n {vdd_logic})
 Rsource_a2 a2_source a2 200
-Va3 a3_source 0 pwl(0 0 20.000n 0 20.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 80.000n 0 80.100n {vdd_logic} 110.000n {vdd_logic})
+Va3 a3_source 0 pwl(0 0 20.000n 0 20.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 80.000n 0 80.100n {vdd_logic} 150.000n {vdd_logic})
 Rsource_a3 a3_source a3 200
-Vd0 d0_source 0 pwl(0 0 110.000n 0)
+Vd0 d0_source 0 pwl(0 0 150.000n 0)
 Rsource_d0 d0_source d0 200
-Vd1 d1_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
+Vd1 d1_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 150.000n 0)
 Rsource_d1 d1_source d1 200
-Vd2 d2_source 0 pwl(0 0 110.000n 0)
+Vd2 d2_source 0 pwl(0 0 150.000n 0)
 Rsource_d2 d2_source d2 200
-Vd3 d3_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
+Vd3 d3_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 150.000n 0)
 Rsource_d3 d3_source d3 200
-Vd4 d4_source 0 pwl(0 0 110.000n 0)
+Vd4 d4_source 0 pwl(0 0 150.000n 0)
 Rsource_d4 d4_source d4 200
-Vd5 d5_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
+Vd5 d5_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 150.000n 0)
 Rsource_d5 d5_source d5 200
-Vd6 d6_source 0 pwl(0 0 110.000n 0)
+Vd6 d6_source 0 pwl(0 0 150.000n 0)
 Rsource_d6 d6_source d6 200
-Vd7 d7_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
+Vd7 d7_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 150.000n 0)
 Rsource_d7 d7_source d7 200
-Vd8 d8_source 0 pwl(0 0 110.000n 0)
+Vd8 d8_source 0 pwl(0 0 150.000n 0)
 Rsource_d8 d8_source d8 200
-Vd9 d9_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
+Vd9 d9_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 150.000n 0)
 Rsource_d9 d9_source d9 200
-Vd10 d10_source 0 pwl(0 0 110.000n 0)
+Vd10 d10_source 0 pwl(0 0 150.000n 0)
 Rsource_d10 d10_source d10 200
-Vd11 d11_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
+Vd11 d11_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 150.000n 0)
 Rsource_d11 d11_source d11 200
-Vd12 d12_source 0 pwl(0 0 110.000n 0)
+Vd12 d12_source 0 pwl(0 0 150.000n 0)
 Rsource_d12 d12_source d12 200
-Vd13 d13_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
+Vd13 d13_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 150.000n 0)
 Rsource_d13 d13_source d13 200
-Vd14 d14_source 0 pwl(0 0 110.000n 0)
+Vd14 d14_source 0 pwl(0 0 150.000n 0)
 Rsource_d14 d14_source d14 200
-Vd15 d15_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 110.000n 0)
+Vd15 d15_source 0 pwl(0 0 40.000n 0 40.100n {vdd_logic} 60.000n {vdd_logic} 60.100n 0 150.000n 0)
 Rsource_d15 d15_source d15 200
-Vrst_n rst_n_source 0 pwl(0 {vdd_logic} 110.000n {vdd_logic})
+Vrst_n rst_n_source 0 pwl(0 {vdd_logic} 150.000n {vdd_logic})
 Rsource_rst_n rst_n_source rst_n 200
 
 * output load
@@ -295,37 +295,37 @@ xcapture15 capture15 capture_n15 clk_capture q15 vdd vdd 0 sg13g2_dfrbp_1
 .ic v(xdut.xcore.xarray.xr12c13_q)='vdd' v(xdut.xcore.xarray.xr12c13_qb)=0
 .ic v(xdut.xcore.xarray.xr12c14_q)=0 v(xdut.xcore.xarray.xr12c14_qb)='vdd'
 .ic v(xdut.xcore.xarray.xr12c15_q)='vdd' v(xdut.xcore.xarray.xr12c15_qb)=0
-.ic v(xdut.xcore.xarray.xr13c0_q)='vdd' v(xdut.xcore.xarray.xr13c0_qb)=0
+.ic v(xdut.xcore.xarray.xr13c0_q)=0 v(xdut.xcore.xarray.xr13c0_qb)='vdd'
 .ic v(xdut.xcore.xarray.xr13c1_q)=0 v(xdut.xcore.xarray.xr13c1_qb)='vdd'
-.ic v(xdut.xcore.xarray.xr13c2_q)='vdd' v(xdut.xcore.xarray.xr13c2_qb)=0
+.ic v(xdut.xcore.xarray.xr13c2_q)=0 v(xdut.xcore.xarray.xr13c2_qb)='vdd'
 .ic v(xdut.xcore.xarray.xr13c3_q)=0 v(xdut.xcore.xarray.xr13c3_qb)='vdd'
-.ic v(xdut.xcore.xarray.xr13c4_q)='vdd' v(xdut.xcore.xarray.xr13c4_qb)=0
+.ic v(xdut.xcore.xarray.xr13c4_q)=0 v(xdut.xcore.xarray.xr13c4_qb)='vdd'
 .ic v(xdut.xcore.xarray.xr13c5_q)=0 v(xdut.xcore.xarray.xr13c5_qb)='vdd'
-.ic v(xdut.xcore.xarray.xr13c6_q)='vdd' v(xdut.xcore.xarray.xr13c6_qb)=0
+.ic v(xdut.xcore.xarray.xr13c6_q)=0 v(xdut.xcore.xarray.xr13c6_qb)='vdd'
 .ic v(xdut.xcore.xarray.xr13c7_q)=0 v(xdut.xcore.xarray.xr13c7_qb)='vdd'
-.ic v(xdut.xcore.xarray.xr13c8_q)='vdd' v(xdut.xcore.xarray.xr13c8_qb)=0
+.ic v(xdut.xcore.xarray.xr13c8_q)=0 v(xdut.xcore.xarray.xr13c8_qb)='vdd'
 .ic v(xdut.xcore.xarray.xr13c9_q)=0 v(xdut.xcore.xarray.xr13c9_qb)='vdd'
-.ic v(xdut.xcore.xarray.xr13c10_q)='vdd' v(xdut.xcore.xarray.xr13c10_qb)=0
+.ic v(xdut.xcore.xarray.xr13c10_q)=0 v(xdut.xcore.xarray.xr13c10_qb)='vdd'
 .ic v(xdut.xcore.xarray.xr13c11_q)=0 v(xdut.xcore.xarray.xr13c11_qb)='vdd'
-.ic v(xdut.xcore.xarray.xr13c12_q)='vdd' v(xdut.xcore.xarray.xr13c12_qb)=0
+.ic v(xdut.xcore.xarray.xr13c12_q)=0 v(xdut.xcore.xarray.xr13c12_qb)='vdd'
 .ic v(xdut.xcore.xarray.xr13c13_q)=0 v(xdut.xcore.xarray.xr13c13_qb)='vdd'
-.ic v(xdut.xcore.xarray.xr13c14_q)='vdd' v(xdut.xcore.xarray.xr13c14_qb)=0
+.ic v(xdut.xcore.xarray.xr13c14_q)=0 v(xdut.xcore.xarray.xr13c14_qb)='vdd'
 .ic v(xdut.xcore.xarray.xr13c15_q)=0 v(xdut.xcore.xarray.xr13c15_qb)='vdd'
-.ic v(xdut.xcore.xarray.xr14c0_q)=0 v(xdut.xcore.xarray.xr14c0_qb)='vdd'
+.ic v(xdut.xcore.xarray.xr14c0_q)='vdd' v(xdut.xcore.xarray.xr14c0_qb)=0
 .ic v(xdut.xcore.xarray.xr14c1_q)='vdd' v(xdut.xcore.xarray.xr14c1_qb)=0
-.ic v(xdut.xcore.xarray.xr14c2_q)=0 v(xdut.xcore.xarray.xr14c2_qb)='vdd'
+.ic v(xdut.xcore.xarray.xr14c2_q)='vdd' v(xdut.xcore.xarray.xr14c2_qb)=0
 .ic v(xdut.xcore.xarray.xr14c3_q)='vdd' v(xdut.xcore.xarray.xr14c3_qb)=0
-.ic v(xdut.xcore.xarray.xr14c4_q)=0 v(xdut.xcore.xarray.xr14c4_qb)='vdd'
+.ic v(xdut.xcore.xarray.xr14c4_q)='vdd' v(xdut.xcore.xarray.xr14c4_qb)=0
 .ic v(xdut.xcore.xarray.xr14c5_q)='vdd' v(xdut.xcore.xarray.xr14c5_qb)=0
-.ic v(xdut.xcore.xarray.xr14c6_q)=0 v(xdut.xcore.xarray.xr14c6_qb)='vdd'
+.ic v(xdut.xcore.xarray.xr14c6_q)='vdd' v(xdut.xcore.xarray.xr14c6_qb)=0
 .ic v(xdut.xcore.xarray.xr14c7_q)='vdd' v(xdut.xcore.xarray.xr14c7_qb)=0
-.ic v(xdut.xcore.xarray.xr14c8_q)=0 v(xdut.xcore.xarray.xr14c8_qb)='vdd'
+.ic v(xdut.xcore.xarray.xr14c8_q)='vdd' v(xdut.xcore.xarray.xr14c8_qb)=0
 .ic v(xdut.xcore.xarray.xr14c9_q)='vdd' v(xdut.xcore.xarray.xr14c9_qb)=0
-.ic v(xdut.xcore.xarray.xr14c10_q)=0 v(xdut.xcore.xarray.xr14c10_qb)='vdd'
+.ic v(xdut.xcore.xarray.xr14c10_q)='vdd' v(xdut.xcore.xarray.xr14c10_qb)=0
 .ic v(xdut.xcore.xarray.xr14c11_q)='vdd' v(xdut.xcore.xarray.xr14c11_qb)=0
-.ic v(xdut.xcore.xarray.xr14c12_q)=0 v(xdut.xcore.xarray.xr14c12_qb)='vdd'
+.ic v(xdut.xcore.xarray.xr14c12_q)='vdd' v(xdut.xcore.xarray.xr14c12_qb)=0
 .ic v(xdut.xcore.xarray.xr14c13_q)='vdd' v(xdut.xcore.xarray.xr14c13_qb)=0
-.ic v(xdut.xcore.xarray.xr14c14_q)=0 v(xdut.xcore.xarray.xr14c14_qb)='vdd'
+.ic v(xdut.xcore.xarray.xr14c14_q)='vdd' v(xdut.xcore.xarray.xr14c14_qb)=0
 .ic v(xdut.xcore.xarray.xr14c15_q)='vdd' v(xdut.xcore.xarray.xr14c15_qb)=0
 .ic v(xdut.xcore.xarray.xr15c0_q)='vdd' v(xdut.xcore.xarray.xr15c0_qb)=0
 .ic v(xdut.xcore.xarray.xr15c1_q)=0 v(xdut.xcore.xarray.xr15c1_qb)='vdd'

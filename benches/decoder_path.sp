@@ -25,8 +25,8 @@ Rra1 ra1_src ra1 500
 Rra2 ra2_src ra2 500
 Rra3 ra3_src ra3 500
 
-* blocks under test
-xctrl act wr pre_n wlen wen vdda 0 access_ctrl
+* blocks under test, the read-done input held low so that wlen and precharge follow act
+xctrl act wr 0 pre_n wlen wen vdda 0 access_ctrl
 xdecoder ra0 ra1 ra2 ra3 wlen sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 vdda 0 row_decoder
 xwl0 sel_n0 wl0 wlb0 vdda 0 wl_driver
 xwl1 sel_n1 wl1 wlb1 vdda 0 wl_driver
@@ -45,18 +45,18 @@ xwl13 sel_n13 wl13 wlb13 vdda 0 wl_driver
 xwl14 sel_n14 wl14 wlb14 vdda 0 wl_driver
 xwl15 sel_n15 wl15 wlb15 vdda 0 wl_driver
 
-* precharge gates of 16 columns, 16 x 3 pMOS of 0.5 um, and their wire
-XMpre_load vdda pre_n vdda vdda sg13_lv_pmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u
+* precharge gates of 16 columns and the replica column, 17 x 1.5 um of pMOS, and their wire
+XMpre_load vdda pre_n vdda vdda sg13_lv_pmos w=25.5u l=0.13u ng=1 ad=8.67p as=8.67p pd=51.68u ps=51.68u
 XCwire_pre_n pre_n 0 cparasitic c=40f
 
 * write driver gates of 16 columns, 32 nMOS of 1 um, and their wire
 XMwen_load 0 wen 0 0 sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u
 XCwire_wen wen 0 cparasitic c=40f
 
-* wlen wire and the sense timer's gate pair
+* wlen wire and the gate pair of the sense timer's dummy row select
 XCwire_wlen wlen 0 cparasitic c=6f
-XMwlen_load_n 0 wlen 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u
-XMwlen_load_p vdda wlen vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
+XMwlen_load_n 0 wlen 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
+XMwlen_load_p vdda wlen vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u
 
 * wordline pairs: the drawn array's wiring (22.8 fF to ground and 10 fF between the pair), and the
 * access gates of 16 cells and 2 ring cells

@@ -183,7 +183,12 @@ def whole_macro(name, accesses, rows, ring_word, reset=None, preset=False):
 
 
 def sense_column():
-    """One column reading row 15 through its own periphery, for the split at sense enable."""
+    """Column 0 reading a 0 from row 15 through its own periphery, beside column 1 reading a 0 too.
+
+    A solid word is the worst pattern for the split: blb of a column and bl of the next run side by
+    side in the drawn array, so column 1's falling bl pulls down the high side of column 0. The
+    coupling is the extracted one, and column 0's other neighbour holds its blb high, as a quiet line.
+    """
     rows = range(schedule.WORDS)
     lines = [
         "* KLU gives the same split as the sparse solver at reltol 1e-4, in three quarters of the time, and",
@@ -195,54 +200,70 @@ def sense_column():
         f"Rcolumn_act act_source act {SOURCE_OHMS}",
         "Vcolumn_supply vdda 0 {vdd}",
         "",
-        "* control and row 15, the address held on that row",
-        "xctrl act 0 pre_n wlen wen vdda 0 access_ctrl",
-        "xtimer wlen 0 dwl sae vdda 0 sae_timer",
+        "* control, replica and row 15, the address held on that row",
+        "xctrl act 0 done pre_n wlen wen vdda 0 access_ctrl",
+        "xtimer act wlen 0 rbl dsel_n done sae iso vdda 0 sae_timer",
+        "xdwl dsel_n dwl dwlb vdda 0 wl_driver",
+        "xreplica rbl dwl dwlb pre_n vdda vdda 0 replica_column",
         "xdecoder vdda vdda vdda vdda wlen " + " ".join(f"sel_n{row}" for row in rows) + " vdda 0 row_decoder",
         "xwl15 sel_n15 wl15 wlb15 vdda 0 wl_driver",
         "",
-        "* the column's cells, row 15 read and the rest off",
+        "* the two columns' cells, row 15 read and the rest off",
     ]
-    lines += [f"xr{row} bl blb 0 vdda vdda 0 tg8t_cell" for row in rows if row != 15]
-    lines += ["xr15 bl blb wl15 wlb15 vdda 0 tg8t_cell", "xdt bl blb 0 vdda vdda 0 tg8t_cell"]
-    lines += ["", "* the other 15 cells and the two ring sites of row 15"]
-    lines += [f"xrow{k} vdda vdda wl15 wlb15 vdda 0 tg8t_cell" for k in range(15)]
-    lines += [f"xrow{k} vdda 0 wl15 wlb15 vdda 0 tg8t_cell" for k in (15, 16)]
-    lines += ["", "* dummy wordline row"]
-    lines += [f"xdd{k} vdda 0 dwl vdda vdda 0 tg8t_cell" for k in range(18)]
+    for prefix, bl, blb in (("xr", "bl", "blb"), ("xn", "bln", "blbn")):
+        lines += [f"{prefix}{row} {bl} {blb} 0 vdda vdda 0 tg8t_cell" for row in rows if row != 15]
+        lines += [f"{prefix}15 {bl} {blb} wl15 wlb15 vdda 0 tg8t_cell", f"{prefix}t {bl} {blb} 0 vdda vdda 0 tg8t_cell"]
+    lines += ["", "* the other 14 cells and the two ring sites of row 15"]
+    lines += [f"xrow{k} vdda vdda wl15 wlb15 vdda 0 tg8t_cell" for k in range(14)]
+    lines += [f"xrow{k} vdda 0 wl15 wlb15 vdda 0 tg8t_cell" for k in (14, 15)]
+    lines += ["", "* dummy row on the dwl pair"]
+    lines += [f"xdd{k} vdda 0 dwl dwlb vdda 0 tg8t_cell" for k in range(18)]
     lines += [
         "",
-        "* periphery of the column",
+        "* periphery of the two columns",
         "xpre bl blb pre_n vdda precharge",
         "xwrite bl blb 0 wen vdda 0 write_driver",
-        "xsense bl blb sae so sob vdda 0 sense_amp",
+        "xsense bl blb sae iso so sob vdda 0 sense_amp",
         "xlatch so sob sae q vdda 0 dout_latch",
         "XCload_q q 0 cparasitic c=20f",
         "xcapture capture capture_n 0 q vdda vdda 0 sg13g2_dfrbp_1",
+        "xpren bln blbn pre_n vdda precharge",
+        "xwriten bln blbn 0 wen vdda 0 write_driver",
+        "xsensen bln blbn sae iso son sobn vdda 0 sense_amp",
         "",
         "* wires",
-        "* the array's wiring as the extraction of the drawn array gives it (20.5 fF a bitline, 32.8 fF a wordline)",
+        "* the array's wiring as the extraction of the drawn array gives it: 20.5 fF a bitline, 8.54 fF of",
+        "* it to the next column's opposite bitline, and 32.8 fF a wordline",
         "XCwire_bl bl 0 cparasitic c=20.5f",
-        "XCwire_blb blb 0 cparasitic c=20.5f",
+        "XCwire_blb blb 0 cparasitic c=11.96f",
+        "XCcouple blb bln cparasitic c=8.54f",
+        "XCwire_bln bln 0 cparasitic c=11.96f",
+        "XCwire_blbn blbn 0 cparasitic c=20.5f",
         "XCwire_wl wl15 0 cparasitic c=32.8f",
         "XCwire_wlb wlb15 0 cparasitic c=32.8f",
         "XCwire_dwl dwl 0 cparasitic c=32.8f",
+        "XCwire_dwlb dwlb 0 cparasitic c=32.8f",
         "XCwire_sae sae 0 cparasitic c=14f",
+        "XCwire_iso iso 0 cparasitic c=14f",
         "XCwire_pre pre_n 0 cparasitic c=14f",
         "XCwire_wen wen 0 cparasitic c=14f",
         "XCwire_wlen wlen 0 cparasitic c=6f",
         "",
-        "* The other 15 columns' gates, from the gate charge of one column at tt",
-        "* (9.6 fC on sae, 2.4 fC on pre_n, 2.7 fC on wen, over 1.2 V).",
-        "XCcolumns_sae sae 0 cparasitic c=120f",
-        "XCcolumns_pre pre_n 0 cparasitic c=30f",
-        "XCcolumns_wen wen 0 cparasitic c=34f",
+        "* The other 14 columns' gates, from the gate charge of one column at tt (2.4 fC on pre_n and",
+        "* 2.7 fC on wen, over 1.2 V), and on sae and iso from their gate widths at 2.2 fF/um, which the",
+        "* same measurement gave for the old amplifier and latch on sae",
+        "XCcolumns_sae sae 0 cparasitic c=196f",
+        "XCcolumns_iso iso 0 cparasitic c=26f",
+        "XCcolumns_pre pre_n 0 cparasitic c=28f",
+        "XCcolumns_wen wen 0 cparasitic c=32f",
         "",
-        "* initial state, 0 in the read cell and 1 in every other",
+        "* initial state, 0 in the read cells and 1 in every other",
     ]
     high, low = "'vdd'", "0"
-    for name in [f"xr{row}" for row in rows] + ["xdt"] + [f"xrow{k}" for k in range(17)] + [f"xdd{k}" for k in range(18)]:
-        one = name != "xr15"
+    names = [f"{prefix}{row}" for prefix in ("xr", "xn") for row in rows] + ["xrt", "xnt"]
+    names += [f"xrow{k}" for k in range(16)] + [f"xdd{k}" for k in range(18)]
+    for name in names:
+        one = name not in ("xr15", "xn15")
         lines.append(f".ic v({name}.q)={high if one else low} v({name}.qb)={low if one else high}")
     lines.append(".ic v(xlatch.state)='vdd' v(xlatch.state_n)=0")
     write("sense_column.sp", lines)

@@ -15,7 +15,7 @@ Vwordlines wl_off 0 0
 Vwordlines_b wlb_off 0 {vdd}
 
 * array with every wordline pair off
-xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wl_off vddc 0 tg8t_array
+xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wl_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wlb_off wl_off wlb_off vddc 0 tg8t_array
 
 * precharge of every column
 xpre0 bl0 blb0 pre_n vpre precharge

@@ -10,6 +10,7 @@ poisebank reset in the middle of a read of row 15
 .include ../spice/dout_latch.spice
 .include ../spice/sae_timer.spice
 .include ../spice/access_ctrl.spice
+.include ../spice/replica_column.spice
 .include reset_access_stim.sp
 
 .param vdd=1.2 vdd_logic=1.2

@@ -6,7 +6,10 @@ finding below is a case that fails on the plan as first written, with the fix ta
 that now covers it. Rows 11 and 12 come from a second reading of the plan and the specification, and
 rows 13 to 20 from the review of the first landing, which read its code and reran its benches. Rows 21 to
 26 come from a mutation run of the measurement code of revision 2648cdd (40 single slips, of which the
-pytest suite caught 23) and a reading of its tests, and rows 27 to 29 from the tests written for them.
+pytest suite caught 23) and a reading of its tests, and rows 27 to 29 from the tests written for them. Rows
+30 to 38 come from a review of the read path of revision 2648cdd, which measured it on the extracted
+array, and rows 39 to 44 from the review of the changed plan that followed, before any of it was
+built.
 
 .. list-table::
    :header-rows: 1
@@ -270,3 +273,117 @@ pytest suite caught 23) and a reading of its tests, and rows 27 to 29 from the t
      - Cells are read through the same interpolation as every other level, which refuses a moment
        outside the trace.
      - tests/test_checkerboard.py and test_leakage.py, with runs that end early or start late.
+   * - 30
+     - sae did not track the cells. It came from the dummy wordline through three long-channel
+       stages, and the dummy row drew no cell current, so the split at sae ranged from 55 (sf_cold) to
+       112 (fs_hot) offset sigmas, where 6 are needed, and cost about a third of the access time.
+     - serious
+     - Twelve replica cells on the dummy wordline pair discharge a replica bitline that carries a live
+       bitline's devices and extracted wire, and a detector on it fires iso and sae. In the column read
+       the amplifier inputs hold 79 to 94 mV when iso closes at the five corners.
+     - sense_margin (at least 6 sigmas, locked) and sense_split_ceiling (at most 20) at every corner
+       over 100 samples; tests/test_sense.py.
+   * - 31
+     - sae rose in 380 to 580 ps, and the isolation pMOS, driven by sae, stopped following the bitlines
+       as soon as it started, so at ss_cold 85 C the amplifier saw about 207 mV of a 502 mV split.
+     - serious
+     - The isolation devices take iso, a signal of their own, and sae's driver is 48 um in eight
+       fingers (doc/failures/wide_single_finger.rst).
+     - sae_edge, at most 100 ps at ss_cold at both temperature ends (``critical_path.sae_edge_ps``);
+       tests/test_critical_path.py.
+   * - 32
+     - The read ran full swing. The wordline stayed up until act fell, the low bitline reached 0 V in
+       every read and precharge took 26.6% of the macro's power.
+     - serious
+     - sae sets a read-done latch that drops wlen and the dummy pair, and precharge starts while act is
+       still high (access_ctrl's pre_n takes done).
+     - average_power_budget, at most 120 uW at tt; power prints each read's lowest bitline voltage
+       (``read_min_bitline_mv``); tests/test_power.py.
+   * - 33
+     - Once wlen drops, precharge restores the replica bitline and the detector flips back, so sae
+       would fall and wlen rise again on the same address with precharge on.
+     - fatal
+     - The read-done latch holds wlen and the dummy pair low and sae high until act falls.
+     - read_single_edges (one rising edge each of wlen, dwl, sae and the selected WL a read, none of
+       dwl or sae in a write, none of another row's WL) and precharge_wordline_overlap (pre_n never
+       under 50% while a wordline pair is 10% off its rails), both at every corner on critical_path,
+       and checkerboard_single_edges and checkerboard_precharge_overlap on the checkerboard's 64
+       accesses; tests/test_read_cycle.py, test_critical_path.py and test_checkerboard.py.
+   * - 34
+     - The sense margin was not taken as the amplifier sees it: the offset with an 80 ps sae edge and
+       both inputs at VDDA, the split on the bitlines, and a lone column with quiet neighbours, which
+       overstates a solid word's split by about 1.24 times.
+     - serious
+     - The sense bench reads column 0 beside a column that reads the same 0 through the extracted
+       8.54 fF coupling, takes the split at the amplifier inputs where iso closes, and runs the
+       staircase at that common mode and with the measured sae edge.
+     - tests/test_sense.py, with the split at sae or on the bitlines, a doubled edge or common mode
+       that must fail.
+   * - 35
+     - The access time had no budget of its own beyond the specification's 5 ns, and no run showed
+       where it went.
+     - minor
+     - critical_path prints clk to act, act to wlen, wlen to WL, WL to sae and sae to Q for each read
+       of row 15. The address replica lost its copy of the predecoder line driver and the wordline
+       driver its single wide fingers.
+     - read_access_budget, at most 2.8 ns at ss_cold at both temperature ends.
+   * - 36
+     - wen followed act with no delay of its own, so a write driver could pull a bitline before the
+       address settled. The macro relied on wr leading act by 0.085 ns at the fast corner, and runs
+       with wr 0.25 ns after act failed at tt, fs_hot and ff_hot.
+     - serious
+     - wen is wlen and wr.
+     - skew_late_wr_column_bits and skew_late_wr_bitline at every corner, wr 0.25 ns after act;
+       tests/test_skew.py.
+   * - 37
+     - The amplifiers and latches followed the bitlines in a write: sob sat at 0.48 to 0.61 V through
+       the high phase at tt and all 16 latch input inverters conducted, 0.56 pJ a write.
+     - serious
+     - iso closes the inputs from wr, before wen rises, and stays closed through the write, so so and
+       sob stay at VDDA.
+     - critical_path's check that Q holds through its write, at every corner; power at tt.
+   * - 38
+     - Neighbouring columns couple: blb of a column and bl of the next run 0.31 um apart in the drawn
+       array, 8.54 fF of a 20.5 fF bitline, and every bench read alternating data, which favours the
+       split.
+     - serious
+     - critical_path also reads solid ones (row 14) and solid zeros (row 13) and prints the split at
+       the amplifier inputs and on the bitlines of columns 0, 7 and 15 for every pattern. The shield
+       between columns is a change to the drawing and is not made here.
+     - critical_path at every corner; at ss_cold the solid words give 83 to 113 mV at the amplifier
+       inputs against 107 to 131 mV for the checkerboard.
+   * - 39
+     - Write isolation had no signal of its own: raising sae in a write would fire each amplifier on
+       its own offset, and leaving it low kept the latch crowbar.
+     - fatal
+     - As row 37. The tail and dout_latch stay on sae.
+     - As row 37.
+   * - 40
+     - Nothing held the end of a read until act fell.
+     - fatal
+     - As row 33.
+     - As row 33.
+   * - 41
+     - The access budget had no room: 0.3 ns from WL to sae gave at least 22 offset sigmas at ss_cold
+       85 C, and the blocks gave 0.5 ns from sae to Q.
+     - serious
+     - As row 35, with the split measured where isolation closes.
+     - As row 35; critical_path prints the split at isolation close.
+   * - 42
+     - The read's precharge energy could not fall to 0.2 pJ, since the wordline is up for about 0.6 ns.
+     - serious
+     - The wordline falls from the read-done latch, and the power budget is 2.4 pJ a cycle (120 uW).
+     - As row 32.
+   * - 43
+     - Neighbouring columns change the split 1.64 times with the data, and the sense bench's lone
+       column overstated it.
+     - serious
+     - As rows 34 and 38.
+     - As rows 34 and 38.
+   * - 44
+     - The dummy row had no complementary line (its wlb tied to vddc), so replica cells would lack a
+       live cell's pMOS access current.
+     - minor
+     - The drawn dummy row's wlb is the pin dwlb, driven with dwl by a wl_driver like a live row's,
+       and the replica cells sit on both lines.
+     - sense_margin and sense_split_ceiling at every corner; LVS of the array.

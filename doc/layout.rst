@@ -102,7 +102,8 @@ and 39.5 um tall. Three variants of the cell are placed.
 
 A dummy has no Via1 to a bitline. Its bitline contacts are joined by Metal1 to the rail instead, and
 it has no Metal2 bitline over it. The top ring row's wl is tied to vss and its wlb to vddc at the
-array's sides, and the dwl row's wlb is tied to vddc.
+array's sides. The dwl row's pair, dwl and dwlb, has pins on the left like a live row's, since the
+dummy row's wl_driver drives both lines with a live pair's edges for the replica cells.
 
 The wells run the whole width of the array, so a tie column 0.51 um wide sits between the ninth and
 tenth sites, with an N+ tie on every vddc rail and a P+ tie on every vss rail. The wells also have an
@@ -120,7 +121,7 @@ two rows of bitcells.
    * - port
      - layer
      - place
-   * - wl0 to wl15, wlb0 to wlb15, dwl
+   * - wl0 to wl15, wlb0 to wlb15, dwl, dwlb
      - Metal3
      - left edge
    * - bl0 to bl15, blb0 to blb15
@@ -159,9 +160,9 @@ revision are below.
    * - DRC, kit deck without density
      - no violation on the bitcell or the array
    * - LVS
-     - 2592 devices and 67 ports match (array), 8 devices and 6 ports (bitcell)
+     - 2592 devices and 68 ports match (array), 8 devices and 6 ports (bitcell)
    * - extraction
-     - 1599 fF of wiring in the array, 20.5 fF on an inner bitline, 32.8 fF on a wordline (10.0 fF of
+     - 1605 fF of wiring in the array, 20.5 fF on an inner bitline, 32.8 fF on a wordline (10.0 fF of
        it to its own wlb)
    * - area
      - 3153.6 um² for the array with its spines, tie rows and pins, 17.586 um² for the bitcell test

@@ -195,17 +195,13 @@ def draw_array(layout, cells):
                    ("NWell", -840, y - 920, 0, y + 920), ("NWell", right, y - 920, right + 840, y + 920),
                    ("pSD", -100, y - band, 0, y + band), ("pSD", right, y - band, right + 100, y + band)]
 
-    # wordline pairs: pins on the left, ring rows tied at the spines
+    # wordline pairs: pins on the left, the top ring row tied at the spines
     for row in range(SITES):
         wl, wlb = wordline_y(row, WORDLINE_Y), wordline_y(row, WORDLINE_B_Y)
         for y in (wl, wlb):
-            shapes.append(("Metal3", -1400, y - 100, right + 1300, y + 100) if row in (0, SITES - 1)
+            shapes.append(("Metal3", -1400, y - 100, right + 1300, y + 100) if row == SITES - 1
                           else ("Metal3", -1400, y - 100, right, y + 100))
-        ties = []
-        if row == SITES - 1:
-            ties = [(-1050, wl), (right + 1050, wlb)]
-        elif row == 0:
-            ties = [(right + 1050, wlb)]
+        ties = [(-1050, wl), (right + 1050, wlb)] if row == SITES - 1 else []
         for x, y in ties:
             shapes += [("Via1", x - 95, y - 95, x + 95, y + 95), ("Metal2", x - 150, y - 250, x + 150, y + 250),
                        ("Via2", x - 95, y - 95, x + 95, y + 95)]
@@ -216,8 +212,9 @@ def draw_array(layout, cells):
         for name, offset in ((f"wl{row - 1}", WORDLINE_Y), (f"wlb{row - 1}", WORDLINE_B_Y)):
             y = wordline_y(row, offset)
             label(top, layout, "Metal3", name, -1400, y - 100, -1200, y + 100)
-    y = wordline_y(0, WORDLINE_Y)
-    label(top, layout, "Metal3", "dwl", -1400, y - 100, -1200, y + 100)
+    for name, offset in (("dwl", WORDLINE_Y), ("dwlb", WORDLINE_B_Y)):
+        y = wordline_y(0, offset)
+        label(top, layout, "Metal3", name, -1400, y - 100, -1200, y + 100)
     for column in range(1, SITES - 1):
         left = column_x(column)
         for name, x in ((f"bl{column - 1}", left + 155), (f"blb{column - 1}", left + WIDTH - 355)):

@@ -7,11 +7,13 @@
 `timescale 1ns / 1ps
 
 module poisebank_model #(
-    // stage delays printed by critical_path at tt and 85 C (schematic periphery), second read of row 15
-    parameter real t_seq_ns      = 0.430,   // ns, clk to act (critical_path clk_to_act_ns)
-    parameter real t_wordline_ns = 0.851,   // ns, act to the far wordline pair at 50% (critical_path act_to_wl_ns, on net wl15)
-    parameter real t_sae_ns      = 0.553,   // ns, wordline to sae at 50% (critical_path wl_to_sae_ns)
-    parameter real t_sense_ns    = 0.440,   // ns, sae to the last Q bit valid (critical_path sae_to_q_ns)
+    // Stage delays, which critical_path prints as clk_to_act_ns, act_to_wlen_ns plus wlen_to_wl_ns,
+    // wl_to_sae_ns and sae_to_q_ns. The defaults are its figures at tt and 85 C (schematic periphery,
+    // second read of row 15) from before the replica column timed sae.
+    parameter real t_seq_ns      = 0.430,   // ns, clk to act
+    parameter real t_wordline_ns = 0.851,   // ns, act through wlen to the far wordline pair at 50%, on net wl15
+    parameter real t_sae_ns      = 0.553,   // ns, wordline to sae at 50%, through the dummy row and the replica bitline
+    parameter real t_sense_ns    = 0.440,   // ns, sae to the last Q bit valid
 
     // read split
     parameter real i_read_ua       = 61.21, // uA, nominal cell at tt ("Cell sizing", node-current table)

@@ -7,9 +7,10 @@ from pathlib import Path
 
 import numpy as np
 
-from poisebank import command, node_current, raw, schedule
+from poisebank import command, deck as spice_deck, node_current, raw, schedule
 from poisebank.access import MeasureError, crossings
 from poisebank.post import critical_path
+from poisebank.skew import column_loads
 
 ROOT = Path(__file__).resolve().parents[1]
 SEQUENCER = ROOT / "build" / "seq" / "poisebank_seq.spice"
@@ -22,6 +23,9 @@ COLUMN = 15
 SOURCE_OHMS = 200
 EDGE = 100e-12
 LAUNCH = 0.5e-9
+# act and pre_n rise this long before wlen in the timer deck, so precharge is off before dwl rises
+TIMER_ACT_LEAD = 0.3e-9
+COLUMNS = 16
 
 # The amplifier's offset sigma is a statistic over mismatch samples, which one run of this bench
 # cannot give. It is the sample sigma of offset_mv that the sense bench printed over its 100 samples
@@ -106,6 +110,15 @@ def wire_capacitance(netlist, net, subcircuit="tg8t_array"):
     if not found:
         raise BenchError(f"{subcircuit} holds no capacitor on {net}, so it is not an extracted netlist")
     return sum(found)
+
+
+def pair_wires(netlist, net, other, subcircuit="tg8t_array"):
+    """Capacitance of net and of other to everything else, and between the two, in farads."""
+    found = command.capacitors(netlist, subcircuit)
+    between = sum(farads for first, second, farads in found if {first, second} == {net, other})
+    own = wire_capacitance(netlist, net, subcircuit) - between
+    others = wire_capacitance(netlist, other, subcircuit) - between
+    return own, others, between
 
 
 READ_LINE = re.compile(r"^model read (\d+): access_ns (-?\d+\.\d+) moves (\d+) q ([0-9a-fA-FxXzZ]+) unknown ([01])\s*$", re.M)
@@ -197,8 +210,9 @@ def sequencer_deck(stimulus):
                         *((f"d{bit}", 0) for bit in range(16))]:
         lines += driven(name, [(0, level), (LAUNCH + 4e-9, level)], "{vdd_logic}")
     lines += ["xseq " + " ".join(ports) + " vdd 0 poisebank_seq", "",
-              "* the core's inputs and the wires to them, as in poisebank.spice",
-              "xctrl act wr pre_n wlen wen vdda 0 access_ctrl",
+              "* the core's inputs and the wires to them, as in poisebank.spice, the replica bitline held high",
+              "xctrl act wr done pre_n wlen wen vdda 0 access_ctrl",
+              "xtimer act wlen wr vdda dsel_n done sae iso vdda 0 sae_timer",
               "xdecoder ra0 ra1 ra2 ra3 0 " + " ".join(f"sel_n{row}" for row in range(16)) + " vdda 0 row_decoder",
               "XCwire_act act 0 cparasitic c=8f", "XCwire_wr wr 0 cparasitic c=8f"]
     lines += [f"XCwire_ra{bit} ra{bit} 0 cparasitic c=6f" for bit in range(4)]
@@ -213,17 +227,18 @@ def wordline_deck(act_width, address_lead):
     lines += driven("act", ramp(LAUNCH, act_width, stop=LAUNCH + 4e-9))
     for bit in range(4):
         lines += driven(f"ra{bit}", ramp(LAUNCH - address_lead, EDGE, bool(ROW >> bit & 1), LAUNCH + 4e-9))
-    lines += ["xctrl act wr pre_n wlen wen vdda 0 access_ctrl",
+    lines += ["* the read-done input held low, as it is until sae",
+              "xctrl act wr 0 pre_n wlen wen vdda 0 access_ctrl",
               "xdecoder ra0 ra1 ra2 ra3 wlen " + " ".join(f"sel_n{row}" for row in range(16)) + " vdda 0 row_decoder"]
     lines += [f"xwl{row} sel_n{row} wl{row} wlb{row} vdda 0 wl_driver" for row in range(16)]
 
     lines += ["", "* control loads, as in decoder_path.sp",
-              "XMpre_load vdda pre_n vdda vdda sg13_lv_pmos w=24u l=0.13u ng=1 ad=8.16p as=8.16p pd=48.68u ps=48.68u",
+              "XMpre_load vdda pre_n vdda vdda sg13_lv_pmos w=25.5u l=0.13u ng=1 ad=8.67p as=8.67p pd=51.68u ps=51.68u",
               "XCwire_pre_n pre_n 0 cparasitic c=40f",
               "XMwen_load 0 wen 0 0 sg13_lv_nmos w=32u l=0.13u ng=1 ad=10.88p as=10.88p pd=64.68u ps=64.68u",
               "XCwire_wen wen 0 cparasitic c=40f", "XCwire_wlen wlen 0 cparasitic c=6f",
-              "XMwlen_load_n 0 wlen 0 0 sg13_lv_nmos w=0.8u l=0.13u ng=1 ad=0.272p as=0.272p pd=2.28u ps=2.28u",
-              "XMwlen_load_p vdda wlen vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u"]
+              "XMwlen_load_n 0 wlen 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u",
+              "XMwlen_load_p vdda wlen vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u"]
 
     lines += ["", "* unselected rows, lumped as in decoder_path.sp"]
     for row in range(16):
@@ -252,31 +267,41 @@ def wordline_deck(act_width, address_lead):
     return lines, f"wl{ROW}_{len(sites) - 1}", f"wlb{ROW}_{len(sites) - 1}"
 
 
-def timer_deck(wlen_width, dwl_wire_ff):
-    """sae_timer with its dummy row of 18 cells and the wire of the extracted dwl, sae loaded as in the column bench."""
+def timer_deck(act_width, wlen_width, wires, loads):
+    """sae_timer with the dummy row's wl_driver and 18 cells, the replica column, and 16 columns' gates on sae and iso.
+
+    wires holds the farads of the extracted dwl and dwlb to the rest of the array, and between the two.
+    """
+    dwl, dwlb, between = wires
+    start = LAUNCH - TIMER_ACT_LEAD
     lines = ["Vdda vdda 0 {vdd}", "Vwr wr 0 0"]
+    lines += driven("act", ramp(start, act_width, stop=LAUNCH + 4e-9))
+    lines += driven("pre_n", ramp(start, act_width, stop=LAUNCH + 4e-9))
     lines += driven("wlen", ramp(LAUNCH, wlen_width, stop=LAUNCH + 4e-9))
-    lines += ["xtimer wlen wr dwl sae vdda 0 sae_timer", f"XCwire_dwl dwl 0 cparasitic c={dwl_wire_ff:.4g}f",
-              "XCwire_sae sae 0 cparasitic c=14f", "XCcolumns_sae sae 0 cparasitic c=120f"]
+    lines += ["xtimer act wlen wr rbl dsel_n done sae iso vdda 0 sae_timer", "xdwl dsel_n dwl dwlb vdda 0 wl_driver",
+              "xreplica rbl dwl dwlb pre_n vdda vdda 0 replica_column",
+              f"XCwire_dwl dwl 0 cparasitic c={dwl * 1e15:.4g}f", f"XCwire_dwlb dwlb 0 cparasitic c={dwlb * 1e15:.4g}f",
+              f"XCpair_dwl dwl dwlb cparasitic c={between * 1e15:.4g}f",
+              "XCwire_sae sae 0 cparasitic c=14f", "XCwire_iso iso 0 cparasitic c=14f", *loads]
     for site in range(18):
-        lines += [f"xdd{site} vdda 0 dwl vdda vdda 0 tg8t_cell", f".ic v(xdd{site}.q)={{vdd}} v(xdd{site}.qb)=0"]
+        lines += [f"xdd{site} vdda 0 dwl dwlb vdda 0 tg8t_cell", f".ic v(xdd{site}.q)={{vdd}} v(xdd{site}.qb)=0"]
     return lines
 
 
 def column_deck(ramp_volts, stop):
     """Bitline bl15 of the extracted array and its column's periphery, moved by a source for its charge."""
     ports = [*(f"bl{column}" for column in range(16)), *(f"blb{column}" for column in range(16)),
-             *(["wl_off"] * 16), *(["wlb_off"] * 16), "wl_off", "vdda", "0"]
+             *(["wl_off"] * 16), *(["wlb_off"] * 16), "wl_off", "wlb_off", "vdda", "0"]
     ports = ["vdda" if port.startswith("bl") and port not in (f"bl{COLUMN}", f"blb{COLUMN}") else port for port in ports]
     return [
         "Vdda vdda 0 {vdd}", "Vwl wl_off 0 0", "Vwlb wlb_off 0 {vdd}",
         f"Vbl bl{COLUMN} 0 pwl(0 {{vdd}} 0.2n {{vdd}} 1n {{vdd-{ramp_volts:.6g}}} {stop:.6g} {{vdd-{ramp_volts:.6g}}})",
         f"Vblb blb{COLUMN} 0 {{vdd}}",
         "xarray " + " ".join(ports) + " tg8t_array",
-        "* precharge and write driver off, the amplifier's isolation on while sae is low",
+        "* precharge and write driver off, the amplifier's inputs open",
         f"xpre bl{COLUMN} blb{COLUMN} vdda vdda precharge",
         f"xwrite bl{COLUMN} blb{COLUMN} 0 0 vdda 0 write_driver",
-        f"xsense bl{COLUMN} blb{COLUMN} 0 so sob vdda 0 sense_amp",
+        f"xsense bl{COLUMN} blb{COLUMN} 0 0 so sob vdda 0 sense_amp",
         "xlatch so sob 0 q vdda 0 dout_latch",
         ".ic v(xlatch.state)={vdd} v(xlatch.state_n)=0",
     ]
@@ -297,7 +322,8 @@ def sense_deck(split_volts, slope, sae_width, first_sae, second_sae, stop):
     lines = ["Vdda vdda 0 {vdd}"]
     lines += driven("bl", bitline(wordline_first, first_sae)) + driven("blb", bitline(wordline_second, second_sae))
     lines += driven("sae", [(time - sae_width / 2 if 0 < time < stop else time, share) for time, share in sae])
-    lines += ["xsense bl blb sae so sob vdda 0 sense_amp", "xlatch so sob sae q vdda 0 dout_latch",
+    # iso closes with sae in a read
+    lines += ["xsense bl blb sae sae so sob vdda 0 sense_amp", "xlatch so sob sae q vdda 0 dout_latch",
               "XCload_q q 0 cparasitic c=20f", "xcapture capture capture_n 0 q vdda vdda 0 sg13g2_dfrbp_1",
               ".ic v(xlatch.state)={vdd} v(xlatch.state_n)=0 v(so)={vdd} v(sob)={vdd}"]
     return lines
@@ -433,14 +459,18 @@ def parameters_at_corner(place, vdd, corner):
     time = traces["time"]
     figures["t_wordline_ns"] = 1e9 * delay(time, traces["v(act)"], traces[f"v({far})"], vdd, +1, +1)
     figures["t_wordline_b_ns"] = 1e9 * delay(time, traces["v(act)"], traces[f"v({far_b})"], vdd, +1, -1)
+    figures["t_act_to_wlen_ns"] = 1e9 * delay(time, traces["v(act)"], traces["v(wlen)"], vdd, +1, +1)
     wlen_to_wordline = delay(time, traces["v(wlen)"], traces[f"v({far})"], vdd, +1, +1)
+    figures["t_wlen_to_wl_ns"] = 1e9 * wlen_to_wordline
     wlen_width = transition(time, traces["v(wlen)"], vdd, +1) / 0.8
 
-    # sae_timer: wlen to sae, less wlen to the wordline
-    dwl_wire = wire_capacitance(netlist, "dwl")
-    saved = ["v(wlen)", "v(dwl)", "v(sae)"]
+    # sae_timer and the replica column: wlen to sae, less wlen to the wordline
+    wires = pair_wires(netlist, "dwl", "dwlb")
+    loads = column_loads(netlist, COLUMNS, ("sae", "iso"))
+    saved = ["v(act)", "v(wlen)", "v(dwl)", "v(rbl)", "v(sae)"]
     stop = LAUNCH + 3.5e-9
-    text = deck("sae_timer with its dummy row", timer_deck(wlen_width, dwl_wire * 1e15), stop, saved, "timer.raw")
+    text = deck("sae_timer with its dummy row and replica column", timer_deck(act_width, wlen_width, wires, loads), stop,
+                saved, "timer.raw")
     traces = simulate(place, "timer", text, saved, stop)
     time = traces["time"]
     wlen_to_sae = delay(time, traces["v(wlen)"], traces["v(sae)"], vdd, +1, +1)
@@ -505,7 +535,8 @@ def main():
             print(f"transistor_{name} = {value:.6g}")
         print(f"access_ns = {model:.6g}")
         print(f"access_error_pct = {error_pct(model, transistor['access_ns']):.6g}")
-    except (MeasureError, raw.RawError, command.CommandError, node_current.NodeError, critical_path.BenchError) as failure:
+    except (MeasureError, raw.RawError, command.CommandError, spice_deck.DeckError, node_current.NodeError,
+            critical_path.BenchError) as failure:
         print(f"model: {failure}", file=sys.stderr)
         return 1
     return 0

@@ -53,19 +53,31 @@ def checkerboard_expected():
 
 CRITICAL_ROW = 15
 CRITICAL_PATTERN = 0x5555
+ONES_ROW = 14
+ZEROS_ROW = 13
 
 
 def critical_path_preset():
-    """Row contents set by .ic: row 0 the inverse of row 15, row 1 equal to it, the rest the checkerboard."""
+    """Row contents set by .ic: row 0 the inverse of row 15, row 1 equal to it, the rest the checkerboard.
+
+    Rows 14 and 13 hold solid ones and solid zeros instead, the worst words for the split, since a
+    column's blb runs beside the next column's bl.
+    """
     rows = {row: checkerboard_word(row) for row in range(WORDS)}
     rows[CRITICAL_ROW] = CRITICAL_PATTERN
     rows[0] = CRITICAL_PATTERN ^ 0xFFFF
     rows[1] = CRITICAL_PATTERN
+    rows[ONES_ROW] = 0xFFFF
+    rows[ZEROS_ROW] = 0x0000
     return rows
 
 
 def critical_path():
-    """Read row 0, read row 15, write its inverse, read row 1, read row 15: both reads of row 15 move every Q bit."""
+    """Read row 0, read row 15, write its inverse, read row 1, read row 15, then read the solid words of rows 14 and 13.
+
+    Both reads of row 15 move every Q bit. They leave Q at 0xAAAA, so the read of row 14 moves the even
+    bits and the read of row 13 all of them.
+    """
     edge = PRESET_FIRST_ACCESS
     return [
         Access(edge, False, 0),
@@ -73,6 +85,8 @@ def critical_path():
         Access(edge + 2, True, CRITICAL_ROW, CRITICAL_PATTERN ^ 0xFFFF),
         Access(edge + 3, False, 1),
         Access(edge + 4, False, CRITICAL_ROW),
+        Access(edge + 5, False, ONES_ROW),
+        Access(edge + 6, False, ZEROS_ROW),
     ]
 
 

@@ -1,7 +1,8 @@
-"""Sense margin of one sample: the amplifier's offset over the bitline split of a column read.
+"""Sense margin of one sample: the amplifier's offset over the split at its inputs in a column read.
 
 Run by signoff as the command of the sense bench. It writes three decks into the run folder, each
-on signoff's header and netlist of this sample: the column read, a coarse staircase and a fine one.
+on signoff's header and netlist of this sample: the column read, then a coarse staircase and a fine
+one, both at the common mode and with the sae edge that the read gave.
 """
 
 import os
@@ -18,15 +19,15 @@ ROOT = Path(__file__).resolve().parents[1]
 ROWS = 16
 READ_ROW = 15
 
-# column read: act rises at 0.5 ns, and Q has its value about 3.5 ns later at ss_cold
+# column read: act rises at 0.5 ns, and Q has its value about 1.8 ns later at ss_cold
 COLUMN_STOP = 6e-9
-COLUMN = ("v(act)", "v(bl)", "v(blb)", "v(sae)", "v(q)") + tuple(f"v(xr{row}.q)" for row in range(ROWS))
+COLUMN = ("v(act)", "v(so)", "v(sob)", "v(sae)", "v(iso)", "v(q)") + tuple(f"v(xr{row}.q)" for row in range(ROWS))
 
 # staircase timing, as in the failure note on the staircase's memory
 STAIR_PERIOD = 4e-9
 STAIR_EDGE = 50e-12
 STAIR_SETTLE = 2.3e-9
-SAE_EDGE = 80e-12
+SAE_FALL = 80e-12
 SAE_WIDTH = 1.6e-9
 STAIR = ("v(inp)", "v(inn)", "v(sae_stair)", "v(xstair_so)", "v(xstair_sob)")
 
@@ -42,17 +43,36 @@ class BenchError(MeasureError):
 
 # Measurements
 
-def split(traces, vdd):
-    """|v(bl) - v(blb)| where sae first rises through 50% of vdd, after checking the column's cells and Q."""
+def first_rise(time, traces, name, level, after):
+    found = crossings(time, traces[f"v({name})"], level, +1)
+    found = found[found > after]
+    if len(found) == 0:
+        raise MeasureError(f"{name} never rises through {level:.3g} V after act in the column read")
+    return float(found[0])
+
+
+def rise_time(time, traces, name, vdd, middle):
+    """10 to 90% time of the rising edge that crosses 50% of vdd at middle."""
+    lows = crossings(time, traces[f"v({name})"], 0.1 * vdd, +1)
+    highs = crossings(time, traces[f"v({name})"], 0.9 * vdd, +1)
+    lows, highs = lows[lows <= middle], highs[highs >= middle]
+    if len(lows) == 0 or len(highs) == 0:
+        raise MeasureError(f"{name}'s rise at {middle * 1e9:.3f} ns does not run from 10% to 90% of vdd")
+    return float(highs[0] - lows[-1])
+
+
+def column_read(traces, vdd):
+    """Split v(sob) - v(so) and common mode where iso first closes the amplifier's inputs, and sae's rise time.
+
+    The rise time is sae's 10 to 90% time. The column's cells are checked first: each holds a rail
+    when the read starts, the read cell keeps its 0, and Q ends low.
+    """
     time = traces["time"]
-    rises = crossings(time, traces["v(sae)"], 0.5 * vdd, +1)
-    if len(rises) == 0:
-        raise MeasureError("sae never rises in the column read")
     starts = crossings(time, traces["v(act)"], 0.5 * vdd, +1)
     if len(starts) == 0:
         raise MeasureError("act never rises in the column read")
-    if rises[0] < starts[0]:
-        raise MeasureError("sae rises before act, so the column was not read")
+    closing = first_rise(time, traces, "iso", 0.5 * vdd, starts[0])
+    enable = first_rise(time, traces, "sae", 0.5 * vdd, starts[0])
 
     # every cell of the column holds a rail when the read starts, and the read cell keeps its 0
     levels = [value_at(time, traces[f"v(xr{row}.q)"], starts[:1])[0] for row in range(ROWS)]
@@ -64,11 +84,12 @@ def split(traces, vdd):
     if traces["v(q)"][-1] > 0.1 * vdd:
         raise MeasureError(f"Q ends at {traces['v(q)'][-1]:.3f} V after reading a 0")
 
-    moment = rises[:1]
-    difference = value_at(time, traces["v(blb)"], moment)[0] - value_at(time, traces["v(bl)"], moment)[0]
-    if difference <= 0:
-        raise MeasureError(f"bl is {-difference * 1e3:.1f} mV above blb at sae, where the read of a 0 pulls bl down")
-    return difference
+    low = value_at(time, traces["v(so)"], [closing])[0]
+    high = value_at(time, traces["v(sob)"], [closing])[0]
+    if not high - low > 0:
+        raise MeasureError(f"so is {(low - high) * 1e3:.1f} mV above sob where iso closes, where the read of a 0 "
+                           "pulls so down")
+    return high - low, 0.5 * (low + high), rise_time(time, traces, "sae", vdd, enable)
 
 
 def stair_steps(first, step, count):
@@ -95,7 +116,7 @@ def fine_steps(coarse_steps, coarse_offset):
 
 # Decks
 
-def staircase_sources(steps):
+def staircase_sources(steps, sae_rise):
     """PWL sources of the two inputs, the lower side falling by the differential, and the sae pulses."""
     lines = []
     for name, sign in (("p", 1), ("n", -1)):
@@ -105,14 +126,14 @@ def staircase_sources(steps):
             start = index * STAIR_PERIOD
             points.append(f"{start:.6g} {levels[index - 1]:.6g} {start + STAIR_EDGE:.6g} {levels[index]:.6g}")
         lines.append(f"Vstair_{name} in{name}_source stair_level pwl(" + " ".join(points) + ")")
-    lines.append(f"Vstair_sae sae_stair_source 0 pulse(0 {{vdd}} {STAIR_SETTLE:.6g} {SAE_EDGE:.6g} {SAE_EDGE:.6g} "
+    lines.append(f"Vstair_sae sae_stair_source 0 pulse(0 {{vdd}} {STAIR_SETTLE:.6g} {sae_rise:.6g} {SAE_FALL:.6g} "
                  f"{SAE_WIDTH:.6g} {STAIR_PERIOD:.6g})")
     return lines
 
 
-def stair_stop(count):
+def stair_stop(count, sae_rise):
     # half a nanosecond after the last pulse, before the source starts another
-    return (count - 1) * STAIR_PERIOD + STAIR_SETTLE + 2 * SAE_EDGE + SAE_WIDTH + 0.5e-9
+    return (count - 1) * STAIR_PERIOD + STAIR_SETTLE + sae_rise + SAE_FALL + SAE_WIDTH + 0.5e-9
 
 
 def deck(title, body, stop, saved, raw_name, extra=()):
@@ -131,13 +152,14 @@ def simulate(folder, name, text, raw_name, saved, stop):
     return traces
 
 
-def run_staircase(folder, name, steps, vdd):
-    stop = stair_stop(len(steps))
-    text = deck(f"sense amplifier staircase, {name}", "sense_stair.sp", stop, STAIR, f"{name}.raw", staircase_sources(steps))
+def run_staircase(folder, name, steps, level, sae_rise, vdd):
+    stop = stair_stop(len(steps), sae_rise)
+    extra = (f".param common_mode={level:.6g}", *staircase_sources(steps, sae_rise))
+    text = deck(f"sense amplifier staircase, {name}", "sense_stair.sp", stop, STAIR, f"{name}.raw", extra)
     return stair_offset(simulate(folder, name, text, f"{name}.raw", STAIR, stop), steps, vdd)
 
 
-def staircase_offset(folder, name, steps, vdd):
+def staircase_offset(folder, name, steps, level, sae_rise, vdd):
     """The staircase's offset, run once more shifted by a quarter step if ngspice stops on the first.
 
     A step within microvolts of the offset leaves the latch regenerating from almost nothing, and
@@ -145,12 +167,12 @@ def staircase_offset(folder, name, steps, vdd):
     staircase keeps every step at least a quarter step away from that point.
     """
     try:
-        return run_staircase(folder, name, steps, vdd)
+        return run_staircase(folder, name, steps, level, sae_rise, vdd)
     except command.CommandError:
         # signoff voids a run whose output names ngspice's failure, so the note points at the log
         print(f"{name}: ngspice did not finish, see {name}.log; running the staircase shifted by a quarter step",
               file=sys.stderr)
-        return run_staircase(folder, f"{name}_shifted", steps + (steps[1] - steps[0]) / 4, vdd)
+        return run_staircase(folder, f"{name}_shifted", steps + (steps[1] - steps[0]) / 4, level, sae_rise, vdd)
 
 
 def main():
@@ -166,14 +188,19 @@ def main():
         return 1
 
     try:
-        coarse = stair_steps(COARSE_FIRST, COARSE_STEP, COARSE_COUNT)
-        rough = staircase_offset(folder, "sense_coarse", coarse, vdd)
-        offset_volts = staircase_offset(folder, "sense_fine", fine_steps(coarse, rough), vdd)
-        print(f"offset_mv = {offset_volts * 1e3:.3f}")
-
         text = deck("sense column read of row 15", "sense_column.sp", COLUMN_STOP, COLUMN, "sense_column.raw")
-        split_volts = split(simulate(folder, "sense_column", text, "sense_column.raw", COLUMN, COLUMN_STOP), vdd)
+        read = simulate(folder, "sense_column", text, "sense_column.raw", COLUMN, COLUMN_STOP)
+        split_volts, common_mode, sae_edge = column_read(read, vdd)
         print(f"split_mv = {split_volts * 1e3:.3f}")
+        print(f"common_mode_mv = {common_mode * 1e3:.3f}")
+        print(f"sae_edge_ps = {sae_edge * 1e12:.3f}")
+
+        # the staircase's sae is a linear ramp, whose 10 to 90% time is 0.8 of the whole
+        sae_rise = sae_edge / 0.8
+        coarse = stair_steps(COARSE_FIRST, COARSE_STEP, COARSE_COUNT)
+        rough = staircase_offset(folder, "sense_coarse", coarse, common_mode, sae_rise, vdd)
+        offset_volts = staircase_offset(folder, "sense_fine", fine_steps(coarse, rough), common_mode, sae_rise, vdd)
+        print(f"offset_mv = {offset_volts * 1e3:.3f}")
         print(f"offset_over_split = {offset_volts / split_volts:.5f}")
     except (MeasureError, raw.RawError, command.CommandError) as error:
         print(f"sense: {error}", file=sys.stderr)

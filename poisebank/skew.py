@@ -1,4 +1,4 @@
-"""Command bench of the core with the address and write enable as late as the flow allows, against the replica's margin."""
+"""Command bench of the core with ra and wr at act's edge, and with wr 0.25 ns after it, against the replica's margin."""
 
 import sys
 from collections import defaultdict
@@ -6,7 +6,7 @@ from pathlib import Path
 
 import numpy as np
 
-from poisebank import command, raw, resolved
+from poisebank import command, deck as spice_deck, raw, resolved
 from poisebank.access import SAMPLE_LEAD, MeasureError, check_span, crossings, value_at
 
 ROWS = 16
@@ -21,13 +21,19 @@ LAUNCHES = (1e-9, 21e-9, 41e-9)
 HIGH_PHASE = 10e-9
 STOP = 52e-9
 # The flow's constraints make ra, wr and wd arrive no later than act (seq_skew_* rows), and the
-# routed sequencer has them 0.085 to 0.221 ns ahead. The case drives them at act's own edge, the
-# latest that the constraints allow.
-SKEW = 0.0
+# routed sequencer has them 0.085 to 0.221 ns ahead. The first run drives ra and wr at act's own
+# edge, the latest that the constraints allow. The second keeps ra there and drives wr 0.25 ns after
+# it, where only wen's gating by wlen keeps the write drivers off the bitlines.
+RUNS = {"skew": 0.0, "late_wr": 0.25e-9}
 
-# a write of row 0, a read of row 15 on the late address and late wr, and a read of row 15 alone
+# a write of row 0, a read of row 15 on the new address and late wr, and a read of row 15 alone
 ACCESSES = ((True, OLD_ROW), (False, NEW_ROW), (False, NEW_ROW))
 LATE_READ, ALONE_READ = 1, 2
+
+# the other 15 columns' gates on the control lines
+COLUMN_GATES = (("precharge", "pre_n"), ("write_driver", "wen"), ("sense_amp", "sae"), ("sense_amp", "iso"),
+                ("dout_latch", "sae"))
+OTHER_COLUMNS = 15
 
 # a drawn row: west ring site, 16 cells and east ring site, with 40 ohm of Metal3 on each line as in the wl_skew bench
 SITES = 18
@@ -114,8 +120,8 @@ def sense_rise(time, traces, vdd, start, end, which):
     return float(found[0])
 
 
-def measure(traces, vdd):
-    time = traces["time"]
+def access_times(time, traces, vdd):
+    """act's rises and falls, one of each for every access, once every column cell holds its state at the first."""
     check_span(time, 0, STOP)
     starts = crossings(time, traces["v(act)"], 0.5 * vdd, +1)
     ends = crossings(time, traces["v(act)"], 0.5 * vdd, -1)
@@ -127,8 +133,38 @@ def measure(traces, vdd):
     cells = resolved.count_resolved(q, qb, vdd)
     if cells != ROWS:
         raise BenchError(f"only {cells} of {ROWS} column cells are resolved when the first access starts")
+    return starts, ends
 
-    figures = {"resolved_cells": cells}
+
+def bitline_pull(time, traces, vdd, starts, ends):
+    """Lowest bl before sae in the read after the write and in the read alone, their difference, and the splits at sae."""
+    late = sense_rise(time, traces, vdd, starts[LATE_READ], ends[LATE_READ], "late")
+    alone = sense_rise(time, traces, vdd, starts[ALONE_READ], ends[ALONE_READ], "lone")
+    bl_late = lowest(time, traces["v(bl)"], starts[LATE_READ], late)
+    bl_alone = lowest(time, traces["v(bl)"], starts[ALONE_READ], alone)
+    figures = {"bl_low_late_v": bl_late, "bl_low_alone_v": bl_alone, "late_write_bl_mv": 1e3 * (bl_late - bl_alone)}
+    for name, moment in (("late", late), ("alone", alone)):
+        split = value_at(time, traces["v(bl)"], [moment])[0] - value_at(time, traces["v(blb)"], [moment])[0]
+        figures[f"split_{name}_mv"] = 1e3 * split
+    return figures
+
+
+def column_bits(time, traces, vdd, starts):
+    """Row 0 written to 0, the other cells kept at 1, and Q at 1 after both reads: how many of these 18 hold."""
+    expected = [0 if row == OLD_ROW else 1 for row in range(ROWS)]
+    q = [traces[high][-1] for high, _ in CELLS]
+    qb = [traces[low][-1] for _, low in CELLS]
+    right = sum(bit == want for bit, want in zip(resolved.stored_bits(q, qb, vdd), expected))
+    for moment in (starts[ALONE_READ] - SAMPLE_LEAD, time[-1]):
+        right += value_at(time, traces["v(q)"], [moment])[0] > 0.9 * vdd
+    return int(right)
+
+
+def measure(traces, vdd):
+    time = traces["time"]
+    starts, ends = access_times(time, traces, vdd)
+
+    figures = {"resolved_cells": ROWS}
     margin, settle = address_margin(time, traces, vdd, ACCESSES[LATE_READ - 1][1], ACCESSES[LATE_READ][1],
                                     starts[LATE_READ], ends[LATE_READ])
     figures["address_settle_ps"] = 1e12 * settle
@@ -144,31 +180,29 @@ def measure(traces, vdd):
 
     inside = (time >= starts[LATE_READ]) & (time <= ends[LATE_READ])
     figures["wen_late_read_share"] = float(np.max(traces["v(wen)"][inside])) / vdd
-    late = sense_rise(time, traces, vdd, starts[LATE_READ], ends[LATE_READ], "late")
-    alone = sense_rise(time, traces, vdd, starts[ALONE_READ], ends[ALONE_READ], "lone")
-    bl_late = lowest(time, traces["v(bl)"], starts[LATE_READ], late)
-    bl_alone = lowest(time, traces["v(bl)"], starts[ALONE_READ], alone)
-    figures["bl_low_late_v"] = bl_late
-    figures["bl_low_alone_v"] = bl_alone
-    figures["late_write_bl_mv"] = 1e3 * (bl_late - bl_alone)
-    for name, moment in (("late", late), ("alone", alone)):
-        split = value_at(time, traces["v(bl)"], [moment])[0] - value_at(time, traces["v(blb)"], [moment])[0]
-        figures[f"split_{name}_mv"] = 1e3 * split
-
-    # row 0 written to 0, the other cells kept at 1, and Q at 1 after both reads
-    expected = [0 if row == OLD_ROW else 1 for row in range(ROWS)]
-    q = [traces[high][-1] for high, _ in CELLS]
-    qb = [traces[low][-1] for _, low in CELLS]
-    right = sum(bit == want for bit, want in zip(resolved.stored_bits(q, qb, vdd), expected))
-    for moment in (starts[ALONE_READ] - SAMPLE_LEAD, time[-1]):
-        right += value_at(time, traces["v(q)"], [moment])[0] > 0.9 * vdd
-    figures["column_bits_ok"] = int(right)
+    figures |= bitline_pull(time, traces, vdd, starts, ends)
+    figures["column_bits_ok"] = column_bits(time, traces, vdd, starts)
     return figures
 
 
+def measure_late(traces, vdd):
+    """The run with wr late: the column's bits and the pull on bl at the start of the read."""
+    time = traces["time"]
+    starts, ends = access_times(time, traces, vdd)
+    return {"late_wr_column_bits": column_bits(time, traces, vdd, starts),
+            "late_wr_bitline_mv": bitline_pull(time, traces, vdd, starts, ends)["late_write_bl_mv"]}
+
+
+def read_run(place, name):
+    return raw.read(Path(place) / f"{name}.raw", ["time", *SAVED])
+
+
 def measure_run(place, vdd):
-    wanted = ["time", *SAVED]
-    return measure(raw.read(Path(place) / "skew.raw", wanted), vdd)
+    return measure(read_run(place, "skew"), vdd)
+
+
+def measure_late_run(place, vdd):
+    return measure_late(read_run(place, "late_wr"), vdd)
 
 
 # Deck
@@ -179,7 +213,7 @@ def array_loads(netlist):
     Returns each net's capacitance to every net that the bench leaves out, which goes to ground,
     and the capacitance between pairs of the bench's nets.
     """
-    kept = {f"bl{COLUMN}": "bl", f"blb{COLUMN}": "blb", "dwl": "dwl"}
+    kept = {f"bl{COLUMN}": "bl", f"blb{COLUMN}": "blb", "dwl": "dwl", "dwlb": "dwlb"}
     kept |= {f"{line}{row}": f"{line}{row}" for row in range(ROWS) for line in ("wl", "wlb")}
     ground, coupling = defaultdict(float), defaultdict(float)
     for one, other, value in command.capacitors(netlist, "tg8t_array"):
@@ -217,6 +251,42 @@ def capacitors(name, first, second, farads):
     return [f"XC{name}_{index} {a} {b} cparasitic c={share * 1e15:.5g}f" for index, (a, b) in enumerate(pairs)]
 
 
+def gate_widths(netlist, cell, port):
+    """Total gate width in um on one port of a cell, multipliers included, by device model and gate length in um."""
+    widths = defaultdict(float)
+    for line in command.subcircuit(netlist, cell)[1:-1]:
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[2] != port:
+            continue
+        sizes = dict(word.lower().split("=", 1) for word in words[6:] if "=" in word)
+        if "w" not in sizes or "l" not in sizes:
+            raise BenchError(f"{cell}: '{line.strip()}' gives no width and length")
+        width = 1e6 * spice_deck.number(sizes["w"]) * spice_deck.number(sizes.get("m", "1"))
+        widths[(words[5].lower(), round(1e6 * spice_deck.number(sizes["l"]), 6))] += width
+    if not widths:
+        raise BenchError(f"{cell} has no gate on {port}")
+    return widths
+
+
+def column_loads(netlist, columns, ports=("pre_n", "wen", "sae", "iso")):
+    """The gates that a number of columns put on the control lines, one device for each line, model and length."""
+    totals = defaultdict(lambda: defaultdict(float))
+    for cell, port in COLUMN_GATES:
+        if port not in ports:
+            continue
+        for size, width in gate_widths(netlist, cell, port).items():
+            totals[port][size] += columns * width
+    lines = []
+    for port, sizes in totals.items():
+        for index, ((model, length), width) in enumerate(sorted(sizes.items())):
+            kind = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}.get(model)
+            if kind is None:
+                raise BenchError(f"a gate on {port} is a {model}, which the bench cannot lump")
+            rail = "0" if kind == "nmos" else "vdda"
+            lines.append(gate(f"{port}_load{index}", rail, port, rail, rail, kind, width, length))
+    return lines
+
+
 def gate(name, drain, gate_node, source, bulk, kind, width, length=0.13):
     area = 0.34 * width
     return (f"XM{name} {drain} {gate_node} {source} {bulk} sg13_lv_{kind} w={width:.4g}u l={length:.4g}u ng=1 "
@@ -233,16 +303,16 @@ def source(name, changes, level="vdd"):
     return [f"V{name} {name}_source 0 pwl({' '.join(points)})", f"Rsource_{name} {name}_source {name} {SOURCE_OHMS}"]
 
 
-def stimulus():
+def stimulus(lateness):
     act = [(0, 0)]
     for launch in LAUNCHES:
         act += [(launch, 1), (launch + HIGH_PHASE, 0)]
-    late = LAUNCHES[LATE_READ] + SKEW
+    late = LAUNCHES[LATE_READ] + lateness
     lines = ["Vdda vdda 0 {vdd}"]
     lines += source("act", act)
     lines += source("wr", [(0, 1), (late, 0)])
     for bit in range(4):
-        lines += source(f"ra{bit}", [(0, OLD_ROW >> bit & 1), (late, NEW_ROW >> bit & 1)])
+        lines += source(f"ra{bit}", [(0, OLD_ROW >> bit & 1), (LAUNCHES[LATE_READ], NEW_ROW >> bit & 1)])
     # wd stays at the written 0 into the read, so a late wen pulls bl, the side that the read keeps high
     lines += source("wd", [(0, 0)])
     lines += ["XCwire_act act 0 cparasitic c=8f", "XCwire_wr wr 0 cparasitic c=8f", "XCwire_wd wd 0 cparasitic c=12f"]
@@ -250,25 +320,25 @@ def stimulus():
     return lines
 
 
-def blocks():
-    lines = ["xctrl act wr pre_n wlen wen vdda 0 access_ctrl", "xtimer wlen wr dwl sae vdda 0 sae_timer",
+def blocks(netlist):
+    lines = ["xctrl act wr done pre_n wlen wen vdda 0 access_ctrl",
+             "xtimer act wlen wr rbl dsel_n done sae iso vdda 0 sae_timer",
+             "xdwl dsel_n dwl dwlb vdda 0 wl_driver", "xreplica rbl dwl dwlb pre_n vdda vdda 0 replica_column",
              "xdecoder ra0 ra1 ra2 ra3 wlen " + " ".join(f"sel_n{row}" for row in range(ROWS)) + " vdda 0 row_decoder"]
     lines += [f"xwl{row} sel_n{row} wl{row} wlb{row} vdda 0 wl_driver" for row in range(ROWS)]
     lines += ["", "* column 15", "xpre bl blb pre_n vdda precharge", "xwrite bl blb wd wen vdda 0 write_driver",
-              "xsense bl blb sae so sob vdda 0 sense_amp", "xlatch so sob sae q vdda 0 dout_latch",
+              "xsense bl blb sae iso so sob vdda 0 sense_amp", "xlatch so sob sae q vdda 0 dout_latch",
               "XCload_q q 0 cparasitic c=20f", "xcapture capture capture_n 0 q vdda vdda 0 sg13g2_dfrbp_1",
               "xdt bl blb 0 vdda vdda 0 tg8t_cell"]
 
-    lines += ["", "* the other 15 columns' gates on the control lines, and the core's control wires",
-              gate("pre_load", "vdda", "pre_n", "vdda", "vdda", "pmos", 22.5),
-              gate("wen_load", "0", "wen", "0", "0", "nmos", 30),
-              gate("sae_load_n", "0", "sae", "0", "0", "nmos", 40.5),
-              gate("sae_load_p", "vdda", "sae", "vdda", "vdda", "pmos", 25.5),
-              "XCwire_pre_n pre_n 0 cparasitic c=14f", "XCwire_wen wen 0 cparasitic c=14f",
-              "XCwire_sae sae 0 cparasitic c=14f", "XCwire_wlen wlen 0 cparasitic c=6f"]
+    lines += ["", "* the other 15 columns' gates on the control lines, and the core's control wires"]
+    lines += column_loads(netlist, OTHER_COLUMNS)
+    lines += ["XCwire_pre_n pre_n 0 cparasitic c=14f", "XCwire_wen wen 0 cparasitic c=14f",
+              "XCwire_sae sae 0 cparasitic c=14f", "XCwire_iso iso 0 cparasitic c=14f",
+              "XCwire_wlen wlen 0 cparasitic c=6f"]
 
-    lines += ["", "* dummy wordline row"]
-    lines += [f"xdd{site} vdda 0 dwl vdda vdda 0 tg8t_cell" for site in range(SITES)]
+    lines += ["", "* dummy row on the dwl pair"]
+    lines += [f"xdd{site} vdda 0 dwl dwlb vdda 0 tg8t_cell" for site in range(SITES)]
 
     lines += ["", "* rows 0 and 15 drawn out: ring site, 16 cells with column 15 on bl and blb, ring site"]
     for row in FULL_ROWS:
@@ -307,7 +377,7 @@ def wires(netlist):
 
 
 def initial_state():
-    """Every column cell 1 and the output latch 0, the other cells of the drawn rows alternating."""
+    """Every column cell 1, the output latch 0, the amplifier's outputs high and the drawn rows' other cells alternating."""
     def cell(name, one):
         return f".ic v({name}.q)={'{vdd}' if one else 0} v({name}.qb)={0 if one else '{vdd}'}"
 
@@ -316,28 +386,36 @@ def initial_state():
     for row in FULL_ROWS:
         lines += [cell(f"xs{row}_{site}", site in (0, SITES - 1) or site % 2 == 0) for site in range(SITES) if site != COLUMN_SITE]
     lines.append(".ic v(xlatch.state)=0 v(xlatch.state_n)={vdd}")
+    # wr holds iso closed from the start, so the amplifier's outputs are set high, as a read's end leaves them
+    lines.append(".ic v(so)={vdd} v(sob)={vdd}")
     return lines
 
 
-def deck(netlist):
-    body = ["address and write-enable skew in the core", f".include {command.header()}",
-            f".include {command.setting('NETLIST')}", ".options method=gear reltol=1e-4", "", "* sources"]
-    body += stimulus() + ["", "* blocks"] + blocks() + ["", "* extracted wiring of the array"] + wires(netlist)
+def deck(netlist, name):
+    lateness = RUNS[name]
+    title = f"address and write-enable skew in the core, ra at act and wr {lateness * 1e9:.3g} ns after it"
+    body = [title, f".include {command.header()}", f".include {command.setting('NETLIST')}",
+            ".options method=gear reltol=1e-4", "", "* sources"]
+    body += stimulus(lateness) + ["", "* blocks"] + blocks(netlist)
+    body += ["", "* extracted wiring of the array"] + wires(netlist)
     body += ["", "* initial state"] + initial_state()
     body += ["", ".save " + " ".join(SAVED), f".tran 10p {STOP:.6g} 0 50p", ".control", "set num_threads=1", "run",
-             "write skew.raw " + " ".join(SAVED), ".endc", ".end"]
+             f"write {name}.raw " + " ".join(SAVED), ".endc", ".end"]
     return "\n".join(body) + "\n"
 
 
 def run():
     place = command.folder()
     vdd = command.supply()
-    command.run(place, "skew", deck(command.netlist_text()))
-    return measure_run(place, vdd)
+    netlist = command.netlist_text()
+    for name in RUNS:
+        command.run(place, name, deck(netlist, name))
+    return measure_run(place, vdd) | measure_late_run(place, vdd)
 
 
 def main():
-    return command.report("skew", run, (MeasureError, raw.RawError, command.CommandError, ValueError))
+    failures = (MeasureError, raw.RawError, command.CommandError, spice_deck.DeckError, ValueError)
+    return command.report("skew", run, failures)
 
 
 if __name__ == "__main__":

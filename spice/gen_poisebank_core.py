@@ -6,7 +6,7 @@ from pathlib import Path
 COLUMNS = ROWS = range(16)
 
 # control wires across 16 columns of 3.6 um, in fF
-WIRES = {"pre_n": 14, "wen": 14, "sae": 14, "wlen": 6}
+WIRES = {"pre_n": 14, "wen": 14, "sae": 14, "iso": 14, "wlen": 6}
 
 
 def names(prefix, indices):
@@ -19,8 +19,10 @@ def lines():
         f".subckt poisebank_core act wr {names('ra', range(4))} {names('wd', COLUMNS)} {names('q', COLUMNS)} vdda vss",
         "",
         "* control",
-        "xctrl act wr pre_n wlen wen vdda vss access_ctrl",
-        "xtimer wlen wr dwl sae vdda vss sae_timer",
+        "xctrl act wr done pre_n wlen wen vdda vss access_ctrl",
+        "xtimer act wlen wr rbl dsel_n done sae iso vdda vss sae_timer",
+        "xdwl dsel_n dwl dwlb vdda vss wl_driver",
+        "xreplica rbl dwl dwlb pre_n vdda vdda vss replica_column",
         "",
         "* rows",
         f"xdecoder {names('ra', range(4))} wlen {names('sel_n', ROWS)} vdda vss row_decoder",
@@ -28,14 +30,14 @@ def lines():
     out += [f"xwl{r} sel_n{r} wl{r} wlb{r} vdda vss wl_driver" for r in ROWS]
 
     out += ["", "* array",
-            f"xarray {names('bl', COLUMNS)} {names('blb', COLUMNS)} {names('wl', ROWS)} {names('wlb', ROWS)} dwl vdda vss tg8t_array"]
+            f"xarray {names('bl', COLUMNS)} {names('blb', COLUMNS)} {names('wl', ROWS)} {names('wlb', ROWS)} dwl dwlb vdda vss tg8t_array"]
 
     out += ["", "* columns"]
     for c in COLUMNS:
         out += [
             f"xpre{c} bl{c} blb{c} pre_n vdda precharge",
             f"xwrite{c} bl{c} blb{c} wd{c} wen vdda vss write_driver",
-            f"xsense{c} bl{c} blb{c} sae so{c} sob{c} vdda vss sense_amp",
+            f"xsense{c} bl{c} blb{c} sae iso so{c} sob{c} vdda vss sense_amp",
             f"xlatch{c} so{c} sob{c} sae q{c} vdda vss dout_latch",
         ]
 

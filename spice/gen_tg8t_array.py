@@ -23,7 +23,7 @@ def lines():
     wordlines = " ".join(f"wl{r}" for r in range(ROWS)) + " " + " ".join(f"wlb{r}" for r in range(ROWS))
     out = [
         "* tg8t_array: written by spice/gen_tg8t_array.py, do not edit by hand",
-        f".subckt tg8t_array {bitlines} {wordlines} dwl vddc vss",
+        f".subckt tg8t_array {bitlines} {wordlines} dwl dwlb vddc vss",
     ]
 
     out.append("* cells")
@@ -45,11 +45,11 @@ def lines():
     for side in ("w", "e"):
         out.extend(cell(f"dt{side}", "vddc", "vddc", "vss", "vddc"))
 
-    out.append("* dwl row, tied as the side columns and never to a bitline")
+    out.append("* dummy row on the dwl pair, tied as the side columns and never to a bitline")
     for c in range(COLUMNS):
-        out.extend(cell(f"dd{c}", "vddc", "vss", "dwl", "vddc"))
+        out.extend(cell(f"dd{c}", "vddc", "vss", "dwl", "dwlb"))
     for side in ("w", "e"):
-        out.extend(cell(f"dd{side}", "vddc", "vss", "dwl", "vddc"))
+        out.extend(cell(f"dd{side}", "vddc", "vss", "dwl", "dwlb"))
 
     # no wire loads here: the array is drawn (layout/tg8t_array.py), and its extraction brings them
     out.append(".ends tg8t_array")

@@ -1,5 +1,5 @@
 * tg8t_array: written by spice/gen_tg8t_array.py, do not edit by hand
-.subckt tg8t_array bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 dwl vddc vss
+.subckt tg8t_array bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15 wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wlb0 wlb1 wlb2 wlb3 wlb4 wlb5 wlb6 wlb7 wlb8 wlb9 wlb10 wlb11 wlb12 wlb13 wlb14 wlb15 dwl dwlb vddc vss
 * cells
 xr0c0_bl xr0c0_qb xr0c0_q bl0 wl0 wlb0 vddc vss tg8t_half
 xr0c0_blb xr0c0_q xr0c0_qb blb0 wl0 wlb0 vddc vss tg8t_half
@@ -615,41 +615,41 @@ xdtw_bl xdtw_qb xdtw_q vddc vss vddc vddc vss tg8t_half
 xdtw_blb xdtw_q xdtw_qb vddc vss vddc vddc vss tg8t_half
 xdte_bl xdte_qb xdte_q vddc vss vddc vddc vss tg8t_half
 xdte_blb xdte_q xdte_qb vddc vss vddc vddc vss tg8t_half
-* dwl row, tied as the side columns and never to a bitline
-xdd0_bl xdd0_qb xdd0_q vddc dwl vddc vddc vss tg8t_half
-xdd0_blb xdd0_q xdd0_qb vss dwl vddc vddc vss tg8t_half
-xdd1_bl xdd1_qb xdd1_q vddc dwl vddc vddc vss tg8t_half
-xdd1_blb xdd1_q xdd1_qb vss dwl vddc vddc vss tg8t_half
-xdd2_bl xdd2_qb xdd2_q vddc dwl vddc vddc vss tg8t_half
-xdd2_blb xdd2_q xdd2_qb vss dwl vddc vddc vss tg8t_half
-xdd3_bl xdd3_qb xdd3_q vddc dwl vddc vddc vss tg8t_half
-xdd3_blb xdd3_q xdd3_qb vss dwl vddc vddc vss tg8t_half
-xdd4_bl xdd4_qb xdd4_q vddc dwl vddc vddc vss tg8t_half
-xdd4_blb xdd4_q xdd4_qb vss dwl vddc vddc vss tg8t_half
-xdd5_bl xdd5_qb xdd5_q vddc dwl vddc vddc vss tg8t_half
-xdd5_blb xdd5_q xdd5_qb vss dwl vddc vddc vss tg8t_half
-xdd6_bl xdd6_qb xdd6_q vddc dwl vddc vddc vss tg8t_half
-xdd6_blb xdd6_q xdd6_qb vss dwl vddc vddc vss tg8t_half
-xdd7_bl xdd7_qb xdd7_q vddc dwl vddc vddc vss tg8t_half
-xdd7_blb xdd7_q xdd7_qb vss dwl vddc vddc vss tg8t_half
-xdd8_bl xdd8_qb xdd8_q vddc dwl vddc vddc vss tg8t_half
-xdd8_blb xdd8_q xdd8_qb vss dwl vddc vddc vss tg8t_half
-xdd9_bl xdd9_qb xdd9_q vddc dwl vddc vddc vss tg8t_half
-xdd9_blb xdd9_q xdd9_qb vss dwl vddc vddc vss tg8t_half
-xdd10_bl xdd10_qb xdd10_q vddc dwl vddc vddc vss tg8t_half
-xdd10_blb xdd10_q xdd10_qb vss dwl vddc vddc vss tg8t_half
-xdd11_bl xdd11_qb xdd11_q vddc dwl vddc vddc vss tg8t_half
-xdd11_blb xdd11_q xdd11_qb vss dwl vddc vddc vss tg8t_half
-xdd12_bl xdd12_qb xdd12_q vddc dwl vddc vddc vss tg8t_half
-xdd12_blb xdd12_q xdd12_qb vss dwl vddc vddc vss tg8t_half
-xdd13_bl xdd13_qb xdd13_q vddc dwl vddc vddc vss tg8t_half
-xdd13_blb xdd13_q xdd13_qb vss dwl vddc vddc vss tg8t_half
-xdd14_bl xdd14_qb xdd14_q vddc dwl vddc vddc vss tg8t_half
-xdd14_blb xdd14_q xdd14_qb vss dwl vddc vddc vss tg8t_half
-xdd15_bl xdd15_qb xdd15_q vddc dwl vddc vddc vss tg8t_half
-xdd15_blb xdd15_q xdd15_qb vss dwl vddc vddc vss tg8t_half
-xddw_bl xddw_qb xddw_q vddc dwl vddc vddc vss tg8t_half
-xddw_blb xddw_q xddw_qb vss dwl vddc vddc vss tg8t_half
-xdde_bl xdde_qb xdde_q vddc dwl vddc vddc vss tg8t_half
-xdde_blb xdde_q xdde_qb vss dwl vddc vddc vss tg8t_half
+* dummy row on the dwl pair, tied as the side columns and never to a bitline
+xdd0_bl xdd0_qb xdd0_q vddc dwl dwlb vddc vss tg8t_half
+xdd0_blb xdd0_q xdd0_qb vss dwl dwlb vddc vss tg8t_half
+xdd1_bl xdd1_qb xdd1_q vddc dwl dwlb vddc vss tg8t_half
+xdd1_blb xdd1_q xdd1_qb vss dwl dwlb vddc vss tg8t_half
+xdd2_bl xdd2_qb xdd2_q vddc dwl dwlb vddc vss tg8t_half
+xdd2_blb xdd2_q xdd2_qb vss dwl dwlb vddc vss tg8t_half
+xdd3_bl xdd3_qb xdd3_q vddc dwl dwlb vddc vss tg8t_half
+xdd3_blb xdd3_q xdd3_qb vss dwl dwlb vddc vss tg8t_half
+xdd4_bl xdd4_qb xdd4_q vddc dwl dwlb vddc vss tg8t_half
+xdd4_blb xdd4_q xdd4_qb vss dwl dwlb vddc vss tg8t_half
+xdd5_bl xdd5_qb xdd5_q vddc dwl dwlb vddc vss tg8t_half
+xdd5_blb xdd5_q xdd5_qb vss dwl dwlb vddc vss tg8t_half
+xdd6_bl xdd6_qb xdd6_q vddc dwl dwlb vddc vss tg8t_half
+xdd6_blb xdd6_q xdd6_qb vss dwl dwlb vddc vss tg8t_half
+xdd7_bl xdd7_qb xdd7_q vddc dwl dwlb vddc vss tg8t_half
+xdd7_blb xdd7_q xdd7_qb vss dwl dwlb vddc vss tg8t_half
+xdd8_bl xdd8_qb xdd8_q vddc dwl dwlb vddc vss tg8t_half
+xdd8_blb xdd8_q xdd8_qb vss dwl dwlb vddc vss tg8t_half
+xdd9_bl xdd9_qb xdd9_q vddc dwl dwlb vddc vss tg8t_half
+xdd9_blb xdd9_q xdd9_qb vss dwl dwlb vddc vss tg8t_half
+xdd10_bl xdd10_qb xdd10_q vddc dwl dwlb vddc vss tg8t_half
+xdd10_blb xdd10_q xdd10_qb vss dwl dwlb vddc vss tg8t_half
+xdd11_bl xdd11_qb xdd11_q vddc dwl dwlb vddc vss tg8t_half
+xdd11_blb xdd11_q xdd11_qb vss dwl dwlb vddc vss tg8t_half
+xdd12_bl xdd12_qb xdd12_q vddc dwl dwlb vddc vss tg8t_half
+xdd12_blb xdd12_q xdd12_qb vss dwl dwlb vddc vss tg8t_half
+xdd13_bl xdd13_qb xdd13_q vddc dwl dwlb vddc vss tg8t_half
+xdd13_blb xdd13_q xdd13_qb vss dwl dwlb vddc vss tg8t_half
+xdd14_bl xdd14_qb xdd14_q vddc dwl dwlb vddc vss tg8t_half
+xdd14_blb xdd14_q xdd14_qb vss dwl dwlb vddc vss tg8t_half
+xdd15_bl xdd15_qb xdd15_q vddc dwl dwlb vddc vss tg8t_half
+xdd15_blb xdd15_q xdd15_qb vss dwl dwlb vddc vss tg8t_half
+xddw_bl xddw_qb xddw_q vddc dwl dwlb vddc vss tg8t_half
+xddw_blb xddw_q xddw_qb vss dwl dwlb vddc vss tg8t_half
+xdde_bl xdde_qb xdde_q vddc dwl dwlb vddc vss tg8t_half
+xdde_blb xdde_q xdde_qb vss dwl dwlb vddc vss tg8t_half
 .ends tg8t_array

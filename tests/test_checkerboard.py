@@ -3,7 +3,7 @@ import shutil
 import numpy as np
 import pytest
 
-from casefiles import StretchMacro, case, figures, stretched
+from casefiles import StretchMacro, case, figures, make_cases, stretched
 from poisebank import checkerboard, command, raw, schedule, stretches
 from poisebank.post.common import resolved_cells
 from poisebank.access import MeasureError
@@ -279,8 +279,22 @@ def test_stretch_that_ends_early_fails(monkeypatch, signoff_run):
 
 # whole runs on a behavioural macro
 
-def run_bench(monkeypatch, folder, capsys, **faults):
-    """checkerboard.main() on the behavioural macro; (exit code, printed figures, stderr, macro)."""
+def run_bench(monkeypatch, folder, capsys, changes=None, **faults):
+    """checkerboard.main() on the behavioural macro; (exit code, printed figures, stderr, macro).
+
+    The macro holds the read path of every row and column, and changes(stretch, run), where given,
+    may alter the run of each stretch that finishes.
+    """
+    plain, finished = make_cases.macro_run, []
+
+    def with_read_path(*arguments, **options):
+        run = plain(*arguments, full_path=True, **options)
+        if changes:
+            changes(len(finished), run)
+        finished.append(run)
+        return run
+
+    monkeypatch.setattr(make_cases, "macro_run", with_read_path)
     macro = stretched(monkeypatch, folder, StretchMacro(**faults))
     code = checkerboard.main()
     printed = capsys.readouterr()
@@ -290,7 +304,8 @@ def run_bench(monkeypatch, folder, capsys, **faults):
 def test_whole_run_reads_every_bit(monkeypatch, tmp_path, capsys):
     code, found, _, macro = run_bench(monkeypatch, tmp_path, capsys)
     assert code == 0
-    assert found == {"resolved_cells": 256, "bits_ok": 256, "bit_errors": 0, "reruns": 0}
+    assert found == {"resolved_cells": 256, "bits_ok": 256, "bit_errors": 0, "reruns": 0, "stray_edges": 0,
+                     "precharge_overlap_ps": 0}
     assert macro.runs == [f"checkerboard_{index}" for index in range(5)]
 
 
@@ -304,16 +319,58 @@ def test_whole_run_reads_every_bit(monkeypatch, tmp_path, capsys):
 def test_whole_run_with_wrong_bits(monkeypatch, tmp_path, capsys, faults, bits_ok):
     code, found, _, _ = run_bench(monkeypatch, tmp_path, capsys, wrong=faults)
     assert code == 0
-    assert found == {"resolved_cells": 256, "bits_ok": bits_ok, "bit_errors": 256 - bits_ok, "reruns": 0}
+    assert found == {"resolved_cells": 256, "bits_ok": bits_ok, "bit_errors": 256 - bits_ok, "reruns": 0,
+                     "stray_edges": 0, "precharge_overlap_ps": 0}
 
 
 def test_whole_run_counts_reruns(monkeypatch, tmp_path, capsys):
     stops = {"checkerboard_1", "checkerboard_3", "checkerboard_3_rerun1"}
     code, found, _, macro = run_bench(monkeypatch, tmp_path, capsys, stops=stops)
     assert code == 0
-    assert found == {"resolved_cells": 256, "bits_ok": 256, "bit_errors": 0, "reruns": 3}
+    assert found == {"resolved_cells": 256, "bits_ok": 256, "bit_errors": 0, "reruns": 3, "stray_edges": 0,
+                     "precharge_overlap_ps": 0}
     assert macro.runs == ["checkerboard_0", "checkerboard_1", "checkerboard_1_rerun1", "checkerboard_2",
                           "checkerboard_3", "checkerboard_3_rerun1", "checkerboard_3_rerun2", "checkerboard_4"]
+
+
+def stray_wordline_and_wlen(stretch, run):
+    """WL0 at the supply 5 ns into the read of row 9 in the third stretch, while precharge is on, and a
+    second wlen 3 ns into the read of row 10 in the fifth; WL0 is over 10% for 580 ps."""
+    if stretch == 2:
+        rise = schedule.edge_time(1) + 5e-9
+        run.pulse("v(xdut.xcore.wl0)", rise, rise + 0.5e-9, 1.2)
+    if stretch == 4:
+        rise = schedule.edge_time(2) + 3e-9
+        run.pulse("v(xdut.xcore.wlen)", rise, rise + 0.5e-9, 1.2)
+
+
+def test_whole_run_counts_stray_edges_and_precharge_overlap(monkeypatch, tmp_path, capsys):
+    code, found, error, _ = run_bench(monkeypatch, tmp_path, capsys, changes=stray_wordline_and_wlen)
+    assert code == 0
+    assert found["stray_edges"] == 2
+    assert found["precharge_overlap_ps"] == pytest.approx(580.0, abs=1.0)
+    assert found["bits_ok"] == 256
+    assert "stray edge in stretch 3: v(xdut.xcore.wl0) rises 1 times in the read of row 9 at edge 1" in error
+    assert "stray edge in stretch 5: v(xdut.xcore.wlen) rises 2 times in the read of row 10 at edge 2" in error
+
+
+def test_stray_edges_are_read_from_the_rerun_that_finished(monkeypatch, tmp_path, capsys):
+    # the third stretch stops once, so its edges come from checkerboard_2_rerun1
+    code, found, _, macro = run_bench(monkeypatch, tmp_path, capsys, changes=stray_wordline_and_wlen,
+                                      stops={"checkerboard_2"})
+    assert code == 0
+    assert "checkerboard_2_rerun1" in macro.runs
+    assert found["stray_edges"] == 2 and found["reruns"] == 1
+
+
+def test_whole_run_without_sae_fails(monkeypatch, tmp_path, capsys):
+    def drop_sae(stretch, run):
+        if stretch == 1:
+            del run.start["v(xdut.xcore.sae)"], run.changes["v(xdut.xcore.sae)"]
+
+    code, found, error, _ = run_bench(monkeypatch, tmp_path, capsys, changes=drop_sae)
+    assert code == 1 and found == {}
+    assert "no trace v(xdut.xcore.sae)" in error
 
 
 def test_whole_run_with_a_cell_unresolved_at_a_stretch_start_fails(monkeypatch, tmp_path, capsys):

@@ -1,6 +1,7 @@
 import os
 import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -150,6 +151,30 @@ def test_wire_capacitance_without_the_array_fails():
         model_bench.wire_capacitance(netlist("array_extracted.spice").replace("tg8t_array", "other"), "bl15")
 
 
+def with_dwlb(text, between=5e-15, reversed_pair=False):
+    """An extraction with dwlb added: 20 fF to vss, and between to dwl in the order asked for."""
+    pair = "dwlb dwl" if reversed_pair else "dwl dwlb"
+    return text.replace(".ends tg8t_array", f"Cw8 dwlb vss 20e-15\nCw9 {pair} {between:g}\n.ends tg8t_array")
+
+
+@pytest.mark.parametrize("reversed_pair", [False, True])
+def test_pair_wires_keep_the_coupling_apart(reversed_pair):
+    # dwl has 32.8 fF to the rest and dwlb 20 fF, each besides the 5 fF between them
+    text = with_dwlb(netlist("array_extracted.spice"), reversed_pair=reversed_pair)
+    assert model_bench.pair_wires(text, "dwl", "dwlb") == pytest.approx((32.8e-15, 20e-15, 5e-15), rel=1e-9, abs=0)
+    assert model_bench.pair_wires(text, "dwlb", "dwl") == pytest.approx((20e-15, 32.8e-15, 5e-15), rel=1e-9, abs=0)
+
+
+def test_pair_wires_without_coupling():
+    text = netlist("array_extracted.spice").replace(".ends tg8t_array", "Cw8 dwlb vss 20e-15\n.ends tg8t_array")
+    assert model_bench.pair_wires(text, "dwl", "dwlb") == pytest.approx((32.8e-15, 20e-15, 0), rel=1e-9, abs=0)
+
+
+def test_pair_wires_without_the_second_line_fail():
+    with pytest.raises(BenchError, match="no capacitor on dwlb"):
+        model_bench.pair_wires(netlist("array_extracted.spice"), "dwl", "dwlb")
+
+
 # The model's log
 
 def test_reads_of_the_model():
@@ -212,6 +237,35 @@ def test_critical_path_deck_takes_the_run_netlist(signoff_files):
     assert "write critical_path.raw" in text and ".tran" in text
 
 
+def test_sense_deck_ties_iso_to_sae():
+    lines = model_bench.sense_deck(0.5, 1e9, 0.1e-9, 2e-9, 7e-9, 11e-9)
+    assert "xsense bl blb sae sae so sob vdda 0 sense_amp" in lines
+
+
+def test_column_deck_opens_the_amplifier_and_shuts_every_row():
+    lines = model_bench.column_deck(0.6, 1.1e-9)
+    array = next(line for line in lines if line.startswith("xarray ")).split()
+    # 32 bitlines, 16 wordline pairs, the dummy pair, vddc and vss
+    assert len(array) == 1 + 32 + 32 + 2 + 2 + 1
+    assert array[-5:] == ["wl_off", "wlb_off", "vdda", "0", "tg8t_array"]
+    assert set(array[33:49]) == {"wl_off"} and set(array[49:65]) == {"wlb_off"}
+    assert f"xsense bl15 blb15 0 0 so sob vdda 0 sense_amp" in lines
+
+
+def test_wordline_deck_holds_done_low():
+    lines, _, _ = model_bench.wordline_deck(0.2e-9, 0.1e-9)
+    assert "xctrl act wr 0 pre_n wlen wen vdda 0 access_ctrl" in lines
+
+
+def test_sequencer_deck_loads_act_and_wr_with_the_timer():
+    class Stimulus:
+        def flop_levels(self, instance, high):
+            return []
+    lines = model_bench.sequencer_deck(Stimulus())
+    assert "xctrl act wr done pre_n wlen wen vdda 0 access_ctrl" in lines
+    assert "xtimer act wlen wr vdda dsel_n done sae iso vdda 0 sae_timer" in lines
+
+
 def test_sense_deck_splits_the_bitlines_by_the_model_split(signoff_files):
     split, slope = 0.5, 1e9
     lines = model_bench.sense_deck(split, slope, 0.1e-9, 2e-9, 7e-9, 11e-9)
@@ -259,7 +313,7 @@ def ramp_trace(time, start, width, rising=True):
     return edge(time, start * 1e-9, width * 1e-9, rising)
 
 
-def block_traces(sense_fall=2.21, sense_rise=7.33, q_falls=True):
+def block_traces(sense_fall=2.21, sense_rise=7.33, q_falls=True, wlen_shift=0.0):
     """Traces of every block deck; the comments give the delays that the bench must find."""
     runs = {}
 
@@ -271,12 +325,14 @@ def block_traces(sense_fall=2.21, sense_rise=7.33, q_falls=True):
 
     # act at 0.60 ns, wlen at 0.75 ns with a 0.25 ns ramp, WL at 1.00 ns and WLB at 1.07 ns
     time = np.linspace(0, 3.5e-9, 3501)
-    runs["wordline"] = {"time": time, "v(act)": ramp_trace(time, 0.55, 0.1), "v(wlen)": ramp_trace(time, 0.625, 0.25),
+    runs["wordline"] = {"time": time, "v(act)": ramp_trace(time, 0.55, 0.1),
+                        "v(wlen)": ramp_trace(time, 0.625 + wlen_shift, 0.25),
                         "v(wl15_17)": ramp_trace(time, 0.95, 0.1), "v(wlb15_17)": ramp_trace(time, 1.01, 0.12, False)}
 
     # wlen at 0.60 ns, sae at 1.30 ns with a 0.15 ns ramp: 0.70 ns less 0.25 ns of wlen to WL
     time = np.linspace(0, 4e-9, 4001)
-    runs["timer"] = {"time": time, "v(wlen)": ramp_trace(time, 0.55, 0.1), "v(dwl)": ramp_trace(time, 0.8, 0.3),
+    runs["timer"] = {"time": time, "v(act)": ramp_trace(time, 0.2, 0.2), "v(wlen)": ramp_trace(time, 0.55, 0.1),
+                     "v(dwl)": ramp_trace(time, 0.8, 0.3), "v(rbl)": VDD - ramp_trace(time, 0.9, 0.5),
                      "v(sae)": ramp_trace(time, 1.225, 0.15)}
 
     # bl15 moved down by half the supply, 40 fF on it, 3 uA of leakage
@@ -295,13 +351,28 @@ def block_traces(sense_fall=2.21, sense_rise=7.33, q_falls=True):
     return runs
 
 
+# one column's gates on sae and iso: 5.4 um of nMOS and 2.4 um of pMOS on sae, 0.8 um of pMOS on iso
+PERIPHERY = """.subckt sense_amp bl blb sae iso so sob vdda vss
+XMPI bl iso so vdda sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMPIB blb iso sob vdda sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMNT tail sae vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+.ends sense_amp
+.subckt dout_latch so sob sae q vdda vss
+XMsn1 set_n sae mid_set vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMsp1 set_n sae vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMrn1 reset_n sae mid_reset vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMrp1 reset_n sae vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
+.ends dout_latch"""
+
+
 @pytest.fixture
 def bench_run(tmp_path, monkeypatch):
     """A sign-off run of the model bench in which ngspice, the equations, the critical path and Verilator are faked."""
     header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
     header.write_text("* tt\n")
     stubs = [f".subckt {cell} a b\n.ends {cell}" for cell in model_bench.sequencer_cells()]
-    cells.write_text("\n".join([netlist("array_extracted.spice"), (CASES / "sizing_half.spice").read_text(), *stubs]) + "\n")
+    cells.write_text("\n".join([with_dwlb(netlist("array_extracted.spice")), (CASES / "sizing_half.spice").read_text(),
+                                PERIPHERY, *stubs]) + "\n")
     for name, value in (("HEADER", header), ("NETLIST", cells), ("DIR", tmp_path), ("VDD", VDD), ("CORNER", "tt")):
         monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
 
@@ -343,7 +414,8 @@ def pwl(text, name):
 
 
 BENCH_FIGURES = {
-    "t_seq_ns": 0.35, "t_wordline_ns": 0.40, "t_wordline_b_ns": 0.47, "t_sae_ns": 0.45, "i_read_ua": 50.0,
+    "t_seq_ns": 0.35, "t_wordline_ns": 0.40, "t_wordline_b_ns": 0.47, "t_act_to_wlen_ns": 0.15, "t_wlen_to_wl_ns": 0.25,
+    "t_sae_ns": 0.45, "i_read_ua": 50.0,
     "c_bl_wire_ff": 17.0, "c_bl_ff": 40.0, "sigma_offset_mv": 6.67, "split_mv": 562.5, "t_sense_fall_ns": 0.30,
     "t_sense_rise_ns": 0.42, "t_sense_ns": 0.42, "read_snm_mv": 128.2, "write_margin_mv": 586.6, "leakage_ua": 0.457,
     "access_ns_1": 2.2, "access_ns_2": 2.3, "transistor_resolved_cells": 256, "transistor_access_ns": 2.5,
@@ -380,9 +452,15 @@ def test_bench_passes_edges_and_lead_between_decks(bench_run, capsys):
     assert pwl(decks["wordline"], "act")[2:6] == pytest.approx([0.5, 0, 0.7, 1], abs=1e-6)
     for bit in range(4):
         assert pwl(decks["wordline"], f"ra{bit}")[2:6] == pytest.approx([0.36, 0, 0.46, 1], abs=1e-6)
-    # wlen's 0.2 ns is a 0.25 ns ramp, and the timer's dummy wordline carries the extracted 32.8 fF
+    # wlen's 0.2 ns is a 0.25 ns ramp, and act and pre_n take act's ramp 0.3 ns ahead of it
     assert pwl(decks["timer"], "wlen")[2:6] == pytest.approx([0.5, 0, 0.75, 1], abs=1e-6)
-    assert "XCwire_dwl dwl 0 cparasitic c=32.8f" in decks["timer"].splitlines()
+    for name in ("act", "pre_n"):
+        assert pwl(decks["timer"], name)[2:6] == pytest.approx([0.2, 0, 0.4, 1], abs=1e-6)
+    # the dummy pair carries the extracted 32.8 fF and 20 fF, and the 5 fF between the two
+    timer = decks["timer"].splitlines()
+    for line in ("XCwire_dwl dwl 0 cparasitic c=32.8f", "XCwire_dwlb dwlb 0 cparasitic c=20f",
+                 "XCpair_dwl dwl dwlb cparasitic c=5f"):
+        assert line in timer, line
     # sae's 0.12 ns is a 0.15 ns ramp centred on 2 ns; bl leaves the rail one t_sae before sae
     # at 50 uA over 40 fF, a slope of 1.0417 vdd a ns, and is down by 562.5 mV at sae
     assert pwl(decks["sense"], "sae")[2:6] == pytest.approx([1.925, 0, 2.075, 1], abs=1e-6)
@@ -415,3 +493,37 @@ def test_bench_with_a_trace_missing_fails(bench_run, capsys):
     assert model_bench.main() == 1
     _, error = printed(capsys)
     assert "has no trace v(wlen)" in error
+
+
+def test_timer_deck_holds_the_read_path_and_sixteen_columns(bench_run):
+    assert model_bench.main() == 0
+    lines = bench_run["decks"]["timer"].splitlines()
+    for line in ("xtimer act wlen wr rbl dsel_n done sae iso vdda 0 sae_timer", "xdwl dsel_n dwl dwlb vdda 0 wl_driver",
+                 "xreplica rbl dwl dwlb pre_n vdda vdda 0 replica_column", "Vwr wr 0 0"):
+        assert line in lines, line
+    assert sum(line.endswith(" vdda 0 dwl dwlb vdda 0 tg8t_cell") for line in lines) == 18
+    loads = {(words[2], words[5]): words[6] for words in (line.split() for line in lines if "_load" in line)}
+    assert loads == {("sae", "sg13_lv_nmos"): "w=86.4u", ("sae", "sg13_lv_pmos"): "w=38.4u",
+                     ("iso", "sg13_lv_pmos"): "w=12.8u"}
+
+
+@pytest.mark.parametrize("shift, act_to_wlen, wlen_to_wl, t_sae", [(0.05, 0.20, 0.20, 0.50), (-0.05, 0.10, 0.30, 0.40)])
+def test_bench_splits_act_to_wordline_at_wlen(bench_run, capsys, shift, act_to_wlen, wlen_to_wl, t_sae):
+    # wlen moved in the wordline deck alone: act to WL stays 0.40 ns, and WL to sae takes up the change
+    bench_run["runs"] = block_traces(wlen_shift=shift)
+    assert model_bench.main() == 0
+    found, _ = printed(capsys)
+    assert found["t_wordline_ns"] == pytest.approx(0.40, abs=1e-6)
+    assert found["t_act_to_wlen_ns"] == pytest.approx(act_to_wlen, abs=1e-6)
+    assert found["t_wlen_to_wl_ns"] == pytest.approx(wlen_to_wl, abs=1e-6)
+    assert found["t_sae_ns"] == pytest.approx(t_sae, abs=1e-6)
+    assert bench_run["parameters"]["t_sae_ns"] == pytest.approx(t_sae, abs=1e-6)
+
+
+def test_bench_without_the_amplifier_in_the_netlist_fails(bench_run, capsys):
+    cells = Path(command.setting("NETLIST"))
+    cells.write_text(cells.read_text().replace(".subckt sense_amp", ".subckt other_amp"))
+    assert model_bench.main() == 1
+    found, error = printed(capsys)
+    assert "no subcircuit sense_amp" in error
+    assert "access_error_pct" not in found and "t_sae_ns" not in found

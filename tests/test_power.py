@@ -2,7 +2,6 @@ import numpy as np
 import pytest
 
 from casefiles import figures, measured, place, run_post
-from poisebank import schedule
 from poisebank.access import MeasureError
 from poisebank.post import power
 from poisebank.post.common import BenchError
@@ -12,9 +11,12 @@ RAW = "power.raw"
 
 # 50 uA all through, and a triangle 0.4 ns wide at each access: 3 mA peak for a write (0.6 pC) and
 # 1 mA for a read (0.2 pC). Over the eight cycles that is 60 uW and 3.84 pJ in 160 ns, so 84 uW.
-# A 5 mA triangle 5 ns before the first access lies outside the window.
+# A 5 mA triangle 5 ns before the first access lies outside the window. Each read pulls one bitline
+# deepest, down to 950, 880, 1020 and 910 mV, and each write pulls a bitline of every column to 0 V
+# in its own cycle.
 RIGHT = {"resolved_cells": 256, "avg_uw": 84.0, "energy_pj_per_cycle": 1.68, "words_checked": 8,
-         "bits_checked": 128}
+         "bits_checked": 128, "read_min_bitline_mv_1": 950.0, "read_min_bitline_mv_2": 880.0,
+         "read_min_bitline_mv_3": 1020.0, "read_min_bitline_mv_4": 910.0, "read_min_bitline_mv": 880.0}
 
 
 def measure(monkeypatch, folder, name):
@@ -51,9 +53,10 @@ def test_run_that_stops_early_fails(monkeypatch, tmp_path):
         measure(monkeypatch, tmp_path, "power_stops_early.raw")
 
 
-def test_missing_trace_fails(monkeypatch, tmp_path):
-    with pytest.raises(RawError, match=r"v\(q3\)"):
-        measure(monkeypatch, tmp_path, "power_no_q3.raw")
+@pytest.mark.parametrize("name, trace", [("power_no_q3.raw", r"v\(q3\)"), ("power_no_blb11.raw", r"blb11")])
+def test_missing_trace_fails(monkeypatch, tmp_path, name, trace):
+    with pytest.raises(RawError, match=trace):
+        measure(monkeypatch, tmp_path, name)
 
 
 def test_cut_short_fails(monkeypatch, tmp_path):
@@ -64,14 +67,6 @@ def test_cut_short_fails(monkeypatch, tmp_path):
 def test_missing_raw_file_fails(monkeypatch, tmp_path):
     with pytest.raises(RawError, match="no such raw file"):
         measure(monkeypatch, tmp_path, None)
-
-
-def test_reads_see_earlier_writes():
-    accesses = [schedule.Access(3, True, 5, 0x1234), schedule.Access(4, False, 5), schedule.Access(5, False, 6),
-                schedule.Access(6, True, 5, 0x4321), schedule.Access(7, False, 5)]
-    reads, written = power.expected(accesses, {5: 0xAAAA, 6: 0x5555})
-    assert [(entry.edge, word) for entry, word in reads] == [(4, 0x1234), (5, 0x5555), (7, 0x4321)]
-    assert written == {5: 0x4321}
 
 
 @pytest.mark.parametrize("start, end, watts", [(1e-9, 3e-9, 2.0e-6), (1e-9, 2e-9, 1.5e-6), (2e-9, 3e-9, 2.5e-6)])

@@ -6,22 +6,38 @@ from poisebank import command, raw, sense
 from poisebank.access import MeasureError
 
 VDD = 1.2
-SPLIT = 0.4
 SAE_RISE = 3e-9
 SAE_FALL = 8e-9
+ISO_RISE = 2.5e-9
+
+# At iso's rise so has fallen 0.2 V/ns for 1.5 ns and sob sits 50 mV under the rail, so the split at the
+# amplifier's inputs is 250 mV about a 1025 mV common mode. The bitlines are 375 mV apart there, and
+# at sae's rise so has regenerated 400 mV further. sae's ramp takes 100 ps, 80 ps from 10 to 90%.
+SPLIT = 0.25
+COMMON_MODE = 1.025
+SAE_EDGE = 80e-12
+BITLINE_SPLIT = 0.375
+
+
+def ramp(time, middle, width, up=True):
+    rising = np.clip((time - middle) / width + 0.5, 0, 1)
+    return rising if up else 1 - rising
 
 
 def column(**changes):
-    """A column read: act at 0.5 ns, bl falling 0.2 V/ns from 1 ns, sae up at 3 ns and down at 8 ns."""
+    """A column read: act at 0.5 ns, bl and so falling from 1 ns, iso up at 2.5 ns, sae at 3 ns, both down at 8 ns."""
     time = np.linspace(0, 9e-9, 901)
-    ramp = lambda start, up: np.clip((time - start) / 0.1e-9, 0, 1) if up else 1 - np.clip((time - start) / 0.1e-9, 0, 1)
     traces = {
         "time": time,
-        "v(act)": VDD * ramp(0.5e-9, True),
-        "v(sae)": VDD * np.minimum(ramp(SAE_RISE - 0.05e-9, True), ramp(SAE_FALL, False)),
-        "v(bl)": VDD - 0.2e9 * np.clip(time - 1e-9, 0, None),
+        "v(act)": VDD * ramp(time, 0.55e-9, 0.1e-9),
+        "v(iso)": VDD * np.minimum(ramp(time, ISO_RISE, 0.2e-9), ramp(time, SAE_FALL, 0.1e-9, up=False)),
+        "v(sae)": VDD * np.minimum(ramp(time, SAE_RISE, 0.1e-9), ramp(time, SAE_FALL, 0.1e-9, up=False)),
+        "v(bl)": VDD - 0.25e9 * np.clip(time - 1e-9, 0, None),
         "v(blb)": np.full_like(time, VDD),
-        "v(q)": VDD * ramp(3.5e-9, False),
+        "v(so)": np.clip(VDD - 0.2e9 * np.clip(np.minimum(time, ISO_RISE) - 1e-9, 0, None)
+                         - 4e9 * np.clip(time - 2.9e-9, 0, None), 0, None),
+        "v(sob)": np.full_like(time, VDD - 0.05),
+        "v(q)": VDD * ramp(time, 3.55e-9, 0.1e-9, up=False),
     }
     for row in range(16):
         traces[f"v(xr{row}.q)"] = np.full_like(time, 0.0 if row == sense.READ_ROW else VDD)
@@ -29,35 +45,129 @@ def column(**changes):
     return traces
 
 
-def test_split_at_sae_rise():
-    assert sense.split(column(), VDD) == pytest.approx(SPLIT, abs=1e-3)
+def split(traces):
+    return sense.column_read(traces, VDD)[0]
 
 
-def test_split_is_not_taken_at_the_fall_of_sae():
+def test_column_read_known_answers():
+    found, common_mode, edge = sense.column_read(column(), VDD)
+    assert found == pytest.approx(SPLIT, abs=1e-6)
+    assert common_mode == pytest.approx(COMMON_MODE, abs=1e-6)
+    assert edge == pytest.approx(SAE_EDGE, abs=1e-15)
+
+
+def test_split_is_not_taken_at_sae_or_on_the_bitlines():
+    traces = column()
+    time, moment = traces["time"], [SAE_RISE]
+    at_sae = np.interp(moment, time, traces["v(sob)"])[0] - np.interp(moment, time, traces["v(so)"])[0]
+    assert at_sae == pytest.approx(0.65, abs=1e-6)
+    assert np.interp([ISO_RISE], time, traces["v(blb)"] - traces["v(bl)"])[0] == pytest.approx(BITLINE_SPLIT, abs=1e-6)
+    assert split(traces) == pytest.approx(SPLIT, abs=1e-6)
+
+
+def test_split_moves_with_iso():
+    # iso 0.5 ns earlier closes the inputs on 100 mV less, and sae's rise stays where it was
+    early = ISO_RISE - 0.5e-9
+    time = column()["time"]
+    traces = column(**{"v(iso)": VDD * np.minimum(ramp(time, early, 0.2e-9), ramp(time, SAE_FALL, 0.1e-9, up=False)),
+                       "v(so)": VDD - 0.2e9 * np.clip(np.minimum(time, early) - 1e-9, 0, None)})
+    found, common_mode, edge = sense.column_read(traces, VDD)
+    assert found == pytest.approx(SPLIT - 0.1, abs=1e-6)
+    assert common_mode == pytest.approx(COMMON_MODE + 0.05, abs=1e-6)
+    assert edge == pytest.approx(SAE_EDGE, abs=1e-15)
+
+
+def test_later_pulses_do_not_move_the_read():
     late = column()
-    # a second sae pulse would move a pick of the last rise; the first rise stands
-    late["v(sae)"] = np.maximum(late["v(sae)"], VDD * (late["time"] > 8.5e-9))
-    assert sense.split(late, VDD) == pytest.approx(SPLIT, abs=1e-3)
+    # second iso and sae pulses would move a pick of the last rise
+    for name in ("v(iso)", "v(sae)"):
+        late[name] = np.maximum(late[name], VDD * ramp(late["time"], 8.6e-9, 0.4e-9))
+    found, common_mode, edge = sense.column_read(late, VDD)
+    assert found == pytest.approx(SPLIT, abs=1e-6)
+    assert edge == pytest.approx(SAE_EDGE, abs=1e-15)
+
+
+def test_rises_before_act_are_not_the_read():
+    early = column()
+    early["v(act)"] = VDD * ramp(early["time"], 4e-9, 0.1e-9)
+    with pytest.raises(MeasureError, match="iso never rises"):
+        sense.column_read(early, VDD)
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"v(bl)": np.full(901, VDD), "v(blb)": VDD - 0.2e9 * np.clip(np.linspace(0, 9e-9, 901) - 1e-9, 0, None)}, "above blb"),
+    ({"v(so)": np.full(901, VDD - 0.05), "v(sob)": VDD - 0.2e9 * np.clip(np.linspace(0, 9e-9, 901) - 1e-9, 0, None)},
+     "above sob"),
+    ({"v(sob)": np.full(901, VDD - 0.3)}, "above sob"),
+    ({"v(iso)": np.zeros(901)}, "iso never rises"),
+    ({"v(iso)": np.full(901, VDD)}, "iso never rises"),
     ({"v(sae)": np.zeros(901)}, "sae never rises"),
     ({"v(act)": np.zeros(901)}, "act never rises"),
     ({"v(q)": np.full(901, VDD)}, "Q ends"),
     ({"v(xr3.q)": np.full(901, VDD / 2)}, "15 of 16"),
     ({f"v(xr{sense.READ_ROW}.q)": np.linspace(0, VDD, 901)}, "flipped"),
+    ({"v(so)": np.full(901, np.nan)}, "not finite"),
 ])
-def test_split_refuses(change, message):
+def test_column_read_refuses(change, message):
     with pytest.raises(MeasureError, match=message):
-        sense.split(column(**change), VDD)
+        sense.column_read(column(**change), VDD)
 
 
-def test_sae_before_act():
-    early = column()
-    early["v(act)"] = VDD * (early["time"] > 4e-9)
-    with pytest.raises(MeasureError, match="before act"):
-        sense.split(early, VDD)
+@pytest.mark.parametrize("high, good", [(VDD - 0.2999, True), (VDD - 0.3, False), (VDD - 0.3001, False)])
+def test_split_near_zero(high, good):
+    traces = column(**{"v(sob)": np.full(901, high)})
+    if good:
+        assert split(traces) == pytest.approx(1e-4, abs=1e-9)
+    else:
+        with pytest.raises(MeasureError, match="above sob"):
+            split(traces)
+
+
+def test_column_read_needs_its_traces():
+    traces = column()
+    del traces["v(iso)"]
+    with pytest.raises(KeyError):
+        sense.column_read(traces, VDD)
+
+
+# sae's rise time: 10 to 90% of the edge through 50% at the given moment
+
+EDGE_TIME = np.linspace(0, 2e-9, 2001)
+
+
+def rise(trace, middle):
+    return sense.rise_time(EDGE_TIME, {"v(sae)": trace}, "sae", VDD, middle)
+
+
+def test_rise_time_of_a_ramp():
+    trace = VDD * ramp(EDGE_TIME, 1e-9, 0.25e-9)
+    assert rise(trace, 1e-9) == pytest.approx(0.2e-9, abs=1e-15)
+
+
+def test_rise_time_of_an_exponential():
+    tau = 50e-12
+    trace = VDD * (1 - np.exp(-np.clip(EDGE_TIME - 0.5e-9, 0, None) / tau))
+    middle = 0.5e-9 + tau * np.log(2)
+    assert rise(trace, middle) == pytest.approx(tau * np.log(9), abs=1e-13)
+
+
+def test_rise_time_takes_the_edge_at_the_moment():
+    # a glitch to 20% before the edge and a second pulse after it lie outside the edge
+    trace = VDD * (ramp(EDGE_TIME, 1e-9, 0.25e-9) - ramp(EDGE_TIME, 1.4e-9, 0.1e-9)
+                   + ramp(EDGE_TIME, 1.7e-9, 0.1e-9) + 0.2 * np.clip(1 - np.abs(EDGE_TIME - 0.5e-9) / 0.1e-9, 0, 1))
+    assert rise(trace, 1e-9) == pytest.approx(0.2e-9, abs=1e-15)
+
+
+@pytest.mark.parametrize("low, high, good", [(0.0, 1.0, True), (0.09, 1.0, True), (0.11, 1.0, False),
+                                             (0.0, 0.91, True), (0.0, 0.89, False)])
+def test_rise_time_needs_the_whole_edge(low, high, good):
+    trace = VDD * (low + (high - low) * ramp(EDGE_TIME, 1e-9, 0.25e-9))
+    middle = EDGE_TIME[np.argmin(np.abs(trace - 0.5 * VDD))]
+    if good:
+        share = (0.8 * VDD) / (VDD * (high - low))
+        assert rise(trace, middle) == pytest.approx(0.25e-9 * share, abs=1e-15)
+    else:
+        with pytest.raises(MeasureError, match="sae's rise at .* ns does not run from 10% to 90%"):
+            rise(trace, middle)
 
 
 def stair(name):
@@ -94,13 +204,25 @@ def test_fine_steps_below_zero():
 
 
 def test_staircase_sources_lower_one_side():
-    lines = sense.staircase_sources([-8e-3, 0.0, 8e-3])
+    lines = sense.staircase_sources([-8e-3, 0.0, 8e-3], 125e-12)
     positive, negative, sae = lines
     assert positive.startswith("Vstair_p inp_source stair_level pwl(0 -0.008 ")
     assert positive.endswith(f"{2 * sense.STAIR_PERIOD:.6g} 0 {2 * sense.STAIR_PERIOD + sense.STAIR_EDGE:.6g} 0)")
     assert negative.startswith("Vstair_n inn_source stair_level pwl(0 0 ")
     assert negative.endswith(f"{2 * sense.STAIR_PERIOD + sense.STAIR_EDGE:.6g} -0.008)")
-    assert f"{sense.STAIR_PERIOD:.6g})" in sae
+    assert sae == "Vstair_sae sae_stair_source 0 pulse(0 {vdd} 2.3e-09 1.25e-10 8e-11 1.6e-09 4e-09)"
+
+
+def test_staircase_stops_after_its_last_pulse():
+    # 12 periods, then 2.3 ns to the pulse, 0.1 ns up, 1.6 ns high, 80 ps down and 0.5 ns more
+    assert sense.stair_stop(13, 0.1e-9) == pytest.approx(52.58e-9, abs=1e-15)
+    assert sense.stair_stop(13, 0.3e-9) == pytest.approx(52.78e-9, abs=1e-15)
+
+
+def test_staircase_bench_takes_its_level_and_iso_from_the_run():
+    bench_text = (sense.ROOT / "benches" / "sense_stair.sp").read_text()
+    assert "Vstair_level stair_level 0 {common_mode}\n" in bench_text
+    assert "xstair inp inn sae_stair sae_stair xstair_so xstair_sob vdd_stair 0 sense_amp\n" in bench_text
 
 
 TINY = """* tiny deck
@@ -169,7 +291,7 @@ def test_staircase_runs_once_more_shifted_when_ngspice_stops(monkeypatch, tmp_pa
         return stair("offset_plus_8mv.csv")
 
     monkeypatch.setattr(sense, "simulate", simulate)
-    found = sense.staircase_offset(tmp_path, "sense_fine", steps, VDD)
+    found = sense.staircase_offset(tmp_path, "sense_fine", steps, COMMON_MODE, SAE_EDGE / 0.8, VDD)
     assert names == ["sense_fine", "sense_fine_shifted"]
     assert found == pytest.approx(0.008 + 0.0005, abs=1e-9)
 
@@ -183,7 +305,7 @@ def test_staircase_fails_when_the_shifted_run_stops_too(monkeypatch, tmp_path):
 
     monkeypatch.setattr(sense, "simulate", simulate)
     with pytest.raises(command.CommandError):
-        sense.staircase_offset(tmp_path, "sense_fine", steps, VDD)
+        sense.staircase_offset(tmp_path, "sense_fine", steps, COMMON_MODE, SAE_EDGE / 0.8, VDD)
 
 
 # Whole runs of main, ngspice replaced by a latch of known offset and the column read above
@@ -238,28 +360,58 @@ def printed(capsys):
             (line.split("=") for line in capsys.readouterr().out.splitlines() if "=" in line)}
 
 
-# With the true offset at 5.3 mV the coarse change lies between 0 and 8 mV, the fine steps run from -1 to
-# 9 mV, and the fine change between 5.0 and 5.5 mV gives 5.25 mV. The column read splits 400 mV at sae.
+def staircase_drive(text):
+    """The common_mode parameter and the sae pulse's rise of a staircase deck."""
+    level = next(line for line in text.splitlines() if line.startswith(".param common_mode="))
+    pulse = next(line for line in text.splitlines() if line.startswith("Vstair_sae "))
+    return float(level.split("=")[1]), float(pulse.split("pulse(")[1].split()[3])
+
+
+# The column read splits 250 mV about 1025 mV where iso closes, with an 80 ps sae edge, so each staircase
+# sits at 1025 mV and its sae rises in 100 ps. With the true offset at 5.3 mV the coarse change lies
+# between 0 and 8 mV, the fine steps run from -1 to 9 mV, and the fine change between 5.0 and 5.5 mV
+# gives 5.25 mV.
 @pytest.mark.parametrize("true_offset, offset_mv", [(5.3e-3, 5.25), (-12.2e-3, -12.25)])
 def test_main_prints_the_known_offset_split_and_ratio(monkeypatch, tmp_path, capsys, true_offset, offset_mv):
     runs = bench(monkeypatch, tmp_path, true_offset, column())
     assert sense.main() == 0
-    assert [name for name, _ in runs] == ["sense_coarse", "sense_fine", "sense_column"]
-    assert applied_steps(runs[0][1]) == pytest.approx(np.arange(-48e-3, 49e-3, 8e-3), abs=1e-9)
-    fine = applied_steps(runs[1][1])
+    assert [name for name, _ in runs] == ["sense_column", "sense_coarse", "sense_fine"]
+    assert applied_steps(runs[1][1]) == pytest.approx(np.arange(-48e-3, 49e-3, 8e-3), abs=1e-9)
+    fine = applied_steps(runs[2][1])
     assert len(fine) == 21 and fine[1] - fine[0] == pytest.approx(0.5e-3, abs=1e-9)
+    for _, text in runs[1:]:
+        assert staircase_drive(text) == pytest.approx((COMMON_MODE, 100e-12), abs=1e-15)
     found = printed(capsys)
-    assert list(found) == ["offset_mv", "split_mv", "offset_over_split"]
+    assert list(found) == ["split_mv", "common_mode_mv", "sae_edge_ps", "offset_mv", "offset_over_split"]
+    assert found["split_mv"] == pytest.approx(250.0, abs=1e-3)
+    assert found["common_mode_mv"] == pytest.approx(1025.0, abs=1e-3)
+    assert found["sae_edge_ps"] == pytest.approx(80.0, abs=1e-3)
     assert found["offset_mv"] == pytest.approx(offset_mv, abs=1e-3)
-    assert found["split_mv"] == pytest.approx(400.0, abs=1e-3)
-    assert found["offset_over_split"] == pytest.approx(offset_mv / 400.0, abs=1e-5)
+    assert found["offset_over_split"] == pytest.approx(offset_mv / 250.0, abs=1e-5)
+
+
+def test_main_drives_the_staircase_from_the_read(monkeypatch, tmp_path, capsys):
+    # a 0.5 V swing about 0.6 V with sae rising in 400 ps, 320 ps from 10 to 90%
+    time = column()["time"]
+    read = column(**{"v(so)": np.full(901, 0.35), "v(sob)": np.full(901, 0.85),
+                     "v(sae)": VDD * np.minimum(ramp(time, SAE_RISE, 0.4e-9), ramp(time, SAE_FALL, 0.1e-9, up=False))})
+    runs = bench(monkeypatch, tmp_path, 5.3e-3, read)
+    assert sense.main() == 0
+    for _, text in runs[1:]:
+        assert staircase_drive(text) == pytest.approx((0.6, 400e-12), abs=1e-15)
+    found = printed(capsys)
+    assert found["split_mv"] == pytest.approx(500.0, abs=1e-3)
+    assert found["common_mode_mv"] == pytest.approx(600.0, abs=1e-3)
+    assert found["sae_edge_ps"] == pytest.approx(320.0, abs=1e-3)
+    assert found["offset_over_split"] == pytest.approx(5.25 / 500.0, abs=1e-5)
 
 
 def test_main_runs_a_stopped_staircase_shifted(monkeypatch, tmp_path, capsys):
     # the fine steps shifted by 0.125 mV put the change between 5.125 and 5.625 mV
     runs = bench(monkeypatch, tmp_path, 5.3e-3, column(), stop_first=("sense_fine",))
     assert sense.main() == 0
-    assert [name for name, _ in runs] == ["sense_coarse", "sense_fine", "sense_fine_shifted", "sense_column"]
+    assert [name for name, _ in runs] == ["sense_column", "sense_coarse", "sense_fine", "sense_fine_shifted"]
+    assert staircase_drive(runs[3][1]) == pytest.approx((COMMON_MODE, 100e-12), abs=1e-15)
     assert printed(capsys)["offset_mv"] == pytest.approx(5.375, abs=1e-3)
 
 
@@ -267,12 +419,15 @@ def test_main_runs_a_stopped_staircase_shifted(monkeypatch, tmp_path, capsys):
     ({"v(q)": np.full(901, VDD)}, "Q ends"),
     ({"v(xr7.q)": np.full(901, 0.5 * VDD)}, "15 of 16"),
     ({"v(sae)": np.zeros(901)}, "sae never rises"),
+    ({"v(iso)": np.zeros(901)}, "iso never rises"),
+    ({"v(sob)": np.full(901, 0.5 * VDD)}, "above sob"),
 ])
 def test_main_fails_on_a_wrong_column_read(monkeypatch, tmp_path, capsys, change, message):
-    bench(monkeypatch, tmp_path, 5.3e-3, column(**change))
+    runs = bench(monkeypatch, tmp_path, 5.3e-3, column(**change))
     assert sense.main() == 1
+    assert [name for name, _ in runs] == ["sense_column"]
     output = capsys.readouterr()
-    assert "offset_over_split" not in output.out and "split_mv" not in output.out
+    assert output.out == ""
     assert message in output.err
 
 
@@ -280,7 +435,7 @@ def test_main_fails_when_the_latch_never_changes(monkeypatch, tmp_path, capsys):
     bench(monkeypatch, tmp_path, 0.2, column())
     assert sense.main() == 1
     output = capsys.readouterr()
-    assert "offset" not in output.out
+    assert "offset" not in output.out and "split_mv" in output.out
     assert "stays -1" in output.err
 
 
@@ -298,10 +453,10 @@ def test_main_fails_on_a_missing_netlist(monkeypatch, tmp_path, capsys):
 def test_column_cell_near_its_rail(level, resolved):
     traces = column(**{"v(xr3.q)": np.full(901, level * VDD)})
     if resolved:
-        assert sense.split(traces, VDD) == pytest.approx(SPLIT, abs=1e-3)
+        assert split(traces) == pytest.approx(SPLIT, abs=1e-6)
     else:
         with pytest.raises(MeasureError, match="15 of 16"):
-            sense.split(traces, VDD)
+            split(traces)
 
 
 @pytest.mark.parametrize("name, message", [("v(q)", "Q ends"), (f"v(xr{sense.READ_ROW}.q)", "flipped")])
@@ -312,8 +467,8 @@ def test_read_zero_near_its_bound(name, message, level, good):
     end[-1] = level * VDD
     traces[name] = end
     if good:
-        assert sense.split(traces, VDD) == pytest.approx(SPLIT, abs=1e-3)
+        assert split(traces) == pytest.approx(SPLIT, abs=1e-6)
     else:
         with pytest.raises(MeasureError, match=message):
-            sense.split(traces, VDD)
+            split(traces)
 

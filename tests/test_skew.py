@@ -4,6 +4,7 @@ import pytest
 from casefiles import CASES, make_cases, place
 from poisebank import command, skew
 from poisebank.access import MeasureError
+from poisebank.deck import DeckError
 from poisebank.raw import RawError
 
 RAW = "skew.raw"
@@ -213,13 +214,24 @@ def test_q_sampled_half_a_nanosecond_before_the_lone_read(low, bits):
 
 # Extracted wiring
 
+def array_text():
+    """The case array with dwlb's wires added: 6 fF to vddc and 10 fF to dwl."""
+    return (CASES / "skew_array.spice").read_text().replace(".ends", "Cw98 dwlb vddc 6e-15\nCw99 dwl dwlb 10e-15\n.ends")
+
+
 def test_array_loads():
-    ground, coupling = skew.array_loads((CASES / "skew_array.spice").read_text())
+    ground, coupling = skew.array_loads(array_text())
     femto = {net: 1e15 * farads for net, farads in ground.items()}
-    assert femto == pytest.approx({"wl0": 4, "wlb0": 8.2, "bl": 11, "blb": 3, "dwl": 20,
+    assert femto == pytest.approx({"wl0": 4, "wlb0": 8.2, "bl": 11, "blb": 3, "dwl": 20, "dwlb": 6,
                                    **{f"{line}{row}": 1 for row in range(1, 16) for line in ("wl", "wlb")}}, abs=1e-9)
     femto = {pair: 1e15 * farads for pair, farads in coupling.items()}
-    assert femto == pytest.approx({("wl0", "wlb0"): 18, ("wl0", "wl1"): 2.7, ("bl", "wl0"): 0.18}, abs=1e-9)
+    assert femto == pytest.approx({("wl0", "wlb0"): 18, ("wl0", "wl1"): 2.7, ("bl", "wl0"): 0.18, ("dwl", "dwlb"): 10},
+                                  abs=1e-9)
+
+
+def test_array_without_dwlb_wires_fails():
+    with pytest.raises(skew.BenchError, match="no wire capacitance on dwlb"):
+        skew.array_loads(array_text().replace("Cw98 dwlb vddc 6e-15\n", ""))
 
 
 def test_schematic_array_is_refused():
@@ -253,3 +265,219 @@ def test_drawn_row_spreads_its_wire_over_its_sites():
 def test_bitline_meets_a_drawn_row_at_the_column():
     assert skew.capacitors("couple", "wl0", "bl", 0.18e-15) == [f"XCcouple_0 wl0_{skew.COLUMN_SITE} bl cparasitic c=0.18f"]
     assert skew.capacitors("couple", "wl3", "bl", 0.18e-15) == ["XCcouple_0 wl3 bl cparasitic c=0.18f"]
+
+
+# The other columns' gates on the control lines
+
+PERIPHERY = """.subckt precharge bl blb pre_n vdda
+XMpbl bl pre_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMpblb blb pre_n vdda vdda sg13_lv_pmos w=0.6u l=0.13u ng=1
+XMeq bl pre_n blb vdda sg13_lv_pmos w=0.3u l=0.13u ng=1
+XMkbl bl blb vdda vdda sg13_lv_pmos w=0.15u l=4u ng=1
+.ends precharge
+.subckt write_driver bl blb wd wen vdda vss
+XMin wd_n wd vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1
+XMenbl bl wen mid_bl vss sg13_lv_nmos w=1u l=0.13u ng=1
+XMenblb blb wen mid_blb vss sg13_lv_nmos w=1u l=0.13u ng=1
+.ends write_driver
+.subckt sense_amp bl blb sae iso so sob vdda vss
+XMPI bl iso so vdda sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMPIB blb iso sob vdda sg13_lv_pmos w=0.4u l=0.13u ng=1
+XMNT tail sae vss vss sg13_lv_nmos w=1.5u l=0.13u ng=2 m=2
+.ends sense_amp
+.subckt dout_latch so sob sae q vdda vss
+XMsn1 set_n sae mid_set vss sg13_lv_nmos w=1.2u l=0.13u ng=1
+XMsp1 set_n sae vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1
+XMrn1 reset_n sae mid_reset vss sg13_lv_nmos w=1.2u l=0.2u ng=1
+XMrp1 reset_n sae vdda vdda sg13_lv_pmos
++ w=1.2u l=0.13u ng=1
+XMdrain sae q vss vss sg13_lv_nmos w=5u l=0.13u ng=1
+.ends dout_latch
+"""
+
+
+def lumped(lines):
+    """(gate, model, length in um) to width in um of the lumped devices."""
+    found = {}
+    for line in lines:
+        words = line.split()
+        sizes = dict(word.split("=") for word in words[6:])
+        key = (words[2], words[5], float(sizes["l"].rstrip("u")))
+        assert key not in found, key
+        found[key] = float(sizes["w"].rstrip("u"))
+    return found
+
+
+def test_gate_widths_by_model_and_length():
+    # the drain on sae and the keeper gated by blb are no gates of those ports, and the tail is 1.5 um twice over
+    assert skew.gate_widths(PERIPHERY, "dout_latch", "sae") == pytest.approx(
+        {("sg13_lv_nmos", 0.13): 1.2, ("sg13_lv_nmos", 0.2): 1.2, ("sg13_lv_pmos", 0.13): 2.4}, abs=1e-9)
+    assert skew.gate_widths(PERIPHERY, "precharge", "pre_n") == pytest.approx({("sg13_lv_pmos", 0.13): 1.5}, abs=1e-9)
+    assert skew.gate_widths(PERIPHERY, "sense_amp", "sae") == pytest.approx({("sg13_lv_nmos", 0.13): 3}, abs=1e-9)
+
+
+def test_fifteen_columns_of_gates():
+    found = lumped(skew.column_loads(PERIPHERY, 15))
+    assert found == pytest.approx({
+        ("pre_n", "sg13_lv_pmos", 0.13): 22.5, ("wen", "sg13_lv_nmos", 0.13): 30,
+        ("sae", "sg13_lv_nmos", 0.13): 63, ("sae", "sg13_lv_nmos", 0.2): 18, ("sae", "sg13_lv_pmos", 0.13): 36,
+        ("iso", "sg13_lv_pmos", 0.13): 12}, abs=1e-9)
+
+
+def test_lumped_gates_sit_on_their_rails():
+    for line in skew.column_loads(PERIPHERY, 15):
+        words = line.split()
+        rail = "0" if words[5].endswith("nmos") else "vdda"
+        assert [words[1], words[3], words[4]] == [rail] * 3, line
+
+
+def test_only_the_lines_asked_for():
+    found = lumped(skew.column_loads(PERIPHERY, 16, ("sae", "iso")))
+    assert found == pytest.approx({("sae", "sg13_lv_nmos", 0.13): 67.2, ("sae", "sg13_lv_nmos", 0.2): 19.2,
+                                   ("sae", "sg13_lv_pmos", 0.13): 38.4, ("iso", "sg13_lv_pmos", 0.13): 12.8}, abs=1e-9)
+
+
+@pytest.mark.parametrize("change, error, message", [
+    (("XMPI bl iso so vdda sg13_lv_pmos w=0.4u l=0.13u ng=1", "XMPI bl iso so vdda sg13_lv_pmos l=0.13u ng=1"),
+     skew.BenchError, "no width"),
+    (("XMNT tail sae vss vss sg13_lv_nmos w=1.5u", "XMNT tail sae vss vss sg13_lv_nmos w=three"), DeckError,
+     "not a plain number"),
+    (("XMNT tail sae vss vss sg13_lv_nmos", "XMNT tail sae vss vss sg13_hv_nmos"), skew.BenchError, "sg13_hv_nmos"),
+    ((".subckt write_driver", ".subckt other_driver"), command.CommandError, "no subcircuit write_driver"),
+])
+def test_gates_that_cannot_be_lumped_fail(change, error, message):
+    with pytest.raises(error, match=message):
+        skew.column_loads(PERIPHERY.replace(*change), 15)
+
+
+def test_port_without_gates_fails():
+    text = PERIPHERY.replace("XMPI bl iso", "XMPI bl vss").replace("XMPIB blb iso", "XMPIB blb vss")
+    with pytest.raises(skew.BenchError, match="sense_amp has no gate on iso"):
+        skew.column_loads(text, 15)
+
+
+# The run with ra and wr 0.25 ns after act
+
+LATE_RIGHT = {"late_wr_column_bits": 18, "late_wr_bitline_mv": -3}
+
+
+def test_late_run_known_answers():
+    assert skew.measure_late(make_cases.skew_run(), VDD) == pytest.approx(LATE_RIGHT, abs=1e-6)
+
+
+@pytest.mark.parametrize("dip, pull", [(1.1555, -4.5), (1.1545, -5.5)])
+def test_late_run_pull_near_five_millivolts(dip, pull):
+    assert skew.measure_late(make_cases.skew_run(bl_dip=dip), VDD)["late_wr_bitline_mv"] == pytest.approx(pull, abs=1e-6)
+
+
+@pytest.mark.parametrize("share, bits", [(0.91, 18), (0.89, 16)])
+def test_late_run_q_level_near_ninety_percent(share, bits):
+    traces = with_line(make_cases.skew_run(), "v(q)", [(0, 0), (22.5, 0), (22.6, share * VDD), (52, share * VDD)])
+    assert skew.measure_late(traces, VDD)["late_wr_column_bits"] == bits
+
+
+def test_late_run_with_a_flipped_cell():
+    assert skew.measure_late(make_cases.skew_run(flipped=(15,)), VDD)["late_wr_column_bits"] == 17
+
+
+def test_late_run_with_an_unresolved_cell_fails():
+    with pytest.raises(skew.BenchError, match="15 of 16"):
+        skew.measure_late(make_cases.skew_run(unresolved=(7,)), VDD)
+
+
+def test_late_run_with_an_access_missing_fails():
+    traces = with_line(make_cases.skew_run(), "v(act)", [(0, 0), (1, 0), (1.1, VDD), (11, VDD), (11.1, 0), (52, 0)])
+    with pytest.raises(skew.BenchError, match="act rises 1 and falls 1 times"):
+        skew.measure_late(traces, VDD)
+
+
+def test_late_run_without_sae_fails():
+    traces = with_line(make_cases.skew_run(), "v(sae)", [(0, 0), (52, 0)])
+    with pytest.raises(skew.BenchError, match="sae does not rise in the late read"):
+        skew.measure_late(traces, VDD)
+
+
+def test_each_run_reads_its_own_raw(tmp_path):
+    place("skew_right.raw", tmp_path, "skew.raw")
+    place("skew_pulled.raw", tmp_path, "late_wr.raw")
+    assert skew.measure_run(tmp_path, VDD)["late_write_bl_mv"] == pytest.approx(-3, abs=1e-6)
+    assert skew.measure_late_run(tmp_path, VDD)["late_wr_bitline_mv"] == pytest.approx(-460, abs=1e-6)
+
+
+def test_late_run_without_its_raw_fails(tmp_path):
+    place("skew_right.raw", tmp_path, "skew.raw")
+    with pytest.raises(RawError, match="late_wr.raw: no such raw file"):
+        skew.measure_late_run(tmp_path, VDD)
+
+
+# The whole bench, with ngspice faked by the case traces
+
+@pytest.fixture
+def bench(tmp_path, monkeypatch):
+    header, cells = tmp_path / "header.spice", tmp_path / "cells.spice"
+    header.write_text("* tt\n")
+    cells.write_text(PERIPHERY + array_text())
+    for name, value in (("HEADER", header), ("NETLIST", cells), ("DIR", tmp_path), ("VDD", VDD)):
+        monkeypatch.setenv(f"SIGNOFF_{name}", str(value))
+    state = {"runs": {"skew": make_cases.skew_run(), "late_wr": make_cases.skew_run(bl_dip=1.15)}, "decks": {}}
+
+    def run(place, name, text, minutes=10):
+        state["decks"][name] = text
+        if name in state["runs"]:
+            (place / f"{name}.raw").write_bytes(make_cases.binary_raw(name, "Transient Analysis", state["runs"][name]))
+        return ""
+
+    monkeypatch.setattr(command, "run", run)
+    return state
+
+
+def printed(capsys):
+    captured = capsys.readouterr()
+    lines = (line.split("=") for line in captured.out.splitlines())
+    return {name.strip(): float(value) for name, value in lines}, captured.err
+
+
+def test_bench_prints_both_runs(bench, capsys):
+    assert skew.main() == 0
+    found, _ = printed(capsys)
+    assert found == pytest.approx(RIGHT | {"late_wr_column_bits": 18, "late_wr_bitline_mv": -10}, abs=1e-3)
+    assert list(bench["decks"]) == ["skew", "late_wr"]
+
+
+def changes(text, name):
+    """Time in ns and share of the supply, alternating, of the points of the PWL source Vname in a deck."""
+    line = next(line for line in text.splitlines() if line.startswith(f"V{name} "))
+    words = line[line.index("(") + 1:line.rindex(")")].split()
+    return [value for time, level in zip(words[0::2], words[1::2])
+            for value in (1e9 * float(time), float(level.strip("{}").split("*")[0]))]
+
+
+@pytest.mark.parametrize("name, late", [("skew", 21.0), ("late_wr", 21.25)])
+def test_bench_moves_wr_late_in_the_second_run(bench, name, late):
+    skew.main()
+    text = bench["decks"][name]
+    assert changes(text, "wr") == pytest.approx([0, 1, late, 1, late + 0.1, 0, 52, 0], abs=1e-9)
+    for bit in range(4):
+        assert changes(text, f"ra{bit}") == pytest.approx([0, 0, 21, 0, 21.1, 1, 52, 1], abs=1e-9)
+    assert changes(text, "act")[10:14] == pytest.approx([21, 0, 21.1, 1], abs=1e-9)
+    assert f"write {name}.raw" in text
+
+
+def test_bench_holds_the_read_path(bench):
+    skew.main()
+    lines = bench["decks"]["late_wr"].splitlines()
+    for line in ("xctrl act wr done pre_n wlen wen vdda 0 access_ctrl",
+                 "xtimer act wlen wr rbl dsel_n done sae iso vdda 0 sae_timer",
+                 "xdwl dsel_n dwl dwlb vdda 0 wl_driver", "xreplica rbl dwl dwlb pre_n vdda vdda 0 replica_column",
+                 "xsense bl blb sae iso so sob vdda 0 sense_amp", "XCwire_iso iso 0 cparasitic c=14f",
+                 "XCcouple_dwl_dwlb_0 dwl dwlb cparasitic c=10f", ".ic v(so)={vdd} v(sob)={vdd}"):
+        assert line in lines, line
+    assert sum(line.endswith(" vdda 0 dwl dwlb vdda 0 tg8t_cell") for line in lines) == skew.SITES
+    assert lumped(line for line in lines if "_load" in line) == lumped(skew.column_loads(PERIPHERY, 15))
+
+
+def test_bench_with_a_failed_second_run_prints_nothing(bench, capsys):
+    del bench["runs"]["late_wr"]
+    assert skew.main() == 1
+    found, error = printed(capsys)
+    assert found == {} and "late_wr.raw: no such raw file" in error

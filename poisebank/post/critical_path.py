@@ -1,26 +1,49 @@
-"""access_ns of the critical-path bench: CLK to the last of the 32 Q edges of the two reads of row 15."""
+"""access_ns of the critical-path bench: CLK to the last of the 32 Q edges of the two reads of row 15.
 
-from .. import access, schedule, worst
+The same run gives the stages of those reads, the read path's edges and its precharge, and the
+split in the reads of row 15 and of the solid words of rows 14 and 13.
+"""
+
+from .. import access, read_cycle, schedule, worst
+from ..read_cycle import net
 from .common import BenchError, load, main, resolved_cells, storage_names, supply
 
-CORE = "xdut.xcore"
-STAGES = {"act": "v(xdut.act)", "wl": f"v({CORE}.wl{schedule.CRITICAL_ROW})", "sae": f"v({CORE}.sae)"}
+STAGES = {"act": "v(xdut.act)", "wlen": net("wlen"), "wl": net(f"wl{schedule.CRITICAL_ROW}"), "sae": net("sae")}
+SPLIT_COLUMNS = (0, 7, 15)
+SPLIT_READS = {"alt": schedule.CRITICAL_ROW, "ones": schedule.ONES_ROW, "zeros": schedule.ZEROS_ROW}
 
 
-def first_crossing(time, trace, level, start, end):
-    found = [moment for moment in access.crossings(time, trace, level, +1) if start < moment <= end]
-    if not found:
-        raise BenchError(f"no rising crossing of {level:.3f} V between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
-    return found[0]
+def saved_nets():
+    names = ["v(clk)", *read_cycle.Q, *STAGES.values(), net("dwl"), net("dwlb"), net("iso"), net("pre_n")]
+    names += [net(f"{line}{row}") for line in ("wl", "wlb") for row in range(schedule.WORDS)]
+    names += [net(f"{line}{column}") for column in SPLIT_COLUMNS for line in ("bl", "blb", "so", "sob")]
+    return list(dict.fromkeys(names))
+
+
+def split_figures(traces, vdd, reads):
+    """The smallest split of each column over the reads of each kind, at the amplifier inputs and on the bitlines."""
+    found = {}
+    for kind, row in SPLIT_READS.items():
+        found[kind] = [read_cycle.splits(traces, entry, word, vdd, SPLIT_COLUMNS) for entry, word in reads if entry.row == row]
+        if not found[kind]:
+            raise BenchError(f"the run holds no read of row {row}")
+
+    figures = {}
+    for prefix, place in (("split", 0), ("bitline_split", 1)):
+        for kind, chosen in found.items():
+            for column in SPLIT_COLUMNS:
+                figures[f"{prefix}_{kind}_col{column}_mv"] = min(split[column][place] for split in chosen) * 1e3
+    return figures
 
 
 def measure():
     vdd = supply()
-    bits = [f"v(q{bit})" for bit in range(schedule.BITS)]
+    bits = read_cycle.Q
     cells = [name for pair in storage_names() for name in pair]
-    traces = load("critical_path.raw", ["v(clk)", *bits, *STAGES.values(), *cells])
+    traces = load("critical_path.raw", [*saved_nets(), *cells])
     time = traces["time"]
     accesses = schedule.critical_path()
+    preset = schedule.critical_path_preset()
     access.check_span(time, 0, schedule.stop_time(accesses))
 
     cells = resolved_cells(traces, schedule.edge_time(accesses[0].edge), vdd)
@@ -35,16 +58,18 @@ def measure():
 
     delays, figures = [], {"resolved_cells": cells}
     reads = [entry for entry in accesses if not entry.write and entry.row == schedule.CRITICAL_ROW]
-    for number, entry in enumerate(reads):
+    for number, entry in enumerate(reads, start=1):
         launch = min(edges, key=lambda edge: abs(edge - schedule.edge_time(entry.edge)))
         found = access.edge_delays(time, {name: traces[name] for name in bits}, vdd, launch, launch + schedule.PERIOD)
-        delays += [(delay, f"{name} in read {number + 1}") for name, delay in found.items()]
+        delays += [(delay, f"{name} in read {number}") for name, delay in found.items()]
 
-        stage = {name: first_crossing(time, traces[node], vdd / 2, launch, launch + schedule.PERIOD / 2) for name, node in STAGES.items()}
-        figures[f"clk_to_act_ns_{number + 1}"] = (stage["act"] - launch) * 1e9
-        figures[f"act_to_wl_ns_{number + 1}"] = (stage["wl"] - stage["act"]) * 1e9
-        figures[f"wl_to_sae_ns_{number + 1}"] = (stage["sae"] - stage["wl"]) * 1e9
-        figures[f"sae_to_q_ns_{number + 1}"] = max(found.values()) * 1e9 - (stage["sae"] - launch) * 1e9
+        stage = {name: read_cycle.first_rising(time, traces[node], vdd / 2, launch, launch + schedule.PERIOD / 2, name)
+                 for name, node in STAGES.items()}
+        figures[f"clk_to_act_ns_{number}"] = (stage["act"] - launch) * 1e9
+        figures[f"act_to_wlen_ns_{number}"] = (stage["wlen"] - stage["act"]) * 1e9
+        figures[f"wlen_to_wl_ns_{number}"] = (stage["wl"] - stage["wlen"]) * 1e9
+        figures[f"wl_to_sae_ns_{number}"] = (stage["sae"] - stage["wl"]) * 1e9
+        figures[f"sae_to_q_ns_{number}"] = max(found.values()) * 1e9 - (stage["sae"] - launch) * 1e9
 
     if len(delays) != 2 * schedule.BITS:
         raise BenchError(f"{len(delays)} Q edges found where 32 were expected")
@@ -52,6 +77,22 @@ def measure():
     figures["q_edges"] = len(delays)
     figures["access_ns"] = value * 1e9
     print(f"worst edge: {where}")
+
+    read_cycle.check_words(traces, vdd, accesses, preset, schedule.stop_time(accesses))
+    stray, notes = read_cycle.stray_edges(traces, accesses, vdd)
+    for note in notes:
+        print(f"stray edge: {note}")
+    figures["stray_edges"] = stray
+    figures["precharge_overlap_ps"] = read_cycle.precharge_overlap(traces, vdd) * 1e12
+
+    all_reads, _ = read_cycle.expected(accesses, preset)
+    rises = [(read_cycle.rise_time(time, traces[net("sae")], vdd, *read_cycle.cycle(entry), "sae"),
+              f"the read of row {entry.row} at edge {entry.edge}") for entry, _ in all_reads]
+    value, where = worst.worst(rises, larger_is_worse=True)
+    figures["sae_edge_ps"] = value * 1e12
+    print(f"slowest sae: {where}")
+
+    figures |= split_figures(traces, vdd, all_reads)
     return figures
 
 

@@ -383,13 +383,79 @@ class MacroRun:
         return {"time": grid, **{name: np.interp(grid, *knots[name]) for name in knots}}
 
 
+# The read path of a behavioural macro, in seconds after CLK starts to rise. wlen and the wordlines
+# close at done in a read and with act in a write, and precharge starts 0.3 ns after they close.
+# Each bitline that a read pulls falls linearly from the wordline's 50% crossing for SPLIT_RAMP, and
+# the amplifier inputs follow their bitlines until the latch resolves.
+WLEN_RISE = 0.52e-9
+SAE_RISE = 1.0e-9
+ISO_RISE = 0.98e-9
+READ_DONE = 1.7e-9
+PRECHARGE_OFF = 0.3e-9
+SPLIT_START = 0.85e-9
+SPLIT_RAMP = 0.4e-9
+RESOLVE = 1.1e-9
+
+
+def core(name):
+    return f"v(xdut.xcore.{name})"
+
+
+def read_path_traces(run):
+    for name in ["wlen", "dwl", "iso", "pre_n", *(f"wl{row}" for row in range(16))]:
+        run.trace(core(name), 0.0)
+    for name in ["dwlb", *(f"wlb{row}" for row in range(16))]:
+        run.trace(core(name), VDD)
+    for column in range(16):
+        for line in ("bl", "blb", "so", "sob"):
+            run.trace(core(f"{line}{column}"), VDD)
+
+
+def read_path(run, entry, word, read, split):
+    """wlen, the wordline pairs, iso, pre_n and the columns over one access.
+
+    word is what a read returns or a write writes, and split(read, column) the volts by which a read
+    pulls its column's bitline, 0.2 V where it is not given.
+    """
+    launch = schedule.edge_time(entry.edge)
+    release = launch + schedule.PERIOD / 2 + 0.6e-9
+    close = launch + schedule.PERIOD / 2 + 0.5e-9 if entry.write else launch + READ_DONE
+    run.pulse(core("wlen"), launch + WLEN_RISE, close - 0.2e-9, VDD)
+    run.pulse(core(f"wl{entry.row}"), launch + WORDLINE_RISE, close, VDD)
+    run.pulse(core(f"wlb{entry.row}"), launch + WORDLINE_RISE, close, 0.0)
+    run.pulse(core("pre_n"), launch + PRECHARGE_OFF, close + 0.3e-9, VDD)
+
+    if entry.write:
+        run.pulse(core("iso"), launch + PRECHARGE_OFF, close + 0.3e-9, VDD)
+        for column in range(16):
+            line = "blb" if word >> column & 1 else "bl"
+            run.pulse(core(f"{line}{column}"), launch + WLEN_RISE, close + 0.3e-9, 0.0)
+        return
+
+    run.pulse(core("dwl"), launch + WORDLINE_RISE, close, VDD)
+    run.pulse(core("dwlb"), launch + WORDLINE_RISE, close, 0.0)
+    run.pulse(core("iso"), launch + ISO_RISE, release, VDD)
+    for column in range(16):
+        pulled, side = ("blb", "sob") if word >> column & 1 else ("bl", "so")
+        depth = split(read, column) if split else 0.2
+        run.move(core(f"{pulled}{column}"), launch + SPLIT_START, VDD - depth, SPLIT_RAMP)
+        run.move(core(f"{pulled}{column}"), close + 0.3e-9, VDD, 0.2e-9)
+        run.move(core(f"{side}{column}"), launch + SPLIT_START, VDD - depth * (RESOLVE - SPLIT_START) / SPLIT_RAMP,
+                 RESOLVE - SPLIT_START)
+        run.move(core(f"{side}{column}"), launch + RESOLVE, 0.0, 0.1e-9)
+        run.move(core(f"{side}{column}"), release, VDD, 0.1e-9)
+
+
 def macro_run(accesses, preset, stop=None, q_delay=None, q_level=None, accepted=None, cell_word=None,
-              unresolved=(), wordlines=(), prefix="xdut.xcore.xarray", q_start=None):
+              unresolved=(), wordlines=(), prefix="xdut.xcore.xarray", q_start=None, full_path=False, split=None,
+              sae_ramp=None):
     """Traces of a macro that runs accesses on the rows in preset.
 
     q_delay(read, bit) sets when each Q bit starts to move after CLK starts to rise, q_level(read, bit, volts)
     may change the level it moves to, accepted(access) may drop an access, and cell_word(access) may
     change the word that a write leaves in its row. Q starts at the word q_start where one is given.
+    With full_path, the run also holds the read path of every row and column, with split as in
+    read_path. sae_ramp(read) may change the time sae takes from rail to rail.
     """
     stop = stop or schedule.stop_time(accesses)
     run = MacroRun(stop, prefix)
@@ -399,6 +465,9 @@ def macro_run(accesses, preset, stop=None, q_delay=None, q_level=None, accepted=
     while schedule.edge_time(edge) < stop:
         run.pulse("v(clk)", schedule.edge_time(edge), schedule.edge_time(edge) + schedule.PERIOD / 2, VDD)
         edge += 1
+    if full_path:
+        read_path_traces(run)
+        wordlines = ()
     for name in ["v(xdut.act)", "v(xdut.xcore.sae)", *(f"v(xdut.xcore.wl{row})" for row in wordlines)]:
         run.trace(name, 0.0)
     for bit in range(16):
@@ -416,8 +485,12 @@ def macro_run(accesses, preset, stop=None, q_delay=None, q_level=None, accepted=
         if entry.write:
             rows[entry.row] = cell_word(entry) if cell_word else entry.data
             run.write_row(entry.row, rows[entry.row], launch + CELL_DELAY)
+            if full_path:
+                read_path(run, entry, entry.data, None, split)
             continue
-        run.pulse("v(xdut.xcore.sae)", launch + 1.0e-9, fall + 0.6e-9, VDD)
+        if full_path:
+            read_path(run, entry, rows[entry.row], read, split)
+        run.pulse("v(xdut.xcore.sae)", launch + SAE_RISE, fall + 0.6e-9, VDD, sae_ramp(read) if sae_ramp else 0.1e-9)
         for bit in range(16):
             level = VDD * (rows[entry.row] >> bit & 1)
             level = q_level(read, bit, level) if q_level else level
@@ -484,7 +557,7 @@ def checkerboard_cases(folder):
 # into a 0.2 ns ramp, and CLK crosses 50% 0.05 ns after it starts to rise
 def critical_delay(worst_read):
     def delay(read, bit):
-        if read in (0, 2):
+        if read not in (1, 3):
             return 2.5e-9
         first, second = (1.2e-9 + 0.013e-9 * (5 * bit % 16)), (1.1e-9 + 0.011e-9 * ((3 * bit + 7) % 16))
         if worst_read == 2:
@@ -493,11 +566,28 @@ def critical_delay(worst_read):
     return delay
 
 
+# Bitline depth in volts of columns 0, 7 and 15 in the reads of row 15 (reads 1 and 3), row 14 (4)
+# and row 13 (5); the other columns and reads fall by more, 0.3 V and up.
+CRITICAL_SPLITS = {1: (0.16, 0.22, 0.18), 3: (0.20, 0.14, 0.24), 4: (0.12, 0.13, 0.11), 5: (0.10, 0.09, 0.15)}
+# sae's rail-to-rail time in each read, 0.1 ns where not listed
+CRITICAL_SAE_RAMPS = {0: 0.12e-9, 2: 0.15e-9}
+
+
+def critical_split(read, column):
+    if read in CRITICAL_SPLITS and column in (0, 7, 15):
+        return CRITICAL_SPLITS[read][(0, 7, 15).index(column)]
+    return 0.3 + 0.005 * column
+
+
 def critical_path_cases(folder):
     accesses = schedule.critical_path()
 
+    def critical_run(**options):
+        return macro_run(accesses, schedule.critical_path_preset(), full_path=True, split=critical_split,
+                         sae_ramp=lambda read: CRITICAL_SAE_RAMPS.get(read, 0.1e-9), **options)
+
     def case(name, note, run=None, **options):
-        run = run or macro_run(accesses, schedule.critical_path_preset(), wordlines=(15,), **options)
+        run = run or critical_run(**options)
         traces = run.traces()
         macro_case(folder, name, note, traces)
         return traces
@@ -507,19 +597,19 @@ def critical_path_cases(folder):
     case("critical_path_worst_second.raw", "worst edge q3 of the second read of row 15, 1.525 ns",
          q_delay=critical_delay(2))
 
-    run = macro_run(accesses, schedule.critical_path_preset(), wordlines=(15,), q_delay=critical_delay(1))
+    run = critical_run(q_delay=critical_delay(1))
     write = schedule.edge_time(accesses[2].edge)
     run.move("v(q4)", write + 3e-9, 0.7 * VDD, 0.1e-9)
     run.move("v(q4)", write + 3.5e-9, VDD, 0.1e-9)
     case("critical_path_q_moves.raw", "q4 dips by 30% of the supply during the write", run=run)
 
-    run = macro_run(accesses, schedule.critical_path_preset(), wordlines=(15,), q_delay=critical_delay(1))
+    run = critical_run(q_delay=critical_delay(1))
     run.move("v(q4)", write + 15e-9, 0.7 * VDD, 0.1e-9)
     run.move("v(q4)", write + 15.5e-9, VDD, 0.1e-9)
     case("critical_path_q_moves_late.raw", "q4 dips by 30% of the supply 15 ns into the write", run=run)
 
     # a second rising crossing of act and sae in each read, after the first
-    run = macro_run(accesses, schedule.critical_path_preset(), wordlines=(15,), q_delay=critical_delay(1))
+    run = critical_run(q_delay=critical_delay(1))
     for entry in accesses:
         if not entry.write:
             launch = schedule.edge_time(entry.edge)
@@ -530,12 +620,43 @@ def critical_path_cases(folder):
     case("critical_path_bounce.raw", "act and sae fall to 20% and rise again 3 to 4.5 ns into each read", run=run)
     case("critical_path_silent_bit.raw", "q12 holds through the second read of row 15",
          q_delay=critical_delay(1), q_level=lambda read, bit, level: VDD - level if (read, bit) == (3, 12) else level)
+    case("critical_path_wrong_solid_bit.raw", "q9 stays high in the read of row 13",
+         q_delay=critical_delay(1), q_level=lambda read, bit, level: VDD if (read, bit) == (5, 9) else level)
     case("critical_path_no_write.raw", "the write is dropped, so the second read of row 15 moves no bit",
          q_delay=critical_delay(1), accepted=lambda entry: not entry.write)
-    macro_case(folder, "critical_path_stops_early.raw", "the run stops 5 ns into the second read of row 15",
+    macro_case(folder, "critical_path_stops_early.raw", "the run stops 5 ns into the read of row 13",
                stopped_at(right, schedule.edge_time(accesses[-1].edge) + 5e-9))
     macro_case(folder, "critical_path_no_sae.raw", "sae not saved", without(right, "v(xdut.xcore.sae)"))
+    macro_case(folder, "critical_path_no_iso.raw", "iso not saved", without(right, "v(xdut.xcore.iso)"))
+    macro_case(folder, "critical_path_no_wl9.raw", "WL9 not saved", without(right, "v(xdut.xcore.wl9)"))
     put(folder, "critical_path_cut_short.raw", cut_short(binary_raw("cut short", "Transient Analysis", right)))
+
+    # Five stray edges: a second wlen in the read of row 13, WL3 to 55% and sae in the write, WL14
+    # to 60% at 5 ns, before the first access, and no dwl in the read of row 1. WL4 to 45% in the
+    # read of row 14 is no edge. The pulse of WL14 overlaps precharge for 366.67 ps.
+    run = critical_run(q_delay=critical_delay(1))
+    launch = {name: schedule.edge_time(accesses[index].edge) for name, index in (("write", 2), (1, 3), (14, 5), (13, 6))}
+    run.pulse("v(xdut.xcore.wlen)", launch[13] + 3e-9, launch[13] + 3.5e-9, VDD)
+    run.pulse("v(xdut.xcore.wl3)", launch["write"] + 5e-9, launch["write"] + 5.3e-9, 0.55 * VDD)
+    run.pulse("v(xdut.xcore.sae)", launch["write"] + 6e-9, launch["write"] + 6.3e-9, VDD)
+    run.pulse("v(xdut.xcore.wl14)", 5e-9, 5.3e-9, 0.6 * VDD)
+    run.pulse("v(xdut.xcore.wl4)", launch[14] + 1.0e-9, launch[14] + 1.3e-9, 0.45 * VDD)
+    traces = run.traces()
+    cycle = (traces["time"] >= launch[1]) & (traces["time"] <= launch[1] + schedule.PERIOD)
+    traces["v(xdut.xcore.dwl)"][cycle] = 0.0
+    macro_case(folder, "critical_path_stray_edges.raw", "five stray edges and a pulse of WL14 in precharge", traces)
+
+    # Precharge turns on at 2.05 ns into the reads of rows 14 and 13, as dwlb of row 14 sits at half
+    # the supply until 2.18 ns and WL13 at a quarter of it until 2.26 ns: 130 and 210 ps of overlap.
+    # WL12 at 9% and WLB12 at 91% in the read of row 13 are not open.
+    run = critical_run(q_delay=critical_delay(1))
+    run.move("v(xdut.xcore.dwlb)", launch[14] + 1.8e-9, 0.5 * VDD, 0.1e-9)
+    run.move("v(xdut.xcore.dwlb)", launch[14] + 2.1e-9, VDD, 0.1e-9)
+    run.move("v(xdut.xcore.wl13)", launch[13] + 2.0e-9, 0.25 * VDD, 0.1e-9)
+    run.move("v(xdut.xcore.wl13)", launch[13] + 2.2e-9, 0.0, 0.1e-9)
+    run.pulse("v(xdut.xcore.wl12)", launch[13] + 3e-9, launch[13] + 4e-9, 0.09 * VDD)
+    run.pulse("v(xdut.xcore.wlb12)", launch[13] + 3e-9, launch[13] + 4e-9, 0.91 * VDD)
+    case("critical_path_precharge_overlap.raw", "340 ps of precharge with a wordline pair open", run=run)
 
 
 POWER_SPIKE = schedule.edge_time(schedule.power()[0].edge) - 5e-9
@@ -555,6 +676,17 @@ def power_current(accesses, time):
     return current
 
 
+# Each read pulls one column's bitline deepest, by 0.25, 0.32, 0.18 and 0.29 V in turn, and the
+# others by 0.1 V, so the lowest bitlines are 950, 880, 1020 and 910 mV. The writes before them pull
+# a bitline of every column to 0 V in their own cycles.
+POWER_DEEPEST = {0: (3, 0.25), 1: (12, 0.32), 2: (0, 0.18), 3: (15, 0.29)}
+
+
+def power_split(read, column):
+    deepest, depth = POWER_DEEPEST[read]
+    return depth if column == deepest else 0.1
+
+
 def power_cases(folder):
     accesses = schedule.power()
     preset = schedule.power_preset()
@@ -562,8 +694,8 @@ def power_cases(folder):
     def case(name, note, **options):
         accepted = [entry for entry in accesses if options.get("accepted", bool)(entry)]
         middles = [schedule.edge_time(entry.edge) + 0.4e-9 for entry in accesses] + [POWER_SPIKE]
-        traces = macro_run(accesses, preset, **options).traces([time + step for time in middles
-                                                                 for step in (-0.2e-9, 0, 0.2e-9)])
+        run = macro_run(accesses, preset, full_path=True, split=power_split, **options)
+        traces = run.traces([time + step for time in middles for step in (-0.2e-9, 0, 0.2e-9)])
         traces["i(vdda)"] = power_current(accepted, traces["time"])
         macro_case(folder, name, note, traces)
         return traces
@@ -579,6 +711,7 @@ def power_cases(folder):
     macro_case(folder, "power_stops_early.raw", "the run stops in the last read",
                stopped_at(right, schedule.edge_time(accesses[-1].edge) + 5e-9))
     macro_case(folder, "power_no_q3.raw", "v(q3) not saved", without(right, "v(q3)"))
+    macro_case(folder, "power_no_blb11.raw", "blb11 not saved", without(right, "v(xdut.xcore.blb11)"))
     put(folder, "power_cut_short.raw", cut_short(binary_raw("cut short", "Transient Analysis", right)))
 
 

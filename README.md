@@ -14,25 +14,61 @@ is ever half-selected.
                  | poisebank_seq|-------------------------------+
                  +--------------+   (sg13g2_stdcell, VDD)       |
                                                                  v
-   +-------------+   +---------+   +--------------------------------------+
+   +-------------+   +---------+   +---------------+----------------------+
    | access_ctrl |-->| row_    |-->| wl_driver x16 |  tg8t_array 16x16    |
    | pre_n wlen  |   | decoder |   | wl[i] wlb[i]  |  (+ dummy edge ring) |
    | wen         |   +---------+   +---------------+----------------------+
-   +-------------+                                 | precharge x16 (top)  |
-        |  wlen, wr                                | write_driver x16     |
-        v                                          | sense_amp x16        |
-   +-----------+  dwl (dummy wordline along edge)  | dout_latch x16       |
-   | sae_timer |---------------- sae ------------->|         Q[15:0]      |
-   +-----------+                                   +----------------------+
+   +-------------+                 | wl_driver     |  dummy row dwl dwlb  |
+      ^ done  | wlen, wr           +---------------+----------------------+
+      |       v          dsel_n          ^         | precharge x16 (top)  |
+   +-----------+-------------------------+         | write_driver x16     |
+   | sae_timer |<-- rbl -- replica_column          | sense_amp x16        |
+   |           |------------ sae, iso ------------>| dout_latch x16       |
+   +-----------+                                   |         Q[15:0]      |
+                                                   +----------------------+
 ```
 
 An access takes the high phase of CLK and precharge takes the low phase. The sequencer registers the
 inputs at the rising edge and raises act until the falling edge. access_ctrl turns precharge off,
 then enables the decoder once the address has settled, and the selected row's driver raises WL and
-lowers WLB together. On a read, sae_timer fires a dummy wordline that touches no bitline, and its
-delay chain fires the 16 latch-type sense amplifiers. The output latches take the result only while
-sae is high, so Q holds through writes and precharge. On a write the NMOS write drivers pull one
-bitline of each column low through the cells' transmission gates.
+lowers WLB together.
+
+On a read, sae_timer also selects the dummy row, whose own wl_driver raises the dummy wordline pair
+dwl and dwlb with the live pair's edges. The pair opens twelve replica cells that hold a fixed 0 and
+discharge the replica bitline rbl, which carries a live bitline's devices and wire. When rbl has
+fallen by a pMOS threshold, a detector fires iso, which closes the 16 latch-type sense amplifiers'
+inputs, and sae, which fires them. The delay from the wordline to sae therefore follows the cells'
+read current, and the amplifier inputs hold 80 to 95 mV at every corner. sae also sets a read-done
+latch that drops wlen and the dummy pair at once and lets precharge restore the bitlines while act is
+still high, so the low bitline swings only a little past the split. The latch holds sae high until act
+falls, because rbl recovers with the precharge and would otherwise let the wordline open again. The
+output latches take the result only while sae is high, so Q holds through writes and precharge.
+
+On a write, wen is wlen and wr, so no write driver pulls a bitline before the address has settled,
+and the NMOS write drivers pull one bitline of each column low through the cells' transmission
+gates. iso stays closed for the whole write, so the amplifiers and latches never follow the bitlines.
+
+## Blocks
+
+Each block is one subcircuit in spice/, with the reason for each size beside the device.
+
+| block | ports | contents |
+|---|---|---|
+| tg8t_cell | bl blb wl wlb vddc vss | the bitcell, as two halves |
+| tg8t_array | bl[15:0] blb[15:0] wl[15:0] wlb[15:0] dwl dwlb vddc vss | 16x16 cells in a ring of dummy cells, drawn |
+| row_decoder | ra[3:0] wlen sel_n[15:0] vdda vss | two 2-to-4 predecoders and 16 final gates with wlen |
+| wl_driver | sel_n wl wlb vdda vss | one row's pair driver, also the dummy row's |
+| precharge | bl blb pre_n vdda | precharge, equaliser and keepers of one column |
+| write_driver | bl blb wd wen vdda vss | NMOS pull-down of one column |
+| sense_amp | bl blb sae iso so sob vdda vss | latch-type amplifier, pMOS input isolation on iso |
+| dout_latch | so sob sae q vdda vss | set-reset latch that listens while sae is high |
+| access_ctrl | act wr done pre_n wlen wen vdda vss | address replica, wlen, wen and pre_n |
+| sae_timer | act wlen wr rbl dsel_n done sae iso vdda vss | dummy row select, replica detector, read-done latch, sae and iso drivers |
+| replica_column | rbl dwl dwlb pre_n vddc vdda vss | 12 replica cells and 5 load cells on rbl, with a live column's precharge, junctions and wire |
+
+The read-done latch and the iso driver sit in sae_timer beside the detector, since both start from its
+edge, and access_ctrl takes done from there. The replica column is a schematic with the extracted
+bitline's wire until the ring is drawn again with it.
 
 ## Pins
 
