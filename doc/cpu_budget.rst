@@ -45,6 +45,20 @@ on the machine), took 52.5 minutes and 350 CPU minutes (20,454 s of user and 565
 within 10% of the 337 of revision 88cf52a, and both configurations ended SIGNOFF PASS. Its pytest
 suite, 742 tests, took 53 s; the spec items took 2,894 s of the run's wall time.
 
+The read path timed by a replica bitline raised a whole run by 18%. ``make test`` in a clean clone
+of revision a05c4b2 under the project's parent folder (``/usr/bin/time -v bash .ci/run``, empty HOME)
+took 56.9 minutes and 397 CPU minutes (23,283 s of user and 535 s of system time), against 350 for
+21c32b8. That run ended SIGNOFF FAIL on the two rows that now stand in signoff/pending and on the
+wordline fault's patch, which no longer applied to the fingered driver. The increase has three
+sources, each a requirement of the new rows. The sense bench's column read now holds the neighbouring
+column that reads the worst pattern, the replica column and the dummy row on both lines of its pair,
+about 1,100 devices against 700, so a sample takes 9 to 27 s (12.8 s on average, 107 minutes over
+500 samples, against about 60). critical_path reads solid ones and solid zeros as well, seven
+accesses in 150 ns instead of five in 110 ns (4.8 to 5.6 minutes a run, 52 in all). skew runs a second
+simulation with wr 0.25 ns late (99 to 113 s a corner). The checkerboard took 174 minutes at five
+corners (34 to 37 minutes a corner), as before, and the run stays within CI's limit of 120 minutes
+on 8 cores.
+
 The pytest suite grew from 359 to 709 tests with the known-answer runs of the command benches and the
 cases at every bound. On one machine, loaded alike, it took 51 CPU seconds at revision 2648cdd and 56
 at revision 12493ed, so it adds well under 1% to a whole run.
@@ -80,17 +94,18 @@ other runs, so these are upper bounds.
      - runs
      - CPU minutes
    * - checkerboard (five stretches, with a rerun of any stretch that stops)
-     - 32 min at fs_hot (288, 450, 469, 449 and 248 s), 8 min more at tt and ss_cold for one rerun each
+     - 34 to 37 min a corner at revision a05c4b2 with no rerun (32 min at fs_hot, 8 min more at tt and
+       ss_cold for one rerun each, at 88cf52a)
      - 5
-     - about 165
-   * - critical_path
-     - 3.5 to 4.5 min
+     - about 174
+   * - critical_path (seven accesses, revision a05c4b2)
+     - 4.8 to 5.6 min
      - 10
-     - about 40
-   * - sense (three simulations a sample)
-     - 6 to 10 s
+     - about 52
+   * - sense (three simulations a sample, two columns and the replica path, revision a05c4b2)
+     - 9 to 27 s, 12.8 s on average
      - 500
-     - about 60
+     - about 107
    * - read_snm, hold_snm, write_margin
      - 0.5 to 0.9 s
      - 3,200
@@ -103,10 +118,10 @@ other runs, so these are upper bounds.
      - 1 to 19 s (decoder_path 11 s and wl_skew 2 s at tt, once their largest step was set)
      - 25
      - about 2
-   * - skew (the core with ra and wr at act's edge)
-     - 46 to 59 s
+   * - skew (the core with ra and wr at act's edge, and with wr 0.25 ns late, revision a05c4b2)
+     - 99 to 113 s
      - 5
-     - about 4.5
+     - about 9
    * - tg8t_array (DRC, LVS, extraction, leakage, layout fault)
      - 1 min
      - 1

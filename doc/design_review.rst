@@ -297,8 +297,9 @@ built.
      - serious
      - sae sets a read-done latch that drops wlen and the dummy pair, and precharge starts while act is
        still high (access_ctrl's pre_n takes done).
-     - average_power_budget, at most 120 uW at tt; power prints each read's lowest bitline voltage
-       (``read_min_bitline_mv``); tests/test_power.py.
+     - average_power_budget, at most 120 uW at tt, which stands unmet in signoff/pending at 184.3 uW
+       (revision a05c4b2) after three recorded attempts (doc/failures/power_budget.rst); power prints
+       each read's lowest bitline voltage (``read_min_bitline_mv``, 171 mV at tt); tests/test_power.py.
    * - 33
      - Once wlen drops, precharge restores the replica bitline and the detector flips back, so sae
        would fall and wlen rise again on the same address with precharge on.
@@ -332,9 +333,11 @@ built.
        address settled. The macro relied on wr leading act by 0.085 ns at the fast corner, and runs
        with wr 0.25 ns after act failed at tt, fs_hot and ff_hot.
      - serious
-     - wen is wlen and wr.
-     - skew_late_wr_column_bits and skew_late_wr_bitline at every corner, wr 0.25 ns after act;
-       tests/test_skew.py.
+     - wen is wlen, taken through two more inverters, and wr.
+     - With wr 0.25 ns after act at every corner: skew_late_wr_column_bits, skew_late_wr_wen_quiet
+       (wen's peak in the read) and skew_late_wr_split (split lost at sae), and skew_late_wr_bitline,
+       which stands in signoff/pending at -12.3 mV at ff_hot with no write driver acting
+       (doc/failures/late_wr_bitline.rst); tests/test_skew.py.
    * - 37
      - The amplifiers and latches followed the bitlines in a write: sob sat at 0.48 to 0.61 V through
        the high phase at tt and all 16 latch input inverters conducted, 0.56 pJ a write.

@@ -29,9 +29,9 @@ COLUMNS = 16
 
 # The amplifier's offset sigma is a statistic over mismatch samples, which one run of this bench
 # cannot give. It is the sample sigma of offset_mv that the sense bench printed over its 100 samples
-# a corner in the whole sign-off run of revision 8eff6df (build/signoff/poisebank), a constant here.
-# At ss_cold 98 of the 100 samples finished, before the shifted staircase was added.
-SIGMA_OFFSET_MV = {"tt": 6.67, "ss_cold": 6.42, "sf_cold": 6.66, "fs_hot": 6.73, "ff_hot": 6.65}
+# a corner in the whole sign-off run of revision a05c4b2 (build/signoff/poisebank), a constant here.
+# That staircase ran at the common mode and with the sae edge of each sample's column read.
+SIGMA_OFFSET_MV = {"tt": 6.63, "ss_cold": 6.54, "sf_cold": 6.60, "fs_hot": 6.74, "ff_hot": 6.87}
 
 # Reported as given, from "Cell sizing", Margins of the chosen cell: read SNM at 85 C, the lower
 # temperature end at every corner, and write margin, both mean - 3 sigma of 200 samples

@@ -186,11 +186,15 @@ def measure(traces, vdd):
 
 
 def measure_late(traces, vdd):
-    """The run with wr late: the column's bits and the pull on bl at the start of the read."""
+    """The run with wr late: the column's bits, wen in the read, and the pull on bl and the split at sae."""
     time = traces["time"]
     starts, ends = access_times(time, traces, vdd)
+    pull = bitline_pull(time, traces, vdd, starts, ends)
+    inside = (time >= starts[LATE_READ]) & (time <= ends[LATE_READ])
     return {"late_wr_column_bits": column_bits(time, traces, vdd, starts),
-            "late_wr_bitline_mv": bitline_pull(time, traces, vdd, starts, ends)["late_write_bl_mv"]}
+            "late_wr_bitline_mv": pull["late_write_bl_mv"],
+            "late_wr_wen_share": float(np.max(traces["v(wen)"][inside])) / vdd,
+            "late_wr_split_loss_mv": pull["split_alone_mv"] - pull["split_late_mv"]}
 
 
 def read_run(place, name):

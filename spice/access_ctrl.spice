@@ -50,7 +50,7 @@ XMlate4_n late4 late3 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102
 XMlate5_p late_n late4 late_x vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.14p pd=2.68u ps=1.28u     ; NOR with wlen, so late_n falls at once when wlen rises
 XMlate5_w_p late_x wlen vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.14p as=0.34p pd=1.28u ps=2.68u     ; same as late5_p
 XMlate5_n late_n late4 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     ; delayed copy of wlen
-XMlate5_w_n late_n wlen vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u     ; wlen itself
+XMlate5_w_n late_n wlen vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     ; wlen itself, a small load on it
 * Precharge waits for both act's fall and late_n, except after a read, where done lets it start
 * while act is still high.
 XMpre_a_p pre_n act_n pre_x vdda sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=0.76u ps=9.36u            ; two in series, precharge off at act's rise
@@ -61,9 +61,14 @@ XMpre_b_n pre_mid act_n vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.42p as=1.02p
 XMpre_d_n pre_mid done vss vss sg13_lv_nmos w=3u l=0.13u ng=1 ad=0.42p as=1.02p pd=3.28u ps=6.68u                ; same as pre_a_n
 
 * wen, wlen and wr, so that no write driver pulls a bitline before the address has settled
-XMwen_a_p wen_n wlen vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u              ; one driver load
+* wen takes wlen through two more inverters. At ff_hot wlen rises only 0.29 ns after act, and a wr
+* that falls 0.25 ns after act, later than the flow allows, would otherwise open wen for a moment at
+* the start of the next read. A write has the whole high phase, so the delay costs nothing.
+XMwen_d_p wen_d late1 vdda vdda sg13_lv_pmos w=0.5u l=0.3u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u              ; long for delay, on late1 beside the precharge chain
+XMwen_d_n wen_d late1 vss vss sg13_lv_nmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              ; same as wen_d_p
+XMwen_a_p wen_n wen_d vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u             ; one driver load
 XMwen_b_p wen_n wr vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u                ; same as wen_a_p
-XMwen_a_n wen_n wlen wen_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.28p pd=4.68u ps=2.28u              ; two in series into the wen driver
+XMwen_a_n wen_n wen_d wen_mid vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.28p pd=4.68u ps=2.28u             ; two in series into the wen driver
 XMwen_b_n wen_mid wr vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.28p as=0.68p pd=2.28u ps=4.68u                  ; same as wen_a_n
 XMwen_p wen wen_n vdda vdda sg13_lv_pmos w=6u l=0.13u ng=1 ad=2.04p as=2.04p pd=12.68u ps=12.68u                 ; 32 write driver gates, about 80 fF with the wire
 XMwen_n wen wen_n vss vss sg13_lv_nmos w=3.6u l=0.13u ng=1 ad=1.224p as=1.224p pd=7.88u ps=7.88u                 ; p/n current ratio 1

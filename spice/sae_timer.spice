@@ -31,21 +31,21 @@ XMsaen sae sae_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.6
 XMinp1 iso_n det iso_x vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.14p pd=2.68u ps=1.28u     ; slow rise opens iso after the cycle
 XMinp2 iso_x done iso_y vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.14p as=0.14p pd=1.28u ps=1.28u     ; same as XMinp1
 XMinp3 iso_y wr vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.14p as=0.34p pd=1.28u ps=2.68u     ; same as XMinp1
-XMinp4 iso_y act vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.14p as=0.34p pd=1.28u ps=2.68u     ; same as XMinp1
+XMinp4 iso_y act vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.07p as=0.17p pd=0.78u ps=1.68u     ; small, a load on the sequencer's act
 XMinn1 iso_n det vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     ; a third of XMsnn1 for a quarter of its load, so iso closes with sae
 XMinn2 iso_n done vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u     ; as XMsnn2
-XMinn3 iso_n wr iso_w vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.14p pd=2.68u ps=1.28u     ; wr and act come long before wen
-XMinn4 iso_w act vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.14p as=0.34p pd=1.28u ps=2.68u     ; same as XMinn3
+XMinn3 iso_n wr iso_w vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.07p pd=2.68u ps=0.78u     ; wr and act come long before wen
+XMinn4 iso_w act vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.07p as=0.17p pd=0.78u ps=1.68u     ; small, a load on the sequencer's act
 XMisop iso iso_n vdda vdda sg13_lv_pmos w=8u l=0.13u ng=2 ad=1.52p as=2.72p pd=0.76u ps=9.36u     ; 32 isolation gates and the wire, about 45 fF
 XMison iso iso_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u     ; opens the inputs when the cycle ends
 
 * read-done latch, set by the detector and cleared by act's fall
 * Once wlen drops, precharge restores rbl and det falls again, so only this latch keeps sae high
 * and the wordline shut until act falls.
-XMdl_a_p done_n act vdda vdda sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; clears at act's fall
+XMdl_a_p done_n act vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; clears at act's fall, small as a load on the sequencer's act
 XMdl_s_p done_n det dl_x vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.21p pd=3.68u ps=1.78u     ; two in series, as the nMOS pair below
 XMdl_d_p dl_x done vdda vdda sg13_lv_pmos w=1.5u l=0.13u ng=1 ad=0.21p as=0.51p pd=1.78u ps=3.68u     ; same as XMdl_s_p
-XMdl_a_n done_n act dl_y vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.168p pd=3.08u ps=1.48u     ; stack of two, as an inverter's nMOS twice over
+XMdl_a_n done_n act dl_y vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.084p pd=1.88u ps=0.88u     ; act is high long before the detector fires
 XMdl_s_n dl_y det vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.168p as=0.408p pd=1.48u ps=3.08u     ; set
 XMdl_d_n dl_y done vss vss sg13_lv_nmos w=1.2u l=0.13u ng=1 ad=0.168p as=0.408p pd=1.48u ps=3.08u     ; hold
 XMdonep done done_n vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u     ; the sae and iso gates, the latch and access_ctrl

@@ -209,7 +209,7 @@ def test_error_is_against_the_transistors():
 
 
 def test_given_figure_of_an_unknown_corner_fails():
-    assert model_bench.given(model_bench.SIGMA_OFFSET_MV, "ss_cold", "offset") == pytest.approx(6.42, abs=1e-9)
+    assert model_bench.given(model_bench.SIGMA_OFFSET_MV, "ss_cold", "offset") == pytest.approx(6.54, abs=1e-9)
     with pytest.raises(BenchError, match="nokit_corner"):
         model_bench.given(model_bench.SIGMA_OFFSET_MV, "nokit_corner", "offset")
 
@@ -416,7 +416,7 @@ def pwl(text, name):
 BENCH_FIGURES = {
     "t_seq_ns": 0.35, "t_wordline_ns": 0.40, "t_wordline_b_ns": 0.47, "t_act_to_wlen_ns": 0.15, "t_wlen_to_wl_ns": 0.25,
     "t_sae_ns": 0.45, "i_read_ua": 50.0,
-    "c_bl_wire_ff": 17.0, "c_bl_ff": 40.0, "sigma_offset_mv": 6.67, "split_mv": 562.5, "t_sense_fall_ns": 0.30,
+    "c_bl_wire_ff": 17.0, "c_bl_ff": 40.0, "sigma_offset_mv": 6.63, "split_mv": 562.5, "t_sense_fall_ns": 0.30,
     "t_sense_rise_ns": 0.42, "t_sense_ns": 0.42, "read_snm_mv": 128.2, "write_margin_mv": 586.6, "leakage_ua": 0.457,
     "access_ns_1": 2.2, "access_ns_2": 2.3, "transistor_resolved_cells": 256, "transistor_access_ns": 2.5,
     "access_ns": 2.3, "access_error_pct": 8.0,

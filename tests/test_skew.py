@@ -358,7 +358,7 @@ def test_port_without_gates_fails():
 
 # The run with ra and wr 0.25 ns after act
 
-LATE_RIGHT = {"late_wr_column_bits": 18, "late_wr_bitline_mv": -3}
+LATE_RIGHT = {"late_wr_column_bits": 18, "late_wr_bitline_mv": -3, "late_wr_wen_share": 0, "late_wr_split_loss_mv": 3}
 
 
 def test_late_run_known_answers():
@@ -368,6 +368,28 @@ def test_late_run_known_answers():
 @pytest.mark.parametrize("dip, pull", [(1.1555, -4.5), (1.1545, -5.5)])
 def test_late_run_pull_near_five_millivolts(dip, pull):
     assert skew.measure_late(make_cases.skew_run(bl_dip=dip), VDD)["late_wr_bitline_mv"] == pytest.approx(pull, abs=1e-6)
+
+
+@pytest.mark.parametrize("dip, loss", [(1.1551, 4.9), (1.155, 5.0), (1.1549, 5.1), (1.17, -10.0)])
+def test_late_run_split_loss_near_five_millivolts(dip, loss):
+    assert skew.measure_late(make_cases.skew_run(bl_dip=dip), VDD)["late_wr_split_loss_mv"] == pytest.approx(loss, abs=1e-6)
+
+
+def test_late_run_wen_that_opens_in_the_late_read():
+    traces = make_cases.skew_run(wen_pulse=(21.3e-9, 21.5e-9))
+    assert skew.measure_late(traces, VDD)["late_wr_wen_share"] == pytest.approx(1.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("level, share", [(0.11, 0.11 / VDD), (0.13, 0.13 / VDD)])
+def test_late_run_wen_share_near_a_tenth(level, share):
+    traces = make_cases.skew_run(wen_pulse=(21.3e-9, 21.5e-9))
+    traces["v(wen)"] = np.minimum(traces["v(wen)"], level)
+    assert skew.measure_late(traces, VDD)["late_wr_wen_share"] == pytest.approx(share, abs=1e-9)
+
+
+def test_late_run_wen_in_the_lone_read_is_not_counted():
+    traces = make_cases.skew_run(wen_pulse=(41.3e-9, 41.5e-9))
+    assert skew.measure_late(traces, VDD)["late_wr_wen_share"] == pytest.approx(0.0, abs=1e-9)
 
 
 @pytest.mark.parametrize("share, bits", [(0.91, 18), (0.89, 16)])
@@ -440,7 +462,8 @@ def printed(capsys):
 def test_bench_prints_both_runs(bench, capsys):
     assert skew.main() == 0
     found, _ = printed(capsys)
-    assert found == pytest.approx(RIGHT | {"late_wr_column_bits": 18, "late_wr_bitline_mv": -10}, abs=1e-3)
+    assert found == pytest.approx(RIGHT | {"late_wr_column_bits": 18, "late_wr_bitline_mv": -10, "late_wr_wen_share": 0,
+                                           "late_wr_split_loss_mv": 10}, abs=1e-3)
     assert list(bench["decks"]) == ["skew", "late_wr"]
 
 

@@ -68,7 +68,9 @@ Each block is one subcircuit in spice/, with the reason for each size beside the
 
 The read-done latch and the iso driver sit in sae_timer beside the detector, since both start from its
 edge, and access_ctrl takes done from there. The replica column is a schematic with the extracted
-bitline's wire until the ring is drawn again with it.
+bitline's wire until the ring is drawn again with it, so its 17 cells are not in the leakage bench's
+array figure; at the array's 1.4 nA a cell at ff_hot they would add about 0.02 uA (an estimate, not a
+run).
 
 ## Pins
 
@@ -195,8 +197,9 @@ check together with Q.
 The model bench, `python3 -m poisebank.model_bench`, sets the model's parameters from simulations of
 each block on its own at the corner being run. The synthesised sequencer gives clk to act.
 access_ctrl, the row decoder and the wordline drivers under a row of cells give act to the far end of
-row 15. sae_timer under its dummy row gives wordline to sae, and the cell's node-current equations
-give I_READ. C_BL comes from a charge simulation of bitline 15 in the extracted array together with
+row 15, with act to wlen and wlen to the wordline printed apart. sae_timer with the dummy row's
+wl_driver and cells, the replica column and the sae and iso gates of 16 columns gives wordline to
+sae, and the cell's node-current equations give I_READ. C_BL comes from a charge simulation of bitline 15 in the extracted array together with
 its column's periphery. The sense amplifier and output latch, driven by the split that the model
 computes, give sae to Q. The amplifier's offset sigma cannot come from a single run, so the bench
 holds the sense bench's figure for each corner as a constant, and the margins and leakage are passed
