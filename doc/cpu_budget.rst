@@ -39,19 +39,24 @@ took 50.4 minutes and 264 CPU minutes (15,438 s of user and 413 s of system time
 configurations ended SIGNOFF PASS with the figures of the 9b1f472 run. The machine ran other pytest
 suites beside it, so its wall time is an upper bound. Its pytest suite, 368 tests, took 36 s.
 
-The last whole run, ``make test`` in a clean clone of revision 21c32b8 under the project's parent
+A whole run, ``make test`` in a clean clone of revision 21c32b8 under the project's parent
 folder, so that the lock was compared (``/usr/bin/time -v bash .ci/run``, empty HOME, no other work
 on the machine), took 52.5 minutes and 350 CPU minutes (20,454 s of user and 565 s of system time),
 within 10% of the 337 of revision 88cf52a, and both configurations ended SIGNOFF PASS. Its pytest
 suite, 742 tests, took 53 s; the spec items took 2,894 s of the run's wall time.
 
-The read path timed by a replica bitline raised a whole run by 18%. ``make test`` in a clean clone
-of revision a05c4b2 under the project's parent folder (``/usr/bin/time -v bash .ci/run``, empty HOME)
-took 56.9 minutes and 397 CPU minutes (23,283 s of user and 535 s of system time), against 350 for
-21c32b8. That run ended SIGNOFF FAIL on the two rows that now stand in signoff/pending and on the
-wordline fault's patch, which no longer applied to the fingered driver. The increase has three
-sources, each a requirement of the new rows. The sense bench's column read now holds the neighbouring
-column that reads the worst pattern, the replica column and the dummy row on both lines of its pair,
+The read path timed by a replica bitline made a whole run longer. ``make test`` in a clean clone of
+revision a05c4b2 under the project's parent folder (``/usr/bin/time -v bash .ci/run``, empty HOME)
+took 56.9 minutes and 397 CPU minutes (23,283 s of user and 535 s of system time), with single
+simulations of this work running beside it. That run ended SIGNOFF FAIL on the two rows that now
+stand in signoff/pending and on the wordline fault's patch, which no longer applied to the fingered
+driver. The last whole run, of revision 017fb94 in the same way, took 56.2 minutes and 360 CPU minutes
+(21,113 s of user and 477 s of system time), 7% over the 337 of 88cf52a, and ended SIGNOFF OPEN on
+poisebank, open only on those two rows, and SIGNOFF PASS on tg8t_array. Its first 15 minutes shared
+the machine with the crossing runs of doc/crossings.rst on six cores, so its wall time is an upper
+bound. Its pytest suite, 918 tests, took 55 s. The increase has three sources, each a requirement of
+the new rows, and the figures that follow are from the run of a05c4b2. The sense bench's column read
+now holds the neighbouring column that reads the worst pattern, the replica column and the dummy row on both lines of its pair,
 about 1,100 devices against 700, so a sample takes 9 to 27 s (12.8 s on average, 107 minutes over
 500 samples, against about 60). critical_path reads solid ones and solid zeros as well, seven
 accesses in 150 ns instead of five in 110 ns (4.8 to 5.6 minutes a run, 52 in all). skew runs a second

@@ -310,3 +310,78 @@ was run again (``signoff sim signoff/crossings/crossings.toml critical_path --co
 --samples 0``): 2.115 ns at -40 C and 2.203 ns at 85 C, all 32 edges, Q held through the write. The
 figures of the other corners above are from before that change, which moves the CLK edge at the
 macro's pin by a few picoseconds.
+
+Read path timed by a replica bitline
+------------------------------------
+
+The replica-timed read path changed every block on the read path, so its benches were run again at
+the eight crossings on the tree of revision 017fb94 (``signoff sim signoff/crossings/crossings.toml
+decoder_path wl_skew sense critical_path skew --corner`` and the eight crossings ``--samples 0 -j 6``).
+The cell benches, whose circuits did not change, were not run again. critical_path runs at both
+temperature ends of each crossing, as at the sign-off corners. Every row of those benches held at all
+eight, except skew_late_wr_bitline, which stands in signoff/pending: -9.6 mV at ff_hot_wcs against
+-5 mV, with the same cause as at ff_hot (doc/failures/late_wr_bitline.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - access at -40 / 85 C (ns)
+     - sae edge at 85 C (ps)
+     - solid-word split at the amplifier, 85 C (mV)
+     - sense split, nominal (mV)
+     - address margin (ps)
+   * - ss_hot_low
+     - 2.759 / 2.740
+     - 77.9
+     - 86.7
+     - 81.1
+     - 257
+   * - ff_hot_low
+     - 1.735 / 1.733
+     - 55.4
+     - 80.4
+     - 83.7
+     - 165
+   * - fs_hot_low
+     - 2.174 / 2.165
+     - 68.6
+     - 81.0
+     - 86.1
+     - 213
+   * - ss_cold_high
+     - 1.617 / 1.757
+     - 55.8
+     - 98.8
+     - 98.1
+     - 153
+   * - sf_hot
+     - 2.208 / 2.177
+     - 63.2
+     - 84.8
+     - 79.1
+     - 188
+   * - fs_cold
+     - 1.354 / 1.461
+     - 51.8
+     - 90.7
+     - 103.5
+     - 134
+   * - ss_cold_bcs
+     - 2.710 / 2.696
+     - 76.8
+     - 82.2
+     - 90.3
+     - 269
+   * - ff_hot_wcs
+     - 1.151 / 1.237
+     - 43.1
+     - 89.2
+     - 89.8
+     - 112
+
+The solid-word split is the smaller of column 15 in the read of solid ones and column 0 in the read
+of solid zeros, at the amplifier inputs where iso closes. The sense split is the sense bench's column
+read without mismatch. Every critical_path run saw one rising edge each of wlen, dwl, sae and the
+selected wordline a read and no precharge overlap, and wl_skew gave at most 9.0 ps of pair skew and
+85.7 ps of far-end slew.

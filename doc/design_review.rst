@@ -279,8 +279,9 @@ built.
        112 (fs_hot) offset sigmas, where 6 are needed, and cost about a third of the access time.
      - serious
      - Twelve replica cells on the dummy wordline pair discharge a replica bitline that carries a live
-       bitline's devices and extracted wire, and a detector on it fires iso and sae. In the column read
-       the amplifier inputs hold 79 to 94 mV when iso closes at the five corners.
+       bitline's devices and extracted wire, and a detector on it fires iso and sae. In the whole run
+       of revision 017fb94 the split at the amplifier inputs where iso closes is 12.4 (ss_cold,
+       sf_cold) to 14.1 (fs_hot) offset sigmas, a mean of 84 to 98 mV over 100 samples a corner.
      - sense_margin (at least 6 sigmas, locked) and sense_split_ceiling (at most 20) at every corner
        over 100 samples; tests/test_sense.py.
    * - 31
@@ -295,11 +296,11 @@ built.
      - The read ran full swing. The wordline stayed up until act fell, the low bitline reached 0 V in
        every read and precharge took 26.6% of the macro's power.
      - serious
-     - sae sets a read-done latch that drops wlen and the dummy pair, and precharge starts while act is
-       still high (access_ctrl's pre_n takes done).
-     - average_power_budget, at most 120 uW at tt, which stands unmet in signoff/pending at 184.3 uW
-       (revision a05c4b2) after three recorded attempts (doc/failures/power_budget.rst); power prints
-       each read's lowest bitline voltage (``read_min_bitline_mv``, 171 mV at tt); tests/test_power.py.
+     - The detector sets a read-done latch that drops wlen and the dummy pair, and precharge starts
+       while act is still high (access_ctrl's pre_n takes done).
+     - average_power_budget, at most 120 uW at tt, which stands unmet in signoff/pending at 185.4 uW
+       (revision 017fb94) after three recorded attempts (doc/failures/power_budget.rst); power prints
+       each read's lowest bitline voltage (``read_min_bitline_mv``, 149 mV at tt); tests/test_power.py.
    * - 33
      - Once wlen drops, precharge restores the replica bitline and the detector flips back, so sae
        would fall and wlen rise again on the same address with precharge on.
@@ -353,8 +354,9 @@ built.
      - critical_path also reads solid ones (row 14) and solid zeros (row 13) and prints the split at
        the amplifier inputs and on the bitlines of columns 0, 7 and 15 for every pattern. The shield
        between columns is a change to the drawing and is not made here.
-     - critical_path at every corner; at ss_cold the solid words give 83 to 113 mV at the amplifier
-       inputs against 107 to 131 mV for the checkerboard.
+     - critical_path at every corner; at ss_cold and 85 C in the run of revision 017fb94 the solid
+       words give 87 to 108 mV at the amplifier inputs of columns 0, 7 and 15 against 115 to 129 mV
+       for the checkerboard.
    * - 39
      - Write isolation had no signal of its own: raising sae in a write would fire each amplifier on
        its own offset, and leaving it low kept the latch crowbar.

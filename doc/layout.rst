@@ -149,8 +149,8 @@ layout measures 5.18 by 3.40 um.
 
 The schematic builds every site of the array from the cell's two halves, with the storage nodes as
 nets of the array (``xr0c0_q``), so the benches' .ic lines and probes reach the same names on the
-schematic and on the flat extraction. The results of ``signoff run signoff/tg8t_array.toml`` on this
-revision are below.
+schematic and on the flat extraction. The results of ``signoff run signoff/tg8t_array.toml`` in the
+clean-clone run of revision 017fb94 are below.
 
 .. list-table::
    :header-rows: 1

@@ -42,6 +42,7 @@ cost 45 ps from sae to Q at ss_cold, which the 2.8 ns access budget cannot spare
 Status
 ------
 
-average_power_budget stands in signoff/pending with the figure of the last whole run. Halving the
+average_power_budget stands in signoff/pending with the figure of the last whole run, 185.4 uW in
+the clean-clone run of revision 017fb94. Halving the
 read's control energy would take a smaller sae load (a per-half-word sae buffer) and a dummy row that
 is not a full wordline, which are changes to the drawn periphery.

@@ -38,10 +38,11 @@ dwl and dwlb with the live pair's edges. The pair opens twelve replica cells tha
 discharge the replica bitline rbl, which carries a live bitline's devices and wire. When rbl has
 fallen by a pMOS threshold, a detector fires iso, which closes the 16 latch-type sense amplifiers'
 inputs, and sae, which fires them. The delay from the wordline to sae therefore follows the cells'
-read current, and the amplifier inputs hold 80 to 95 mV at every corner. sae also sets a read-done
-latch that drops wlen and the dummy pair at once and lets precharge restore the bitlines while act is
-still high, so the low bitline swings only a little past the split. The latch holds sae high until act
-falls, because rbl recovers with the precharge and would otherwise let the wordline open again. The
+read current, and the split at the amplifier inputs stays at 12 to 14 offset sigmas at every corner.
+The detector's edge also sets a read-done latch that drops wlen and the dummy pair at once and lets
+precharge restore the bitlines while act is still high, so at tt the low bitline stops about 0.15 V
+above ground instead of reaching it. The latch holds sae high until act falls, because rbl recovers
+with the precharge and would otherwise let the wordline open again. The
 output latches take the result only while sae is high, so Q holds through writes and precharge.
 
 On a write, wen is wlen and wr, so no write driver pulls a bitline before the address has settled,
@@ -111,43 +112,59 @@ signoff/poisebank.toml (every locked row and the project's own) and signoff/tg8t
 LVS, extraction and the array's own leakage row), and `make results` keeps the tables of the last
 whole run, with its revision, in doc/results.md.
 
-The figures below are those of the clean-clone run of revision 553308c (`bash .ci/run`, which runs
+The figures below are those of the clean-clone run of revision 017fb94 (`bash .ci/run`, which runs
 `make test`), the run that doc/datasheet.md and doc/results.md give in full: schematic periphery, with
-the extracted array where the bench holds it. Both configurations ended SIGNOFF PASS, with the same
-figures as the run of revision 9b1f472.
+the extracted array where the bench holds it. tg8t_array ended SIGNOFF PASS. poisebank ended SIGNOFF
+OPEN, open only on the two rows of the project's own that stand in signoff/pending with their
+attempts, average_power_budget and skew_late_wr_bitline; every locked row is met.
 
 | row | specification | figure | where | view |
 |---|---|---|---|---|
-| read_access | at most 5.0 ns | 3.529 ns worst, 2.114 ns (-40 C) and 2.274 ns (85 C) at tt | ss_cold at 85 C | extracted array |
-| checkerboard | 256 bits at every corner | 256 bits at every corner | one stretch rerun at tt and one at ss_cold | extracted array |
+| read_access | at most 5.0 ns | 2.759 ns worst, 1.678 ns (-40 C) and 1.742 ns (85 C) at tt | ss_cold at -40 C | extracted array |
+| checkerboard | 256 bits at every corner | 256 bits at every corner | no stretch rerun | extracted array |
 | read_snm | at least 80 mV, mean - 3 sigma | 158.5 mV | ss_cold at 85 C, 200 samples | schematic |
 | write_margin | at least 250 mV, mean - 3 sigma | 558.1 mV | ss_cold, 200 samples, DC trip | schematic |
-| sense_margin | sigma of offset over split at most 0.1666 | 0.0181 | sf_cold, 100 samples | schematic |
+| sense_margin | sigma of offset over split at most 0.1666 | 0.0805, a split of 12.4 offset sigmas | sf_cold, 100 samples | schematic |
 | array_leakage | at most 1 uA at ff_hot | 0.457 uA | signoff/tg8t_array.toml | extracted array |
-| average_power | at most 200 uW at tt | 139.2 uW | tt | extracted array |
-| model_agreement | at most 15% at tt | 1.54% (1.23% at ss_cold) | against the extracted critical path | model |
+| average_power | at most 200 uW at tt | 185.4 uW | tt | extracted array |
+| model_agreement | at most 15% at tt | 2.01% (2.68% at ss_cold) | against the extracted critical path | model |
 | hold_snm_low_vdd (stretch) | at least 60 mV at 0.8 V | 346.7 mV | ss_cold at 0.8 V, 200 samples | schematic |
 
 Read access on the schematic with the plan's estimated wire loads (revision ac093d0, the first
-landing) was 3.34 ns at ss_cold and 85 C and 2.16 ns at tt and 85 C. On the extracted array it is
-3.53 ns and 2.27 ns, since the drawn bitline carries 20.5 fF of wire against the 10 fF estimate and
-the drawn wordline 32.8 fF against 13 fF, for which the wordline driver was resized.
+landing) was 3.34 ns at ss_cold and 85 C and 2.16 ns at tt and 85 C. On the extracted array it was
+3.53 ns and 2.27 ns (revision 553308c), since the drawn bitline carries 20.5 fF of wire against the
+10 fF estimate and the drawn wordline 32.8 fF against 13 fF. With sense enable timed by the replica
+bitline it is 2.74 ns and 1.74 ns at those corners, 2.76 ns at ss_cold and -40 C. At ss_cold and
+-40 C the read splits as 0.68 ns from clock to act, 0.70 ns from act to wlen, 0.56 ns from wlen to the
+wordline, 0.30 ns from the wordline to sae and 0.52 ns from sae to Q (critical_path's stage figures).
+The split at sae was 55 to 112 offset sigmas with the fixed chain and is now 12.4 to 14.1 at the five
+corners. Power rose from 139.2 uW to 185.4 uW, over the design's own 120 uW, for the reasons in
+doc/failures/power_budget.rst.
 
-The project's own rows from the same run, at all five corners unless noted, on the schematic (reset_access on the extracted array)
-(doc/crossings.rst gives decoder_path and wl_skew at eight more crossings of the ranges):
+The project's own rows from the same run, at all five corners unless noted, on the schematic periphery
+(critical_path, checkerboard, power and reset_access on the extracted array; doc/crossings.rst gives
+the read path's benches at eight more crossings of the ranges):
 
 | row | bound | worst |
 |---|---|---|
-| wordline_pair_skew | at most 30 ps | 16.4 ps (fs_hot) |
-| wordline_far_slew | at most 100 ps | 90.2 ps (ss_cold) |
-| precharge_off_before_wordline | at least 50 ps | 353 ps (ff_hot) |
-| precharge_on_after_wordline | at least 0 ps | 157 ps (ss_cold) |
-| reset_row0_kept, reset_wl0_quiet | 16 bits, WL0 under 10% of VDDA | 16 bits, 0.0 of VDDA |
+| read_access_budget | at most 2.8 ns at ss_cold, both temperature ends | 2.759 ns (-40 C) |
+| sae_edge | at most 100 ps at ss_cold, both temperature ends | 77.9 ps (85 C) |
+| read_single_edges, precharge_wordline_overlap | 0 edges missing or extra, 0 ps, both temperature ends | 0, 0 ps |
+| checkerboard_single_edges, checkerboard_precharge_overlap | 0, 0 ps over the 64 accesses | 0, 0 ps |
+| sense_split_ceiling | sigma of offset over split at least 0.05 (split at most 20 sigmas) | 0.0708 (fs_hot) |
+| average_power_budget | at most 120 uW at tt | 185.4 uW, unmet, in signoff/pending |
+| wordline_pair_skew | at most 30 ps | 11.3 ps (fs_hot) |
+| wordline_far_slew | at most 100 ps | 81.6 ps (ss_cold) |
+| precharge_off_before_wordline | at least 50 ps | 253 ps (ff_hot) |
+| precharge_on_after_wordline | at least 0 ps | 424 ps (ff_hot) |
+| reset_row0_kept, reset_wl0_quiet | 16 bits, WL0 under 10% of VDDA | 16 bits, 0.0022 of VDDA (ff_hot) |
 | read_snm at tt, sf_cold, fs_hot, ff_hot | at least 80 mV, mean - 3 sigma, both temperature ends | 89.4 mV (ff_hot, 85 C) |
 | ncurve_sinm, ncurve_wti | above 0, below 0 | 44.8 uA, -8.4 uA (ss_cold) |
 | node_current errors, cell_read_current | within 2%, at least 20 uA at ss_cold | 0.14%, 34.8 uA |
-| skew_address_margin, skew_wordline_quiet | at least 0 ps, at most 0.1 of VDDA | 186 ps (ff_hot), 0.0043 |
-| skew_late_write_bitline, skew_column_bits | at least -5 mV, 18 bits | -0.10 mV (ss_cold), 18 bits |
+| skew_address_margin, skew_wordline_quiet | at least 0 ps, at most 0.1 of VDDA | 115 ps (ff_hot), 0.017 |
+| skew_late_write_bitline, skew_column_bits | at least -5 mV, 18 bits | -0.10 mV (ff_hot), 18 bits |
+| skew_late_wr_column_bits, skew_late_wr_wen_quiet, skew_late_wr_split | 18 bits, at most 0.1 of VDDA, at most 5 mV | 18 bits, 0.0005, -0.9 mV (ss_cold) |
+| skew_late_wr_bitline | at least -5 mV | -12.3 mV (ff_hot), unmet, in signoff/pending |
 
 From revision 12493ed on, reset_access judges WL0 from the moment RST_N falls instead of from its
 release, because a reset that clears the address could pulse WL0 there. At that revision,
@@ -204,9 +221,9 @@ its column's periphery. The sense amplifier and output latch, driven by the spli
 computes, give sae to Q. The amplifier's offset sigma cannot come from a single run, so the bench
 holds the sense bench's figure for each corner as a constant, and the margins and leakage are passed
 through as given. We then run the model under Verilator, read row 15 in both polarities, and compare
-its access time with the extracted critical path that the bench simulates itself. In `signoff sim`
-runs of the bench, the model read in 2.161 ns against 2.204 ns on the transistors at tt (1.96%), and
-in 3.386 ns against 3.426 ns at ss_cold (1.15%). The planted fault
+its access time with the extracted critical path that the bench simulates itself. In the whole run of
+revision 017fb94 the model read in 1.672 ns against 1.706 ns on the transistors at tt (2.01%), and
+in 2.685 ns against 2.759 ns at ss_cold (2.68%). The planted fault
 tests/faults/cell_pulldown_narrow.patch draws the cell's pull-down at the access width, which drops
 I_READ from 61.2 to 53.5 uA at tt and the read SNM at ff_hot, 85 C, to 18.9 mV, so read_snm_ff_hot
 fails.
@@ -220,13 +237,18 @@ the bench prints how many reruns it took. `make march` runs March C- the same wa
 and at revision 9b1f472 it read all 1280 bits right at tt and at ss_cold with no rerun (doc/march.rst).
 
 The skew bench drives the core's blocks with ra and wr changing at act's own edge, the latest that
-the flow's constraints allow, from a write of row 0 into a read of row 15. wlen still rises 265 ps
-(tt) and 186 ps (ff_hot) after the address has settled, and the read's bitline is within 0.06 mV of
-a read alone (schematic, in the clean-clone run of 9b1f472).
+the flow's constraints allow, from a write of row 0 into a read of row 15, and runs the same again
+with ra at act's edge and wr 0.25 ns later. In the first run wlen still rises 166 ps (tt) and 115 ps
+(ff_hot) after the address has settled, and the read's bitline is within 0.11 mV of a read alone. In
+the second, wen stays under 0.001 of VDDA in the read at every corner and the split at sae is no
+smaller than a lone read's, but at ff_hot the high bitline sits 12.3 mV lower before sae, because
+iso is still closed by the late wr when pre_n rises (doc/failures/late_wr_bitline.rst; schematic, in
+the clean-clone run of 017fb94).
 
 The planted fault tests/faults/wlb_pulldown_digit.patch draws the wordline driver's WLB pull-down at
-0.84 um instead of 8.4 um. In a `signoff sim` run of wl_skew at tt on a patched copy, the pair skew
-rose from 9.2 to 149.7 ps, so wordline_pair_skew fails.
+0.84 um instead of 8.4 um. In the fault's rerun of wl_skew in the whole run of revision 017fb94 the
+pair skew was 107 to 248 ps at the five corners against at most 11.3 ps unpatched, so
+wordline_pair_skew fails.
 
 tb/logic_bench.sv runs under Verilator at 50 MHz. It checks that the first access taken after RST_N
 rises is the one on the third edge, writes and reads the checkerboard and its inverse, writes and

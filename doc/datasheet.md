@@ -77,8 +77,8 @@ and at ss_cold in `make march` on revision 9b1f472 (doc/march.rst).
 | bitcell, as drawn in the array | 4.07 by 2.195 um (8.93 um²) | layout/tg8t_array.py |
 | 16x16 array with its dummy ring, tie rows, spines and pins | 3153.6 um² | `signoff run signoff/tg8t_array.toml` (tg8t_array.area_um2) |
 | sequencer, standard-cell area | 1558.6 um² (57 cells, 1018 transistors) | Yosys statistics of `make seq` (build/seq/stat.txt) |
-| periphery (control, sae timer, decoder, 16 wordline drivers, 16 columns of precharge, write driver, sense amplifier and latch), estimated | about 1500 um² (984 transistors) | the sequencer's 1.53 um² a transistor, applied to the periphery's transistor count in spice/ |
-| macro, estimated | about 6200 um² | the sum of the three lines above, before placement and routing |
+| periphery (control, sae timer, replica column, decoder, 17 wordline drivers with the dummy row's, 16 columns of precharge, write driver, sense amplifier and latch), estimated | about 1740 um² (1134 transistors) | the sequencer's 1.53 um² a transistor, applied to the periphery's transistor count in spice/ |
+| macro, estimated | about 6450 um² | the sum of the three lines above, before placement and routing |
 
 The periphery is not drawn yet, so the macro's area is an estimate. It sums the drawn array, the
 sequencer's standard cells and the periphery at the sequencer's density, and leaves out routing
@@ -94,7 +94,7 @@ flow at 30% core utilisation (the README gives its figures).
 ## Figures
 
 Every row of the specification and of the project's own, at each corner that the row names, from
-the clean-clone run of revision 553308c (bash .ci/run). The view is what the bench simulates: the schematic, the schematic with the drawn array's
+the whole run of revision 017fb94. The view is what the bench simulates: the schematic, the schematic with the drawn array's
 extraction, the real-number model, or the routed sequencer.
 
 A sampled row gives the figure that sign-off judges, mean minus 3 sigma for a lower bound and mean
@@ -104,16 +104,16 @@ it.
 
 | row | limit | unit | corner | figure | statistic | mean | sigma | samples, least to greatest | view |
 |---|---|---|---|---|---|---|---|---|---|
-| read_access | at most 5 | ns | tt temp=-40 | 2.114 | one run | | | | extracted |
-| read_access | at most 5 | ns | tt temp=85 | 2.274 | one run | | | | extracted |
-| read_access | at most 5 | ns | ss_cold temp=-40 | 3.428 | one run | | | | extracted |
-| read_access | at most 5 | ns | ss_cold temp=85 | 3.529 | one run | | | | extracted |
-| read_access | at most 5 | ns | sf_cold temp=-40 | 2.683 | one run | | | | extracted |
-| read_access | at most 5 | ns | sf_cold temp=85 | 2.755 | one run | | | | extracted |
-| read_access | at most 5 | ns | fs_hot temp=-40 | 1.735 | one run | | | | extracted |
-| read_access | at most 5 | ns | fs_hot temp=85 | 1.949 | one run | | | | extracted |
-| read_access | at most 5 | ns | ff_hot temp=-40 | 1.442 | one run | | | | extracted |
-| read_access | at most 5 | ns | ff_hot temp=85 | 1.601 | one run | | | | extracted |
+| read_access | at most 5 | ns | tt temp=-40 | 1.678 | one run | | | | extracted |
+| read_access | at most 5 | ns | tt temp=85 | 1.742 | one run | | | | extracted |
+| read_access | at most 5 | ns | ss_cold temp=-40 | 2.759 | one run | | | | extracted |
+| read_access | at most 5 | ns | ss_cold temp=85 | 2.74 | one run | | | | extracted |
+| read_access | at most 5 | ns | sf_cold temp=-40 | 2.208 | one run | | | | extracted |
+| read_access | at most 5 | ns | sf_cold temp=85 | 2.177 | one run | | | | extracted |
+| read_access | at most 5 | ns | fs_hot temp=-40 | 1.354 | one run | | | | extracted |
+| read_access | at most 5 | ns | fs_hot temp=85 | 1.461 | one run | | | | extracted |
+| read_access | at most 5 | ns | ff_hot temp=-40 | 1.135 | one run | | | | extracted |
+| read_access | at most 5 | ns | ff_hot temp=85 | 1.219 | one run | | | | extracted |
 | checkerboard_tt | at least 256 | bits | tt | 256 | one run | | | | extracted |
 | checkerboard | at least 256 | bits | tt | 256 | one run | | | | extracted |
 | checkerboard | at least 256 | bits | ss_cold | 256 | one run | | | | extracted |
@@ -127,14 +127,14 @@ it.
 | write_margin | at least 250 | mV | sf_cold | 573.5 | mean - 3 sigma of 200 | 681.1 | 35.88 | 434.4 to 758.1 | schematic |
 | write_margin | at least 250 | mV | fs_hot | 732.9 | mean - 3 sigma of 200 | 820.6 | 29.24 | 714.2 to 897 | schematic |
 | write_margin | at least 250 | mV | ff_hot | 759 | mean - 3 sigma of 200 | 849.3 | 30.11 | 740.1 to 923 | schematic |
-| sense_margin | at most 0.1666 |  | tt | 0.01138 | sigma of 100 | 0.001739 | 0.01138 | -0.02316 to 0.0239 | schematic |
-| sense_margin | at most 0.1666 |  | ss_cold | 0.01482 | sigma of 100 | 0.002372 | 0.01482 | -0.03386 to 0.03673 | schematic |
-| sense_margin | at most 0.1666 |  | sf_cold | 0.01811 | sigma of 100 | 0.002852 | 0.01811 | -0.04055 to 0.04308 | schematic |
-| sense_margin | at most 0.1666 |  | fs_hot | 0.008946 | sigma of 100 | 0.001251 | 0.008946 | -0.01888 to 0.01806 | schematic |
-| sense_margin | at most 0.1666 |  | ff_hot | 0.01052 | sigma of 100 | 0.001307 | 0.01052 | -0.02396 to 0.02073 | schematic |
+| sense_margin | at most 0.1666 |  | tt | 0.07558 | sigma of 100 | 0.01228 | 0.07558 | -0.1497 to 0.1681 | schematic |
+| sense_margin | at most 0.1666 |  | ss_cold | 0.08043 | sigma of 100 | 0.01314 | 0.08043 | -0.1831 to 0.1904 | schematic |
+| sense_margin | at most 0.1666 |  | sf_cold | 0.08055 | sigma of 100 | 0.01338 | 0.08055 | -0.1795 to 0.1813 | schematic |
+| sense_margin | at most 0.1666 |  | fs_hot | 0.07077 | sigma of 100 | 0.011 | 0.07077 | -0.1688 to 0.1723 | schematic |
+| sense_margin | at most 0.1666 |  | ff_hot | 0.07489 | sigma of 100 | 0.01024 | 0.07489 | -0.1928 to 0.1872 | schematic |
 | array_leakage | at most 1 | uA | ff_hot | 0.4571 | one run | | | | extracted |
-| average_power | at most 200 | uW | tt | 139.2 | one run | | | | extracted |
-| model_agreement | at most 15 | % | tt | 1.544 | one run | | | | model |
+| average_power | at most 200 | uW | tt | 185.4 | one run | | | | extracted |
+| model_agreement | at most 15 | % | tt | 2.012 | one run | | | | model |
 | logic_bench | at most 0 | failures | tt | 0 | one run | | | | model |
 | logic_checked | at least 512 | bits | tt | 2304 | one run | | | | model |
 | logic_reset | at most 0 | outputs | tt | 0 | one run | | | | model |
@@ -144,36 +144,76 @@ it.
 | flow_setup_fast | at least 0 | ns | tt | 0.094 | one run | | | | routed sequencer |
 | flow_hold_fast | at least 0 | ns | tt | 0.141 | one run | | | | routed sequencer |
 | hold_snm_low_vdd (stretch) | at least 60 | mV | ss_cold vdd=0.8 | 346.7 | mean - 3 sigma of 200 | 361.9 | 5.065 | 343.3 to 368.9 | schematic |
+| checkerboard_single_edges | at most 0 |  | tt | 0 | one run | | | | extracted |
+| checkerboard_single_edges | at most 0 |  | ss_cold | 0 | one run | | | | extracted |
+| checkerboard_single_edges | at most 0 |  | sf_cold | 0 | one run | | | | extracted |
+| checkerboard_single_edges | at most 0 |  | fs_hot | 0 | one run | | | | extracted |
+| checkerboard_single_edges | at most 0 |  | ff_hot | 0 | one run | | | | extracted |
+| checkerboard_precharge_overlap | at most 0 | ps | tt | 0 | one run | | | | extracted |
+| checkerboard_precharge_overlap | at most 0 | ps | ss_cold | 0 | one run | | | | extracted |
+| checkerboard_precharge_overlap | at most 0 | ps | sf_cold | 0 | one run | | | | extracted |
+| checkerboard_precharge_overlap | at most 0 | ps | fs_hot | 0 | one run | | | | extracted |
+| checkerboard_precharge_overlap | at most 0 | ps | ff_hot | 0 | one run | | | | extracted |
+| read_access_budget | at most 2.8 | ns | ss_cold temp=-40 | 2.759 | one run | | | | extracted |
+| read_access_budget | at most 2.8 | ns | ss_cold temp=85 | 2.74 | one run | | | | extracted |
+| sae_edge | at most 100 | ps | ss_cold temp=-40 | 68.99 | one run | | | | extracted |
+| sae_edge | at most 100 | ps | ss_cold temp=85 | 77.85 | one run | | | | extracted |
+| read_single_edges | at most 0 |  | tt temp=-40 | 0 | one run | | | | extracted |
+| read_single_edges | at most 0 |  | tt temp=85 | 0 | one run | | | | extracted |
+| read_single_edges | at most 0 |  | ss_cold temp=-40 | 0 | one run | | | | extracted |
+| read_single_edges | at most 0 |  | ss_cold temp=85 | 0 | one run | | | | extracted |
+| read_single_edges | at most 0 |  | sf_cold temp=-40 | 0 | one run | | | | extracted |
+| read_single_edges | at most 0 |  | sf_cold temp=85 | 0 | one run | | | | extracted |
+| read_single_edges | at most 0 |  | fs_hot temp=-40 | 0 | one run | | | | extracted |
+| read_single_edges | at most 0 |  | fs_hot temp=85 | 0 | one run | | | | extracted |
+| read_single_edges | at most 0 |  | ff_hot temp=-40 | 0 | one run | | | | extracted |
+| read_single_edges | at most 0 |  | ff_hot temp=85 | 0 | one run | | | | extracted |
+| precharge_wordline_overlap | at most 0 | ps | tt temp=-40 | 0 | one run | | | | extracted |
+| precharge_wordline_overlap | at most 0 | ps | tt temp=85 | 0 | one run | | | | extracted |
+| precharge_wordline_overlap | at most 0 | ps | ss_cold temp=-40 | 0 | one run | | | | extracted |
+| precharge_wordline_overlap | at most 0 | ps | ss_cold temp=85 | 0 | one run | | | | extracted |
+| precharge_wordline_overlap | at most 0 | ps | sf_cold temp=-40 | 0 | one run | | | | extracted |
+| precharge_wordline_overlap | at most 0 | ps | sf_cold temp=85 | 0 | one run | | | | extracted |
+| precharge_wordline_overlap | at most 0 | ps | fs_hot temp=-40 | 0 | one run | | | | extracted |
+| precharge_wordline_overlap | at most 0 | ps | fs_hot temp=85 | 0 | one run | | | | extracted |
+| precharge_wordline_overlap | at most 0 | ps | ff_hot temp=-40 | 0 | one run | | | | extracted |
+| precharge_wordline_overlap | at most 0 | ps | ff_hot temp=85 | 0 | one run | | | | extracted |
+| sense_split_ceiling | at least 0.05 |  | tt | 0.07558 | sigma of 100 | 0.01228 | 0.07558 | -0.1497 to 0.1681 | schematic |
+| sense_split_ceiling | at least 0.05 |  | ss_cold | 0.08043 | sigma of 100 | 0.01314 | 0.08043 | -0.1831 to 0.1904 | schematic |
+| sense_split_ceiling | at least 0.05 |  | sf_cold | 0.08055 | sigma of 100 | 0.01338 | 0.08055 | -0.1795 to 0.1813 | schematic |
+| sense_split_ceiling | at least 0.05 |  | fs_hot | 0.07077 | sigma of 100 | 0.011 | 0.07077 | -0.1688 to 0.1723 | schematic |
+| sense_split_ceiling | at least 0.05 |  | ff_hot | 0.07489 | sigma of 100 | 0.01024 | 0.07489 | -0.1928 to 0.1872 | schematic |
+| average_power_budget | at most 120 | uW | tt | 185.4 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | tt | 16 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | ss_cold | 16 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | sf_cold | 16 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | fs_hot | 16 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | ff_hot | 16 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | tt | 4.981e-08 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | ss_cold | 1.137e-08 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | sf_cold | 1.329e-08 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | fs_hot | 2.125e-07 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | ff_hot | 2.888e-06 | one run | | | | extracted |
-| precharge_off_before_wordline | at least 50 | ps | tt | 491.3 | one run | | | | schematic |
-| precharge_off_before_wordline | at least 50 | ps | ss_cold | 845.1 | one run | | | | schematic |
-| precharge_off_before_wordline | at least 50 | ps | sf_cold | 704.9 | one run | | | | schematic |
-| precharge_off_before_wordline | at least 50 | ps | fs_hot | 404.1 | one run | | | | schematic |
-| precharge_off_before_wordline | at least 50 | ps | ff_hot | 352.7 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | tt | 234.9 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | ss_cold | 157.4 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | sf_cold | 200.3 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | fs_hot | 263.9 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | ff_hot | 270.2 | one run | | | | schematic |
-| wordline_pair_skew | at most 30 | ps | tt | 9.391 | one run | | | | schematic |
-| wordline_pair_skew | at most 30 | ps | ss_cold | 3.271 | one run | | | | schematic |
-| wordline_pair_skew | at most 30 | ps | sf_cold | 10.04 | one run | | | | schematic |
-| wordline_pair_skew | at most 30 | ps | fs_hot | 16.39 | one run | | | | schematic |
-| wordline_pair_skew | at most 30 | ps | ff_hot | 14.24 | one run | | | | schematic |
-| wordline_far_slew | at most 100 | ps | tt | 67.75 | one run | | | | schematic |
-| wordline_far_slew | at most 100 | ps | ss_cold | 90.22 | one run | | | | schematic |
-| wordline_far_slew | at most 100 | ps | sf_cold | 76.87 | one run | | | | schematic |
-| wordline_far_slew | at most 100 | ps | fs_hot | 63.42 | one run | | | | schematic |
-| wordline_far_slew | at most 100 | ps | ff_hot | 56.31 | one run | | | | schematic |
+| reset_wl0_quiet | at most 0.1 |  | tt | 0.001719 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | ss_cold | 0.001269 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | sf_cold | 0.001697 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | fs_hot | 0.001776 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | ff_hot | 0.002217 | one run | | | | extracted |
+| precharge_off_before_wordline | at least 50 | ps | tt | 349.8 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | ss_cold | 616.3 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | sf_cold | 522.3 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | fs_hot | 282.2 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | ff_hot | 252.5 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | tt | 454.2 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | ss_cold | 507.1 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | sf_cold | 451.1 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | fs_hot | 461.3 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | ff_hot | 424.2 | one run | | | | schematic |
+| wordline_pair_skew | at most 30 | ps | tt | 4.922 | one run | | | | schematic |
+| wordline_pair_skew | at most 30 | ps | ss_cold | 4.687 | one run | | | | schematic |
+| wordline_pair_skew | at most 30 | ps | sf_cold | 2.332 | one run | | | | schematic |
+| wordline_pair_skew | at most 30 | ps | fs_hot | 11.32 | one run | | | | schematic |
+| wordline_pair_skew | at most 30 | ps | ff_hot | 9.821 | one run | | | | schematic |
+| wordline_far_slew | at most 100 | ps | tt | 61.66 | one run | | | | schematic |
+| wordline_far_slew | at most 100 | ps | ss_cold | 81.59 | one run | | | | schematic |
+| wordline_far_slew | at most 100 | ps | sf_cold | 72.31 | one run | | | | schematic |
+| wordline_far_slew | at most 100 | ps | fs_hot | 57.52 | one run | | | | schematic |
+| wordline_far_slew | at most 100 | ps | ff_hot | 52.71 | one run | | | | schematic |
 | read_snm_tt | at least 80 | mV | tt temp=-40 | 164.8 | mean - 3 sigma of 200 | 201.6 | 12.26 | 158.1 to 227.4 | schematic |
 | read_snm_tt | at least 80 | mV | tt temp=85 | 128.2 | mean - 3 sigma of 200 | 165.6 | 12.44 | 124.7 to 191.3 | schematic |
 | read_snm_sf_cold | at least 80 | mV | sf_cold temp=-40 | 164 | mean - 3 sigma of 200 | 199 | 11.67 | 154.6 to 221.9 | schematic |
@@ -209,26 +249,46 @@ it.
 | seq_skew_ra_fast | at most 0 | ns | tt | -0.085 | one run | | | | routed sequencer |
 | seq_skew_wr_fast | at most 0 | ns | tt | -0.089 | one run | | | | routed sequencer |
 | seq_skew_wd_fast | at most 0 | ns | tt | -0.089 | one run | | | | routed sequencer |
-| model_agreement_ss_cold | at most 15 | % | ss_cold | 1.234 | one run | | | | model |
-| skew_address_margin | at least 0 | ps | tt | 265.3 | one run | | | | schematic |
-| skew_address_margin | at least 0 | ps | ss_cold | 420.7 | one run | | | | schematic |
-| skew_address_margin | at least 0 | ps | sf_cold | 324 | one run | | | | schematic |
-| skew_address_margin | at least 0 | ps | fs_hot | 226.2 | one run | | | | schematic |
-| skew_address_margin | at least 0 | ps | ff_hot | 185.6 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | tt | 0.00406 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | ss_cold | 0.00361 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | sf_cold | 0.004049 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | fs_hot | 0.003818 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | ff_hot | 0.004282 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | tt | -0.03805 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | ss_cold | -0.09867 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | sf_cold | -0.05222 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | fs_hot | 0.02672 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | ff_hot | 0.05687 | one run | | | | schematic |
+| model_agreement_ss_cold | at most 15 | % | ss_cold | 2.681 | one run | | | | model |
+| skew_address_margin | at least 0 | ps | tt | 165.9 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | ss_cold | 262.6 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | sf_cold | 195.2 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | fs_hot | 140.1 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | ff_hot | 114.7 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | tt | 0.01695 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | ss_cold | 0.01693 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | sf_cold | 0.01582 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | fs_hot | 0.01696 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | ff_hot | 0.01553 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | tt | -0.07693 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | ss_cold | 0.03082 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | sf_cold | 0.06372 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | fs_hot | -0.01675 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | ff_hot | -0.1035 | one run | | | | schematic |
 | skew_column_bits | at least 18 | bits | tt | 18 | one run | | | | schematic |
 | skew_column_bits | at least 18 | bits | ss_cold | 18 | one run | | | | schematic |
 | skew_column_bits | at least 18 | bits | sf_cold | 18 | one run | | | | schematic |
 | skew_column_bits | at least 18 | bits | fs_hot | 18 | one run | | | | schematic |
 | skew_column_bits | at least 18 | bits | ff_hot | 18 | one run | | | | schematic |
+| skew_late_wr_column_bits | at least 18 | bits | tt | 18 | one run | | | | schematic |
+| skew_late_wr_column_bits | at least 18 | bits | ss_cold | 18 | one run | | | | schematic |
+| skew_late_wr_column_bits | at least 18 | bits | sf_cold | 18 | one run | | | | schematic |
+| skew_late_wr_column_bits | at least 18 | bits | fs_hot | 18 | one run | | | | schematic |
+| skew_late_wr_column_bits | at least 18 | bits | ff_hot | 18 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | tt | -0.3078 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | ss_cold | 0.0923 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | sf_cold | 0.06203 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | fs_hot | -1.402 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | ff_hot | -12.28 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | tt | 0.0003484 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | ss_cold | 0.0004238 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | sf_cold | 0.0003791 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | fs_hot | 0.0003792 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | ff_hot | 0.0004824 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | tt | -5.623 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | ss_cold | -0.8762 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | sf_cold | -1.266 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | fs_hot | -28.44 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | ff_hot | -74.96 | one run | | | | schematic |
 
 ![Read access at each corner](access_corners.png)
