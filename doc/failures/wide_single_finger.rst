@@ -3,7 +3,8 @@ Wide single-finger drivers were slow
 
 The sae driver was first drawn in the schematic as one finger of 24, then 40 and 64 um. Each step
 made sae's 10 to 90% edge at ss_cold worse, 128 to 143 ps in the column read, against a row of at
-most 100 ps, while its input had a 42 ps edge.
+most 100 ps, while its input had a 42 ps edge. These figures, and those below, are from the column read
+and a one-driver deck run by hand on the kit's models, on the working tree before revision a05c4b2.
 
 Cause
 -----
