@@ -8,7 +8,7 @@ CORNER ?= tt
 
 STIMULI := benches/checkerboard_stim.sp benches/critical_path_stim.sp benches/power_stim.sp \
            benches/reset_access_stim.sp benches/leakage_ic.sp benches/sense_column.sp
-GENERATED := spice/tg8t_array.spice spice/poisebank_core.spice $(STIMULI)
+GENERATED := spice/tg8t_array.spice spice/poisebank_core.spice benches/power_core.sp $(STIMULI)
 
 .PHONY: all netlists seq lock test pytest signoff results checkerboard reset-check bench clean
 
@@ -25,7 +25,7 @@ netlists: $(DEPS) $(GENERATED) seq build/layout/tg8t_array.gds
 spice/tg8t_array.spice: spice/gen_tg8t_array.py | $(DEPS)
 	$(PYTHON) $<
 
-spice/poisebank_core.spice: spice/gen_poisebank_core.py | $(DEPS)
+spice/poisebank_core.spice benches/power_core.sp &: spice/gen_poisebank_core.py | $(DEPS)
 	$(PYTHON) $<
 
 $(STIMULI) &: benches/gen_stimulus.py poisebank/schedule.py poisebank/checkerboard.py poisebank/stretches.py \

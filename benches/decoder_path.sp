@@ -27,7 +27,7 @@ Rra3 ra3_src ra3 500
 
 * blocks under test, the read-done input held low so that wlen and precharge follow act
 xctrl act wr 0 pre_n wlen wen vdda 0 access_ctrl
-xdecoder ra0 ra1 ra2 ra3 wlen sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 vdda 0 row_decoder
+xdecoder ra0 ra1 ra2 ra3 wlen vdda sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 vdda 0 row_decoder
 xwl0 sel_n0 wl0 wlb0 vdda 0 wl_driver
 xwl1 sel_n1 wl1 wlb1 vdda 0 wl_driver
 xwl2 sel_n2 wl2 wlb2 vdda 0 wl_driver

@@ -10,10 +10,10 @@ Vcolumn_supply vdda 0 {vdd}
 
 * control, replica and row 15, the address held on that row
 xctrl act 0 done pre_n wlen wen vdda 0 access_ctrl
-xtimer act wlen 0 rbl dsel_n done sae iso vdda 0 sae_timer
+xtimer act wlen 0 pre_n rbl dsel_n done close_n sae iso vdda 0 sae_timer
 xdwl dsel_n dwl dwlb vdda 0 wl_driver
 xreplica rbl dwl dwlb pre_n vdda vdda 0 replica_column
-xdecoder vdda vdda vdda vdda wlen sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 vdda 0 row_decoder
+xdecoder vdda vdda vdda vdda wlen close_n sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 vdda 0 row_decoder
 xwl15 sel_n15 wl15 wlb15 vdda 0 wl_driver
 
 * the two columns' cells, row 15 read and the rest off
@@ -94,7 +94,7 @@ xdd17 vdda 0 dwl dwlb vdda 0 tg8t_cell
 xpre bl blb pre_n vdda precharge
 xwrite bl blb 0 wen vdda 0 write_driver
 xsense bl blb sae iso so sob vdda 0 sense_amp
-xlatch so sob sae q vdda 0 dout_latch
+xlatch so sob q vdda 0 dout_latch
 XCload_q q 0 cparasitic c=20f
 xcapture capture capture_n 0 q vdda vdda 0 sg13g2_dfrbp_1
 xpren bln blbn pre_n vdda precharge
@@ -118,12 +118,13 @@ XCwire_iso iso 0 cparasitic c=14f
 XCwire_pre pre_n 0 cparasitic c=14f
 XCwire_wen wen 0 cparasitic c=14f
 XCwire_wlen wlen 0 cparasitic c=6f
+XCwire_close_n close_n 0 cparasitic c=6f
 
 * The other 14 columns' gates, from the gate charge of one column at tt (2.4 fC on pre_n and
 * 2.7 fC on wen, over 1.2 V), and on sae and iso from their gate widths at 2.2 fF/um, which the
-* same measurement gave for the old amplifier and latch on sae
-XCcolumns_sae sae 0 cparasitic c=196f
-XCcolumns_iso iso 0 cparasitic c=26f
+* same measurement gave for the amplifier's and the former output latch's gates on sae
+XCcolumns_sae sae 0 cparasitic c=46f
+XCcolumns_iso iso 0 cparasitic c=160f
 XCcolumns_pre pre_n 0 cparasitic c=28f
 XCcolumns_wen wen 0 cparasitic c=32f
 

@@ -9,7 +9,11 @@ rows 13 to 20 from the review of the first landing, which read its code and rera
 pytest suite caught 23) and a reading of its tests, and rows 27 to 29 from the tests written for them. Rows
 30 to 38 come from a review of the read path of revision 2648cdd, which measured it on the extracted
 array, and rows 39 to 44 from the review of the changed plan that followed, before any of it was
-built.
+built. Rows 45 to 53 come from a review of revision ca4e123 with waveforms (critical_path at tt and
+both ends of ss_cold, power at tt with a meter in each block group's supply, skew at ff_hot), and rows
+54 to 57 from the reading of the planned repairs that followed it. Their figures are from
+``signoff sim`` runs of the reworked circuit on the working tree (critical_path at the five corners
+and both temperature ends, sense over 100 samples a corner, power and skew), as named in each row.
 
 .. list-table::
    :header-rows: 1
@@ -392,3 +396,107 @@ built.
      - The drawn dummy row's wlb is the pin dwlb, driven with dwl by a wl_driver like a live row's,
        and the replica cells sit on both lines.
      - sense_margin and sense_split_ceiling at every corner; LVS of the array.
+   * - 45
+     - iso opened 0.63 ns after act fell at tt, but sae only 1.41 ns after it (2.17 ns at ss_cold,
+       -40 C), since sae_n rose through two 1 um pMOS in series into 50 um of gate. For about 0.8 ns
+       the 16 latched amplifiers sank the precharged bitlines through the isolation pMOS, and
+       precharge drew 1.11 pJ after act fell.
+     - serious
+     - iso_n is a NOR of the detector, sae and a write's hold, so iso opens only once sae is down, and
+       sae's pull-down path is two 3 um pMOS in series into a 4 um nMOS on a 16 um driver. sae now falls
+       0.4 to 0.8 ns after act.
+     - iso_after_sae, iso under 90% only after sae is under 10% at the end of every read, at every
+       corner and both temperature ends; 139 ps at worst (ff_hot, -40 C); tests/test_read_cycle.py and
+       test_critical_path.py.
+   * - 46
+     - The wordline stayed open 0.48 ns (tt) to 0.77 ns (ss_cold) after sae, because the detector
+       reached it through seven gates against two for iso, and the lowest bitline in a read was 117
+       to 153 mV.
+     - serious
+     - close_n, a NOR of the detector and done in sae_timer, is a fourth input of every final gate
+       and of the dummy row select, two gates after the detector as iso is. done holds it, since rbl
+       recovers with the precharge. Every stack device is 2 um so that the access does not slow
+       (doc/failures/final_gate_fourth_input.rst).
+     - read_close, at most 450 ps from iso at 90% to the read row's WL under 10% and WLB over 90%,
+       at every corner and both ends; 316 ps at worst (ss_cold, -40 C). critical_path prints the
+       lowest bitline of each read, 616 mV at worst (ss_cold, -40 C).
+   * - 47
+     - The amplifier inputs carried only 46 to 53% of the bitline split when iso closed, behind 0.4
+       um isolation pMOS.
+     - serious
+     - Isolation pMOS of 2.6 um with a 24 um iso driver, an input pair of 2 um, and the share taken
+       where iso starts to close (doc/failures/input_share_at_half.rst). rbl carries the wider
+       junction.
+     - input_share, at least 0.8 at every corner and both ends on critical_path (0.829 at worst,
+       fs_hot 85 C), and sense_input_share, mean minus 3 sigma of the column read over 100 samples a
+       corner.
+   * - 48
+     - sae carried 101 um of gate, 48 um of tails and 53 um of dout_latch gates, 0.67 pJ on its rise.
+     - serious
+     - 1.5 um tails, no latch gate on sae, and a 16 um sae driver in four fingers.
+     - sae_edge, at most 100 ps at ss_cold at both ends (80 ps at 85 C); power's energy by block.
+   * - 49
+     - dout_latch took 1.0 pJ a read, in its input inverters, its sae-gated NANDs and 20 fF of Q load.
+     - serious
+     - A NAND set-reset latch set and reset by so and sob themselves, with a narrow input pMOS and
+       a wide nMOS stack, and a smaller output driver. It takes 0.40 pJ a read in the power bench at
+       tt.
+     - critical_path judges Q held through every write and through the read of row 1, which leaves
+       Q unchanged (q_held_cycles), at every corner and both ends.
+   * - 50
+     - The amplifier's high side dips to 0.62 to 0.67 V while it regenerates, about half of VDDA, so a
+       latch on so and sob could answer the dip.
+     - serious
+     - The latch NANDs switch well under the dip, since each input pMOS is a quarter of the nMOS
+       stack.
+     - critical_path prints the high side's lowest level in each read (685 mV at worst, sf_cold
+       85 C) and judges Q held through the read that leaves it unchanged.
+   * - 51
+     - The dummy row carried 28 cells and cost as much as a live row, and the replica needs its
+       wordline edge to follow a live one.
+     - minor
+     - dwl keeps its load, now 18 ring cells and 16 replica cells on the extracted 26 fF, heavier
+       than a live row's, so the replica errs late. The README gives the dummy row's cost.
+     - power prints the dummy row driver's energy, 0.30 pJ a read at tt.
+   * - 52
+     - access_ctrl took 0.65 pJ in a write, more than the whole wordline.
+     - minor
+     - A meter on each of its stages put 0.24 pJ in wlen, 0.15 pJ in wen and 0.12 pJ in pre_n, each
+       needed in a write. wlen's load lost the 2.4 um pMOS of the final gates (now 1.2 um) and its
+       driver is 10 um and 4 um. It takes 0.62 pJ a write.
+     - power's energy by block at tt (doc/failures/power_budget.rst).
+   * - 53
+     - The failure note on the bitline dip after a late write gave a cause that the waveforms refute.
+     - minor
+     - The note is corrected from runs of the skew bench with the control nets saved: the late wr
+       holds back the dummy row select, so sae comes late and the high bitline droops for longer.
+     - skew_late_wr_bitline stands in signoff/pending with that reason and its best figure.
+   * - 54
+     - An output latch set straight from so and sob takes the written word, since iso opened when a
+       write's act fell while the written bitline was still near 0 V.
+     - fatal
+     - In a write, iso is held by wr and a copy of pre_n whose fall is delayed by about the time
+       precharge takes to restore a written bitline, so so and sob never see it low and the
+       isolation's kick lands with precharge on (doc/failures/write_isolation_into_read.rst).
+     - write_inputs_high, the lowest so or sob over every write at least 900 mV at every corner and
+       both ends (1044 mV at worst, sf_cold 85 C), and the Q held checks of row 49.
+   * - 55
+     - The wordline cannot close within 150 ps of iso on the wlen path.
+     - serious
+     - As row 46.
+     - As row 46.
+   * - 56
+     - The address replica's two act buffers are not spare: they cost 270 ps at ss_cold, -40 C,
+       where skew_address_margin was 263 ps.
+     - serious
+     - They stay.
+     - skew_address_margin at the five corners, 108 ps at worst (ff_hot).
+   * - 57
+     - An 80% input share and the 20-sigma split ceiling fight, since a wider isolation device raises
+       the input split up to 1.6 times.
+     - serious
+     - The isolation width and the replica's timing were set together: 16 replica cells and an 8 um
+       detector bring sae about 40 ps sooner after the wordline at tt, and the smaller input pair and
+       the wider isolation raise the offset sigma from about 6.6 to 9.5 mV.
+     - sense_margin (locked) and sense_split_ceiling at every corner over 100 samples, and
+       sense_input_share.

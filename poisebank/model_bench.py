@@ -29,9 +29,10 @@ COLUMNS = 16
 
 # The amplifier's offset sigma is a statistic over mismatch samples, which one run of this bench
 # cannot give. It is the sample sigma of offset_mv that the sense bench printed over its 100 samples
-# a corner in the whole sign-off run of revision a05c4b2 (build/signoff/poisebank), a constant here.
-# That staircase ran at the common mode and with the sae edge of each sample's column read.
-SIGMA_OFFSET_MV = {"tt": 6.63, "ss_cold": 6.54, "sf_cold": 6.60, "fs_hot": 6.74, "ff_hot": 6.87}
+# a corner in `signoff sim signoff/poisebank.toml sense --samples 100` at the five corners, on the
+# circuit that this table came with (2 um input pair, 2.6 um isolation), a constant here. That
+# staircase ran at the common mode and with the sae edge of each sample's column read.
+SIGMA_OFFSET_MV = {"tt": 9.50, "ss_cold": 9.33, "sf_cold": 9.61, "fs_hot": 9.37, "ff_hot": 9.30}
 
 # Reported as given, from "Cell sizing", Margins of the chosen cell: read SNM at 85 C, the lower
 # temperature end at every corner, and write margin, both mean - 3 sigma of 200 samples
@@ -212,8 +213,8 @@ def sequencer_deck(stimulus):
     lines += ["xseq " + " ".join(ports) + " vdd 0 poisebank_seq", "",
               "* the core's inputs and the wires to them, as in poisebank.spice, the replica bitline held high",
               "xctrl act wr done pre_n wlen wen vdda 0 access_ctrl",
-              "xtimer act wlen wr vdda dsel_n done sae iso vdda 0 sae_timer",
-              "xdecoder ra0 ra1 ra2 ra3 0 " + " ".join(f"sel_n{row}" for row in range(16)) + " vdda 0 row_decoder",
+              "xtimer act wlen wr pre_n vdda dsel_n done close_n sae iso vdda 0 sae_timer",
+              "xdecoder ra0 ra1 ra2 ra3 0 close_n " + " ".join(f"sel_n{row}" for row in range(16)) + " vdda 0 row_decoder",
               "XCwire_act act 0 cparasitic c=8f", "XCwire_wr wr 0 cparasitic c=8f"]
     lines += [f"XCwire_ra{bit} ra{bit} 0 cparasitic c=6f" for bit in range(4)]
     lines += [f"XCwire_wd{bit} wd{bit} 0 cparasitic c=12f" for bit in range(16)]
@@ -229,7 +230,7 @@ def wordline_deck(act_width, address_lead):
         lines += driven(f"ra{bit}", ramp(LAUNCH - address_lead, EDGE, bool(ROW >> bit & 1), LAUNCH + 4e-9))
     lines += ["* the read-done input held low, as it is until sae",
               "xctrl act wr 0 pre_n wlen wen vdda 0 access_ctrl",
-              "xdecoder ra0 ra1 ra2 ra3 wlen " + " ".join(f"sel_n{row}" for row in range(16)) + " vdda 0 row_decoder"]
+              "xdecoder ra0 ra1 ra2 ra3 wlen vdda " + " ".join(f"sel_n{row}" for row in range(16)) + " vdda 0 row_decoder"]
     lines += [f"xwl{row} sel_n{row} wl{row} wlb{row} vdda 0 wl_driver" for row in range(16)]
 
     lines += ["", "* control loads, as in decoder_path.sp",
@@ -278,7 +279,7 @@ def timer_deck(act_width, wlen_width, wires, loads):
     lines += driven("act", ramp(start, act_width, stop=LAUNCH + 4e-9))
     lines += driven("pre_n", ramp(start, act_width, stop=LAUNCH + 4e-9))
     lines += driven("wlen", ramp(LAUNCH, wlen_width, stop=LAUNCH + 4e-9))
-    lines += ["xtimer act wlen wr rbl dsel_n done sae iso vdda 0 sae_timer", "xdwl dsel_n dwl dwlb vdda 0 wl_driver",
+    lines += ["xtimer act wlen wr pre_n rbl dsel_n done close_n sae iso vdda 0 sae_timer", "xdwl dsel_n dwl dwlb vdda 0 wl_driver",
               "xreplica rbl dwl dwlb pre_n vdda vdda 0 replica_column",
               f"XCwire_dwl dwl 0 cparasitic c={dwl * 1e15:.4g}f", f"XCwire_dwlb dwlb 0 cparasitic c={dwlb * 1e15:.4g}f",
               f"XCpair_dwl dwl dwlb cparasitic c={between * 1e15:.4g}f",
@@ -302,7 +303,7 @@ def column_deck(ramp_volts, stop):
         f"xpre bl{COLUMN} blb{COLUMN} vdda vdda precharge",
         f"xwrite bl{COLUMN} blb{COLUMN} 0 0 vdda 0 write_driver",
         f"xsense bl{COLUMN} blb{COLUMN} 0 0 so sob vdda 0 sense_amp",
-        "xlatch so sob 0 q vdda 0 dout_latch",
+        "xlatch so sob q vdda 0 dout_latch",
         ".ic v(xlatch.state)={vdd} v(xlatch.state_n)=0",
     ]
 
@@ -323,7 +324,7 @@ def sense_deck(split_volts, slope, sae_width, first_sae, second_sae, stop):
     lines += driven("bl", bitline(wordline_first, first_sae)) + driven("blb", bitline(wordline_second, second_sae))
     lines += driven("sae", [(time - sae_width / 2 if 0 < time < stop else time, share) for time, share in sae])
     # iso closes with sae in a read
-    lines += ["xsense bl blb sae sae so sob vdda 0 sense_amp", "xlatch so sob sae q vdda 0 dout_latch",
+    lines += ["xsense bl blb sae sae so sob vdda 0 sense_amp", "xlatch so sob q vdda 0 dout_latch",
               "XCload_q q 0 cparasitic c=20f", "xcapture capture capture_n 0 q vdda vdda 0 sg13g2_dfrbp_1",
               ".ic v(xlatch.state)={vdd} v(xlatch.state_n)=0 v(so)={vdd} v(sob)={vdd}"]
     return lines

@@ -1,4 +1,4 @@
-"""The read path seen over whole-macro runs: its rising edges, precharge against the wordlines, and the splits."""
+"""The read path over whole-macro runs: its edges, precharge against the wordlines, its splits and its close."""
 
 import numpy as np
 
@@ -24,17 +24,36 @@ def cycle(entry):
     return schedule.edge_time(entry.edge), schedule.edge_time(entry.edge + 1)
 
 
-def rising(time, trace, level, start, end):
-    """Rising crossings of level in (start, end]."""
-    found = access.crossings(time, trace, level, +1)
+def describe(entry):
+    kind = "write" if entry.write else "read"
+    return f"the {kind} of row {entry.row} at edge {entry.edge}"
+
+
+def crossings_between(time, trace, level, direction, start, end):
+    """Crossings of level in (start, end], rising for direction +1 and falling for -1."""
+    found = access.crossings(time, trace, level, direction)
     return found[(found > start) & (found <= end)]
 
 
-def first_rising(time, trace, level, start, end, what="a trace"):
-    found = rising(time, trace, level, start, end)
+def rising(time, trace, level, start, end):
+    return crossings_between(time, trace, level, +1, start, end)
+
+
+def first_crossing(time, trace, level, direction, start, end, what="a trace"):
+    found = crossings_between(time, trace, level, direction, start, end)
     if not len(found):
-        raise BenchError(f"{what} has no rising crossing of {level:.3f} V between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
+        way = "rising" if direction > 0 else "falling"
+        raise BenchError(f"{what} has no {way} crossing of {level:.3f} V "
+                         f"between {start * 1e9:.2f} and {end * 1e9:.2f} ns")
     return float(found[0])
+
+
+def first_rising(time, trace, level, start, end, what="a trace"):
+    return first_crossing(time, trace, level, +1, start, end, what)
+
+
+def first_falling(time, trace, level, start, end, what="a trace"):
+    return first_crossing(time, trace, level, -1, start, end, what)
 
 
 # Expected words
@@ -48,6 +67,28 @@ def expected(accesses, preset):
         else:
             reads.append((entry, rows[entry.row]))
     return reads, written
+
+
+def quiet_cycles(accesses, preset):
+    """Accesses whose cycle must leave Q as it was: every write, and every read of the word read before it.
+
+    Q is undefined before the first read, so the first read is never quiet.
+    """
+    reads, _ = expected(accesses, preset)
+    unchanged = {entry for (entry, word), (_, before) in zip(reads[1:], reads) if word == before}
+    return [entry for entry in accesses if entry.write or entry in unchanged]
+
+
+def q_held(traces, entry, vdd, start, end):
+    """Every Q bit's largest move over [start, end], which must stay within 10% of vdd.
+
+    A larger move is a BenchError that names the access.
+    """
+    need(traces, ["time", *Q])
+    try:
+        return access.held(traces["time"], {name: traces[name] for name in Q}, vdd, start, end)
+    except access.QMoved as moved:
+        raise BenchError(f"Q must hold through {describe(entry)}, but {moved}") from moved
 
 
 def check_words(traces, vdd, accesses, preset, end):
@@ -214,3 +255,70 @@ def lowest(traces, names, start, end):
         ends = np.interp([start, end], time, traces[name])
         least = min(least, float(np.min(ends)), float(np.min(traces[name][inside], initial=np.inf)))
     return least
+
+
+# Closing a read
+
+def iso_after_sae(traces, entry, vdd, core=CORE):
+    """Time from sae falling to iso opening in a read, negative when iso opens first.
+
+    iso opens where it first falls through 90% of vdd after its first rise through 90% in the read's
+    cycle, and sae is down where it first falls through 10% after its first rise through half of vdd.
+    """
+    iso, sae = net("iso", core), net("sae", core)
+    need(traces, ["time", iso, sae])
+    time = traces["time"]
+    start, end = cycle(entry)
+    read = describe(entry)
+    closed = first_rising(time, traces[iso], 0.9 * vdd, start, end, f"iso in {read}")
+    opened = first_falling(time, traces[iso], 0.9 * vdd, closed, end, f"iso in {read}")
+    fired = first_rising(time, traces[sae], 0.5 * vdd, start, end, f"sae in {read}")
+    down = first_falling(time, traces[sae], 0.1 * vdd, fired, end, f"sae in {read}")
+    return opened - down
+
+
+def wordline_close(traces, entry, vdd, core=CORE):
+    """Time from iso closing in a read to its row's wordline pair closing.
+
+    iso closes where it first rises through 90% of vdd in the read's cycle, and the pair is closed once
+    wl has fallen through 10% and wlb risen through 90%, each taken at its first crossing after iso's.
+    """
+    iso, line, bar = net("iso", core), net(f"wl{entry.row}", core), net(f"wlb{entry.row}", core)
+    need(traces, ["time", iso, line, bar])
+    time = traces["time"]
+    start, end = cycle(entry)
+    read = describe(entry)
+    closed = first_rising(time, traces[iso], 0.9 * vdd, start, end, f"iso in {read}")
+    line_closed = first_falling(time, traces[line], 0.1 * vdd, closed, end, f"wl{entry.row} in {read}")
+    bar_closed = first_rising(time, traces[bar], 0.9 * vdd, closed, end, f"wlb{entry.row} in {read}")
+    return max(line_closed, bar_closed) - closed
+
+
+def high_inputs(word, columns, core=CORE):
+    """The amplifier input of each column that must stay high while word is read: so for a 1, sob for a 0."""
+    return [net(f"{'so' if word >> column & 1 else 'sob'}{column}", core) for column in columns]
+
+
+def input_shares(traces, entry, word, vdd, columns, core=CORE):
+    """{column: split at the amplifier inputs over split on the bitlines} in one read, both where iso starts to close.
+
+    That is where iso first rises through 10% of vdd in the read's cycle. From there on its edge lifts
+    both inputs and the high bitline through the isolation gates, which is no lag of the inputs. A
+    bitline split there that does not favour the bit read leaves no share to give, so it is a BenchError.
+    """
+    iso = net("iso", core)
+    names = {column: [net(f"{line}{column}", core) for line in ("so", "sob", "bl", "blb")] for column in columns}
+    need(traces, ["time", iso, *(name for group in names.values() for name in group)])
+    time = traces["time"]
+    moment = first_rising(time, traces[iso], 0.1 * vdd, *cycle(entry), f"iso in {describe(entry)}")
+
+    shares = {}
+    for column, group in names.items():
+        so, sob, bl, blb = (float(access.value_at(time, traces[name], [moment])[0]) for name in group)
+        inputs = favoured(so, sob, word >> column & 1)
+        bitlines = favoured(bl, blb, word >> column & 1)
+        if bitlines <= 0:
+            raise BenchError(f"the bitline split of column {column} is {bitlines * 1e3:.1f} mV where iso starts to close "
+                             f"in {describe(entry)}, so the amplifier inputs' share of it means nothing")
+        shares[column] = inputs / bitlines
+    return shares

@@ -21,7 +21,7 @@ READ_ROW = 15
 
 # column read: act rises at 0.5 ns, and Q has its value about 1.8 ns later at ss_cold
 COLUMN_STOP = 6e-9
-COLUMN = ("v(act)", "v(so)", "v(sob)", "v(sae)", "v(iso)", "v(q)") + tuple(f"v(xr{row}.q)" for row in range(ROWS))
+COLUMN = ("v(act)", "v(so)", "v(sob)", "v(bl)", "v(blb)", "v(sae)", "v(iso)", "v(q)") + tuple(f"v(xr{row}.q)" for row in range(ROWS))
 
 # staircase timing, as in the failure note on the staircase's memory
 STAIR_PERIOD = 4e-9
@@ -61,6 +61,22 @@ def rise_time(time, traces, name, vdd, middle):
     return float(highs[0] - lows[-1])
 
 
+def input_share(traces, vdd, after):
+    """The split at the amplifier's inputs over the split on the bitlines, where iso starts to close.
+
+    Both are taken where iso first rises through 10% of vdd. From there on its edge lifts both inputs
+    and the high bitline through the isolation gates, which is no lag of the inputs.
+    """
+    time = traces["time"]
+    start = first_rise(time, traces, "iso", 0.1 * vdd, after)
+    inputs = value_at(time, traces["v(sob)"], [start])[0] - value_at(time, traces["v(so)"], [start])[0]
+    bitlines = value_at(time, traces["v(blb)"], [start])[0] - value_at(time, traces["v(bl)"], [start])[0]
+    if not bitlines > 0:
+        raise MeasureError(f"bl is {-bitlines * 1e3:.1f} mV above blb where iso starts to close, where the read "
+                           "of a 0 pulls bl down")
+    return inputs / bitlines
+
+
 def column_read(traces, vdd):
     """Split v(sob) - v(so) and common mode where iso first closes the amplifier's inputs, and sae's rise time.
 
@@ -89,7 +105,7 @@ def column_read(traces, vdd):
     if not high - low > 0:
         raise MeasureError(f"so is {(low - high) * 1e3:.1f} mV above sob where iso closes, where the read of a 0 "
                            "pulls so down")
-    return high - low, 0.5 * (low + high), rise_time(time, traces, "sae", vdd, enable)
+    return high - low, 0.5 * (low + high), rise_time(time, traces, "sae", vdd, enable), input_share(traces, vdd, starts[0])
 
 
 def stair_steps(first, step, count):
@@ -190,8 +206,9 @@ def main():
     try:
         text = deck("sense column read of row 15", "sense_column.sp", COLUMN_STOP, COLUMN, "sense_column.raw")
         read = simulate(folder, "sense_column", text, "sense_column.raw", COLUMN, COLUMN_STOP)
-        split_volts, common_mode, sae_edge = column_read(read, vdd)
+        split_volts, common_mode, sae_edge, share = column_read(read, vdd)
         print(f"split_mv = {split_volts * 1e3:.3f}")
+        print(f"input_share = {share:.4f}")
         print(f"common_mode_mv = {common_mode * 1e3:.3f}")
         print(f"sae_edge_ps = {sae_edge * 1e12:.3f}")
 

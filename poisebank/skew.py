@@ -31,8 +31,7 @@ ACCESSES = ((True, OLD_ROW), (False, NEW_ROW), (False, NEW_ROW))
 LATE_READ, ALONE_READ = 1, 2
 
 # the other 15 columns' gates on the control lines
-COLUMN_GATES = (("precharge", "pre_n"), ("write_driver", "wen"), ("sense_amp", "sae"), ("sense_amp", "iso"),
-                ("dout_latch", "sae"))
+COLUMN_GATES = (("precharge", "pre_n"), ("write_driver", "wen"), ("sense_amp", "sae"), ("sense_amp", "iso"))
 OTHER_COLUMNS = 15
 
 # a drawn row: west ring site, 16 cells and east ring site, with 40 ohm of Metal3 on each line as in the wl_skew bench
@@ -326,12 +325,12 @@ def stimulus(lateness):
 
 def blocks(netlist):
     lines = ["xctrl act wr done pre_n wlen wen vdda 0 access_ctrl",
-             "xtimer act wlen wr rbl dsel_n done sae iso vdda 0 sae_timer",
+             "xtimer act wlen wr pre_n rbl dsel_n done close_n sae iso vdda 0 sae_timer",
              "xdwl dsel_n dwl dwlb vdda 0 wl_driver", "xreplica rbl dwl dwlb pre_n vdda vdda 0 replica_column",
-             "xdecoder ra0 ra1 ra2 ra3 wlen " + " ".join(f"sel_n{row}" for row in range(ROWS)) + " vdda 0 row_decoder"]
+             "xdecoder ra0 ra1 ra2 ra3 wlen close_n " + " ".join(f"sel_n{row}" for row in range(ROWS)) + " vdda 0 row_decoder"]
     lines += [f"xwl{row} sel_n{row} wl{row} wlb{row} vdda 0 wl_driver" for row in range(ROWS)]
     lines += ["", "* column 15", "xpre bl blb pre_n vdda precharge", "xwrite bl blb wd wen vdda 0 write_driver",
-              "xsense bl blb sae iso so sob vdda 0 sense_amp", "xlatch so sob sae q vdda 0 dout_latch",
+              "xsense bl blb sae iso so sob vdda 0 sense_amp", "xlatch so sob q vdda 0 dout_latch",
               "XCload_q q 0 cparasitic c=20f", "xcapture capture capture_n 0 q vdda vdda 0 sg13g2_dfrbp_1",
               "xdt bl blb 0 vdda vdda 0 tg8t_cell"]
 

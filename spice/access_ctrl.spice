@@ -31,8 +31,8 @@ XMwlen_c_p wlen_n done_n vdda vdda sg13_lv_pmos w=4u l=0.13u ng=1 ad=1.36p as=1.
 XMwlen_a_n wlen_n rep2 wlen_mid vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=0.56p pd=8.68u ps=4.28u           ; three in series into the wlen driver
 XMwlen_b_n wlen_mid act_b wlen_low vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=0.56p as=0.56p pd=4.28u ps=4.28u        ; same as wlen_a_n
 XMwlen_c_n wlen_low done_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=0.56p as=1.36p pd=4.28u ps=8.68u            ; same as wlen_a_n, done_n settles before the replica
-XMwlen_p wlen wlen_n vdda vdda sg13_lv_pmos w=12u l=0.13u ng=2 ad=2.28p as=4.08p pd=0.76u ps=13.36u              ; 16 final gates, about 50 fF with the wire
-XMwlen_n wlen wlen_n vss vss sg13_lv_nmos w=6u l=0.13u ng=2 ad=1.14p as=2.04p pd=0.76u ps=7.36u              ; p/n current ratio 1
+XMwlen_p wlen wlen_n vdda vdda sg13_lv_pmos w=10u l=0.13u ng=2 ad=1.9p as=3.4p pd=0.76u ps=11.36u              ; 16 final gates, about 65 fF with the wire
+XMwlen_n wlen wlen_n vss vss sg13_lv_nmos w=4u l=0.13u ng=1 ad=1.36p as=1.36p pd=8.68u ps=8.68u              ; wlen's fall closes only a write's row, since close_n closes a read's
 
 * pre_n, rising edge with act, falling edge once the wordlines are off
 * late_n falls with wlen and rises after wlen has fallen and passed four inverters, three of them long,

@@ -3,12 +3,12 @@
 
 * control
 xctrl act wr done pre_n wlen wen vdda vss access_ctrl
-xtimer act wlen wr rbl dsel_n done sae iso vdda vss sae_timer
+xtimer act wlen wr pre_n rbl dsel_n done close_n sae iso vdda vss sae_timer
 xdwl dsel_n dwl dwlb vdda vss wl_driver
 xreplica rbl dwl dwlb pre_n vdda vdda vss replica_column
 
 * rows
-xdecoder ra0 ra1 ra2 ra3 wlen sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 vdda vss row_decoder
+xdecoder ra0 ra1 ra2 ra3 wlen close_n sel_n0 sel_n1 sel_n2 sel_n3 sel_n4 sel_n5 sel_n6 sel_n7 sel_n8 sel_n9 sel_n10 sel_n11 sel_n12 sel_n13 sel_n14 sel_n15 vdda vss row_decoder
 xwl0 sel_n0 wl0 wlb0 vdda vss wl_driver
 xwl1 sel_n1 wl1 wlb1 vdda vss wl_driver
 xwl2 sel_n2 wl2 wlb2 vdda vss wl_driver
@@ -33,67 +33,67 @@ xarray bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15 blb
 xpre0 bl0 blb0 pre_n vdda precharge
 xwrite0 bl0 blb0 wd0 wen vdda vss write_driver
 xsense0 bl0 blb0 sae iso so0 sob0 vdda vss sense_amp
-xlatch0 so0 sob0 sae q0 vdda vss dout_latch
+xlatch0 so0 sob0 q0 vdda vss dout_latch
 xpre1 bl1 blb1 pre_n vdda precharge
 xwrite1 bl1 blb1 wd1 wen vdda vss write_driver
 xsense1 bl1 blb1 sae iso so1 sob1 vdda vss sense_amp
-xlatch1 so1 sob1 sae q1 vdda vss dout_latch
+xlatch1 so1 sob1 q1 vdda vss dout_latch
 xpre2 bl2 blb2 pre_n vdda precharge
 xwrite2 bl2 blb2 wd2 wen vdda vss write_driver
 xsense2 bl2 blb2 sae iso so2 sob2 vdda vss sense_amp
-xlatch2 so2 sob2 sae q2 vdda vss dout_latch
+xlatch2 so2 sob2 q2 vdda vss dout_latch
 xpre3 bl3 blb3 pre_n vdda precharge
 xwrite3 bl3 blb3 wd3 wen vdda vss write_driver
 xsense3 bl3 blb3 sae iso so3 sob3 vdda vss sense_amp
-xlatch3 so3 sob3 sae q3 vdda vss dout_latch
+xlatch3 so3 sob3 q3 vdda vss dout_latch
 xpre4 bl4 blb4 pre_n vdda precharge
 xwrite4 bl4 blb4 wd4 wen vdda vss write_driver
 xsense4 bl4 blb4 sae iso so4 sob4 vdda vss sense_amp
-xlatch4 so4 sob4 sae q4 vdda vss dout_latch
+xlatch4 so4 sob4 q4 vdda vss dout_latch
 xpre5 bl5 blb5 pre_n vdda precharge
 xwrite5 bl5 blb5 wd5 wen vdda vss write_driver
 xsense5 bl5 blb5 sae iso so5 sob5 vdda vss sense_amp
-xlatch5 so5 sob5 sae q5 vdda vss dout_latch
+xlatch5 so5 sob5 q5 vdda vss dout_latch
 xpre6 bl6 blb6 pre_n vdda precharge
 xwrite6 bl6 blb6 wd6 wen vdda vss write_driver
 xsense6 bl6 blb6 sae iso so6 sob6 vdda vss sense_amp
-xlatch6 so6 sob6 sae q6 vdda vss dout_latch
+xlatch6 so6 sob6 q6 vdda vss dout_latch
 xpre7 bl7 blb7 pre_n vdda precharge
 xwrite7 bl7 blb7 wd7 wen vdda vss write_driver
 xsense7 bl7 blb7 sae iso so7 sob7 vdda vss sense_amp
-xlatch7 so7 sob7 sae q7 vdda vss dout_latch
+xlatch7 so7 sob7 q7 vdda vss dout_latch
 xpre8 bl8 blb8 pre_n vdda precharge
 xwrite8 bl8 blb8 wd8 wen vdda vss write_driver
 xsense8 bl8 blb8 sae iso so8 sob8 vdda vss sense_amp
-xlatch8 so8 sob8 sae q8 vdda vss dout_latch
+xlatch8 so8 sob8 q8 vdda vss dout_latch
 xpre9 bl9 blb9 pre_n vdda precharge
 xwrite9 bl9 blb9 wd9 wen vdda vss write_driver
 xsense9 bl9 blb9 sae iso so9 sob9 vdda vss sense_amp
-xlatch9 so9 sob9 sae q9 vdda vss dout_latch
+xlatch9 so9 sob9 q9 vdda vss dout_latch
 xpre10 bl10 blb10 pre_n vdda precharge
 xwrite10 bl10 blb10 wd10 wen vdda vss write_driver
 xsense10 bl10 blb10 sae iso so10 sob10 vdda vss sense_amp
-xlatch10 so10 sob10 sae q10 vdda vss dout_latch
+xlatch10 so10 sob10 q10 vdda vss dout_latch
 xpre11 bl11 blb11 pre_n vdda precharge
 xwrite11 bl11 blb11 wd11 wen vdda vss write_driver
 xsense11 bl11 blb11 sae iso so11 sob11 vdda vss sense_amp
-xlatch11 so11 sob11 sae q11 vdda vss dout_latch
+xlatch11 so11 sob11 q11 vdda vss dout_latch
 xpre12 bl12 blb12 pre_n vdda precharge
 xwrite12 bl12 blb12 wd12 wen vdda vss write_driver
 xsense12 bl12 blb12 sae iso so12 sob12 vdda vss sense_amp
-xlatch12 so12 sob12 sae q12 vdda vss dout_latch
+xlatch12 so12 sob12 q12 vdda vss dout_latch
 xpre13 bl13 blb13 pre_n vdda precharge
 xwrite13 bl13 blb13 wd13 wen vdda vss write_driver
 xsense13 bl13 blb13 sae iso so13 sob13 vdda vss sense_amp
-xlatch13 so13 sob13 sae q13 vdda vss dout_latch
+xlatch13 so13 sob13 q13 vdda vss dout_latch
 xpre14 bl14 blb14 pre_n vdda precharge
 xwrite14 bl14 blb14 wd14 wen vdda vss write_driver
 xsense14 bl14 blb14 sae iso so14 sob14 vdda vss sense_amp
-xlatch14 so14 sob14 sae q14 vdda vss dout_latch
+xlatch14 so14 sob14 q14 vdda vss dout_latch
 xpre15 bl15 blb15 pre_n vdda precharge
 xwrite15 bl15 blb15 wd15 wen vdda vss write_driver
 xsense15 bl15 blb15 sae iso so15 sob15 vdda vss sense_amp
-xlatch15 so15 sob15 sae q15 vdda vss dout_latch
+xlatch15 so15 sob15 q15 vdda vss dout_latch
 
 * control wires
 XCwire_pre_n pre_n vss cparasitic c=14f
@@ -101,4 +101,5 @@ XCwire_wen wen vss cparasitic c=14f
 XCwire_sae sae vss cparasitic c=14f
 XCwire_iso iso vss cparasitic c=14f
 XCwire_wlen wlen vss cparasitic c=6f
+XCwire_close_n close_n vss cparasitic c=6f
 .ends poisebank_core

@@ -28,13 +28,17 @@ xrep10_rbl vddc rep10 rbl dwl dwlb vddc vss tg8t_half
 xrep10_far rep10 rep10_high vddc dwl dwlb vddc vss tg8t_half
 xrep11_rbl vddc rep11 rbl dwl dwlb vddc vss tg8t_half
 xrep11_far rep11 rep11_high vddc dwl dwlb vddc vss tg8t_half
+xrep12_rbl vddc rep12 rbl dwl dwlb vddc vss tg8t_half
+xrep12_far rep12 rep12_high vddc dwl dwlb vddc vss tg8t_half
+xrep13_rbl vddc rep13 rbl dwl dwlb vddc vss tg8t_half
+xrep13_far rep13 rep13_high vddc dwl dwlb vddc vss tg8t_half
+xrep14_rbl vddc rep14 rbl dwl dwlb vddc vss tg8t_half
+xrep14_far rep14 rep14_high vddc dwl dwlb vddc vss tg8t_half
+xrep15_rbl vddc rep15 rbl dwl dwlb vddc vss tg8t_half
+xrep15_far rep15 rep15_high vddc dwl dwlb vddc vss tg8t_half
 
-* load cells, wordline pair off and their 1 node on rbl, so rbl carries a live bitline's 17 access junctions
+* load cell, wordline pair off and its 1 node on rbl, so rbl carries a live bitline's 17 access junctions
 xload0 vss vddc rbl vss vddc vddc vss tg8t_half
-xload1 vss vddc rbl vss vddc vddc vss tg8t_half
-xload2 vss vddc rbl vss vddc vddc vss tg8t_half
-xload3 vss vddc rbl vss vddc vddc vss tg8t_half
-xload4 vss vddc rbl vss vddc vddc vss tg8t_half
 
 * precharge as a live column's, its other side on vdda
 xpre rbl vdda pre_n vdda precharge
@@ -42,7 +46,7 @@ xpre rbl vdda pre_n vdda precharge
 * the write driver's and the isolation device's junctions on a live bitline
 XMwrite_load rbl vss write_mid vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.14p pd=2.68u ps=1.28u     ; as the write driver's enable device
 XMwrite_low write_mid vss vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.14p as=0.34p pd=1.28u ps=2.68u     ; as its data device
-XMiso_load rbl vdda vdda vdda sg13_lv_pmos w=0.4u l=0.13u ng=1 ad=0.136p as=0.136p pd=1.48u ps=1.48u     ; as the amplifier's isolation device
+XMiso_load rbl vdda vdda vdda sg13_lv_pmos w=2.6u l=0.13u ng=1 ad=0.884p as=0.884p pd=5.88u ps=5.88u     ; as the amplifier's isolation device
 
 * wire, a live bitline's as the extraction of the drawn array gives it
 XCwire_rbl rbl vss cparasitic c=20.5f

@@ -209,7 +209,7 @@ def test_error_is_against_the_transistors():
 
 
 def test_given_figure_of_an_unknown_corner_fails():
-    assert model_bench.given(model_bench.SIGMA_OFFSET_MV, "ss_cold", "offset") == pytest.approx(6.54, abs=1e-9)
+    assert model_bench.given(model_bench.SIGMA_OFFSET_MV, "ss_cold", "offset") == pytest.approx(9.33, abs=1e-9)
     with pytest.raises(BenchError, match="nokit_corner"):
         model_bench.given(model_bench.SIGMA_OFFSET_MV, "nokit_corner", "offset")
 
@@ -263,7 +263,7 @@ def test_sequencer_deck_loads_act_and_wr_with_the_timer():
             return []
     lines = model_bench.sequencer_deck(Stimulus())
     assert "xctrl act wr done pre_n wlen wen vdda 0 access_ctrl" in lines
-    assert "xtimer act wlen wr vdda dsel_n done sae iso vdda 0 sae_timer" in lines
+    assert "xtimer act wlen wr pre_n vdda dsel_n done close_n sae iso vdda 0 sae_timer" in lines
 
 
 def test_sense_deck_splits_the_bitlines_by_the_model_split(signoff_files):
@@ -416,7 +416,7 @@ def pwl(text, name):
 BENCH_FIGURES = {
     "t_seq_ns": 0.35, "t_wordline_ns": 0.40, "t_wordline_b_ns": 0.47, "t_act_to_wlen_ns": 0.15, "t_wlen_to_wl_ns": 0.25,
     "t_sae_ns": 0.45, "i_read_ua": 50.0,
-    "c_bl_wire_ff": 17.0, "c_bl_ff": 40.0, "sigma_offset_mv": 6.63, "split_mv": 562.5, "t_sense_fall_ns": 0.30,
+    "c_bl_wire_ff": 17.0, "c_bl_ff": 40.0, "sigma_offset_mv": 9.50, "split_mv": 562.5, "t_sense_fall_ns": 0.30,
     "t_sense_rise_ns": 0.42, "t_sense_ns": 0.42, "read_snm_mv": 128.2, "write_margin_mv": 586.6, "leakage_ua": 0.457,
     "access_ns_1": 2.2, "access_ns_2": 2.3, "transistor_resolved_cells": 256, "transistor_access_ns": 2.5,
     "access_ns": 2.3, "access_error_pct": 8.0,
@@ -498,13 +498,12 @@ def test_bench_with_a_trace_missing_fails(bench_run, capsys):
 def test_timer_deck_holds_the_read_path_and_sixteen_columns(bench_run):
     assert model_bench.main() == 0
     lines = bench_run["decks"]["timer"].splitlines()
-    for line in ("xtimer act wlen wr rbl dsel_n done sae iso vdda 0 sae_timer", "xdwl dsel_n dwl dwlb vdda 0 wl_driver",
+    for line in ("xtimer act wlen wr pre_n rbl dsel_n done close_n sae iso vdda 0 sae_timer", "xdwl dsel_n dwl dwlb vdda 0 wl_driver",
                  "xreplica rbl dwl dwlb pre_n vdda vdda 0 replica_column", "Vwr wr 0 0"):
         assert line in lines, line
     assert sum(line.endswith(" vdda 0 dwl dwlb vdda 0 tg8t_cell") for line in lines) == 18
     loads = {(words[2], words[5]): words[6] for words in (line.split() for line in lines if "_load" in line)}
-    assert loads == {("sae", "sg13_lv_nmos"): "w=86.4u", ("sae", "sg13_lv_pmos"): "w=38.4u",
-                     ("iso", "sg13_lv_pmos"): "w=12.8u"}
+    assert loads == {("sae", "sg13_lv_nmos"): "w=48u", ("iso", "sg13_lv_pmos"): "w=12.8u"}
 
 
 @pytest.mark.parametrize("shift, act_to_wlen, wlen_to_wl, t_sae", [(0.05, 0.20, 0.20, 0.50), (-0.05, 0.10, 0.30, 0.40)])

@@ -264,3 +264,253 @@ def test_lowest_of_a_run_short_of_its_window_fails():
 def test_lowest_without_its_trace_fails():
     with pytest.raises(BenchError, match=r"bl2"):
         read_cycle.lowest(LOW_TRACES, ["v(bl0)", "v(bl2)"], 1 * NS, 2 * NS)
+
+
+# cycles that must leave Q alone
+
+def test_quiet_cycles_are_writes_and_reads_of_the_word_before():
+    accesses = [schedule.Access(0, False, 0), schedule.Access(1, False, 1), schedule.Access(2, True, 1, 0x0F0F),
+                schedule.Access(3, False, 2), schedule.Access(4, False, 1), schedule.Access(5, False, 3),
+                schedule.Access(6, False, 0), schedule.Access(7, False, 4)]
+    preset = {0: 0xAAAA, 1: 0xAAAA, 2: 0x0F0F, 3: 0x1234, 4: 0x1234}
+    # row 1 repeats row 0, then the write, then row 1 repeats row 2 after the write; row 4 matches row 3
+    # but follows row 0
+    assert [entry.edge for entry in read_cycle.quiet_cycles(accesses, preset)] == [1, 2, 4]
+
+
+def test_first_read_is_never_quiet():
+    accesses = [schedule.Access(0, False, 3)]
+    assert read_cycle.quiet_cycles(accesses, {3: 0x0000}) == []
+
+
+def test_critical_path_holds_q_through_its_write_and_the_read_of_row_1():
+    quiet = read_cycle.quiet_cycles(schedule.critical_path(), schedule.critical_path_preset())
+    assert [(entry.edge, entry.write, entry.row) for entry in quiet] == [(2, True, 15), (3, False, 1)]
+
+
+# Q held over a read of row 1 from 30 to 50 ns: Q alternates, and one bit dips by a share of the supply
+# 15 ns into the cycle
+
+HELD_ENTRY = schedule.Access(1, False, 1)
+HELD_TIME = np.round(np.arange(0, 6001) * 0.01 * NS, 15)
+
+
+def held_run(bit=None, dip=0.0, at=45.0):
+    traces = {"time": HELD_TIME}
+    for index, name in enumerate(read_cycle.Q):
+        traces[name] = np.full_like(HELD_TIME, VDD * (index % 2))
+    if bit is not None:
+        high = bit % 2
+        level = VDD - dip * VDD if high else dip * VDD
+        traces[read_cycle.Q[bit]] = line(HELD_TIME, [(at, VDD * high), (at + 0.1, level), (at + 0.3, level),
+                                                    (at + 0.4, VDD * high)])
+    return traces
+
+
+@pytest.mark.parametrize("bit, dip", [(None, 0.0), (5, 0.09), (6, 0.09)])
+def test_q_that_stays_within_10_percent_holds(bit, dip):
+    moves = read_cycle.q_held(held_run(bit, dip), HELD_ENTRY, VDD, 30 * NS, 50 * NS)
+    assert max(moves.values()) == pytest.approx(dip * VDD, abs=1e-9)
+
+
+@pytest.mark.parametrize("bit", [5, 6])
+def test_q_that_moves_over_10_percent_fails(bit):
+    with pytest.raises(BenchError, match=rf"read of row 1 at edge 1.*v\(q{bit}\)"):
+        read_cycle.q_held(held_run(bit, 0.11), HELD_ENTRY, VDD, 30 * NS, 50 * NS)
+
+
+def test_q_moving_outside_the_window_is_not_judged():
+    assert read_cycle.q_held(held_run(5, 0.5, at=51.0), HELD_ENTRY, VDD, 30 * NS, 50 * NS)["v(q5)"] == 0.0
+
+
+def test_q_held_without_a_q_trace_fails():
+    traces = held_run()
+    del traces["v(q11)"]
+    with pytest.raises(BenchError, match=r"q11"):
+        read_cycle.q_held(traces, HELD_ENTRY, VDD, 30 * NS, 50 * NS)
+
+
+# The close of a read of row 15 from 30 to 50 ns. iso rises from 31.0 ns over 0.1 ns (90% at
+# 31.09 ns) and falls from 40.5 ns (90% at 40.51 ns). sae rises from 31.1 ns and falls from 40.6 ns
+# over 0.2 ns (10% at 40.78 ns). WL15 falls from 31.5 ns over 0.2 ns (10% at 31.68 ns) and WLB15 rises
+# from 31.55 ns over 0.2 ns (90% at 31.73 ns). Row 14's pair closes 1 ns later, as a decoy.
+
+CLOSE_ENTRY = schedule.Access(1, False, 15)
+CLOSE_TIME = np.round(np.arange(0, 6001) * 0.01 * NS, 15)
+
+
+def close_run(**knots):
+    traces = {"time": CLOSE_TIME,
+              net("iso"): line(CLOSE_TIME, [(31.0, 0), (31.1, VDD), (40.5, VDD), (40.6, 0)]),
+              net("sae"): line(CLOSE_TIME, [(31.1, 0), (31.2, VDD), (40.6, VDD), (40.8, 0)]),
+              net("wl15"): line(CLOSE_TIME, [(30.8, 0), (30.9, VDD), (31.5, VDD), (31.7, 0)]),
+              net("wlb15"): line(CLOSE_TIME, [(30.8, VDD), (30.9, 0), (31.55, 0), (31.75, VDD)]),
+              net("wl14"): line(CLOSE_TIME, [(30.8, 0), (30.9, VDD), (32.5, VDD), (32.7, 0)]),
+              net("wlb14"): line(CLOSE_TIME, [(30.8, VDD), (30.9, 0), (32.55, 0), (32.75, VDD)])}
+    for name, points in knots.items():
+        traces[net(name)] = line(CLOSE_TIME, points)
+    return traces
+
+
+def iso_after_sae_ps(traces, entry=CLOSE_ENTRY):
+    return read_cycle.iso_after_sae(traces, entry, VDD) * 1e12
+
+
+def close_ps(traces, entry=CLOSE_ENTRY):
+    return read_cycle.wordline_close(traces, entry, VDD) * 1e12
+
+
+@pytest.mark.parametrize("knots, picoseconds", [
+    ({}, -270.0),
+    ({"iso": [(31.0, 0), (31.1, VDD), (41.2, VDD), (41.3, 0)]}, 430.0),
+    # sae falls faster, over 0.1 ns, so 10% comes at 40.69 ns
+    ({"sae": [(31.1, 0), (31.2, VDD), (40.6, VDD), (40.7, 0)]}, -180.0),
+    # iso left closed by the access before falls at 30.5 ns, before its rise
+    ({"iso": [(0, VDD), (30.5, VDD), (30.6, 0), (31.0, 0), (31.1, VDD), (40.5, VDD), (40.6, 0)]}, -270.0),
+    # sae still high from the access before falls at 30.3 ns, before its rise
+    ({"sae": [(0, VDD), (30.3, VDD), (30.4, 0), (31.1, 0), (31.2, VDD), (40.6, VDD), (40.8, 0)]}, -270.0),
+    # iso dips to 91% at 35 ns and stays closed; to 89% it opens 0.0909 ns into the dip
+    ({"iso": [(31.0, 0), (31.1, VDD), (35.0, VDD), (35.1, 0.91 * VDD), (35.2, VDD), (40.5, VDD), (40.6, 0)]}, -270.0),
+    ({"iso": [(31.0, 0), (31.1, VDD), (35.0, VDD), (35.1, 0.89 * VDD), (35.2, VDD), (40.5, VDD), (40.6, 0)]},
+     (35.0 + 0.1 * 0.1 / 0.11 - 40.78) * 1e3),
+    # sae dips to 11% at 36 ns and is not down; to 9% it is down 0.0989 ns into the dip
+    ({"sae": [(31.1, 0), (31.2, VDD), (36.0, VDD), (36.1, 0.11 * VDD), (36.2, VDD), (40.6, VDD), (40.8, 0)]}, -270.0),
+    ({"sae": [(31.1, 0), (31.2, VDD), (36.0, VDD), (36.1, 0.09 * VDD), (36.2, VDD), (40.6, VDD), (40.8, 0)]},
+     (40.51 - 36.0 - 0.1 * 0.9 / 0.91) * 1e3),
+    # iso closing again in the next cycle changes nothing
+    ({"iso": [(31.0, 0), (31.1, VDD), (40.5, VDD), (40.6, 0), (51.0, 0), (51.1, VDD), (52.0, VDD), (52.1, 0)]},
+     -270.0),
+])
+def test_iso_after_sae(knots, picoseconds):
+    assert iso_after_sae_ps(close_run(**knots)) == pytest.approx(picoseconds, abs=0.01)
+
+
+@pytest.mark.parametrize("knots, trace", [
+    ({"iso": [(31.0, 0), (31.1, VDD)]}, "iso"),                                      # never opens
+    ({"iso": [(31.0, 0), (31.1, VDD), (50.0, VDD), (50.2, 0)]}, "iso"),              # opens after the cycle
+    ({"iso": [(31.0, 0), (31.1, 0.89 * VDD), (40.5, 0.89 * VDD), (40.6, 0)]}, "iso"),  # never over 90%
+    ({"sae": [(31.1, 0), (31.2, VDD), (40.6, VDD), (40.8, 0.11 * VDD)]}, "sae"),      # never under 10%
+    ({"sae": [(0, 0)]}, "sae"),                                                       # never fires
+])
+def test_iso_after_sae_without_its_crossing_fails(knots, trace):
+    with pytest.raises(BenchError, match=rf"{trace} in the read of row 15 at edge 1"):
+        iso_after_sae_ps(close_run(**knots))
+
+
+@pytest.mark.parametrize("name", ["iso", "sae"])
+def test_iso_after_sae_without_its_trace_fails(name):
+    traces = close_run()
+    del traces[net(name)]
+    with pytest.raises(BenchError, match=rf"no trace v\(xdut\.xcore\.{name}\)"):
+        iso_after_sae_ps(traces)
+
+
+EARLY_WLB = [(30.8, VDD), (30.9, 0), (31.45, 0), (31.65, VDD)]
+
+
+@pytest.mark.parametrize("knots, picoseconds", [
+    ({}, 640.0),
+    # wlb15 rises sooner, 90% at 31.63 ns, so wl15 closes the pair
+    ({"wlb15": EARLY_WLB}, 590.0),
+    # iso closes 0.1 ns later, 90% at 31.19 ns
+    ({"iso": [(31.1, 0), (31.2, VDD), (40.5, VDD), (40.6, 0)]}, 540.0),
+    # with wlb15 at 90% by 31.63 ns, wl15 stops at 11% and falls on from 31.9 ns (10% at 31.9091 ns); at 9% it
+    # is closed at 31.6978 ns
+    ({"wl15": [(30.8, 0), (30.9, VDD), (31.5, VDD), (31.7, 0.11 * VDD), (31.9, 0.11 * VDD), (32.0, 0)],
+      "wlb15": EARLY_WLB}, (31.9 + 0.1 * 0.01 / 0.11 - 31.09) * 1e3),
+    ({"wl15": [(30.8, 0), (30.9, VDD), (31.5, VDD), (31.7, 0.09 * VDD), (31.9, 0.09 * VDD), (32.0, 0)],
+      "wlb15": EARLY_WLB}, (31.5 + 0.2 * 0.9 / 0.91 - 31.09) * 1e3),
+    # wlb15 stops at 89% until 32.0 ns and then rises on (90% at 32.0182 ns); at 91% it is closed at 31.7265 ns
+    ({"wlb15": [(30.8, VDD), (30.9, 0), (31.55, 0), (31.75, 0.89 * VDD), (32.0, 0.89 * VDD), (32.2, VDD)]},
+     (32.0 + 0.2 * 0.01 / 0.11 - 31.09) * 1e3),
+    ({"wlb15": [(30.8, VDD), (30.9, 0), (31.55, 0), (31.75, 0.91 * VDD), (32.0, 0.91 * VDD), (32.2, VDD)]},
+     (31.55 + 0.2 * 0.9 / 0.91 - 31.09) * 1e3),
+    # wl15 glitches to 5% just before iso closes, and that is no close
+    ({"wl15": [(30.8, 0), (30.9, VDD), (30.95, 0.05 * VDD), (31.0, VDD), (31.5, VDD), (31.7, 0)]}, 640.0),
+])
+def test_wordline_close(knots, picoseconds):
+    assert close_ps(close_run(**knots)) == pytest.approx(picoseconds, abs=0.01)
+
+
+def test_wordline_close_takes_the_row_read():
+    # the decoy row 14 closes 1 ns later than row 15
+    assert close_ps(close_run(), schedule.Access(1, False, 14)) == pytest.approx(1640.0, abs=0.01)
+
+
+@pytest.mark.parametrize("knots, trace", [
+    ({"wl15": [(30.8, 0), (30.9, VDD)]}, "wl15"),                           # never falls
+    ({"wl15": [(30.8, 0), (30.9, VDD), (31.0, VDD), (31.05, 0)]}, "wl15"),  # falls before iso closes
+    ({"wlb15": [(30.8, VDD), (30.9, 0), (31.55, 0), (31.75, 0.89 * VDD)]}, "wlb15"),
+    ({"iso": [(31.0, 0), (31.1, 0.89 * VDD), (40.5, 0.89 * VDD), (40.6, 0)]}, "iso"),
+])
+def test_wordline_close_without_its_crossing_fails(knots, trace):
+    with pytest.raises(BenchError, match=rf"{trace} in the read of row 15 at edge 1"):
+        close_ps(close_run(**knots))
+
+
+@pytest.mark.parametrize("name", ["iso", "wl15", "wlb15"])
+def test_wordline_close_without_its_trace_fails(name):
+    traces = close_run()
+    del traces[net(name)]
+    with pytest.raises(BenchError, match=rf"no trace v\(xdut\.xcore\.{name}\)"):
+        close_ps(traces)
+
+
+# amplifier inputs
+
+def test_high_inputs_follow_the_bit_read():
+    assert read_cycle.high_inputs(0b0110, range(4)) == [net("sob0"), net("so1"), net("so2"), net("sob3")]
+    assert read_cycle.high_inputs(0x8000, (0, 15)) == [net("sob0"), net("so15")]
+
+
+# Input shares in the read of split_run: iso crosses 10% of the supply at 31.01 ns, 0.16 ns into the
+# bitline's 0.4 ns fall, so the bitline split there is 0.4 of its depth (0.5 at iso's 50% and 0.6 at
+# its 90%). The pulled input waits until 30.93 ns and then falls to share times that split at 31.01 ns,
+# where it holds, so the share is exact there and nowhere else (0.93 of it at 31.00 ns, 0.8 at 50%).
+
+def share_run(pulled):
+    """pulled maps a column to (the line pulled, its depth and the input's share of it)."""
+    traces = split_run({column: (which, depth) for column, (which, depth, _) in pulled.items()})
+    for column, (which, depth, share) in pulled.items():
+        side = "so" if which == "bl" else "sob"
+        held = VDD - 0.4 * depth * share
+        traces[net(f"{side}{column}")] = line(SPLIT_TIME, [(30.93, VDD), (31.01, held), (32.0, held), (32.2, VDD)])
+    return traces
+
+
+def test_input_share_where_iso_closes():
+    # column 0 reads a 1 with blb 0.2 V down, column 7 a 0 with bl 0.1 V down
+    traces = share_run({0: ("blb", 0.2, 0.6), 7: ("bl", 0.1, 0.45)})
+    found = read_cycle.input_shares(traces, SPLIT_ENTRY, 0x0001, VDD, (0, 7))
+    assert found == pytest.approx({0: 0.6, 7: 0.45}, abs=1e-6)
+
+
+def test_input_share_favouring_the_other_bit_is_negative():
+    # the inputs split the wrong way while the bitlines split the right way
+    traces = share_run({0: ("blb", 0.2, 0.6)})
+    traces[net("so0")], traces[net("sob0")] = traces[net("sob0")], traces[net("so0")]
+    assert read_cycle.input_shares(traces, SPLIT_ENTRY, 0x0001, VDD, (0,)) == pytest.approx({0: -0.6}, abs=1e-6)
+
+
+@pytest.mark.parametrize("pulled", [
+    {0: ("bl", 0.2, 0.6)},   # the bitlines favour a 0 where a 1 is read
+    {0: ("blb", 0.0, 0.6)},  # no split at all
+])
+def test_input_share_without_a_bitline_split_fails(pulled):
+    with pytest.raises(BenchError, match=r"bitline split of column 0"):
+        read_cycle.input_shares(share_run(pulled), SPLIT_ENTRY, 0x0001, VDD, (0,))
+
+
+def test_input_share_without_iso_in_its_cycle_fails():
+    traces = share_run({0: ("blb", 0.2, 0.6)})
+    traces[net("iso")] = pulse(SPLIT_TIME, 15.0, 25.0)
+    with pytest.raises(BenchError, match="iso in the read of row 15 at edge 1"):
+        read_cycle.input_shares(traces, SPLIT_ENTRY, 0x0001, VDD, (0,))
+
+
+@pytest.mark.parametrize("name", ["iso", "so7", "blb7"])
+def test_input_share_without_its_trace_fails(name):
+    traces = share_run({0: ("blb", 0.2, 0.6), 7: ("bl", 0.1, 0.45)})
+    del traces[net(name)]
+    with pytest.raises(BenchError, match=rf"no trace v\(xdut\.xcore\.{name}\)"):
+        read_cycle.input_shares(traces, SPLIT_ENTRY, 0x0001, VDD, (0, 7))

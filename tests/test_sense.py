@@ -50,10 +50,42 @@ def split(traces):
 
 
 def test_column_read_known_answers():
-    found, common_mode, edge = sense.column_read(column(), VDD)
+    found, common_mode, edge, _ = sense.column_read(column(), VDD)
     assert found == pytest.approx(SPLIT, abs=1e-6)
     assert common_mode == pytest.approx(COMMON_MODE, abs=1e-6)
     assert edge == pytest.approx(SAE_EDGE, abs=1e-15)
+
+
+# iso's 10% rise is at 2.42 ns, where so has fallen 284 mV and bl 355 mV, and sob sits 50 mV under the rail
+SHARE = (0.284 - 0.05) / 0.355
+
+
+def test_share_known_answer():
+    assert sense.column_read(column(), VDD)[3] == pytest.approx(SHARE, abs=1e-6)
+
+
+def test_share_is_taken_where_iso_starts_to_close():
+    # at iso's 50% rise, the moment of the split, the share would be 0.250 / 0.375
+    traces = column()
+    assert sense.input_share(traces, VDD, 0.6e-9) == pytest.approx(SHARE, abs=1e-6)
+    assert abs(SHARE - SPLIT / BITLINE_SPLIT) > 0.005
+
+
+@pytest.mark.parametrize("level, share", [(0.099, None), (0.101, SHARE)])
+def test_share_needs_iso_to_pass_ten_percent(level, share):
+    time = column()["time"]
+    traces = column(**{"v(iso)": VDD * level * ramp(time, ISO_RISE, 0.2e-9)})
+    if share is None:
+        with pytest.raises(MeasureError, match="iso never rises"):
+            sense.input_share(traces, VDD, 0.6e-9)
+    else:
+        assert sense.input_share(traces, VDD, 0.6e-9) > 0
+
+
+def test_share_refuses_bitlines_the_wrong_way():
+    traces = column(**{"v(blb)": VDD - 0.5e9 * np.clip(np.linspace(0, 9e-9, 901) - 1e-9, 0, None)})
+    with pytest.raises(MeasureError, match="above blb"):
+        sense.input_share(traces, VDD, 0.6e-9)
 
 
 def test_split_is_not_taken_at_sae_or_on_the_bitlines():
@@ -71,7 +103,7 @@ def test_split_moves_with_iso():
     time = column()["time"]
     traces = column(**{"v(iso)": VDD * np.minimum(ramp(time, early, 0.2e-9), ramp(time, SAE_FALL, 0.1e-9, up=False)),
                        "v(so)": VDD - 0.2e9 * np.clip(np.minimum(time, early) - 1e-9, 0, None)})
-    found, common_mode, edge = sense.column_read(traces, VDD)
+    found, common_mode, edge, _ = sense.column_read(traces, VDD)
     assert found == pytest.approx(SPLIT - 0.1, abs=1e-6)
     assert common_mode == pytest.approx(COMMON_MODE + 0.05, abs=1e-6)
     assert edge == pytest.approx(SAE_EDGE, abs=1e-15)
@@ -82,7 +114,7 @@ def test_later_pulses_do_not_move_the_read():
     # second iso and sae pulses would move a pick of the last rise
     for name in ("v(iso)", "v(sae)"):
         late[name] = np.maximum(late[name], VDD * ramp(late["time"], 8.6e-9, 0.4e-9))
-    found, common_mode, edge = sense.column_read(late, VDD)
+    found, common_mode, edge, _ = sense.column_read(late, VDD)
     assert found == pytest.approx(SPLIT, abs=1e-6)
     assert edge == pytest.approx(SAE_EDGE, abs=1e-15)
 
@@ -382,8 +414,9 @@ def test_main_prints_the_known_offset_split_and_ratio(monkeypatch, tmp_path, cap
     for _, text in runs[1:]:
         assert staircase_drive(text) == pytest.approx((COMMON_MODE, 100e-12), abs=1e-15)
     found = printed(capsys)
-    assert list(found) == ["split_mv", "common_mode_mv", "sae_edge_ps", "offset_mv", "offset_over_split"]
+    assert list(found) == ["split_mv", "input_share", "common_mode_mv", "sae_edge_ps", "offset_mv", "offset_over_split"]
     assert found["split_mv"] == pytest.approx(250.0, abs=1e-3)
+    assert found["input_share"] == pytest.approx(SHARE, abs=1e-4)
     assert found["common_mode_mv"] == pytest.approx(1025.0, abs=1e-3)
     assert found["sae_edge_ps"] == pytest.approx(80.0, abs=1e-3)
     assert found["offset_mv"] == pytest.approx(offset_mv, abs=1e-3)

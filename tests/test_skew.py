@@ -320,8 +320,7 @@ def test_fifteen_columns_of_gates():
     found = lumped(skew.column_loads(PERIPHERY, 15))
     assert found == pytest.approx({
         ("pre_n", "sg13_lv_pmos", 0.13): 22.5, ("wen", "sg13_lv_nmos", 0.13): 30,
-        ("sae", "sg13_lv_nmos", 0.13): 63, ("sae", "sg13_lv_nmos", 0.2): 18, ("sae", "sg13_lv_pmos", 0.13): 36,
-        ("iso", "sg13_lv_pmos", 0.13): 12}, abs=1e-9)
+        ("sae", "sg13_lv_nmos", 0.13): 45, ("iso", "sg13_lv_pmos", 0.13): 12}, abs=1e-9)
 
 
 def test_lumped_gates_sit_on_their_rails():
@@ -333,8 +332,7 @@ def test_lumped_gates_sit_on_their_rails():
 
 def test_only_the_lines_asked_for():
     found = lumped(skew.column_loads(PERIPHERY, 16, ("sae", "iso")))
-    assert found == pytest.approx({("sae", "sg13_lv_nmos", 0.13): 67.2, ("sae", "sg13_lv_nmos", 0.2): 19.2,
-                                   ("sae", "sg13_lv_pmos", 0.13): 38.4, ("iso", "sg13_lv_pmos", 0.13): 12.8}, abs=1e-9)
+    assert found == pytest.approx({("sae", "sg13_lv_nmos", 0.13): 48.0, ("iso", "sg13_lv_pmos", 0.13): 12.8}, abs=1e-9)
 
 
 @pytest.mark.parametrize("change, error, message", [
@@ -490,7 +488,7 @@ def test_bench_holds_the_read_path(bench):
     skew.main()
     lines = bench["decks"]["late_wr"].splitlines()
     for line in ("xctrl act wr done pre_n wlen wen vdda 0 access_ctrl",
-                 "xtimer act wlen wr rbl dsel_n done sae iso vdda 0 sae_timer",
+                 "xtimer act wlen wr pre_n rbl dsel_n done close_n sae iso vdda 0 sae_timer",
                  "xdwl dsel_n dwl dwlb vdda 0 wl_driver", "xreplica rbl dwl dwlb pre_n vdda vdda 0 replica_column",
                  "xsense bl blb sae iso so sob vdda 0 sense_amp", "XCwire_iso iso 0 cparasitic c=14f",
                  "XCcouple_dwl_dwlb_0 dwl dwlb cparasitic c=10f", ".ic v(so)={vdd} v(sob)={vdd}"):

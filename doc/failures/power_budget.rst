@@ -1,9 +1,21 @@
 Power over the design's 120 uW
 ==============================
 
-The read that ends at sense enable was planned to bring the average power at tt from 139 uW to about
-120 uW (2.4 pJ a cycle), by cutting the read's precharge from a full swing and the latches' crowbar in
-writes. ``signoff sim signoff/poisebank.toml power --corner tt`` on the working tree gave instead:
+The read that ends at sense enable was planned to bring the average power at tt to about 120 uW (2.4 pJ
+a cycle). The replica-timed read of revision 017fb94 instead drew 185.4 uW in its whole run, after
+three attempts of 162.6, 175.1 and 184.3 uW. This note first gave the cost of control as the cause. The
+power bench now meters each block group's VDDA branch through a 50 mOhm resistor, and at revision
+ca4e123 (the same circuit) it gave 5.17 pJ a read and 2.24 pJ a write, of which precharge took
+1.59 / 0.61 pJ and dout_latch 1.01 / 0.12 pJ. Most of the read's precharge came after act fell: iso
+opened 0.8 ns before sae did, so the 16 latched amplifiers sank the precharged bitlines through the
+isolation pMOS. dout_latch lost its energy in its input inverters and sae gates, and the wordline
+stayed open up to 0.77 ns after sae.
+
+Attempts
+--------
+
+``signoff sim signoff/poisebank.toml power --corner tt`` on the working tree, each row the previous one
+with the change named.
 
 .. list-table::
    :header-rows: 1
@@ -11,38 +23,42 @@ writes. ``signoff sim signoff/poisebank.toml power --corner tt`` on the working 
    * - attempt
      - change
      - average power
-     - lowest bitline in a read
+     - pJ a read / a write
    * - 1
-     - read-done latch set by sae drops wlen, precharge starts while act is high
-     - 162.6 uW
-     - 24 mV
+     - iso held until sae has fallen, the row closed by close_n beside iso, dout_latch set by so and
+       sob, 1.5 um tails and a 16 um sae driver, iso held through a write until the bitlines are back
+     - 159.6 uW
+     - 3.83 / 2.56
    * - 2
-     - latch set by the detector, a stronger wlen driver and 2.4 um wlen pMOS in the final gates, so
-       the wordline closes 0.44 ns after sae at tt instead of 0.70 ns (column read)
-     - 175.1 uW
-     - 167 mV
+     - wlen's pMOS in the final gates halved to 1.2 um, iso's driver 24 um instead of 36 um
+     - 153.5 uW
+     - 3.70 / 2.44
    * - 3
-     - iso also opens at a write's act fall, and late_n falls at once with wlen (both needed for
-       function, see the design review), with sae's driver nMOS cut to 2 um
-     - 184.3 uW
-     - 171 mV
+     - wlen's driver 10 um and 4 um, sae's driver 10 um
+     - 152.4 uW
+     - 3.67 / 2.43
+
+The read's precharge fell from 1.59 to 0.55 pJ and dout_latch's from 1.01 to 0.40 pJ. sae's 10 um
+driver of attempt 3 gave a 96 ps sae edge at ss_cold in the column read, too near sae_edge's 100 ps,
+so sae keeps its 16 um driver and only wlen's driver change stays.
 
 Cause
 -----
 
-The control of a replica-timed read costs more than the bitline swing it saves. The column read at tt,
-with each block on a supply of its own, spends per read 0.75 pJ in sae_timer (sae alone swings about
-230 fF, the 16 tails and latch gates), 0.44 pJ in access_ctrl, 0.29 pJ in the dummy row's wl_driver
-and 0.27 pJ in the selected row's, before any bitline. A write pays about 0.2 pJ more than before,
-because so and sob now follow the written bitlines once iso opens at act's fall and are restored with
-them. Attempt 2 saved precharge charge but added drive on wlen, which swings about 90 fF twice a cycle.
-A smaller tail and latch gate on sae (1.5 um and 0.6 um) saved 0.15 pJ a read in the column read and
-cost 45 ps from sae to Q at ss_cold, which the 2.8 ns access budget cannot spare.
+The write sets a floor. With the meters of attempt 2, a write spends 0.74 pJ in precharge to restore
+the 16 bitlines that the write drivers pull to 0 V (16 x 36 fF x 1.2 V x 1.2 V is 0.83 pJ), 0.35 pJ
+in sae_timer to close and reopen iso on 32 isolation gates of 2.6 um, 0.63 pJ in access_ctrl, 0.30 pJ
+in the row's wordline driver, 0.24 pJ in the decoder and 0.18 pJ in the written cells. A hand run of
+the power deck of attempt 1 with a meter on each stage of access_ctrl and sae_timer put 0.24 pJ of
+access_ctrl's write in wlen, 0.15 pJ in wen and 0.12 pJ in pre_n, all three needed in a write, and
+0.20 pJ of sae_timer's read in close_n, 0.19 pJ in sae, 0.12 pJ in the dummy row select, 0.10 pJ in the
+detector and 0.41 pJ in iso and its gate. A read adds the replica path (with the dummy row's driver,
+0.30 pJ) to the same wordline and decoder. A read cannot go much below 3.3 pJ nor a write below
+2.3 pJ without a self-timed write that stops the bitline short of 0 V, so 120 uW is out of reach for
+this architecture.
 
 Status
 ------
 
-average_power_budget stands in signoff/pending with the figure of the last whole run, 185.4 uW in
-the clean-clone run of revision 017fb94. Halving the
-read's control energy would take a smaller sae load (a per-half-word sae buffer) and a dummy row that
-is not a full wordline, which are changes to the drawn periphery.
+average_power_budget stands in signoff/pending with the figure of the last whole run. The locked
+average_power row (at most 200 uW) is met.

@@ -1,7 +1,7 @@
 """access_ns of the critical-path bench: CLK to the last of the 32 Q edges of the two reads of row 15.
 
-The same run gives the stages of those reads, the read path's edges and its precharge, and the
-split in the reads of row 15 and of the solid words of rows 14 and 13.
+The same run gives the stages of those reads, the read path's edges and its precharge, the split in
+the reads of row 15 and of the solid words of rows 14 and 13, and how every read closes.
 """
 
 from .. import access, read_cycle, schedule, worst
@@ -11,12 +11,17 @@ from .common import BenchError, load, main, resolved_cells, storage_names, suppl
 STAGES = {"act": "v(xdut.act)", "wlen": net("wlen"), "wl": net(f"wl{schedule.CRITICAL_ROW}"), "sae": net("sae")}
 SPLIT_COLUMNS = (0, 7, 15)
 SPLIT_READS = {"alt": schedule.CRITICAL_ROW, "ones": schedule.ONES_ROW, "zeros": schedule.ZEROS_ROW}
+SPLIT_BITLINES = [net(f"{line}{column}") for column in SPLIT_COLUMNS for line in ("bl", "blb")]
+INPUTS = [net(f"{line}{column}") for column in range(schedule.BITS) for line in ("so", "sob")]
+
+# the worst read for each per-read figure
+READ_WORST = {"iso_after_sae_ps": min, "close_ps": max, "read_min_bitline_mv": min, "read_high_min_mv": min}
 
 
 def saved_nets():
     names = ["v(clk)", *read_cycle.Q, *STAGES.values(), net("dwl"), net("dwlb"), net("iso"), net("pre_n")]
     names += [net(f"{line}{row}") for line in ("wl", "wlb") for row in range(schedule.WORDS)]
-    names += [net(f"{line}{column}") for column in SPLIT_COLUMNS for line in ("bl", "blb", "so", "sob")]
+    names += [*SPLIT_BITLINES, *INPUTS]
     return list(dict.fromkeys(names))
 
 
@@ -36,6 +41,52 @@ def split_figures(traces, vdd, reads):
     return figures
 
 
+def share_figures(traces, vdd, reads):
+    """The least share of the bitline split that reaches the amplifier inputs, for each kind of read and column."""
+    figures = {}
+    for kind, row in SPLIT_READS.items():
+        chosen = [read_cycle.input_shares(traces, entry, word, vdd, SPLIT_COLUMNS) for entry, word in reads
+                  if entry.row == row]
+        if not chosen:
+            raise BenchError(f"the run holds no read of row {row}")
+        for column in SPLIT_COLUMNS:
+            figures[f"input_share_{kind}_col{column}"] = min(shares[column] for shares in chosen)
+    figures["input_share"] = min(figures.values())
+    return figures
+
+
+def numbered(name, values, pick):
+    """name_<n> for each access's value, numbered from 1, and name for the pick of them."""
+    if not values:
+        raise BenchError(f"the run holds no access to give {name}")
+    figures = {f"{name}_{number}": value for number, value in enumerate(values, start=1)}
+    figures[name] = pick(values)
+    return figures
+
+
+def read_figures(traces, vdd, reads):
+    """How each read closes, and the lowest level over its cycle of the bitlines and of the inputs that stay high."""
+    found = {name: [] for name in READ_WORST}
+    for entry, word in reads:
+        window = read_cycle.cycle(entry)
+        found["iso_after_sae_ps"].append(read_cycle.iso_after_sae(traces, entry, vdd) * 1e12)
+        found["close_ps"].append(read_cycle.wordline_close(traces, entry, vdd) * 1e12)
+        found["read_min_bitline_mv"].append(read_cycle.lowest(traces, SPLIT_BITLINES, *window) * 1e3)
+        highs = read_cycle.high_inputs(word, range(schedule.BITS))
+        found["read_high_min_mv"].append(read_cycle.lowest(traces, highs, *window) * 1e3)
+
+    figures = {}
+    for name, values in found.items():
+        figures |= numbered(name, values, READ_WORST[name])
+    return figures
+
+
+def write_figures(traces, writes):
+    """The lowest amplifier input of any column over each write's cycle."""
+    lows = [read_cycle.lowest(traces, INPUTS, *read_cycle.cycle(entry)) * 1e3 for entry in writes]
+    return numbered("write_min_input_mv", lows, min)
+
+
 def measure():
     vdd = supply()
     bits = read_cycle.Q
@@ -51,12 +102,12 @@ def measure():
         raise BenchError(f"only {cells} of 256 cells are resolved when the first read starts")
 
     edges = access.clock_edges(time, traces["v(clk)"], vdd)
-    quiet = [entry for entry in accesses if entry.write]
+    quiet = read_cycle.quiet_cycles(accesses, preset)
     for entry in quiet:
         launch = min(edges, key=lambda edge: abs(edge - schedule.edge_time(entry.edge)))
-        access.held(time, {name: traces[name] for name in bits}, vdd, launch, launch + schedule.PERIOD)
+        read_cycle.q_held(traces, entry, vdd, launch, launch + schedule.PERIOD)
 
-    delays, figures = [], {"resolved_cells": cells}
+    delays, figures = [], {"resolved_cells": cells, "q_held_cycles": len(quiet)}
     reads = [entry for entry in accesses if not entry.write and entry.row == schedule.CRITICAL_ROW]
     for number, entry in enumerate(reads, start=1):
         launch = min(edges, key=lambda edge: abs(edge - schedule.edge_time(entry.edge)))
@@ -93,6 +144,9 @@ def measure():
     print(f"slowest sae: {where}")
 
     figures |= split_figures(traces, vdd, all_reads)
+    figures |= share_figures(traces, vdd, all_reads)
+    figures |= read_figures(traces, vdd, all_reads)
+    figures |= write_figures(traces, [entry for entry in accesses if entry.write])
     return figures
 
 

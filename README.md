@@ -18,10 +18,10 @@ is ever half-selected.
    | access_ctrl |-->| row_    |-->| wl_driver x16 |  tg8t_array 16x16    |
    | pre_n wlen  |   | decoder |   | wl[i] wlb[i]  |  (+ dummy edge ring) |
    | wen         |   +---------+   +---------------+----------------------+
-   +-------------+                 | wl_driver     |  dummy row dwl dwlb  |
-      ^ done  | wlen, wr           +---------------+----------------------+
-      |       v          dsel_n          ^         | precharge x16 (top)  |
-   +-----------+-------------------------+         | write_driver x16     |
+   +-------------+     ^ close_n   | wl_driver     |  dummy row dwl dwlb  |
+      ^ done  | wlen, wr, pre_n    +---------------+----------------------+
+      |       v        | dsel_n          ^         | precharge x16 (top)  |
+   +-----------+-------+-----------------+         | write_driver x16     |
    | sae_timer |<-- rbl -- replica_column          | sense_amp x16        |
    |           |------------ sae, iso ------------>| dout_latch x16       |
    +-----------+                                   |         Q[15:0]      |
@@ -34,20 +34,27 @@ then enables the decoder once the address has settled, and the selected row's dr
 lowers WLB together.
 
 On a read, sae_timer also selects the dummy row, whose own wl_driver raises the dummy wordline pair
-dwl and dwlb with the live pair's edges. The pair opens twelve replica cells that hold a fixed 0 and
+dwl and dwlb with the live pair's edges. The pair opens sixteen replica cells that hold a fixed 0 and
 discharge the replica bitline rbl, which carries a live bitline's devices and wire. When rbl has
-fallen by a pMOS threshold, a detector fires iso, which closes the 16 latch-type sense amplifiers'
-inputs, and sae, which fires them. The delay from the wordline to sae therefore follows the cells'
-read current, and the split at the amplifier inputs stays at 12 to 14 offset sigmas at every corner.
-The detector's edge also sets a read-done latch that drops wlen and the dummy pair at once and lets
-precharge restore the bitlines while act is still high, so at tt the low bitline stops about 0.15 V
-above ground instead of reaching it. The latch holds sae high until act falls, because rbl recovers
-with the precharge and would otherwise let the wordline open again. The
-output latches take the result only while sae is high, so Q holds through writes and precharge.
+fallen by a pMOS threshold, a detector fires three things at once. iso closes the 16 latch-type sense
+amplifiers' inputs, sae fires them a few picoseconds later, and close_n closes the read row and the
+dummy row through a fourth input of their final gates, two gates after the detector as iso is. The
+delay from the wordline to sae therefore follows the cells' read current, and the split at the
+amplifier inputs stays within 10 to 17 offset sigmas at every corner. The detector's edge also sets
+a read-done latch, which drops wlen and lets precharge restore the bitlines while act is still high,
+so at tt the low bitline stops near 0.7 V. The latch holds close_n low and sae high until act falls,
+because rbl recovers with the precharge and would otherwise let the wordline open again. iso opens
+only once sae has fallen after act, so the amplifiers let go of so and sob before the precharged
+bitlines reach them again.
+
+The output latches are set-reset latches driven by so and sob themselves, which rest high outside a
+read's sense window. While an amplifier regenerates, its high side dips to about half of VDDA, so
+each latch gate switches well below that.
 
 On a write, wen is wlen and wr, so no write driver pulls a bitline before the address has settled,
 and the NMOS write drivers pull one bitline of each column low through the cells' transmission
-gates. iso stays closed for the whole write, so the amplifiers and latches never follow the bitlines.
+gates. iso closes once precharge turns off and stays closed until precharge has restored the written
+bitlines in the low phase, so so and sob never follow a written bitline and Q holds through the write.
 
 ## Blocks
 
@@ -57,18 +64,18 @@ Each block is one subcircuit in spice/, with the reason for each size beside the
 |---|---|---|
 | tg8t_cell | bl blb wl wlb vddc vss | the bitcell, as two halves |
 | tg8t_array | bl[15:0] blb[15:0] wl[15:0] wlb[15:0] dwl dwlb vddc vss | 16x16 cells in a ring of dummy cells, drawn |
-| row_decoder | ra[3:0] wlen sel_n[15:0] vdda vss | two 2-to-4 predecoders and 16 final gates with wlen |
+| row_decoder | ra[3:0] wlen close_n sel_n[15:0] vdda vss | two 2-to-4 predecoders and 16 final gates with wlen and close_n |
 | wl_driver | sel_n wl wlb vdda vss | one row's pair driver, also the dummy row's |
 | precharge | bl blb pre_n vdda | precharge, equaliser and keepers of one column |
 | write_driver | bl blb wd wen vdda vss | NMOS pull-down of one column |
 | sense_amp | bl blb sae iso so sob vdda vss | latch-type amplifier, pMOS input isolation on iso |
-| dout_latch | so sob sae q vdda vss | set-reset latch that listens while sae is high |
+| dout_latch | so sob q vdda vss | NAND set-reset latch set and reset by so and sob |
 | access_ctrl | act wr done pre_n wlen wen vdda vss | address replica, wlen, wen and pre_n |
-| sae_timer | act wlen wr rbl dsel_n done sae iso vdda vss | dummy row select, replica detector, read-done latch, sae and iso drivers |
-| replica_column | rbl dwl dwlb pre_n vddc vdda vss | 12 replica cells and 5 load cells on rbl, with a live column's precharge, junctions and wire |
+| sae_timer | act wlen wr pre_n rbl dsel_n done close_n sae iso vdda vss | dummy row select, replica detector, read-done latch, row close, sae and iso drivers |
+| replica_column | rbl dwl dwlb pre_n vddc vdda vss | 16 replica cells and 1 load cell on rbl, with a live column's precharge, junctions and wire |
 
-The read-done latch and the iso driver sit in sae_timer beside the detector, since both start from its
-edge, and access_ctrl takes done from there. The replica column is a schematic with the extracted
+The read-done latch, the row close and the iso driver sit in sae_timer beside the detector, since all
+three start from its edge, and access_ctrl takes done from there. The replica column is a schematic with the extracted
 bitline's wire until the ring is drawn again with it, so its 17 cells are not in the leakage bench's
 array figure; at the array's 1.4 nA a cell at ff_hot they would add about 0.02 uA (an estimate, not a
 run).
