@@ -429,7 +429,7 @@ and both temperature ends, sense over 100 samples a corner, power and skew), as 
        junction.
      - input_share, at least 0.8 at every corner and both ends on critical_path (0.829 at worst,
        fs_hot 85 C), and sense_input_share, mean minus 3 sigma of the column read over 100 samples a
-       corner.
+       corner (0.818 at fs_hot); tests/test_read_cycle.py and test_sense.py.
    * - 48
      - sae carried 101 um of gate, 48 um of tails and 53 um of dout_latch gates, 0.67 pJ on its rise.
      - serious
@@ -495,8 +495,10 @@ and both temperature ends, sense over 100 samples a corner, power and skew), as 
      - An 80% input share and the 20-sigma split ceiling fight, since a wider isolation device raises
        the input split up to 1.6 times.
      - serious
-     - The isolation width and the replica's timing were set together: 16 replica cells and an 8 um
-       detector bring sae about 40 ps sooner after the wordline at tt, and the smaller input pair and
-       the wider isolation raise the offset sigma from about 6.6 to 9.5 mV.
-     - sense_margin (locked) and sense_split_ceiling at every corner over 100 samples, and
-       sense_input_share.
+     - The isolation width and the replica's timing were set together. Sixteen replica cells and an
+       8 um detector hold the wordline to sae at 0.18 ns (tt) and 0.30 ns (ss_cold) against the
+       heavier dummy row and iso's earlier close. The 2 um input pair and the wider isolation, whose
+       gates kick so and sob as iso closes, raise the offset sigma from about 6.6 to 9.3 to 9.6 mV,
+       so the larger input split stays at 10.9 (sf_cold) to 15.1 (fs_hot) offset sigmas.
+     - sense_margin (locked, 0.0921 at sf_cold) and sense_split_ceiling (0.0663 at fs_hot) at every
+       corner over 100 samples, and sense_input_share.

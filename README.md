@@ -183,6 +183,37 @@ um² for the cell's own test layout, which adds a tie column and completed rails
 and LVS alone, and `tg8t_array.area_um2` = 3153.6 um² for the array with its ring, tie rows, spines
 and pins.
 
+### Energy by block
+
+The power bench meters each block group's VDDA branch through a 50 mOhm resistor in its own copy of
+the core (benches/power_core.sp, typed out with the core), and prints each group's energy, averaged
+over its four reads and its four writes, each from its clock edge to the next. At tt, on revision
+cb272bf (`signoff sim signoff/poisebank.toml power --corner tt`, schematic periphery with the
+extracted array), the macro drew 152.9 uW:
+
+| block group | pJ a read | pJ a write |
+|---|---|---|
+| precharge (16 columns) | 0.549 | 0.740 |
+| sae_timer | 1.063 | 0.350 |
+| access_ctrl | 0.501 | 0.617 |
+| dout_latch (16) | 0.398 | 0.003 |
+| dummy row's wl_driver | 0.301 | 0.000 |
+| the 16 rows' wl_drivers | 0.293 | 0.296 |
+| sense_amp (16) | 0.256 | -0.002 |
+| row_decoder | 0.202 | 0.243 |
+| replica_column | 0.073 | 0.000 |
+| write_driver (16) | 0.035 | -0.003 |
+| array | 0.016 | 0.185 |
+| all of VDDA | 3.686 | 2.429 |
+
+A write's precharge restores the 16 bitlines that the write drivers pulled to 0 V, and sae_timer
+closes and reopens iso on 32 isolation gates in both. The dummy row costs a read about 0.6 pJ in all:
+its wordline driver, the replica column, and the dummy row select and detector in sae_timer (0.12 and
+0.10 pJ in a hand run of the same deck with a meter on each stage). It keeps a load at least as heavy
+as a live wordline's, 18 ring cells and 16 replica cells on 26 fF of extracted wire, because the
+replica has to follow the live wordline's edge. doc/failures/power_budget.rst gives the rest of the
+split and why the design's own 120 uW is out of reach.
+
 ## Sequencer flow
 
 The sequencer goes through the kit's stock OpenROAD flow (`$FLOW_HOME`, platform ihp-sg13g2) from
@@ -245,12 +276,12 @@ and at revision 9b1f472 it read all 1280 bits right at tt and at ss_cold with no
 
 The skew bench drives the core's blocks with ra and wr changing at act's own edge, the latest that
 the flow's constraints allow, from a write of row 0 into a read of row 15, and runs the same again
-with ra at act's edge and wr 0.25 ns later. In the first run wlen still rises 166 ps (tt) and 115 ps
-(ff_hot) after the address has settled, and the read's bitline is within 0.11 mV of a read alone. In
-the second, wen stays under 0.001 of VDDA in the read at every corner and the split at sae is no
-smaller than a lone read's, but at ff_hot the high bitline sits 12.3 mV lower before sae, because
-iso is still closed by the late wr when pre_n rises (doc/failures/late_wr_bitline.rst; schematic, in
-the clean-clone run of 017fb94).
+with ra at act's edge and wr 0.25 ns later. In the first run wlen still rises 144 ps (tt) and 98 ps
+(ff_hot) after the address has settled, and the read's high bitline is within 0.5 mV of a read alone.
+In the second, wen stays under 0.001 of VDDA in the read at every corner and the split at sae is no
+smaller than a lone read's, but at ff_hot the high bitline sits 12.0 mV lower before sae, because the
+late wr holds back the dummy row select and sae fires 59 ps late (doc/failures/late_wr_bitline.rst;
+schematic, `signoff sim` at the five corners on revision cb272bf).
 
 The planted fault tests/faults/wlb_pulldown_digit.patch draws the wordline driver's WLB pull-down at
 0.84 um instead of 8.4 um. In the fault's rerun of wl_skew in the whole run of revision 017fb94 the
