@@ -385,3 +385,87 @@ of solid zeros, at the amplifier inputs where iso closes. The sense split is the
 read without mismatch. Every critical_path run saw one rising edge each of wlen, dwl, sae and the
 selected wordline a read and no precharge overlap, and wl_skew gave at most 9.0 ps of pair skew and
 85.7 ps of far-end slew.
+
+Read ended at sense enable
+--------------------------
+
+Ending the read at sense enable changed sae_timer, the final gates, the amplifier, the output latch
+and the replica column, so the same benches were run again at the eight crossings on revision cb272bf
+(``signoff sim signoff/crossings/crossings.toml decoder_path wl_skew sense critical_path skew`` at the
+eight crossings, ``--samples 0 -j 7``). The cell benches were not run again. Every row of those
+benches held at all eight, the new rows of the read's end included, except skew_late_wr_bitline,
+which stands in signoff/pending: -9.54 mV at ff_hot_wcs and -7.76 mV at fs_cold against -5 mV, with
+the same cause as at ff_hot (doc/failures/late_wr_bitline.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - access at -40 / 85 C (ns)
+     - iso after sae, least (ps)
+     - close, greatest (ps)
+     - input share, least
+     - sense split and share, nominal
+     - address margin (ps)
+   * - ss_hot_low
+     - 2.715 / 2.710
+     - 357
+     - 316
+     - 0.862
+     - 107.0 mV, 0.875
+     - 229
+   * - ff_hot_low
+     - 1.701 / 1.717
+     - 208
+     - 184
+     - 0.852
+     - 115.5 mV, 0.862
+     - 143
+   * - fs_hot_low
+     - 2.146 / 2.156
+     - 283
+     - 255
+     - 0.837
+     - 122.7 mV, 0.848
+     - 180
+   * - ss_cold_high
+     - 1.598 / 1.745
+     - 209
+     - 195
+     - 0.853
+     - 132.2 mV, 0.867
+     - 136
+   * - sf_hot
+     - 2.158 / 2.154
+     - 249
+     - 233
+     - 0.876
+     - 103.3 mV, 0.884
+     - 163
+   * - fs_cold
+     - 1.340 / 1.457
+     - 180
+     - 160
+     - 0.829
+     - 149.1 mV, 0.842
+     - 112
+   * - ss_cold_bcs
+     - 2.659 / 2.668
+     - 353
+     - 315
+     - 0.859
+     - 115.9 mV, 0.875
+     - 240
+   * - ff_hot_wcs
+     - 1.137 / 1.234
+     - 138
+     - 125
+     - 0.848
+     - 129.0 mV, 0.856
+     - 95
+
+The figures of critical_path are the worst of both temperature ends, the sense split is the column
+read without mismatch, at iso's 50% rise, and its share is taken where iso starts to close. Against
+an offset sigma of about 9.5 mV the sense splits are 10.9 to 15.7 sigmas. decoder_path and wl_skew
+held at every crossing, with at most 9.0 ps of pair skew and 85.7 ps of far-end slew, and
+precharge turned on 199 ps or more after the wordline pair had closed (fs_cold).

@@ -318,8 +318,10 @@ fail. tests/test_asserts.py fails on a `pytest.approx` without an absolute toler
 
 `make mutants` tries each slip listed in tests/mutants/ (a unit, a sign, an edge, a pick or a bound
 changed in one line) against the whole pytest suite, each on a copy of the tree, and doc/mutants.rst
-records which test caught it. At revision 6779c11 all 83 mutants were caught, in 12 minutes on four
-jobs (50 CPU minutes), outside CI.
+records which test caught it. At revision f8d1798 (with the crossing record still uncommitted) all
+173 mutants were caught, in about 23 minutes on seven jobs, outside CI. The three mutants of the sense
+bench's input share came after that run, and each was tried by hand against tests/test_sense.py,
+which caught it.
 
 ## Set-up
 
