@@ -64,6 +64,19 @@ simulation with wr 0.25 ns late (99 to 113 s a corner). The checkerboard took 17
 corners (34 to 37 minutes a corner), as before, and the run stays within CI's limit of 120 minutes
 on 8 cores.
 
+Ending the read at sense enable left the whole run's cost where it was. ``make test`` in a clean clone
+of revision a3a9fbb under the project's parent folder (``/usr/bin/time -v bash .ci/run``, empty HOME,
+no other work on the machine) took 49.7 minutes and 346.5 CPU minutes (20,303 s of user and 486 s of
+system time), 4% under the 360 of revision 017fb94 and 5% under the 366 of revision ca4e123, and
+ended SIGNOFF OPEN on poisebank, open only on its two pending rows, and SIGNOFF PASS on tg8t_array.
+Its spec items took 2,792 s of wall time and its pytest suite, 1,081 tests, 55 s. No bench was added.
+critical_path saves so and sob of all 16 columns and prints the read's end, with 250 to 292 s of
+ngspice time a run in ``signoff sim`` at the five corners on revision cb272bf (the machine shared with
+other runs), against 298 to 319 s for the same bench at revision ca4e123 under the same load. The
+sense bench's column read saves two bitlines more and costs 12.6 s a sample on average (500 samples in
+17.5 minutes on six jobs, revision cb272bf), as before. The power bench's metered core adds eleven
+resistors and took 233 s at tt.
+
 The pytest suite grew from 359 to 709 tests with the known-answer runs of the command benches and the
 cases at every bound. On one machine, loaded alike, it took 51 CPU seconds at revision 2648cdd and 56
 at revision 12493ed, so it adds well under 1% to a whole run.

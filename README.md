@@ -40,7 +40,7 @@ fallen by a pMOS threshold, a detector fires three things at once. iso closes th
 amplifiers' inputs, sae fires them a few picoseconds later, and close_n closes the read row and the
 dummy row through a fourth input of their final gates, two gates after the detector as iso is. The
 delay from the wordline to sae therefore follows the cells' read current, and the split at the
-amplifier inputs stays within 10 to 17 offset sigmas at every corner. The detector's edge also sets
+amplifier inputs stays within 11 to 15 offset sigmas at every corner. The detector's edge also sets
 a read-done latch, which drops wlen and lets precharge restore the bitlines while act is still high,
 so at tt the low bitline stops near 0.7 V. The latch holds close_n low and sae high until act falls,
 because rbl recovers with the precharge and would otherwise let the wordline open again. iso opens
@@ -119,7 +119,7 @@ signoff/poisebank.toml (every locked row and the project's own) and signoff/tg8t
 LVS, extraction and the array's own leakage row), and `make results` keeps the tables of the last
 whole run, with its revision, in doc/results.md.
 
-The figures below are those of the clean-clone run of revision 017fb94 (`bash .ci/run`, which runs
+The figures below are those of the clean-clone run of revision a3a9fbb (`bash .ci/run`, which runs
 `make test`), the run that doc/datasheet.md and doc/results.md give in full: schematic periphery, with
 the extracted array where the bench holds it. tg8t_array ended SIGNOFF PASS. poisebank ended SIGNOFF
 OPEN, open only on the two rows of the project's own that stand in signoff/pending with their
@@ -127,25 +127,27 @@ attempts, average_power_budget and skew_late_wr_bitline; every locked row is met
 
 | row | specification | figure | where | view |
 |---|---|---|---|---|
-| read_access | at most 5.0 ns | 2.759 ns worst, 1.678 ns (-40 C) and 1.742 ns (85 C) at tt | ss_cold at -40 C | extracted array |
+| read_access | at most 5.0 ns | 2.715 ns worst, 1.656 ns (-40 C) and 1.730 ns (85 C) at tt | ss_cold at -40 C | extracted array |
 | checkerboard | 256 bits at every corner | 256 bits at every corner | no stretch rerun | extracted array |
 | read_snm | at least 80 mV, mean - 3 sigma | 158.5 mV | ss_cold at 85 C, 200 samples | schematic |
 | write_margin | at least 250 mV, mean - 3 sigma | 558.1 mV | ss_cold, 200 samples, DC trip | schematic |
-| sense_margin | sigma of offset over split at most 0.1666 | 0.0805, a split of 12.4 offset sigmas | sf_cold, 100 samples | schematic |
+| sense_margin | sigma of offset over split at most 0.1666 | 0.0921, a split of 10.9 offset sigmas | sf_cold, 100 samples | schematic |
 | array_leakage | at most 1 uA at ff_hot | 0.457 uA | signoff/tg8t_array.toml | extracted array |
-| average_power | at most 200 uW at tt | 185.4 uW | tt | extracted array |
-| model_agreement | at most 15% at tt | 2.01% (2.68% at ss_cold) | against the extracted critical path | model |
+| average_power | at most 200 uW at tt | 152.9 uW | tt | extracted array |
+| model_agreement | at most 15% at tt | 1.55% (2.15% at ss_cold) | against the extracted critical path | model |
 | hold_snm_low_vdd (stretch) | at least 60 mV at 0.8 V | 346.7 mV | ss_cold at 0.8 V, 200 samples | schematic |
 
 Read access on the schematic with the plan's estimated wire loads (revision ac093d0, the first
 landing) was 3.34 ns at ss_cold and 85 C and 2.16 ns at tt and 85 C. On the extracted array it was
 3.53 ns and 2.27 ns (revision 553308c), since the drawn bitline carries 20.5 fF of wire against the
 10 fF estimate and the drawn wordline 32.8 fF against 13 fF. With sense enable timed by the replica
-bitline it is 2.74 ns and 1.74 ns at those corners, 2.76 ns at ss_cold and -40 C. At ss_cold and
--40 C the read splits as 0.68 ns from clock to act, 0.70 ns from act to wlen, 0.56 ns from wlen to the
-wordline, 0.30 ns from the wordline to sae and 0.52 ns from sae to Q (critical_path's stage figures).
-The split at sae was 55 to 112 offset sigmas with the fixed chain and is now 12.4 to 14.1 at the five
-corners. Power rose from 139.2 uW to 185.4 uW, over the design's own 120 uW, for the reasons in
+bitline it became 2.74 ns and 1.74 ns at those corners (revision 017fb94), and with the read ended at
+sense enable it is 2.71 ns and 1.73 ns, 2.715 ns at ss_cold and -40 C. There the read splits as
+0.67 ns from clock to act, 0.68 ns from act to wlen, 0.54 ns from wlen to the wordline, 0.30 ns from
+the wordline to sae and 0.53 ns from sae to Q (critical_path's stage figures). The split at the
+amplifier inputs is 10.9 (sf_cold) to 15.1 (fs_hot) offset sigmas over 100 samples a corner, with an
+offset sigma of 9.3 to 9.6 mV, and the inputs carry 0.83 to 0.88 of the bitline split where iso starts
+to close. Power fell from 185.4 uW to 152.9 uW, still over the design's own 120 uW, for the reasons in
 doc/failures/power_budget.rst.
 
 The project's own rows from the same run, at all five corners unless noted, on the schematic periphery
@@ -154,24 +156,32 @@ the read path's benches at eight more crossings of the ranges):
 
 | row | bound | worst |
 |---|---|---|
-| read_access_budget | at most 2.8 ns at ss_cold, both temperature ends | 2.759 ns (-40 C) |
-| sae_edge | at most 100 ps at ss_cold, both temperature ends | 77.9 ps (85 C) |
+| read_access_budget | at most 2.8 ns at ss_cold, both temperature ends | 2.715 ns (-40 C) |
+| sae_edge | at most 100 ps at ss_cold, both temperature ends | 80.0 ps (85 C) |
 | read_single_edges, precharge_wordline_overlap | 0 edges missing or extra, 0 ps, both temperature ends | 0, 0 ps |
+| iso_after_sae | iso opens at least 0 ps after sae is down, both temperature ends | 138.6 ps (ff_hot, -40 C) |
+| read_close | at most 450 ps from iso to the row closed, both temperature ends | 315.9 ps (ss_cold, -40 C) |
+| input_share, sense_input_share | at least 0.8, both temperature ends; mean - 3 sigma of 100 samples | 0.829 (fs_hot, 85 C); 0.818 (fs_hot) |
+| write_inputs_high | so and sob at least 900 mV through a write, both temperature ends | 1043.9 mV (sf_cold, 85 C) |
 | checkerboard_single_edges, checkerboard_precharge_overlap | 0, 0 ps over the 64 accesses | 0, 0 ps |
-| sense_split_ceiling | sigma of offset over split at least 0.05 (split at most 20 sigmas) | 0.0708 (fs_hot) |
-| average_power_budget | at most 120 uW at tt | 185.4 uW, unmet, in signoff/pending |
+| sense_split_ceiling | sigma of offset over split at least 0.05 (split at most 20 sigmas) | 0.0663 (fs_hot) |
+| average_power_budget | at most 120 uW at tt | 152.9 uW, unmet, in signoff/pending |
 | wordline_pair_skew | at most 30 ps | 11.3 ps (fs_hot) |
 | wordline_far_slew | at most 100 ps | 81.6 ps (ss_cold) |
-| precharge_off_before_wordline | at least 50 ps | 253 ps (ff_hot) |
-| precharge_on_after_wordline | at least 0 ps | 424 ps (ff_hot) |
-| reset_row0_kept, reset_wl0_quiet | 16 bits, WL0 under 10% of VDDA | 16 bits, 0.0022 of VDDA (ff_hot) |
+| precharge_off_before_wordline | at least 50 ps | 237 ps (ff_hot) |
+| precharge_on_after_wordline | at least 0 ps | 250 ps (ss_cold) |
+| reset_row0_kept, reset_wl0_quiet | 16 bits, WL0 under 10% of VDDA | 16 bits, 0.0015 of VDDA (ff_hot) |
 | read_snm at tt, sf_cold, fs_hot, ff_hot | at least 80 mV, mean - 3 sigma, both temperature ends | 89.4 mV (ff_hot, 85 C) |
 | ncurve_sinm, ncurve_wti | above 0, below 0 | 44.8 uA, -8.4 uA (ss_cold) |
 | node_current errors, cell_read_current | within 2%, at least 20 uA at ss_cold | 0.14%, 34.8 uA |
-| skew_address_margin, skew_wordline_quiet | at least 0 ps, at most 0.1 of VDDA | 115 ps (ff_hot), 0.017 |
-| skew_late_write_bitline, skew_column_bits | at least -5 mV, 18 bits | -0.10 mV (ff_hot), 18 bits |
-| skew_late_wr_column_bits, skew_late_wr_wen_quiet, skew_late_wr_split | 18 bits, at most 0.1 of VDDA, at most 5 mV | 18 bits, 0.0005, -0.9 mV (ss_cold) |
-| skew_late_wr_bitline | at least -5 mV | -12.3 mV (ff_hot), unmet, in signoff/pending |
+| skew_address_margin, skew_wordline_quiet | at least 0 ps, at most 0.1 of VDDA | 98 ps (ff_hot), 0.017 |
+| skew_late_write_bitline, skew_column_bits | at least -5 mV, 18 bits | +0.26 mV (ss_cold), 18 bits |
+| skew_late_wr_column_bits, skew_late_wr_wen_quiet, skew_late_wr_split | 18 bits, at most 0.1 of VDDA, at most 5 mV | 18 bits, 0.0004, 2.0 mV (ss_cold) |
+| skew_late_wr_bitline | at least -5 mV | -12.0 mV (ff_hot), unmet, in signoff/pending |
+
+critical_path also prints the lowest bitline of each read (616 mV at worst, ss_cold at -40 C, against
+117 to 153 mV before the read was ended at sense enable) and the high amplifier input's lowest level
+while it regenerates (685 mV at worst, sf_cold at 85 C).
 
 From revision 12493ed on, reset_access judges WL0 from the moment RST_N falls instead of from its
 release, because a reset that clears the address could pulse WL0 there. At that revision,
@@ -260,8 +270,8 @@ computes, give sae to Q. The amplifier's offset sigma cannot come from a single 
 holds the sense bench's figure for each corner as a constant, and the margins and leakage are passed
 through as given. We then run the model under Verilator, read row 15 in both polarities, and compare
 its access time with the extracted critical path that the bench simulates itself. In the whole run of
-revision 017fb94 the model read in 1.672 ns against 1.706 ns on the transistors at tt (2.01%), and
-in 2.685 ns against 2.759 ns at ss_cold (2.68%). The planted fault
+revision a3a9fbb the model read in 1.662 ns against 1.688 ns on the transistors at tt (1.55%), and
+in 2.657 ns against 2.715 ns at ss_cold (2.15%). The planted fault
 tests/faults/cell_pulldown_narrow.patch draws the cell's pull-down at the access width, which drops
 I_READ from 61.2 to 53.5 uA at tt and the read SNM at ff_hot, 85 C, to 18.9 mV, so read_snm_ff_hot
 fails.
@@ -284,7 +294,7 @@ late wr holds back the dummy row select and sae fires 59 ps late (doc/failures/l
 schematic, `signoff sim` at the five corners on revision cb272bf).
 
 The planted fault tests/faults/wlb_pulldown_digit.patch draws the wordline driver's WLB pull-down at
-0.84 um instead of 8.4 um. In the fault's rerun of wl_skew in the whole run of revision 017fb94 the
+0.84 um instead of 8.4 um. In the fault's rerun of wl_skew in the whole run of revision a3a9fbb the
 pair skew was 107 to 248 ps at the five corners against at most 11.3 ps unpatched, so
 wordline_pair_skew fails.
 

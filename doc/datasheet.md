@@ -77,8 +77,8 @@ and at ss_cold in `make march` on revision 9b1f472 (doc/march.rst).
 | bitcell, as drawn in the array | 4.07 by 2.195 um (8.93 um²) | layout/tg8t_array.py |
 | 16x16 array with its dummy ring, tie rows, spines and pins | 3153.6 um² | `signoff run signoff/tg8t_array.toml` (tg8t_array.area_um2) |
 | sequencer, standard-cell area | 1558.6 um² (57 cells, 1018 transistors) | Yosys statistics of `make seq` (build/seq/stat.txt) |
-| periphery (control, sae timer, replica column, decoder, 17 wordline drivers with the dummy row's, 16 columns of precharge, write driver, sense amplifier and latch), estimated | about 1740 um² (1134 transistors) | the sequencer's 1.53 um² a transistor, applied to the periphery's transistor count in spice/ |
-| macro, estimated | about 6450 um² | the sum of the three lines above, before placement and routing |
+| periphery (control, sae timer, replica column, decoder, 17 wordline drivers with the dummy row's, 16 columns of precharge, write driver, sense amplifier and latch), estimated | about 1540 um² (1005 transistors) | the sequencer's 1.53 um² a transistor, applied to the periphery's transistor count in spice/ |
+| macro, estimated | about 6250 um² | the sum of the three lines above, before placement and routing |
 
 The periphery is not drawn yet, so the macro's area is an estimate. It sums the drawn array, the
 sequencer's standard cells and the periphery at the sequencer's density, and leaves out routing
@@ -94,7 +94,7 @@ flow at 30% core utilisation (the README gives its figures).
 ## Figures
 
 Every row of the specification and of the project's own, at each corner that the row names, from
-the whole run of revision 017fb94. The view is what the bench simulates: the schematic, the schematic with the drawn array's
+the clean-clone run of revision a3a9fbb (bash .ci/run). The view is what the bench simulates: the schematic, the schematic with the drawn array's
 extraction, the real-number model, or the routed sequencer.
 
 A sampled row gives the figure that sign-off judges, mean minus 3 sigma for a lower bound and mean
@@ -104,16 +104,16 @@ it.
 
 | row | limit | unit | corner | figure | statistic | mean | sigma | samples, least to greatest | view |
 |---|---|---|---|---|---|---|---|---|---|
-| read_access | at most 5 | ns | tt temp=-40 | 1.678 | one run | | | | extracted |
-| read_access | at most 5 | ns | tt temp=85 | 1.742 | one run | | | | extracted |
-| read_access | at most 5 | ns | ss_cold temp=-40 | 2.759 | one run | | | | extracted |
-| read_access | at most 5 | ns | ss_cold temp=85 | 2.74 | one run | | | | extracted |
-| read_access | at most 5 | ns | sf_cold temp=-40 | 2.208 | one run | | | | extracted |
-| read_access | at most 5 | ns | sf_cold temp=85 | 2.177 | one run | | | | extracted |
-| read_access | at most 5 | ns | fs_hot temp=-40 | 1.354 | one run | | | | extracted |
-| read_access | at most 5 | ns | fs_hot temp=85 | 1.461 | one run | | | | extracted |
-| read_access | at most 5 | ns | ff_hot temp=-40 | 1.135 | one run | | | | extracted |
-| read_access | at most 5 | ns | ff_hot temp=85 | 1.219 | one run | | | | extracted |
+| read_access | at most 5 | ns | tt temp=-40 | 1.656 | one run | | | | extracted |
+| read_access | at most 5 | ns | tt temp=85 | 1.73 | one run | | | | extracted |
+| read_access | at most 5 | ns | ss_cold temp=-40 | 2.715 | one run | | | | extracted |
+| read_access | at most 5 | ns | ss_cold temp=85 | 2.71 | one run | | | | extracted |
+| read_access | at most 5 | ns | sf_cold temp=-40 | 2.158 | one run | | | | extracted |
+| read_access | at most 5 | ns | sf_cold temp=85 | 2.154 | one run | | | | extracted |
+| read_access | at most 5 | ns | fs_hot temp=-40 | 1.34 | one run | | | | extracted |
+| read_access | at most 5 | ns | fs_hot temp=85 | 1.457 | one run | | | | extracted |
+| read_access | at most 5 | ns | ff_hot temp=-40 | 1.118 | one run | | | | extracted |
+| read_access | at most 5 | ns | ff_hot temp=85 | 1.213 | one run | | | | extracted |
 | checkerboard_tt | at least 256 | bits | tt | 256 | one run | | | | extracted |
 | checkerboard | at least 256 | bits | tt | 256 | one run | | | | extracted |
 | checkerboard | at least 256 | bits | ss_cold | 256 | one run | | | | extracted |
@@ -127,14 +127,14 @@ it.
 | write_margin | at least 250 | mV | sf_cold | 573.5 | mean - 3 sigma of 200 | 681.1 | 35.88 | 434.4 to 758.1 | schematic |
 | write_margin | at least 250 | mV | fs_hot | 732.9 | mean - 3 sigma of 200 | 820.6 | 29.24 | 714.2 to 897 | schematic |
 | write_margin | at least 250 | mV | ff_hot | 759 | mean - 3 sigma of 200 | 849.3 | 30.11 | 740.1 to 923 | schematic |
-| sense_margin | at most 0.1666 |  | tt | 0.07558 | sigma of 100 | 0.01228 | 0.07558 | -0.1497 to 0.1681 | schematic |
-| sense_margin | at most 0.1666 |  | ss_cold | 0.08043 | sigma of 100 | 0.01314 | 0.08043 | -0.1831 to 0.1904 | schematic |
-| sense_margin | at most 0.1666 |  | sf_cold | 0.08055 | sigma of 100 | 0.01338 | 0.08055 | -0.1795 to 0.1813 | schematic |
-| sense_margin | at most 0.1666 |  | fs_hot | 0.07077 | sigma of 100 | 0.011 | 0.07077 | -0.1688 to 0.1723 | schematic |
-| sense_margin | at most 0.1666 |  | ff_hot | 0.07489 | sigma of 100 | 0.01024 | 0.07489 | -0.1928 to 0.1872 | schematic |
+| sense_margin | at most 0.1666 |  | tt | 0.07675 | sigma of 100 | 0.01014 | 0.07675 | -0.1698 to 0.1791 | schematic |
+| sense_margin | at most 0.1666 |  | ss_cold | 0.08837 | sigma of 100 | 0.01316 | 0.08837 | -0.1869 to 0.2481 | schematic |
+| sense_margin | at most 0.1666 |  | sf_cold | 0.09209 | sigma of 100 | 0.01298 | 0.09209 | -0.1936 to 0.2421 | schematic |
+| sense_margin | at most 0.1666 |  | fs_hot | 0.06627 | sigma of 100 | 0.008095 | 0.06627 | -0.1642 to 0.1336 | schematic |
+| sense_margin | at most 0.1666 |  | ff_hot | 0.07075 | sigma of 100 | 0.007669 | 0.07075 | -0.1865 to 0.1433 | schematic |
 | array_leakage | at most 1 | uA | ff_hot | 0.4571 | one run | | | | extracted |
-| average_power | at most 200 | uW | tt | 185.4 | one run | | | | extracted |
-| model_agreement | at most 15 | % | tt | 2.012 | one run | | | | model |
+| average_power | at most 200 | uW | tt | 152.9 | one run | | | | extracted |
+| model_agreement | at most 15 | % | tt | 1.545 | one run | | | | model |
 | logic_bench | at most 0 | failures | tt | 0 | one run | | | | model |
 | logic_checked | at least 512 | bits | tt | 2304 | one run | | | | model |
 | logic_reset | at most 0 | outputs | tt | 0 | one run | | | | model |
@@ -154,10 +154,10 @@ it.
 | checkerboard_precharge_overlap | at most 0 | ps | sf_cold | 0 | one run | | | | extracted |
 | checkerboard_precharge_overlap | at most 0 | ps | fs_hot | 0 | one run | | | | extracted |
 | checkerboard_precharge_overlap | at most 0 | ps | ff_hot | 0 | one run | | | | extracted |
-| read_access_budget | at most 2.8 | ns | ss_cold temp=-40 | 2.759 | one run | | | | extracted |
-| read_access_budget | at most 2.8 | ns | ss_cold temp=85 | 2.74 | one run | | | | extracted |
-| sae_edge | at most 100 | ps | ss_cold temp=-40 | 68.99 | one run | | | | extracted |
-| sae_edge | at most 100 | ps | ss_cold temp=85 | 77.85 | one run | | | | extracted |
+| read_access_budget | at most 2.8 | ns | ss_cold temp=-40 | 2.715 | one run | | | | extracted |
+| read_access_budget | at most 2.8 | ns | ss_cold temp=85 | 2.71 | one run | | | | extracted |
+| sae_edge | at most 100 | ps | ss_cold temp=-40 | 71.66 | one run | | | | extracted |
+| sae_edge | at most 100 | ps | ss_cold temp=85 | 80.05 | one run | | | | extracted |
 | read_single_edges | at most 0 |  | tt temp=-40 | 0 | one run | | | | extracted |
 | read_single_edges | at most 0 |  | tt temp=85 | 0 | one run | | | | extracted |
 | read_single_edges | at most 0 |  | ss_cold temp=-40 | 0 | one run | | | | extracted |
@@ -178,32 +178,77 @@ it.
 | precharge_wordline_overlap | at most 0 | ps | fs_hot temp=85 | 0 | one run | | | | extracted |
 | precharge_wordline_overlap | at most 0 | ps | ff_hot temp=-40 | 0 | one run | | | | extracted |
 | precharge_wordline_overlap | at most 0 | ps | ff_hot temp=85 | 0 | one run | | | | extracted |
-| sense_split_ceiling | at least 0.05 |  | tt | 0.07558 | sigma of 100 | 0.01228 | 0.07558 | -0.1497 to 0.1681 | schematic |
-| sense_split_ceiling | at least 0.05 |  | ss_cold | 0.08043 | sigma of 100 | 0.01314 | 0.08043 | -0.1831 to 0.1904 | schematic |
-| sense_split_ceiling | at least 0.05 |  | sf_cold | 0.08055 | sigma of 100 | 0.01338 | 0.08055 | -0.1795 to 0.1813 | schematic |
-| sense_split_ceiling | at least 0.05 |  | fs_hot | 0.07077 | sigma of 100 | 0.011 | 0.07077 | -0.1688 to 0.1723 | schematic |
-| sense_split_ceiling | at least 0.05 |  | ff_hot | 0.07489 | sigma of 100 | 0.01024 | 0.07489 | -0.1928 to 0.1872 | schematic |
-| average_power_budget | at most 120 | uW | tt | 185.4 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | tt temp=-40 | 216.5 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | tt temp=85 | 212.8 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | ss_cold temp=-40 | 364.7 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | ss_cold temp=85 | 357.4 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | sf_cold temp=-40 | 265.8 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | sf_cold temp=85 | 248.8 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | fs_hot temp=-40 | 180.2 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | fs_hot temp=85 | 186.3 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | ff_hot temp=-40 | 138.6 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | ff_hot temp=85 | 142.5 | one run | | | | extracted |
+| read_close | at most 450 | ps | tt temp=-40 | 186.1 | one run | | | | extracted |
+| read_close | at most 450 | ps | tt temp=85 | 185.5 | one run | | | | extracted |
+| read_close | at most 450 | ps | ss_cold temp=-40 | 315.9 | one run | | | | extracted |
+| read_close | at most 450 | ps | ss_cold temp=85 | 308.5 | one run | | | | extracted |
+| read_close | at most 450 | ps | sf_cold temp=-40 | 233.2 | one run | | | | extracted |
+| read_close | at most 450 | ps | sf_cold temp=85 | 224.4 | one run | | | | extracted |
+| read_close | at most 450 | ps | fs_hot temp=-40 | 152.2 | one run | | | | extracted |
+| read_close | at most 450 | ps | fs_hot temp=85 | 159.8 | one run | | | | extracted |
+| read_close | at most 450 | ps | ff_hot temp=-40 | 117.1 | one run | | | | extracted |
+| read_close | at most 450 | ps | ff_hot temp=85 | 123.1 | one run | | | | extracted |
+| input_share | at least 0.8 |  | tt temp=-40 | 0.8522 | one run | | | | extracted |
+| input_share | at least 0.8 |  | tt temp=85 | 0.8513 | one run | | | | extracted |
+| input_share | at least 0.8 |  | ss_cold temp=-40 | 0.8625 | one run | | | | extracted |
+| input_share | at least 0.8 |  | ss_cold temp=85 | 0.8628 | one run | | | | extracted |
+| input_share | at least 0.8 |  | sf_cold temp=-40 | 0.8769 | one run | | | | extracted |
+| input_share | at least 0.8 |  | sf_cold temp=85 | 0.8758 | one run | | | | extracted |
+| input_share | at least 0.8 |  | fs_hot temp=-40 | 0.8328 | one run | | | | extracted |
+| input_share | at least 0.8 |  | fs_hot temp=85 | 0.8293 | one run | | | | extracted |
+| input_share | at least 0.8 |  | ff_hot temp=-40 | 0.8459 | one run | | | | extracted |
+| input_share | at least 0.8 |  | ff_hot temp=85 | 0.8452 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | tt temp=-40 | 1168 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | tt temp=85 | 1161 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | ss_cold temp=-40 | 1055 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | ss_cold temp=85 | 1052 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | sf_cold temp=-40 | 1054 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | sf_cold temp=85 | 1044 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | fs_hot temp=-40 | 1279 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | fs_hot temp=85 | 1275 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | ff_hot temp=-40 | 1274 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | ff_hot temp=85 | 1266 | one run | | | | extracted |
+| sense_split_ceiling | at least 0.05 |  | tt | 0.07675 | sigma of 100 | 0.01014 | 0.07675 | -0.1698 to 0.1791 | schematic |
+| sense_split_ceiling | at least 0.05 |  | ss_cold | 0.08837 | sigma of 100 | 0.01316 | 0.08837 | -0.1869 to 0.2481 | schematic |
+| sense_split_ceiling | at least 0.05 |  | sf_cold | 0.09209 | sigma of 100 | 0.01298 | 0.09209 | -0.1936 to 0.2421 | schematic |
+| sense_split_ceiling | at least 0.05 |  | fs_hot | 0.06627 | sigma of 100 | 0.008095 | 0.06627 | -0.1642 to 0.1336 | schematic |
+| sense_split_ceiling | at least 0.05 |  | ff_hot | 0.07075 | sigma of 100 | 0.007669 | 0.07075 | -0.1865 to 0.1433 | schematic |
+| sense_input_share | at least 0.8 |  | tt | 0.8403 | mean - 3 sigma of 100 | 0.8594 | 0.006358 | 0.8429 to 0.8759 | schematic |
+| sense_input_share | at least 0.8 |  | ss_cold | 0.8608 | mean - 3 sigma of 100 | 0.8773 | 0.005525 | 0.8641 to 0.8922 | schematic |
+| sense_input_share | at least 0.8 |  | sf_cold | 0.8692 | mean - 3 sigma of 100 | 0.8876 | 0.00613 | 0.8724 to 0.9036 | schematic |
+| sense_input_share | at least 0.8 |  | fs_hot | 0.8185 | mean - 3 sigma of 100 | 0.8384 | 0.00666 | 0.8202 to 0.8554 | schematic |
+| sense_input_share | at least 0.8 |  | ff_hot | 0.8275 | mean - 3 sigma of 100 | 0.8508 | 0.007768 | 0.8297 to 0.8703 | schematic |
+| average_power_budget | at most 120 | uW | tt | 152.9 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | tt | 16 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | ss_cold | 16 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | sf_cold | 16 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | fs_hot | 16 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | ff_hot | 16 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | tt | 0.001719 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | ss_cold | 0.001269 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | sf_cold | 0.001697 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | fs_hot | 0.001776 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | ff_hot | 0.002217 | one run | | | | extracted |
-| precharge_off_before_wordline | at least 50 | ps | tt | 349.8 | one run | | | | schematic |
-| precharge_off_before_wordline | at least 50 | ps | ss_cold | 616.3 | one run | | | | schematic |
-| precharge_off_before_wordline | at least 50 | ps | sf_cold | 522.3 | one run | | | | schematic |
-| precharge_off_before_wordline | at least 50 | ps | fs_hot | 282.2 | one run | | | | schematic |
-| precharge_off_before_wordline | at least 50 | ps | ff_hot | 252.5 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | tt | 454.2 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | ss_cold | 507.1 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | sf_cold | 451.1 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | fs_hot | 461.3 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | ff_hot | 424.2 | one run | | | | schematic |
+| reset_wl0_quiet | at most 0.1 |  | tt | 0.0008852 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | ss_cold | 0.0007986 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | sf_cold | 0.001122 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | fs_hot | 0.0009103 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | ff_hot | 0.001452 | one run | | | | extracted |
+| precharge_off_before_wordline | at least 50 | ps | tt | 329.5 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | ss_cold | 585.9 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | sf_cold | 496.4 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | fs_hot | 264.3 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | ff_hot | 236.6 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | tt | 295.7 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | ss_cold | 250 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | sf_cold | 268.2 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | fs_hot | 320.8 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | ff_hot | 314.9 | one run | | | | schematic |
 | wordline_pair_skew | at most 30 | ps | tt | 4.922 | one run | | | | schematic |
 | wordline_pair_skew | at most 30 | ps | ss_cold | 4.687 | one run | | | | schematic |
 | wordline_pair_skew | at most 30 | ps | sf_cold | 2.332 | one run | | | | schematic |
@@ -249,22 +294,22 @@ it.
 | seq_skew_ra_fast | at most 0 | ns | tt | -0.085 | one run | | | | routed sequencer |
 | seq_skew_wr_fast | at most 0 | ns | tt | -0.089 | one run | | | | routed sequencer |
 | seq_skew_wd_fast | at most 0 | ns | tt | -0.089 | one run | | | | routed sequencer |
-| model_agreement_ss_cold | at most 15 | % | ss_cold | 2.681 | one run | | | | model |
-| skew_address_margin | at least 0 | ps | tt | 165.9 | one run | | | | schematic |
-| skew_address_margin | at least 0 | ps | ss_cold | 262.6 | one run | | | | schematic |
-| skew_address_margin | at least 0 | ps | sf_cold | 195.2 | one run | | | | schematic |
-| skew_address_margin | at least 0 | ps | fs_hot | 140.1 | one run | | | | schematic |
-| skew_address_margin | at least 0 | ps | ff_hot | 114.7 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | tt | 0.01695 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | ss_cold | 0.01693 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | sf_cold | 0.01582 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | fs_hot | 0.01696 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | ff_hot | 0.01553 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | tt | -0.07693 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | ss_cold | 0.03082 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | sf_cold | 0.06372 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | fs_hot | -0.01675 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | ff_hot | -0.1035 | one run | | | | schematic |
+| model_agreement_ss_cold | at most 15 | % | ss_cold | 2.152 | one run | | | | model |
+| skew_address_margin | at least 0 | ps | tt | 143.9 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | ss_cold | 234.8 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | sf_cold | 170.6 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | fs_hot | 115.3 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | ff_hot | 97.71 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | tt | 0.01696 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | ss_cold | 0.01684 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | sf_cold | 0.01595 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | fs_hot | 0.01682 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | ff_hot | 0.01563 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | tt | 0.3187 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | ss_cold | 0.2603 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | sf_cold | 0.2617 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | fs_hot | 0.5009 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | ff_hot | 0.3866 | one run | | | | schematic |
 | skew_column_bits | at least 18 | bits | tt | 18 | one run | | | | schematic |
 | skew_column_bits | at least 18 | bits | ss_cold | 18 | one run | | | | schematic |
 | skew_column_bits | at least 18 | bits | sf_cold | 18 | one run | | | | schematic |
@@ -275,20 +320,20 @@ it.
 | skew_late_wr_column_bits | at least 18 | bits | sf_cold | 18 | one run | | | | schematic |
 | skew_late_wr_column_bits | at least 18 | bits | fs_hot | 18 | one run | | | | schematic |
 | skew_late_wr_column_bits | at least 18 | bits | ff_hot | 18 | one run | | | | schematic |
-| skew_late_wr_bitline | at least -5 | mV | tt | -0.3078 | one run | | | | schematic |
-| skew_late_wr_bitline | at least -5 | mV | ss_cold | 0.0923 | one run | | | | schematic |
-| skew_late_wr_bitline | at least -5 | mV | sf_cold | 0.06203 | one run | | | | schematic |
-| skew_late_wr_bitline | at least -5 | mV | fs_hot | -1.402 | one run | | | | schematic |
-| skew_late_wr_bitline | at least -5 | mV | ff_hot | -12.28 | one run | | | | schematic |
-| skew_late_wr_wen_quiet | at most 0.1 |  | tt | 0.0003484 | one run | | | | schematic |
-| skew_late_wr_wen_quiet | at most 0.1 |  | ss_cold | 0.0004238 | one run | | | | schematic |
-| skew_late_wr_wen_quiet | at most 0.1 |  | sf_cold | 0.0003791 | one run | | | | schematic |
-| skew_late_wr_wen_quiet | at most 0.1 |  | fs_hot | 0.0003792 | one run | | | | schematic |
-| skew_late_wr_wen_quiet | at most 0.1 |  | ff_hot | 0.0004824 | one run | | | | schematic |
-| skew_late_wr_split | at most 5 | mV | tt | -5.623 | one run | | | | schematic |
-| skew_late_wr_split | at most 5 | mV | ss_cold | -0.8762 | one run | | | | schematic |
-| skew_late_wr_split | at most 5 | mV | sf_cold | -1.266 | one run | | | | schematic |
-| skew_late_wr_split | at most 5 | mV | fs_hot | -28.44 | one run | | | | schematic |
-| skew_late_wr_split | at most 5 | mV | ff_hot | -74.96 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | tt | -0.753 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | ss_cold | 0.1911 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | sf_cold | 0.1668 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | fs_hot | -4.151 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | ff_hot | -11.96 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | tt | 0.0003913 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | ss_cold | 0.0004174 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | sf_cold | 0.0003584 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | fs_hot | 0.0003727 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | ff_hot | 0.0003754 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | tt | -9.066 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | ss_cold | 1.977 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | sf_cold | 0.5218 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | fs_hot | -46.05 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | ff_hot | -100.6 | one run | | | | schematic |
 
 ![Read access at each corner](access_corners.png)
