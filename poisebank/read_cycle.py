@@ -259,6 +259,20 @@ def lowest(traces, names, start, end):
 
 # Closing a read
 
+def iso_closed(traces, entry, vdd, names, core=CORE):
+    """(time, end of the read's cycle, the read's name, iso's first rise through 90% of vdd in its cycle).
+
+    names are the other traces that the caller reads, checked with iso's.
+    """
+    iso = net("iso", core)
+    need(traces, ["time", iso, *names])
+    time = traces["time"]
+    start, end = cycle(entry)
+    read = describe(entry)
+    closed = first_rising(time, traces[iso], 0.9 * vdd, start, end, f"iso in {read}")
+    return time, end, read, closed
+
+
 def iso_after_sae(traces, entry, vdd, core=CORE):
     """Time from sae falling to iso opening in a read, negative when iso opens first.
 
@@ -266,13 +280,9 @@ def iso_after_sae(traces, entry, vdd, core=CORE):
     cycle, and sae is down where it first falls through 10% after its first rise through half of vdd.
     """
     iso, sae = net("iso", core), net("sae", core)
-    need(traces, ["time", iso, sae])
-    time = traces["time"]
-    start, end = cycle(entry)
-    read = describe(entry)
-    closed = first_rising(time, traces[iso], 0.9 * vdd, start, end, f"iso in {read}")
+    time, end, read, closed = iso_closed(traces, entry, vdd, [sae], core)
     opened = first_falling(time, traces[iso], 0.9 * vdd, closed, end, f"iso in {read}")
-    fired = first_rising(time, traces[sae], 0.5 * vdd, start, end, f"sae in {read}")
+    fired = first_rising(time, traces[sae], 0.5 * vdd, cycle(entry)[0], end, f"sae in {read}")
     down = first_falling(time, traces[sae], 0.1 * vdd, fired, end, f"sae in {read}")
     return opened - down
 
@@ -283,12 +293,8 @@ def wordline_close(traces, entry, vdd, core=CORE):
     iso closes where it first rises through 90% of vdd in the read's cycle, and the pair is closed once
     wl has fallen through 10% and wlb risen through 90%, each taken at its first crossing after iso's.
     """
-    iso, line, bar = net("iso", core), net(f"wl{entry.row}", core), net(f"wlb{entry.row}", core)
-    need(traces, ["time", iso, line, bar])
-    time = traces["time"]
-    start, end = cycle(entry)
-    read = describe(entry)
-    closed = first_rising(time, traces[iso], 0.9 * vdd, start, end, f"iso in {read}")
+    line, bar = net(f"wl{entry.row}", core), net(f"wlb{entry.row}", core)
+    time, end, read, closed = iso_closed(traces, entry, vdd, [line, bar], core)
     line_closed = first_falling(time, traces[line], 0.1 * vdd, closed, end, f"wl{entry.row} in {read}")
     bar_closed = first_rising(time, traces[bar], 0.9 * vdd, closed, end, f"wlb{entry.row} in {read}")
     return max(line_closed, bar_closed) - closed
