@@ -11,9 +11,9 @@ pytest suite caught 23) and a reading of its tests, and rows 27 to 29 from the t
 array, and rows 39 to 44 from the review of the changed plan that followed, before any of it was
 built. Rows 45 to 53 come from a review of revision ca4e123 with waveforms (critical_path at tt and
 both ends of ss_cold, power at tt with a meter in each block group's supply, skew at ff_hot), and rows
-54 to 57 from the reading of the planned repairs that followed it. Their figures are from
-``signoff sim`` runs of the reworked circuit on the working tree (critical_path at the five corners
-and both temperature ends, sense over 100 samples a corner, power and skew), as named in each row.
+54 to 57 from the reading of the planned repairs that followed it. Their figures are from the
+clean-clone run of revision a3a9fbb: critical_path, power and the checkerboard on the extracted array,
+the rest of the macro and the sense and skew benches on the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -457,14 +457,16 @@ and both temperature ends, sense over 100 samples a corner, power and skew), as 
      - minor
      - dwl keeps its load, now 18 ring cells and 16 replica cells on the extracted 26 fF, heavier
        than a live row's, so the replica errs late. The README gives the dummy row's cost.
-     - power prints the dummy row driver's energy, 0.30 pJ a read at tt.
+     - sense_margin and sense_split_ceiling at every corner over 100 samples, which hold only while the
+       replica tracks the live wordline; power prints the dummy row driver's energy, 0.30 pJ a read.
    * - 52
      - access_ctrl took 0.65 pJ in a write, more than the whole wordline.
      - minor
      - A meter on each of its stages put 0.24 pJ in wlen, 0.15 pJ in wen and 0.12 pJ in pre_n, each
        needed in a write. wlen's load lost the 2.4 um pMOS of the final gates (now 1.2 um) and its
        driver is 10 um and 4 um. It takes 0.62 pJ a write.
-     - power's energy by block at tt (doc/failures/power_budget.rst).
+     - average_power_budget at tt, which stands in signoff/pending at 152.9 uW, and power's energy
+       by block (doc/failures/power_budget.rst).
    * - 53
      - The failure note on the bitline dip after a late write gave a cause that the waveforms refute.
      - minor

@@ -30,8 +30,9 @@ COLUMNS = 16
 # The amplifier's offset sigma is a statistic over mismatch samples, which one run of this bench
 # cannot give. It is the sample sigma of offset_mv that the sense bench printed over its 100 samples
 # a corner in `signoff sim signoff/poisebank.toml sense --samples 100` at the five corners, on the
-# circuit that this table came with (2 um input pair, 2.6 um isolation), a constant here. That
-# staircase ran at the common mode and with the sae edge of each sample's column read.
+# circuit of revision cb272bf (schematic), a constant here; the clean-clone run of revision a3a9fbb
+# gave the same samples. That staircase ran at the common mode and with the sae edge of each
+# sample's column read.
 SIGMA_OFFSET_MV = {"tt": 9.50, "ss_cold": 9.33, "sf_cold": 9.61, "fs_hot": 9.37, "ff_hot": 9.30}
 
 # Reported as given, from "Cell sizing", Margins of the chosen cell: read SNM at 85 C, the lower

@@ -3,7 +3,8 @@ Input share taken at iso's half swing
 
 The amplifier inputs are meant to carry at least 80% of the bitline split when iso closes. Taken at
 iso's 50% rise, as the split itself is, the share barely moved with the isolation width. In the
-column read at tt (benches/sense_column.sp run by hand), widening the isolation pMOS from 0.4 to
+schematic column read at tt (benches/sense_column.sp run by hand on the working tree before revision
+cb272bf), widening the isolation pMOS from 0.4 to
 1.2 um raised it from about 0.5 to 0.54, a faster iso edge to 0.70, and 2 um to 0.74 to 0.77.
 
 Cause

@@ -14,8 +14,8 @@ stayed open up to 0.77 ns after sae.
 Attempts
 --------
 
-``signoff sim signoff/poisebank.toml power --corner tt`` on the working tree, each row the previous one
-with the change named.
+``signoff sim signoff/poisebank.toml power --corner tt`` on the working tree before revision cb272bf
+(extracted array, schematic periphery), each row the previous one with the change named.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,10 @@ with the change named.
      - 152.4 uW
      - 3.67 / 2.43
 
-The read's precharge fell from 1.59 to 0.55 pJ and dout_latch's from 1.01 to 0.40 pJ. sae's 10 um
+The read's precharge fell from 1.59 to 0.55 pJ and dout_latch's from 1.01 to 0.40 pJ. The write rose
+from 2.24 to 2.56 pJ in attempt 1, by the meters: sae_timer from 0.11 to 0.43 pJ, since iso now closes
+and reopens on 32 gates of 2.6 um in every write, and precharge from 0.61 to 0.74 pJ, which restores
+the bitlines from the isolation devices' kick as iso reopens, against 0.12 pJ saved in dout_latch. sae's 10 um
 driver of attempt 3 gave a 96 ps sae edge at ss_cold in the column read, too near sae_edge's 100 ps,
 so sae keeps its 16 um driver and only wlen's driver change stays.
 

@@ -8,9 +8,10 @@ through three 1 um pMOS in series on iso_n.
 Reads after a write
 -------------------
 
-``signoff sim signoff/poisebank.toml skew --corner ff_hot,tt`` read a 0 from a cell that holds a 1
-in the read after the write (skew_column_bits 17 of 18 at both corners), and the power bench at tt
-read 4 of its 8 words wrong. In the skew run at ff_hot, wr fell at act's edge, but iso was still at
+``signoff sim signoff/poisebank.toml skew --corner ff_hot,tt`` on the working tree before revision
+cb272bf (schematic) read a 0 from a cell that holds a 1
+in the read after the write (skew_column_bits 17 of 18 at both corners), and the power bench at tt (extracted
+array) read 4 of its 8 words wrong. In the skew run at ff_hot, wr fell at act's edge, but iso was still at
 1.29 V when the wordline rose 0.5 ns later. The amplifier then fired on so and sob as the write had
 left them, floating 4 mV apart, and the read took that offset for its data.
 

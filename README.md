@@ -179,8 +179,8 @@ the read path's benches at eight more crossings of the ranges):
 | skew_late_wr_column_bits, skew_late_wr_wen_quiet, skew_late_wr_split | 18 bits, at most 0.1 of VDDA, at most 5 mV | 18 bits, 0.0004, 2.0 mV (ss_cold) |
 | skew_late_wr_bitline | at least -5 mV | -12.0 mV (ff_hot), unmet, in signoff/pending |
 
-critical_path also prints the lowest bitline of each read (616 mV at worst, ss_cold at -40 C, against
-117 to 153 mV before the read was ended at sense enable) and the high amplifier input's lowest level
+critical_path also prints, on the extracted array, the lowest bitline of each read (616 mV at worst,
+ss_cold at -40 C, against 117 to 153 mV before the read was ended at sense enable) and the high amplifier input's lowest level
 while it regenerates (685 mV at worst, sf_cold at 85 C).
 
 From revision 12493ed on, reset_access judges WL0 from the moment RST_N falls instead of from its
