@@ -77,6 +77,11 @@ sense bench's column read saves two bitlines more and costs 12.6 s a sample on a
 17.5 minutes on six jobs, revision cb272bf), as before. The power bench's metered core adds eleven
 resistors and took 233 s at tt.
 
+The last whole run, ``CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`` in a fresh clone of
+revision e7e531f in a temporary folder (so the lock had no copy beside it to compare; the run of
+a3a9fbb compared it), took 49.4 minutes and 345.2 CPU minutes (20,255 s of user and 456 s of system
+time), within 1% of the run of a3a9fbb, and ended as that one did.
+
 The pytest suite grew from 359 to 709 tests with the known-answer runs of the command benches and the
 cases at every bound. On one machine, loaded alike, it took 51 CPU seconds at revision 2648cdd and 56
 at revision 12493ed, so it adds well under 1% to a whole run.
