@@ -7,7 +7,8 @@ CONFIG := signoff/poisebank.toml
 CORNER ?= tt
 
 STIMULI := benches/checkerboard_stim.sp benches/critical_path_stim.sp benches/power_stim.sp \
-           benches/reset_access_stim.sp benches/leakage_ic.sp benches/sense_column.sp
+           benches/reset_access_stim.sp benches/leakage_ic.sp benches/sense_column.sp \
+           benches/wl_skew_stim.sp
 GENERATED := spice/tg8t_array.spice spice/poisebank_core.spice benches/power_core.sp $(STIMULI)
 
 .PHONY: all netlists seq lock test pytest signoff results checkerboard reset-check bench clean

@@ -270,6 +270,25 @@ def sense_column():
     write("sense_column.sp", lines)
 
 
+def wordline_pair():
+    """act, wr, ra and wd of wl_skew, straight into the core, with the array and the output latches preset."""
+    rows = schedule.critical_path_preset()
+    row, word, stop = schedule.CRITICAL_ROW, schedule.pair_word(), schedule.PAIR_STOP
+    write_end = schedule.PAIR_WRITE + schedule.PAIR_HIGH
+    read_end = schedule.PAIR_READ + schedule.PAIR_HIGH
+    lines = ["* core inputs, through the sequencer's output impedance"]
+    lines += pwl("act", [(0, 0), (schedule.PAIR_WRITE, 1), (write_end, 0), (schedule.PAIR_READ, 1), (read_end, 0)], stop)
+    lines += pwl("wr", [(0, 1), ((write_end + schedule.PAIR_READ) / 2, 0)], stop)
+    for bit in range(4):
+        lines += pwl(f"ra{bit}", [(0, 0), (schedule.PAIR_WRITE - schedule.PAIR_ADDRESS_LEAD, row >> bit & 1)], stop)
+    for bit in range(schedule.BITS):
+        lines += pwl(f"wd{bit}", [(0, word >> bit & 1)], stop)
+    ring = schedule.checkerboard_word(0, inverse=True)
+    lines += ["", "* initial state"] + cell_levels("xcore.xarray", rows, ring) + latch_levels("xcore", word ^ 0xFFFF)
+    lines += ["", "* saved nodes"] + storage_saves("xcore.xarray")
+    write("wl_skew_stim.sp", lines)
+
+
 def main():
     inverse = {row: schedule.checkerboard_word(row, inverse=True) for row in range(schedule.WORDS)}
     # the ring holds the inverse of row 0, so a ring cell that reaches a column shows as a bit error
@@ -288,6 +307,7 @@ def main():
     whole_macro("reset_access_stim.sp", schedule.reset_case(), rows, ring, reset, preset=True)
 
     sense_column()
+    wordline_pair()
     write("leakage_ic.sp", cell_levels("xarray", schedule.power_preset(), ring))
 
 

@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # what each bench simulates
 VIEWS = {
     "critical_path": "extracted", "checkerboard": "extracted", "power": "extracted",
-    "reset_access": "extracted", "leakage": "extracted",
+    "reset_access": "extracted", "leakage": "extracted", "wl_skew": "extracted",
     "model": "model", "logic": "model", "logic_reset": "model",
     "flow": "routed sequencer",
 }

@@ -136,3 +136,18 @@ def reset_case_reset():
 
 def stop_time(accesses):
     return edge_time(accesses[-1].edge + 1)
+
+
+# wl_skew drives act, wr, ra and wd straight into the core: a write of the critical row's inverse
+# from PAIR_WRITE and a read of it from PAIR_READ, act high for PAIR_HIGH each time. ra moves from
+# row 0 to the critical row PAIR_ADDRESS_LEAD ahead of the write, as the routed sequencer has it.
+PAIR_WRITE = 1e-9
+PAIR_READ = 7e-9
+PAIR_HIGH = 3e-9
+PAIR_ADDRESS_LEAD = 0.1e-9
+PAIR_STOP = 11e-9
+
+
+def pair_word():
+    """The word that wl_skew writes into the critical row and reads back, every bit changed."""
+    return critical_path_preset()[CRITICAL_ROW] ^ 0xFFFF

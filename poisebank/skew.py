@@ -34,7 +34,7 @@ LATE_READ, ALONE_READ = 1, 2
 COLUMN_GATES = (("precharge", "pre_n"), ("write_driver", "wen"), ("sense_amp", "sae"), ("sense_amp", "iso"))
 OTHER_COLUMNS = 15
 
-# a drawn row: west ring site, 16 cells and east ring site, with 40 ohm of Metal3 on each line as in the wl_skew bench
+# a drawn row: west ring site, 16 cells and east ring site, with 40 ohm of Metal3 on each line
 SITES = 18
 COLUMN_SITE = 1 + COLUMN
 SITE_OHMS = 2.2

@@ -1021,12 +1021,94 @@ def skew_cases(folder):
     put(folder, "skew_array.spice", "\n".join(body + [".ends tg8t_array"]) + "\n")
 
 
+# wl_skew: each edge as (start, 10 to 90% time); a linear ramp takes 1.25 times that from rail to rail
+# and crosses 50% halfway. Row 15's pair in the write and the read, and the dummy row's in the read.
+PAIR_EDGES = {
+    "write": {"wl_rise": (0.60e-9, 80e-12), "wlb_fall": (0.62e-9, 60e-12), "wl_fall": (3.40e-9, 64e-12),
+              "wlb_rise": (3.39e-9, 72e-12)},
+    "read": {"wl_rise": (0.60e-9, 88e-12), "wlb_fall": (0.61e-9, 68e-12), "wl_fall": (1.60e-9, 56e-12),
+             "wlb_rise": (1.60e-9, 76e-12)},
+    "dummy": {"wl_rise": (0.58e-9, 84e-12), "wlb_fall": (0.58e-9, 92e-12), "wl_fall": (1.55e-9, 52e-12),
+              "wlb_rise": (1.55e-9, 48e-12)},
+}
+PAIR_Q_DELAY = 1.8e-9
+
+
+def pair_run(edges=PAIR_EDGES, q_word=None, unresolved=(), pulses=(), stop=schedule.PAIR_STOP, act_starts=None):
+    """Traces of wl_skew's core: act, the two wordline pairs, Q and the array's cells.
+
+    edges gives each pair's edges after act's rise in its access, an edge that is None is left out,
+    and a third value in an edge is the level it moves to in place of the rail.
+    pulses adds (name, rise, fall, level) pulses.
+    """
+    run = MacroRun(stop, "xcore.xarray")
+    run.cells(schedule.critical_path_preset(), unresolved)
+    run.trace("v(act)", 0.0)
+    for start in act_starts or (schedule.PAIR_WRITE, schedule.PAIR_READ):
+        run.pulse("v(act)", start, start + schedule.PAIR_HIGH, VDD)
+    starts = {"write": schedule.PAIR_WRITE, "read": schedule.PAIR_READ, "dummy": schedule.PAIR_READ}
+    for case, pair in (("write", "row"), ("read", "row"), ("dummy", "dummy")):
+        line, line_b = ("v(xcore.wl15)", "v(xcore.wlb15)") if pair == "row" else ("v(xcore.dwl)", "v(xcore.dwlb)")
+        if line not in run.start:
+            run.trace(line, 0.0)
+            run.trace(line_b, VDD)
+        for edge, (name, level) in {"wl_rise": (line, VDD), "wl_fall": (line, 0.0), "wlb_fall": (line_b, 0.0),
+                                    "wlb_rise": (line_b, VDD)}.items():
+            if edges[case].get(edge):
+                begin, rail_time, *top = edges[case][edge]
+                run.move(name, starts[case] + begin, top[0] if top else level, rail_time / 0.8)
+    preset = schedule.critical_path_preset()[schedule.CRITICAL_ROW]
+    word = schedule.pair_word() if q_word is None else q_word
+    for bit in range(16):
+        run.trace(f"v(q{bit})", VDD * (preset >> bit & 1))
+        run.move(f"v(q{bit})", schedule.PAIR_READ + PAIR_Q_DELAY, VDD * (word >> bit & 1), Q_RAMP)
+    for name, rise, fall, level in pulses:
+        run.pulse(name, rise, fall, level)
+    return run.traces()
+
+
+def pair_edges_with(case, **changes):
+    return {name: dict(edges, **changes) if name == case else edges for name, edges in PAIR_EDGES.items()}
+
+
+def wl_skew_cases(folder):
+    def case(name, note, **options):
+        traces = pair_run(**options)
+        macro_case(folder, name, note, traces)
+        return traces
+
+    right = case("wl_skew_right.raw", "WL 12.5 ps before WLB in the read's release, WLB's fall in the dummy row 92 ps")
+    case("wl_skew_write_worst.raw", "WL 42.5 ps after WLB in the write's select",
+         edges=pair_edges_with("write", wlb_fall=(0.57e-9, 60e-12)))
+    case("wl_skew_early_release.raw", "WL 35 ps before WLB in the write's release",
+         edges=pair_edges_with("write", wl_fall=(3.37e-9, 64e-12), wlb_rise=(3.40e-9, 72e-12)))
+    case("wl_skew_dummy_worst.raw", "dwl 42.5 ps after dwlb in the read's release",
+         edges=pair_edges_with("dummy", wlb_rise=(1.51e-9, 48e-12)))
+    case("wl_skew_slow_write.raw", "WL's rise 120 ps in the write",
+         edges=pair_edges_with("write", wl_rise=(0.60e-9, 120e-12)))
+    case("wl_skew_wlb_dip.raw", "row 15's WLB dips to 80% of the supply 0.3 ns before its fall in the write",
+         pulses=[("v(xcore.wlb15)", schedule.PAIR_WRITE + 0.2e-9, schedule.PAIR_WRITE + 0.3e-9, 0.8 * VDD)])
+    case("wl_skew_no_release.raw", "row 15's WL never falls after the write",
+         edges=pair_edges_with("write", wl_fall=None))
+    case("wl_skew_second_pulse.raw", "row 15's WL pulses again late in the read",
+         pulses=[("v(xcore.wl15)", schedule.PAIR_READ + 2.4e-9, schedule.PAIR_READ + 2.7e-9, VDD)])
+    case("wl_skew_half_swing.raw", "the dummy row's dwl rises only to 85% of the supply",
+         edges=pair_edges_with("dummy", wl_rise=(0.58e-9, 84e-12, 0.85 * VDD)))
+    case("wl_skew_wrong_bit.raw", "bit 6 of the read wrong", q_word=schedule.pair_word() ^ 0x40)
+    case("wl_skew_unresolved.raw", "cell r3c9 between the rails", unresolved={(3, 9)})
+    case("wl_skew_three_accesses.raw", "act rises a third time",
+         act_starts=(schedule.PAIR_WRITE, schedule.PAIR_READ, schedule.PAIR_STOP - 0.5e-9))
+    macro_case(folder, "wl_skew_stops_early.raw", "the run stops in the read", stopped_at(right, schedule.PAIR_READ + 1e-9))
+    macro_case(folder, "wl_skew_no_dwlb.raw", "dwlb not saved", without(right, "v(xcore.dwlb)"))
+    put(folder, "wl_skew_cut_short.raw", cut_short(binary_raw("cut short", "Transient Analysis", right)))
+
+
 def write_cases(folder):
     folder.mkdir(parents=True, exist_ok=True)
     for write in (raw_cases, snm_cases, write_margin_cases, access_cases, offset_cases, deck_cases,
                   resolved_cases, worst_cases, checkerboard_cases, critical_path_cases, power_cases,
                   reset_access_cases, leakage_cases, ncurve_cases, node_current_cases,
-                  write_sweep_cases, coarse_snm_cases, sizing_cases, skew_cases):
+                  write_sweep_cases, coarse_snm_cases, sizing_cases, skew_cases, wl_skew_cases):
         write(folder)
 
 

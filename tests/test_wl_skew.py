@@ -1,0 +1,118 @@
+import pytest
+
+from casefiles import figures, measured, place, run_post
+from poisebank.access import MeasureError
+from poisebank.post import wl_skew
+from poisebank.post.common import BenchError
+from poisebank.raw import RawError
+
+RAW = "wl_skew.raw"
+
+# each edge of tests/cases' pair_run, by hand: a ramp of 1.25 times the 10 to 90% time, 50% halfway
+RIGHT = {
+    "resolved_cells": 256,
+    "write_rise_skew_ps": -7.5, "write_fall_skew_ps": 5.0,
+    "write_wl_rise_ps": 80, "write_wl_fall_ps": 64, "write_wlb_fall_ps": 60, "write_wlb_rise_ps": 72,
+    "read_rise_skew_ps": 2.5, "read_fall_skew_ps": -12.5,
+    "read_wl_rise_ps": 88, "read_wl_fall_ps": 56, "read_wlb_fall_ps": 68, "read_wlb_rise_ps": 76,
+    "dummy_rise_skew_ps": -5.0, "dummy_fall_skew_ps": 2.5,
+    "dummy_wl_rise_ps": 84, "dummy_wl_fall_ps": 52, "dummy_wlb_fall_ps": 92, "dummy_wlb_rise_ps": 48,
+    "wl_skew_ps": 12.5, "wl_slew_ps": 92,
+}
+
+
+def measure(monkeypatch, folder, name):
+    return measured(wl_skew, monkeypatch, folder, name, RAW)
+
+
+def test_every_edge_of_both_pairs(monkeypatch, tmp_path):
+    assert measure(monkeypatch, tmp_path, "wl_skew_right.raw") == pytest.approx(RIGHT, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, skew, changed", [
+    ("wl_skew_write_worst.raw", 42.5, {"write_rise_skew_ps": 42.5}),
+    ("wl_skew_early_release.raw", 35.0, {"write_fall_skew_ps": -35.0}),
+    ("wl_skew_dummy_worst.raw", 42.5, {"dummy_fall_skew_ps": 42.5}),
+])
+def test_worst_skew_of_either_sign_in_any_access(monkeypatch, tmp_path, name, skew, changed):
+    found = measure(monkeypatch, tmp_path, name)
+    assert found["wl_skew_ps"] == pytest.approx(skew, abs=1e-3)
+    for key, value in changed.items():
+        assert found[key] == pytest.approx(value, abs=1e-3)
+
+
+def test_worst_edge_first_as_well_as_last(monkeypatch, tmp_path):
+    found = measure(monkeypatch, tmp_path, "wl_skew_slow_write.raw")
+    assert found["write_wl_rise_ps"] == pytest.approx(120, abs=1e-3)
+    assert found["write_rise_skew_ps"] == pytest.approx(17.5, abs=1e-3)
+    assert found["wl_slew_ps"] == pytest.approx(120, abs=1e-3)
+    assert found["wl_skew_ps"] == pytest.approx(17.5, abs=1e-3)
+
+
+def test_edge_starts_at_its_last_crossing_of_the_first_level(monkeypatch, tmp_path):
+    found = measure(monkeypatch, tmp_path, "wl_skew_wlb_dip.raw")
+    assert found == pytest.approx(RIGHT, abs=1e-3)
+
+
+def test_line_that_never_falls_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match=r"wl15\) falls through 50% 0 times"):
+        measure(monkeypatch, tmp_path, "wl_skew_no_release.raw")
+
+
+def test_second_pulse_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match=r"wl15\) rises through 50% 2 times"):
+        measure(monkeypatch, tmp_path, "wl_skew_second_pulse.raw")
+
+
+def test_edge_short_of_the_rail_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match=r"dwl\) rises through 50% but not from 10% to 90%"):
+        measure(monkeypatch, tmp_path, "wl_skew_half_swing.raw")
+
+
+def test_wrong_read_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match=r"bits \[6\] wrong"):
+        measure(monkeypatch, tmp_path, "wl_skew_wrong_bit.raw")
+
+
+def test_unresolved_cell_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match="255 of 256"):
+        measure(monkeypatch, tmp_path, "wl_skew_unresolved.raw")
+
+
+def test_third_access_fails(monkeypatch, tmp_path):
+    with pytest.raises(BenchError, match="act rises 3 and falls 2 times"):
+        measure(monkeypatch, tmp_path, "wl_skew_three_accesses.raw")
+
+
+def test_run_that_stops_early_fails(monkeypatch, tmp_path):
+    with pytest.raises(MeasureError, match="does not cover"):
+        measure(monkeypatch, tmp_path, "wl_skew_stops_early.raw")
+
+
+def test_missing_trace_fails(monkeypatch, tmp_path):
+    with pytest.raises(RawError, match="dwlb"):
+        measure(monkeypatch, tmp_path, "wl_skew_no_dwlb.raw")
+
+
+def test_cut_short_fails(monkeypatch, tmp_path):
+    with pytest.raises(RawError):
+        measure(monkeypatch, tmp_path, "wl_skew_cut_short.raw")
+
+
+def test_missing_raw_file_fails(monkeypatch, tmp_path):
+    with pytest.raises(RawError, match="no such raw file"):
+        measure(monkeypatch, tmp_path, None)
+
+
+def test_post_prints_its_figures(tmp_path):
+    place("wl_skew_right.raw", tmp_path, RAW)
+    result = run_post("poisebank.post.wl_skew", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result.stdout) == pytest.approx(RIGHT, abs=1e-3)
+
+
+def test_post_exits_non_zero_without_a_figure(tmp_path):
+    place("wl_skew_no_release.raw", tmp_path, RAW)
+    result = run_post("poisebank.post.wl_skew", tmp_path)
+    assert result.returncode != 0
+    assert "=" not in result.stdout
