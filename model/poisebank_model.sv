@@ -11,7 +11,7 @@ module poisebank_model #(
     // wl_to_sae_ns and sae_to_q_ns. The defaults are its figures at tt and 85 C (schematic periphery,
     // second read of row 15) from before the replica column timed sae.
     parameter real t_seq_ns      = 0.430,   // ns, clk to act
-    parameter real t_wordline_ns = 0.851,   // ns, act through wlen to the far wordline pair at 50%, on net wl15
+    parameter real t_wordline_ns = 0.851,   // ns, act through wlen to the wordline pair at 50%, on net wl15
     parameter real t_sae_ns      = 0.553,   // ns, wordline to sae at 50%, through the dummy row and the replica bitline
     parameter real t_sense_ns    = 0.440,   // ns, sae to the last Q bit valid
 

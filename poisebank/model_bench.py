@@ -224,7 +224,7 @@ def sequencer_deck(stimulus):
 
 
 def wordline_deck(act_width, address_lead):
-    """access_ctrl, row_decoder and 16 wl_drivers, row 15 under a row of cells as in wl_skew.sp."""
+    """access_ctrl, row_decoder and 16 wl_drivers into the drawn array, row 15 selected as in wl_skew.sp."""
     lines = ["Vdda vdda 0 {vdd}", "Vwr wr 0 0"]
     lines += driven("act", ramp(LAUNCH, act_width, stop=LAUNCH + 4e-9))
     for bit in range(4):
@@ -242,31 +242,11 @@ def wordline_deck(act_width, address_lead):
               "XMwlen_load_n 0 wlen 0 0 sg13_lv_nmos w=1.5u l=0.13u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u",
               "XMwlen_load_p vdda wlen vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u"]
 
-    lines += ["", "* unselected rows, lumped as in decoder_path.sp"]
-    for row in range(16):
-        if row == ROW:
-            continue
-        lines += [f"XCwire_wl{row} wl{row} 0 cparasitic c=22.8f", f"XCwire_wlb{row} wlb{row} 0 cparasitic c=22.8f",
-                  f"XCpair_wl{row} wl{row} wlb{row} cparasitic c=10f",
-                  f"XMgate_wl{row} 0 wl{row} 0 0 sg13_lv_nmos w=5.4u l=0.13u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u",
-                  f"XMgate_wlb{row} vdda wlb{row} vdda vdda sg13_lv_pmos w=5.4u l=0.4u ng=1 ad=1.836p as=1.836p pd=11.48u ps=11.48u"]
-
-    lines += ["", "* row 15 as in wl_skew.sp: ring site, 16 cells on precharged bitlines, ring site"]
-    sites = ["ring_w", *(f"cell{column}" for column in range(16)), "ring_e"]
-    for index, site in enumerate(sites):
-        node = f"wl{ROW}" if index == 0 else f"wl{ROW}_{index}"
-        node_b = f"wlb{ROW}" if index == 0 else f"wlb{ROW}_{index}"
-        bitline_b = "0" if site.startswith("ring") else "vdda"
-        lines += [f"x{site} vdda {bitline_b} {node} {node_b} vdda 0 tg8t_cell",
-                  f"XCwl{index} {node} 0 cparasitic c=1.27f", f"XCwlb{index} {node_b} 0 cparasitic c=1.27f",
-                  f"XCpair{index} {node} {node_b} cparasitic c=0.56f"]
-        if index:
-            before = f"wl{ROW}" if index == 1 else f"wl{ROW}_{index - 1}"
-            before_b = f"wlb{ROW}" if index == 1 else f"wlb{ROW}_{index - 1}"
-            lines += [f"XRwl{index} {before} {node} Rparasitic r=2.2", f"XRwlb{index} {before_b} {node_b} Rparasitic r=2.2"]
-        one = site.startswith("ring") or index % 2 == 0
-        lines.append(f".ic v(x{site}.q)={'{vdd}' if one else 0} v(x{site}.qb)={0 if one else '{vdd}'}")
-    return lines, f"wl{ROW}_{len(sites) - 1}", f"wlb{ROW}_{len(sites) - 1}"
+    # the array's pins are the whole line in its capacitance-only extraction
+    lines += ["", "* the drawn array, its cells preset by leakage_ic.sp, bitlines at the precharge level, dummy row off",
+              "xarray " + " ".join(["vdda"] * 32 + [f"wl{row}" for row in range(16)] + [f"wlb{row}" for row in range(16)]
+                                   + ["0", "vdda", "vdda", "0"]) + " tg8t_array"]
+    return lines, f"wl{ROW}", f"wlb{ROW}"
 
 
 def timer_deck(act_width, wlen_width, wires, loads):
@@ -453,16 +433,18 @@ def parameters_at_corner(place, vdd, corner):
     act_width = transition(time, traces["v(act)"], vdd, +1) / 0.8
     address_lead = figures["t_seq_ns"] * 1e-9 - (address - clock)
 
-    # wordline: act to the far end of row 15
-    lines, far, far_b = wordline_deck(act_width, address_lead)
-    saved = ["v(act)", "v(wlen)", f"v({far})", f"v({far_b})"]
+    # wordline: act to row 15's pair at the array's pins
+    lines, line, line_b = wordline_deck(act_width, address_lead)
+    saved = ["v(act)", "v(wlen)", f"v({line})", f"v({line_b})"]
     stop = LAUNCH + 3e-9
-    traces = simulate(place, "wordline", deck("wordline of row 15", lines, stop, saved, "wordline.raw"), saved, stop)
+    text = deck("wordline of row 15", lines, stop, saved, "wordline.raw", includes=[ROOT / "benches" / "leakage_ic.sp"],
+                options="klu")
+    traces = simulate(place, "wordline", text, saved, stop)
     time = traces["time"]
-    figures["t_wordline_ns"] = 1e9 * delay(time, traces["v(act)"], traces[f"v({far})"], vdd, +1, +1)
-    figures["t_wordline_b_ns"] = 1e9 * delay(time, traces["v(act)"], traces[f"v({far_b})"], vdd, +1, -1)
+    figures["t_wordline_ns"] = 1e9 * delay(time, traces["v(act)"], traces[f"v({line})"], vdd, +1, +1)
+    figures["t_wordline_b_ns"] = 1e9 * delay(time, traces["v(act)"], traces[f"v({line_b})"], vdd, +1, -1)
     figures["t_act_to_wlen_ns"] = 1e9 * delay(time, traces["v(act)"], traces["v(wlen)"], vdd, +1, +1)
-    wlen_to_wordline = delay(time, traces["v(wlen)"], traces[f"v({far})"], vdd, +1, +1)
+    wlen_to_wordline = delay(time, traces["v(wlen)"], traces[f"v({line})"], vdd, +1, +1)
     figures["t_wlen_to_wl_ns"] = 1e9 * wlen_to_wordline
     wlen_width = transition(time, traces["v(wlen)"], vdd, +1) / 0.8
 

@@ -43,7 +43,7 @@ XMlate1_p late1 wlen vdda vdda sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17
 XMlate1_n late1 wlen vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              ; p/n current ratio 1
 XMlate2_p late2 late1 vdda vdda sg13_lv_pmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u              ; long channel for delay
 XMlate2_n late2 late1 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u              ; long channel for delay
-XMlate3_p late3 late2 vdda vdda sg13_lv_pmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; long channel for delay, since the wordline driver loads sel_n with about 20 um of gate
+XMlate3_p late3 late2 vdda vdda sg13_lv_pmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; long channel for delay
 XMlate3_n late3 late2 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     ; long channel for delay
 XMlate4_p late4 late3 vdda vdda sg13_lv_pmos w=0.5u l=0.6u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u     ; long channel for delay
 XMlate4_n late4 late3 vss vss sg13_lv_nmos w=0.3u l=0.6u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u     ; long channel for delay

@@ -70,7 +70,7 @@ XMrow0_c_p sel_n0 close_n vdda vdda sg13_lv_pmos w=3u l=0.13u ng=1 ad=1.02p as=1
 XMrow0_e_p sel_n0 wlen vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u          ; closes the row at the end of a write, where it has until precharge
 XMrow0_a_p sel_n0 pa0 vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u           ; same as the wlen input
 XMrow0_b_p sel_n0 pb0 vdda vdda sg13_lv_pmos w=1.2u l=0.13u ng=1 ad=0.408p as=0.408p pd=3.08u ps=3.08u           ; same as the wlen input
-XMrow0_e_n sel_n0 wlen row0_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.28p pd=4.68u ps=2.28u           ; four in series into the wl_driver input, about 18 fF, 2 um each to hold the three-input gate's speed
+XMrow0_e_n sel_n0 wlen row0_x vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.68p as=0.28p pd=4.68u ps=2.28u           ; four in series into the wl_driver's input inverter, 11.3 um of gate, 2 um each to hold the three-input gate's speed
 XMrow0_a_n row0_x pa0 row0_y vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.28p as=0.28p pd=2.28u ps=2.28u            ; same as the wlen input
 XMrow0_b_n row0_y pb0 row0_z vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.28p as=0.28p pd=2.28u ps=2.28u               ; same as the wlen input
 XMrow0_c_n row0_z close_n vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ad=0.28p as=0.68p pd=2.28u ps=4.68u                 ; at the foot, since close_n settles long before wlen rises

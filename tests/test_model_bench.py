@@ -257,6 +257,17 @@ def test_wordline_deck_holds_done_low():
     assert "xctrl act wr 0 pre_n wlen wen vdda 0 access_ctrl" in lines
 
 
+def test_wordline_deck_drives_row_15_into_the_drawn_array():
+    lines, line, line_b = model_bench.wordline_deck(0.2e-9, 0.1e-9)
+    array = next(line for line in lines if line.startswith("xarray ")).split()
+    # 32 bitlines at the precharge level, 16 driven pairs, the dummy pair off, vddc and vss
+    assert len(array) == 1 + 32 + 32 + 2 + 2 + 1
+    assert set(array[1:33]) == {"vdda"}
+    assert array[33:65] == [f"wl{row}" for row in range(16)] + [f"wlb{row}" for row in range(16)]
+    assert array[-5:] == ["0", "vdda", "vdda", "0", "tg8t_array"]
+    assert (line, line_b) == ("wl15", "wlb15")
+
+
 def test_sequencer_deck_loads_act_and_wr_with_the_timer():
     class Stimulus:
         def flop_levels(self, instance, high):
@@ -327,7 +338,7 @@ def block_traces(sense_fall=2.21, sense_rise=7.33, q_falls=True, wlen_shift=0.0)
     time = np.linspace(0, 3.5e-9, 3501)
     runs["wordline"] = {"time": time, "v(act)": ramp_trace(time, 0.55, 0.1),
                         "v(wlen)": ramp_trace(time, 0.625 + wlen_shift, 0.25),
-                        "v(wl15_17)": ramp_trace(time, 0.95, 0.1), "v(wlb15_17)": ramp_trace(time, 1.01, 0.12, False)}
+                        "v(wl15)": ramp_trace(time, 0.95, 0.1), "v(wlb15)": ramp_trace(time, 1.01, 0.12, False)}
 
     # wlen at 0.60 ns, sae at 1.30 ns with a 0.15 ns ramp: 0.70 ns less 0.25 ns of wlen to WL
     time = np.linspace(0, 4e-9, 4001)

@@ -76,8 +76,8 @@ and at ss_cold in `make march` on revision 9b1f472 (doc/march.rst).
 | bitcell, as drawn in the array | 4.07 by 2.195 um (8.93 um²) | layout/tg8t_array.py |
 | 16x16 array with its dummy ring, tie rows, spines and pins | 3153.6 um² | `signoff run signoff/tg8t_array.toml` (tg8t_array.area_um2) |
 | sequencer, standard-cell area | 1558.6 um² (57 cells, 1018 transistors) | Yosys statistics of `make seq` (build/seq/stat.txt) |
-| periphery (control, sae timer, replica column, decoder, 17 wordline drivers with the dummy row's, 16 columns of precharge, write driver, sense amplifier and latch), estimated | about 1540 um² (1005 transistors) | the sequencer's 1.53 um² a transistor, applied to the periphery's transistor count in spice/ |
-| macro, estimated | about 6250 um² | the sum of the three lines above, before placement and routing |
+| periphery (control, sae timer, replica column, decoder, 17 wordline drivers with the dummy row's, 16 columns of precharge, write driver, sense amplifier and latch), estimated | about 1590 um² (1039 transistors) | the sequencer's 1.53 um² a transistor, applied to the periphery's transistor count in spice/ |
+| macro, estimated | about 6300 um² | the sum of the three lines above, before placement and routing |
 
 The periphery is not drawn yet, so the macro's area is an estimate. It sums the drawn array, the
 sequencer's standard cells and the periphery at the sequencer's density, and leaves out routing
