@@ -137,10 +137,14 @@ other runs, so these are upper bounds.
      - 3 to 5 min
      - 6
      - about 20
-   * - decoder_path, wl_skew, ncurve, node_current, leakage
-     - 1 to 19 s (decoder_path 11 s and wl_skew 2 s at tt, once their largest step was set)
-     - 25
+   * - decoder_path, ncurve, node_current, leakage
+     - 1 to 19 s (decoder_path 11 s at tt, once its largest step was set)
+     - 20
      - about 2
+   * - wl_skew (the core from act through a write and a read, extracted array, revision b0038d5)
+     - 101 to 109 s
+     - 5
+     - about 9
    * - skew (the core with ra and wr at act's edge, and with wr 0.25 ns late, revision a05c4b2)
      - 99 to 113 s
      - 5
@@ -162,9 +166,9 @@ other runs, so these are upper bounds.
      - 400 samples
      - about 4
    * - wlb_pulldown_digit fault (wl_skew rerun)
-     - a few seconds
+     - 89 to 116 s
      - 5
-     - under 1
+     - about 9
    * - logic, logic_reset, and the logic fault's rerun
      - 37 s (35 of them the Verilator build), 1.7 s
      - 3

@@ -469,3 +469,65 @@ read without mismatch, at iso's 50% rise, and its share is taken where iso start
 an offset sigma of about 9.5 mV the sense splits are 10.9 to 15.7 sigmas. decoder_path and wl_skew
 held at every crossing, with at most 9.0 ps of pair skew and 85.7 ps of far-end slew, and
 precharge turned on 199 ps or more after the wordline pair had closed (fs_cold).
+
+Wordline pair from the decoder
+------------------------------
+
+wl_skew now drives the wordline pairs through the core from act, into the extracted array, and
+wl_driver takes sel_n on one inverter (doc/failures/wordline_pair_from_decoder.rst). Its bench and
+decoder_path were run again at the eight crossings on revision b0038d5 (``signoff sim
+signoff/crossings/crossings.toml decoder_path wl_skew`` at the eight crossings, ``--samples 0 -j 7``).
+Every row of both held at all eight.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - pair skew, ps
+     - slowest edge, ps
+     - precharge off before the pair, ps
+     - precharge on after the pair, ps
+   * - ss_hot_low
+     - 6.6
+     - 92.0
+     - 454
+     - 653
+   * - ff_hot_low
+     - 4.9
+     - 69.2
+     - 300
+     - 506
+   * - fs_hot_low
+     - 3.6
+     - 82.9
+     - 355
+     - 574
+   * - ss_cold_high
+     - 4.2
+     - 55.7
+     - 263
+     - 357
+   * - sf_hot
+     - 5.5
+     - 78.7
+     - 377
+     - 575
+   * - fs_cold
+     - 2.4
+     - 51.0
+     - 222
+     - 318
+   * - ss_cold_bcs
+     - 11.7
+     - 80.9
+     - 501
+     - 493
+   * - ff_hot_wcs
+     - 5.0
+     - 53.2
+     - 192
+     - 402
+
+The slowest edge is the dummy row's WLB fall at every crossing, since that line carries the replica
+cells as well as the ring's. The figures above this section from wl_skew are those of its earlier
+deck, which drove one wl_driver from an ideal ramp into a schematic row.

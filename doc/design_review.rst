@@ -13,7 +13,8 @@ built. Rows 45 to 53 come from a review of revision ca4e123 with waveforms (crit
 both ends of ss_cold, power at tt with a meter in each block group's supply, skew at ff_hot), and rows
 54 to 57 from the reading of the planned repairs that followed it. Their figures are from the
 clean-clone run of revision a3a9fbb: critical_path, power and the checkerboard on the extracted array,
-the rest of the macro and the sense and skew benches on the schematic.
+the rest of the macro and the sense and skew benches on the schematic. Row 58 comes from a
+whole-macro run.
 
 .. list-table::
    :header-rows: 1
@@ -504,3 +505,9 @@ the rest of the macro and the sense and skew benches on the schematic.
        so the larger input split stays at 10.9 (sf_cold) to 15.1 (fs_hot) offset sigmas.
      - sense_margin (locked, 0.0921 at sf_cold) and sense_split_ceiling (0.0663 at fs_hot) at every
        corner over 100 samples, and sense_input_share.
+   * - 58
+     - WL crossed 50% up to 48 ps after WLB, and rose in 170 ps, at sf_cold. wl_skew's ideal sel_n
+       ramp hid it.
+     - minor
+     - wl_driver's input inverter alone loads sel_n.
+     - wl_skew, through the core into the extracted array, at five corners.

@@ -18,7 +18,8 @@ Fix
 Both output inverters went from 6/3.6 um to 12/5.8 um, and the stages ahead of them were scaled so
 that WL and WLB still cross together: the sel inverter to 5.0/3.0 um and the pass gate to 2.4/3.8 um.
 Scaling the outputs alone brought the slew to 110 ps and left the pass gate's slow edge in place, and
-a larger pass gate alone put WL 54 ps ahead of WLB. At the five corners the pair now crosses within
-24 ps and settles within 97 ps (ss_cold). The decoder's final gates see the larger input, which
-adds about 90 ps from wlen to sel_n at ss_cold (227 ps, within its 0.35 ns budget), and the margin
-between the wordline's fall and precharge shrinks to 75 ps at ss_cold.
+a larger pass gate alone put WL 54 ps ahead of WLB. At the five corners the pair then crossed within
+24 ps and settled within 97 ps (ss_cold) in that bench, which drove sel_n from an ideal ramp. The
+decoder's final gates saw the larger input, which added about 90 ps from wlen to sel_n at ss_cold
+(227 ps, within its 0.35 ns budget), and the margin between the wordline's fall and precharge shrank
+to 75 ps at ss_cold.

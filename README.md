@@ -151,8 +151,8 @@ to close. Power fell from 185.4 uW to 152.9 uW, still over the design's own 120 
 doc/failures/power_budget.rst.
 
 The project's own rows from the same run, at all five corners unless noted, on the schematic periphery
-(critical_path, checkerboard, power and reset_access on the extracted array; doc/crossings.rst gives
-the read path's benches at eight more crossings of the ranges):
+(critical_path, checkerboard, power, reset_access and wl_skew on the extracted array;
+doc/crossings.rst gives the read path's benches at eight more crossings of the ranges):
 
 | row | bound | worst |
 |---|---|---|
@@ -261,10 +261,10 @@ check together with Q.
 
 The model bench, `python3 -m poisebank.model_bench`, sets the model's parameters from simulations of
 each block on its own at the corner being run. The synthesised sequencer gives clk to act.
-access_ctrl, the row decoder and the wordline drivers under a row of cells give act to the far end of
-row 15, with act to wlen and wlen to the wordline printed apart. sae_timer with the dummy row's
-wl_driver and cells, the replica column and the sae and iso gates of 16 columns gives wordline to
-sae, and the cell's node-current equations give I_READ. C_BL comes from a charge simulation of bitline 15 in the extracted array together with
+access_ctrl, the row decoder and the wordline drivers driving the extracted array give act to row
+15's pair at the array's pins, with act to wlen and wlen to the wordline printed apart. sae_timer
+with the dummy row's wl_driver and cells, the replica column and the sae and iso gates of 16 columns
+gives wordline to sae, and the cell's node-current equations give I_READ. C_BL comes from a charge simulation of bitline 15 in the extracted array together with
 its column's periphery. The sense amplifier and output latch, driven by the split that the model
 computes, give sae to Q. The amplifier's offset sigma cannot come from a single run, so the bench
 holds the sense bench's figure for each corner as a constant, and the margins and leakage are passed
