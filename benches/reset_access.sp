@@ -26,7 +26,9 @@ xdut clk rst_n ce we a0 a1 a2 a3 d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d
 + q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 vdda vdd 0 poisebank
 
 .save v(xdut.xcore.wl0)
-.tran 20p {tstop} 0 2n
+* With a 2 ns largest step ngspice stopped the run at sf_cold with a time step too small, 3.3 ns after
+* the reset. 1 ns runs through at every corner and moves wl0_peak_share by under 0.2%.
+.tran 20p {tstop} 0 1n
 
 .control
 set num_threads=1

@@ -14,7 +14,7 @@ wordline pair of row 15 and of the dummy row, driven through the core in a write
 .include wl_skew_stim.sp
 
 .param vdd=1.2 vdd_logic=1.2
-* reltol 1e-3 moved the WLB edges by up to 10 ps, so this bench keeps 1e-4
+* reltol 1e-3 moved the WLB edges by up to 11 ps, so this bench keeps 1e-4
 .options method=gear reltol=1e-4 klu
 
 Vdda vdda 0 {vdd}
@@ -68,7 +68,7 @@ XCload_q15 q15 0 cparasitic c=20f
 .save v(act) v(wr) v(xcore.wlen) v(xcore.close_n) v(xcore.sel_n15) v(xcore.dsel_n)
 .save v(xcore.wl15) v(xcore.wlb15) v(xcore.dwl) v(xcore.dwlb)
 .save v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-* a 25 ps largest step moved no edge by more than 0.6 ps against this 50 ps
+* against a 25 ps largest step, this one moved the skews by up to 0.5 ps and the edges by up to 2.2 ps
 .tran 5p 11n 0 50p
 
 .control

@@ -139,8 +139,10 @@ def stop_time(accesses):
 
 
 # wl_skew drives act, wr, ra and wd straight into the core: a write of the critical row's inverse
-# from PAIR_WRITE and a read of it from PAIR_READ, act high for PAIR_HIGH each time. ra moves from
-# row 0 to the critical row PAIR_ADDRESS_LEAD ahead of the write, as the routed sequencer has it.
+# from PAIR_WRITE and a read of it from PAIR_READ. act stays high for PAIR_HIGH, which outlasts the
+# read's sae and Q at ss_cold by about a nanosecond, instead of the clock's 10 ns, to keep the run
+# short. ra moves from row 0 to the critical row PAIR_ADDRESS_LEAD ahead of the write, as the routed
+# sequencer has it.
 PAIR_WRITE = 1e-9
 PAIR_READ = 7e-9
 PAIR_HIGH = 3e-9

@@ -64,9 +64,21 @@ def test_second_pulse_fails(monkeypatch, tmp_path):
         measure(monkeypatch, tmp_path, "wl_skew_second_pulse.raw")
 
 
-def test_edge_short_of_the_rail_fails(monkeypatch, tmp_path):
-    with pytest.raises(BenchError, match=r"dwl\) rises through 50% but not from 10% to 90%"):
-        measure(monkeypatch, tmp_path, "wl_skew_half_swing.raw")
+def test_edge_short_of_the_rail_keeps_the_skew_and_drops_the_edges(monkeypatch, tmp_path):
+    # dwl ramps to 85% of the supply: 50% at 0.5/0.85 of its 105 ps rise, and of its 65 ps fall from there
+    found = measure(monkeypatch, tmp_path, "wl_skew_half_swing.raw")
+    left_out = {"dummy_wl_rise_ps", "dummy_wl_fall_ps", "wl_slew_ps"}
+    changed = {"dummy_rise_skew_ps": 4.2647, "dummy_fall_skew_ps": -3.2353}
+    assert found == pytest.approx({name: value for name, value in RIGHT.items() if name not in left_out} | changed, abs=1e-3)
+
+
+def test_pair_that_never_opens_fails_on_its_skew(monkeypatch, tmp_path):
+    # WLB falls to 30% in 1 ns, through 50% at 0.714 ns, and rises from there at the release
+    found = measure(monkeypatch, tmp_path, "wl_skew_wlb_stops_short.raw")
+    assert found["read_rise_skew_ps"] == pytest.approx(-669.286, abs=1e-3)
+    assert found["read_fall_skew_ps"] == pytest.approx(7.857, abs=1e-3)
+    assert found["wl_skew_ps"] == pytest.approx(669.286, abs=1e-3)
+    assert "read_wlb_fall_ps" not in found and "read_wlb_rise_ps" not in found and "wl_slew_ps" not in found
 
 
 def test_wrong_read_fails(monkeypatch, tmp_path):
@@ -109,6 +121,15 @@ def test_post_prints_its_figures(tmp_path):
     result = run_post("poisebank.post.wl_skew", tmp_path)
     assert result.returncode == 0, result.stderr
     assert figures(result.stdout) == pytest.approx(RIGHT, abs=1e-3)
+
+
+def test_post_says_why_it_leaves_the_edges_out(tmp_path):
+    place("wl_skew_wlb_stops_short.raw", tmp_path, RAW)
+    result = run_post("poisebank.post.wl_skew", tmp_path)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["wl_skew_ps"] == pytest.approx(669.286, abs=1e-3) and "wl_slew_ps" not in found
+    assert "read_wlb_fall_ps, read_wlb_rise_ps stop short" in result.stderr
 
 
 def test_post_exits_non_zero_without_a_figure(tmp_path):

@@ -4,6 +4,8 @@ Row 15's pair is taken in both accesses, and the dummy row's pair in the read. T
 pins are the whole line in a capacitance-only extraction.
 """
 
+import sys
+
 from .. import access, schedule
 from .common import BenchError, load, main, resolved_cells, storage_names, supply
 
@@ -14,38 +16,48 @@ Q = [f"v(q{bit})" for bit in range(schedule.BITS)]
 ACCESSES = ("write", "read")
 
 
-def single_edge(time, trace, vdd, direction, start, end, what):
-    """The one 50% crossing of trace in direction inside (start, end), and its 10 to 90% time.
-
-    The edge runs from the last crossing of its first level before the 50% crossing to the first
-    crossing of its last level after it.
-    """
-    first, last = (0.1, 0.9) if direction > 0 else (0.9, 0.1)
+def middle(time, trace, vdd, direction, start, end, what):
+    """The one 50% crossing of trace in direction inside (start, end)."""
     halves = access.crossings(time, trace, 0.5 * vdd, direction)
     halves = halves[(halves > start) & (halves < end)]
-    way = "rises" if direction > 0 else "falls"
     if len(halves) != 1:
+        way = "rises" if direction > 0 else "falls"
         raise BenchError(f"{what} {way} through 50% {len(halves)} times in the access, where it must once")
-    middle = float(halves[0])
+    return float(halves[0])
+
+
+def edge_time(time, trace, vdd, direction, half, start, end):
+    """10 to 90% time of the edge through half, or None where it stops short of its last level before end.
+
+    The edge runs from the last crossing of its first level before half to the first crossing of its
+    last level after it.
+    """
+    first, last = (0.1, 0.9) if direction > 0 else (0.9, 0.1)
     before = access.crossings(time, trace, first * vdd, direction)
-    before = before[(before > start) & (before <= middle)]
+    before = before[(before > start) & (before <= half)]
     after = access.crossings(time, trace, last * vdd, direction)
-    after = after[(after >= middle) & (after < end)]
+    after = after[(after >= half) & (after < end)]
     if len(before) == 0 or len(after) == 0:
-        raise BenchError(f"{what} {way} through 50% but not from {first:.0%} to {last:.0%} of VDDA in the access")
-    return middle, float(after[0] - before[-1])
+        return None
+    return float(after[0] - before[-1])
 
 
 def pair_edges(time, traces, vdd, pair, start, end):
-    """Skews (WL less WLB at 50%) and 10 to 90% times of one pair's select and release inside (start, end)."""
+    """Skews (WL less WLB at 50%) and 10 to 90% times of one pair's select and release inside (start, end).
+
+    A 10 to 90% time is None where the line stops short of its rail before the access ends.
+    """
     line, line_b = PAIRS[pair]
-    rise, rise_time = single_edge(time, traces[line], vdd, +1, start, end, line)
-    fall_b, fall_b_time = single_edge(time, traces[line_b], vdd, -1, start, end, line_b)
-    fall, fall_time = single_edge(time, traces[line], vdd, -1, rise, end, line)
-    rise_b, rise_b_time = single_edge(time, traces[line_b], vdd, +1, fall_b, end, line_b)
+    rise = middle(time, traces[line], vdd, +1, start, end, line)
+    fall_b = middle(time, traces[line_b], vdd, -1, start, end, line_b)
+    fall = middle(time, traces[line], vdd, -1, rise, end, line)
+    rise_b = middle(time, traces[line_b], vdd, +1, fall_b, end, line_b)
+    times = {"wl_rise_ps": edge_time(time, traces[line], vdd, +1, rise, start, end),
+             "wl_fall_ps": edge_time(time, traces[line], vdd, -1, fall, rise, end),
+             "wlb_fall_ps": edge_time(time, traces[line_b], vdd, -1, fall_b, start, end),
+             "wlb_rise_ps": edge_time(time, traces[line_b], vdd, +1, rise_b, fall_b, end)}
     return {"rise_skew_ps": 1e12 * (rise - fall_b), "fall_skew_ps": 1e12 * (fall - rise_b),
-            "wl_rise_ps": 1e12 * rise_time, "wl_fall_ps": 1e12 * fall_time,
-            "wlb_fall_ps": 1e12 * fall_b_time, "wlb_rise_ps": 1e12 * rise_b_time}
+            **{name: None if value is None else 1e12 * value for name, value in times.items()}}
 
 
 def access_windows(time, act, vdd):
@@ -81,9 +93,17 @@ def measure():
              "dummy": pair_edges(time, traces, vdd, "dummy", *windows["read"])}
     figures = {"resolved_cells": cells}
     for case, edges in found.items():
-        figures |= {f"{case}_{name}": value for name, value in edges.items()}
+        figures |= {f"{case}_{name}": value for name, value in edges.items() if value is not None}
     figures["wl_skew_ps"] = max(abs(edges[name]) for edges in found.values() for name in ("rise_skew_ps", "fall_skew_ps"))
-    figures["wl_slew_ps"] = max(value for edges in found.values() for name, value in edges.items() if "skew" not in name)
+
+    # An edge that stops short of its rail has no 10 to 90% time, so wl_slew_ps is left out and its
+    # row fails as not measured, while the skew is still judged.
+    short = [f"{case}_{name}" for case, edges in found.items() for name, value in edges.items() if value is None]
+    if short:
+        print(f"wl_skew: {', '.join(short)} stop short of the rail before the access ends, so wl_slew_ps is not printed",
+              file=sys.stderr)
+    else:
+        figures["wl_slew_ps"] = max(value for edges in found.values() for name, value in edges.items() if "skew" not in name)
     return figures
 
 

@@ -1094,6 +1094,8 @@ def wl_skew_cases(folder):
          pulses=[("v(xcore.wl15)", schedule.PAIR_READ + 2.4e-9, schedule.PAIR_READ + 2.7e-9, VDD)])
     case("wl_skew_half_swing.raw", "the dummy row's dwl rises only to 85% of the supply",
          edges=pair_edges_with("dummy", wl_rise=(0.58e-9, 84e-12, 0.85 * VDD)))
+    case("wl_skew_wlb_stops_short.raw", "row 15's WLB falls only to 30% of the supply before the read's release",
+         edges=pair_edges_with("read", wlb_fall=(0.61e-9, 0.8e-9, 0.3 * VDD)))
     case("wl_skew_wrong_bit.raw", "bit 6 of the read wrong", q_word=schedule.pair_word() ^ 0x40)
     case("wl_skew_unresolved.raw", "cell r3c9 between the rails", unresolved={(3, 9)})
     case("wl_skew_three_accesses.raw", "act rises a third time",
