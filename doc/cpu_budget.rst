@@ -82,6 +82,22 @@ revision e7e531f in a temporary folder (so the lock had no copy beside it to com
 a3a9fbb compared it), took 49.4 minutes and 345.2 CPU minutes (20,255 s of user and 456 s of system
 time), within 1% of the run of a3a9fbb, and ended as that one did.
 
+Driving the wordline pairs through the core made a whole run longer. ``CI=true HOME=$(mktemp -d)
+/usr/bin/time -v bash .ci/run`` in a clean clone of revision 4c382db under the project's parent
+folder, with no other work on the machine, took 66.8 minutes and 458 CPU minutes (26,903 s of user
+and 583 s of system time), and ended SIGNOFF OPEN on poisebank, open only on its two pending rows,
+and SIGNOFF PASS on tg8t_array. wl_skew now simulates the core on the extracted array through a
+write and a read, 92 to 102 s a corner, and the wordline fault's rerun of it takes as long again, so
+the two add about 17 CPU minutes, and reset_access at its 1 ns largest step about 2 more, 5% of the
+345 of the last recorded run. The rest of the difference does not come from this change. The benches
+that it left alone ran 5 to 18% longer a run than recorded on earlier revisions (sense 14.9 s a
+sample on average against 12.6 s, checkerboard 36 to 41 minutes a corner against 34 to 37,
+critical_path 269 to 305 s against 250 to 292 s), and the runs of this one's benches alone add up to
+426 minutes before the faults, so either this machine is slower than the ones of the earlier
+records or those records left part of the work out. The run of revision 434e2fe before it, which
+failed on reset_access and on the wordline fault, took 442 CPU minutes with about 15 CPU minutes of
+other simulations beside it.
+
 The pytest suite grew from 359 to 709 tests with the known-answer runs of the command benches and the
 cases at every bound. On one machine, loaded alike, it took 51 CPU seconds at revision 2648cdd and 56
 at revision 12493ed, so it adds well under 1% to a whole run.
@@ -133,16 +149,16 @@ other runs, so these are upper bounds.
      - 0.5 to 0.9 s
      - 3,200
      - about 35
-   * - reset_access, power
-     - 3 to 5 min
+   * - reset_access (1 ns largest step), power (revision 4c382db)
+     - 155 to 177 s, 285 s
      - 6
-     - about 20
+     - about 18
    * - decoder_path, ncurve, node_current, leakage
      - 1 to 19 s (decoder_path 11 s at tt, once its largest step was set)
      - 20
      - about 2
-   * - wl_skew (the core from act through a write and a read, extracted array, revision b0038d5)
-     - 101 to 109 s
+   * - wl_skew (the core from act through a write and a read, extracted array, revision 4c382db)
+     - 92 to 102 s
      - 5
      - about 9
    * - skew (the core with ra and wr at act's edge, and with wr 0.25 ns late, revision a05c4b2)

@@ -3,8 +3,8 @@
 
 * input inverter
 * sel_n comes from four nMOS in series in the decoder's final gate, so it sees this inverter alone.
-* With both paths on sel_n, its slow edge tripped the wlb path first and WL crossed 50% up to 48 ps
-* after WLB at sf_cold.
+* With both paths on sel_n, its slow edge tripped the wlb path first, and WL crossed 50% 46 ps after
+* WLB at sf_cold.
 XMsel_p sel sel_n vdda vdda sg13_lv_pmos w=8.0u l=0.13u ng=2 ad=1.52p as=2.72p pd=0.76u ps=9.36u     ; raises sel at select into both paths, about 33 um of gate
 XMsel_n sel sel_n vss vss sg13_lv_nmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u     ; lowers sel at release, which has until precharge starts
 
@@ -18,7 +18,7 @@ XMwlb_n wlb wlb_in vss vss sg13_lv_nmos w=8.4u l=0.13u ng=2 ad=1.596p as=2.856p 
 
 * wl path, two inverters
 XMwl_in_p wl_in sel vdda vdda sg13_lv_pmos w=8.0u l=0.13u ng=2 ad=1.52p as=2.72p pd=0.76u ps=9.36u     ; as XMsel_p, sets wl's fall at release
-XMwl_in_n wl_in sel vss vss sg13_lv_nmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u     ; sets wl's rise at select; at 2.5 um WL crossed 15 to 25 ps after WLB
+XMwl_in_n wl_in sel vss vss sg13_lv_nmos w=3.3u l=0.13u ng=1 ad=1.122p as=1.122p pd=7.28u ps=7.28u     ; sets wl's rise at select; a quarter narrower put WL up to 25 ps behind WLB
 XMwl_p wl wl_in vdda vdda sg13_lv_pmos w=14.4u l=0.13u ng=4 ad=2.736p as=3.816p pd=1.52u ps=9.32u     ; wider than XMwlb_p, since the nMOS access gates and the pair coupling slow wl's rise most
 XMwl_n wl wl_in vss vss sg13_lv_nmos w=7.4u l=0.13u ng=2 ad=1.406p as=2.516p pd=0.76u ps=8.76u     ; wl's fall at release against wlb's rise through XMwlb_p
 .ends wl_driver

@@ -64,4 +64,6 @@ Status
 ------
 
 average_power_budget stands in signoff/pending with the figure of the last whole run. The locked
-average_power row (at most 200 uW) is met.
+average_power row (at most 200 uW) is met. Since the wordline driver took its input on one inverter
+(Wordline pair skewed by the decoder's slow edge, a failure note), each switching wl_driver takes
+about 0.41 pJ instead of 0.30 pJ, and the clean-clone run of revision 4c382db gave 158.2 uW.

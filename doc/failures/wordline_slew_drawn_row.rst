@@ -10,7 +10,7 @@ Cause
 The driver was sized for the plan's estimate of 13 fF of Metal1 a wordline. The extraction gives
 32.8 fF a line, 10 fF of it between WL and WLB, which run side by side on Metal3 and switch in
 opposite directions, so the pair coupling counts about twice. The pMOS pull-up of WL was the slowest
-edge, since its input wl_in comes through the always-on pass gate.
+edge, since its input wl_in came through the always-on pass gate.
 
 Fix
 ---

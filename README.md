@@ -119,7 +119,7 @@ signoff/poisebank.toml (every locked row and the project's own) and signoff/tg8t
 LVS, extraction and the array's own leakage row), and `make results` keeps the tables of the last
 whole run, with its revision, in doc/results.md.
 
-The figures below are those of the clean-clone run of revision a3a9fbb (`bash .ci/run`, which runs
+The figures below are those of the clean-clone run of revision 4c382db (`bash .ci/run`, which runs
 `make test`), the run that doc/datasheet.md and doc/results.md give in full: schematic periphery, with
 the extracted array where the bench holds it. tg8t_array ended SIGNOFF PASS. poisebank ended SIGNOFF
 OPEN, open only on the two rows of the project's own that stand in signoff/pending with their
@@ -127,14 +127,14 @@ attempts, average_power_budget and skew_late_wr_bitline; every locked row is met
 
 | row | specification | figure | where | view |
 |---|---|---|---|---|
-| read_access | at most 5.0 ns | 2.715 ns worst, 1.656 ns (-40 C) and 1.730 ns (85 C) at tt | ss_cold at -40 C | extracted array |
+| read_access | at most 5.0 ns | 2.534 ns worst, 1.547 ns (-40 C) and 1.621 ns (85 C) at tt | ss_cold at 85 C | extracted array |
 | checkerboard | 256 bits at every corner | 256 bits at every corner | no stretch rerun | extracted array |
 | read_snm | at least 80 mV, mean - 3 sigma | 158.5 mV | ss_cold at 85 C, 200 samples | schematic |
 | write_margin | at least 250 mV, mean - 3 sigma | 558.1 mV | ss_cold, 200 samples, DC trip | schematic |
-| sense_margin | sigma of offset over split at most 0.1666 | 0.0921, a split of 10.9 offset sigmas | sf_cold, 100 samples | schematic |
+| sense_margin | sigma of offset over split at most 0.1666 | 0.0952, a split of 10.5 offset sigmas | sf_cold, 100 samples | schematic |
 | array_leakage | at most 1 uA at ff_hot | 0.457 uA | signoff/tg8t_array.toml | extracted array |
-| average_power | at most 200 uW at tt | 152.9 uW | tt | extracted array |
-| model_agreement | at most 15% at tt | 1.55% (2.15% at ss_cold) | against the extracted critical path | model |
+| average_power | at most 200 uW at tt | 158.2 uW | tt | extracted array |
+| model_agreement | at most 15% at tt | 1.51% (2.37% at ss_cold) | against the extracted critical path | model |
 | hold_snm_low_vdd (stretch) | at least 60 mV at 0.8 V | 346.7 mV | ss_cold at 0.8 V, 200 samples | schematic |
 
 Read access on the schematic with the plan's estimated wire loads (revision ac093d0, the first
@@ -142,13 +142,15 @@ landing) was 3.34 ns at ss_cold and 85 C and 2.16 ns at tt and 85 C. On the extr
 3.53 ns and 2.27 ns (revision 553308c), since the drawn bitline carries 20.5 fF of wire against the
 10 fF estimate and the drawn wordline 32.8 fF against 13 fF. With sense enable timed by the replica
 bitline it became 2.74 ns and 1.74 ns at those corners (revision 017fb94), and with the read ended at
-sense enable it is 2.71 ns and 1.73 ns, 2.715 ns at ss_cold and -40 C. There the read splits as
-0.67 ns from clock to act, 0.68 ns from act to wlen, 0.54 ns from wlen to the wordline, 0.30 ns from
-the wordline to sae and 0.53 ns from sae to Q (critical_path's stage figures). The split at the
-amplifier inputs is 10.9 (sf_cold) to 15.1 (fs_hot) offset sigmas over 100 samples a corner, with an
-offset sigma of 9.3 to 9.6 mV, and the inputs carry 0.83 to 0.88 of the bitline split where iso starts
-to close. Power fell from 185.4 uW to 152.9 uW, still over the design's own 120 uW, for the reasons in
-doc/failures/power_budget.rst.
+sense enable it was 2.71 ns and 1.73 ns (revision a3a9fbb). With the wordline driver's input on one
+inverter, so that the decoder's final gate drives a third of the load it did, it is 2.53 ns and 1.62
+ns, 2.534 ns at ss_cold and 85 C. There the read splits as 0.67 ns from clock to act, 0.66 ns from act
+to wlen, 0.38 ns from wlen to the wordline, 0.27 ns from the wordline to sae and 0.55 ns from sae to Q
+(critical_path's stage figures). The split at the amplifier inputs is 10.5 (sf_cold) to 15.1
+(fs_hot) offset sigmas over 100 samples a corner, with an offset sigma of 9.3 to 9.6 mV, and the
+inputs carry 0.83 to 0.88 of the bitline split where iso starts to close. Power fell from 185.4 uW to
+152.9 uW when the read was ended at sense enable and is 158.2 uW with the new wordline driver, still
+over the design's own 120 uW, for the reasons in doc/failures/power_budget.rst.
 
 The project's own rows from the same run, at all five corners unless noted, on the schematic periphery
 (critical_path, checkerboard, power, reset_access and wl_skew on the extracted array;
@@ -156,32 +158,32 @@ doc/crossings.rst gives the read path's benches at eight more crossings of the r
 
 | row | bound | worst |
 |---|---|---|
-| read_access_budget | at most 2.8 ns at ss_cold, both temperature ends | 2.715 ns (-40 C) |
-| sae_edge | at most 100 ps at ss_cold, both temperature ends | 80.0 ps (85 C) |
+| read_access_budget | at most 2.8 ns at ss_cold, both temperature ends | 2.534 ns (85 C) |
+| sae_edge | at most 100 ps at ss_cold, both temperature ends | 80.3 ps (85 C) |
 | read_single_edges, precharge_wordline_overlap | 0 edges missing or extra, 0 ps, both temperature ends | 0, 0 ps |
-| iso_after_sae | iso opens at least 0 ps after sae is down, both temperature ends | 138.6 ps (ff_hot, -40 C) |
-| read_close | at most 450 ps from iso to the row closed, both temperature ends | 315.9 ps (ss_cold, -40 C) |
-| input_share, sense_input_share | at least 0.8, both temperature ends; mean - 3 sigma of 100 samples | 0.829 (fs_hot, 85 C); 0.818 (fs_hot) |
-| write_inputs_high | so and sob at least 900 mV through a write, both temperature ends | 1043.9 mV (sf_cold, 85 C) |
+| iso_after_sae | iso opens at least 0 ps after sae is down, both temperature ends | 140.2 ps (ff_hot, -40 C) |
+| read_close | at most 450 ps from iso to the row closed, both temperature ends | 286.2 ps (ss_cold, 85 C) |
+| input_share, sense_input_share | at least 0.8, both temperature ends; mean - 3 sigma of 100 samples | 0.832 (fs_hot, 85 C); 0.821 (fs_hot) |
+| write_inputs_high | so and sob at least 900 mV through a write, both temperature ends | 1044.9 mV (sf_cold, 85 C) |
 | checkerboard_single_edges, checkerboard_precharge_overlap | 0, 0 ps over the 64 accesses | 0, 0 ps |
 | sense_split_ceiling | sigma of offset over split at least 0.05 (split at most 20 sigmas) | 0.0663 (fs_hot) |
-| average_power_budget | at most 120 uW at tt | 152.9 uW, unmet, in signoff/pending |
-| wordline_pair_skew | at most 30 ps | 11.3 ps (fs_hot) |
-| wordline_far_slew | at most 100 ps | 81.6 ps (ss_cold) |
-| precharge_off_before_wordline | at least 50 ps | 237 ps (ff_hot) |
-| precharge_on_after_wordline | at least 0 ps | 250 ps (ss_cold) |
-| reset_row0_kept, reset_wl0_quiet | 16 bits, WL0 under 10% of VDDA | 16 bits, 0.0015 of VDDA (ff_hot) |
+| average_power_budget | at most 120 uW at tt | 158.2 uW, unmet, in signoff/pending |
+| wordline_pair_skew | at most 30 ps | 11.7 ps (ss_cold) |
+| wordline_far_slew | at most 100 ps | 81.0 ps (ss_cold) |
+| precharge_off_before_wordline | at least 50 ps | 200 ps (ff_hot) |
+| precharge_on_after_wordline | at least 0 ps | 404 ps (ff_hot) |
+| reset_row0_kept, reset_wl0_quiet | 16 bits, WL0 under 10% of VDDA | 16 bits, 0.0012 of VDDA (sf_cold) |
 | read_snm at tt, sf_cold, fs_hot, ff_hot | at least 80 mV, mean - 3 sigma, both temperature ends | 89.4 mV (ff_hot, 85 C) |
 | ncurve_sinm, ncurve_wti | above 0, below 0 | 44.8 uA, -8.4 uA (ss_cold) |
 | node_current errors, cell_read_current | within 2%, at least 20 uA at ss_cold | 0.14%, 34.8 uA |
 | skew_address_margin, skew_wordline_quiet | at least 0 ps, at most 0.1 of VDDA | 98 ps (ff_hot), 0.017 |
-| skew_late_write_bitline, skew_column_bits | at least -5 mV, 18 bits | +0.26 mV (ss_cold), 18 bits |
-| skew_late_wr_column_bits, skew_late_wr_wen_quiet, skew_late_wr_split | 18 bits, at most 0.1 of VDDA, at most 5 mV | 18 bits, 0.0004, 2.0 mV (ss_cold) |
-| skew_late_wr_bitline | at least -5 mV | -12.0 mV (ff_hot), unmet, in signoff/pending |
+| skew_late_write_bitline, skew_column_bits | at least -5 mV, 18 bits | +0.21 mV (ss_cold), 18 bits |
+| skew_late_wr_column_bits, skew_late_wr_wen_quiet, skew_late_wr_split | 18 bits, at most 0.1 of VDDA, at most 5 mV | 18 bits, 0.0004, 2.3 mV (ss_cold) |
+| skew_late_wr_bitline | at least -5 mV | -11.9 mV (ff_hot), unmet, in signoff/pending |
 
-critical_path also prints, on the extracted array, the lowest bitline of each read (616 mV at worst,
-ss_cold at -40 C, against 117 to 153 mV before the read was ended at sense enable) and the high amplifier input's lowest level
-while it regenerates (685 mV at worst, sf_cold at 85 C).
+critical_path also prints, on the extracted array, the lowest bitline of each read (610 mV at worst,
+ss_cold at -40 C, against 117 to 153 mV before the read was ended at sense enable) and the high
+amplifier input's lowest level while it regenerates (684 mV at worst, sf_cold at 85 C).
 
 From revision 12493ed on, reset_access judges WL0 from the moment RST_N falls instead of from its
 release, because a reset that clears the address could pulse WL0 there. At that revision,
@@ -197,29 +199,32 @@ and pins.
 
 The power bench meters each block group's VDDA branch through a 50 mOhm resistor in its own copy of
 the core (benches/power_core.sp, typed out with the core), and prints each group's energy, averaged
-over its four reads and its four writes, each from its clock edge to the next. At tt, on revision
-cb272bf (`signoff sim signoff/poisebank.toml power --corner tt`, schematic periphery with the
-extracted array), the macro drew 152.9 uW:
+over its four reads and its four writes, each from its clock edge to the next. At tt, in the
+clean-clone run of revision 4c382db (schematic periphery with the extracted array), the macro drew
+158.2 uW:
 
 | block group | pJ a read | pJ a write |
 |---|---|---|
-| precharge (16 columns) | 0.549 | 0.740 |
-| sae_timer | 1.063 | 0.350 |
-| access_ctrl | 0.501 | 0.617 |
+| precharge (16 columns) | 0.569 | 0.754 |
+| sae_timer | 1.005 | 0.345 |
+| access_ctrl | 0.502 | 0.619 |
+| dummy row's wl_driver | 0.416 | 0.000 |
+| the 16 rows' wl_drivers | 0.409 | 0.401 |
 | dout_latch (16) | 0.398 | 0.003 |
-| dummy row's wl_driver | 0.301 | 0.000 |
-| the 16 rows' wl_drivers | 0.293 | 0.296 |
-| sense_amp (16) | 0.256 | -0.002 |
-| row_decoder | 0.202 | 0.243 |
-| replica_column | 0.073 | 0.000 |
+| sense_amp (16) | 0.256 | 0.000 |
+| row_decoder | 0.138 | 0.163 |
+| replica_column | 0.074 | 0.000 |
 | write_driver (16) | 0.035 | -0.003 |
-| array | 0.016 | 0.185 |
-| all of VDDA | 3.686 | 2.429 |
+| array | 0.016 | 0.230 |
+| all of VDDA | 3.818 | 2.511 |
 
 A write's precharge restores the 16 bitlines that the write drivers pulled to 0 V, and sae_timer
-closes and reopens iso on 32 isolation gates in both. The dummy row costs a read about 0.6 pJ in all:
-its wordline driver, the replica column, and the dummy row select and detector in sae_timer (0.12 and
-0.10 pJ in a hand run of the same deck with a meter on each stage). It keeps a load at least as heavy
+closes and reopens iso on 32 isolation gates in both. Each wl_driver that switches takes about 0.41
+pJ, 0.11 pJ more than before its input went onto one inverter, since its own inverter now charges the
+WL inverter's gates that the decoder's final gate charged before. The dummy row costs a read about
+0.7 pJ in all: its wordline driver, the replica column, and the dummy row select and detector in
+sae_timer (0.12 and 0.10 pJ in a hand run of the power deck on revision cb272bf with a meter on each
+stage). It keeps a load at least as heavy
 as a live wordline's, 18 ring cells and 16 replica cells on 26 fF of extracted wire, because the
 replica has to follow the live wordline's edge. doc/failures/power_budget.rst gives the rest of the
 split and why the design's own 120 uW is out of reach.
@@ -270,8 +275,8 @@ computes, give sae to Q. The amplifier's offset sigma cannot come from a single 
 holds the sense bench's figure for each corner as a constant, and the margins and leakage are passed
 through as given. We then run the model under Verilator, read row 15 in both polarities, and compare
 its access time with the extracted critical path that the bench simulates itself. In the whole run of
-revision a3a9fbb the model read in 1.662 ns against 1.688 ns on the transistors at tt (1.55%), and
-in 2.657 ns against 2.715 ns at ss_cold (2.15%). The planted fault
+revision 4c382db the model read in 1.558 ns against 1.582 ns on the transistors at tt (1.51%), and
+in 2.467 ns against 2.527 ns at ss_cold (2.37%). The planted fault
 tests/faults/cell_pulldown_narrow.patch draws the cell's pull-down at the access width, which drops
 I_READ from 61.2 to 53.5 uA at tt and the read SNM at ff_hot, 85 C, to 18.9 mV, so read_snm_ff_hot
 fails.
@@ -289,14 +294,16 @@ the flow's constraints allow, from a write of row 0 into a read of row 15, and r
 with ra at act's edge and wr 0.25 ns later. In the first run wlen still rises 144 ps (tt) and 98 ps
 (ff_hot) after the address has settled, and the read's high bitline is within 0.5 mV of a read alone.
 In the second, wen stays under 0.001 of VDDA in the read at every corner and the split at sae is no
-smaller than a lone read's, but at ff_hot the high bitline sits 12.0 mV lower before sae, because the
-late wr holds back the dummy row select and sae fires 59 ps late (doc/failures/late_wr_bitline.rst;
-schematic, `signoff sim` at the five corners on revision cb272bf).
+smaller than a lone read's, but at ff_hot the high bitline sits 11.9 mV lower before sae, because the
+late wr holds back the dummy row select and sae fires late (doc/failures/late_wr_bitline.rst, whose
+59 ps is from `signoff sim` at the five corners on revision cb272bf; schematic, the clean-clone run of
+revision 4c382db).
 
 The planted fault tests/faults/wlb_pulldown_digit.patch draws the wordline driver's WLB pull-down at
-0.84 um instead of 8.4 um. In the fault's rerun of wl_skew in the whole run of revision a3a9fbb the
-pair skew was 107 to 248 ps at the five corners against at most 11.3 ps unpatched, so
-wordline_pair_skew fails.
+0.84 um instead of 8.4 um. WLB then falls through 50% long after WL rises, and in a read it stops
+short of 10% of VDDA before the row closes, so wl_skew leaves out the edge times and
+wordline_pair_skew fails on its skew: 113.7 to 231.5 ps at the five corners in the fault's rerun in
+the whole run of revision 4c382db, against at most 11.7 ps unpatched.
 
 tb/logic_bench.sv runs under Verilator at 50 MHz. It checks that the first access taken after RST_N
 rises is the one on the third edge, writes and reads the checkerboard and its inverse, writes and
@@ -331,7 +338,8 @@ changed in one line) against the whole pytest suite, each on a copy of the tree,
 records which test caught it. At revision f8d1798 (with the crossing record still uncommitted) all
 173 mutants were caught, in about 23 minutes on seven jobs, outside CI. The three mutants of the sense
 bench's input share came after that run, and each was tried by hand against tests/test_sense.py,
-which caught it.
+which caught it. The eight mutants of wl_skew's post came later still, and `python3
+tests/mutants/run.py` with their names caught all eight on revision 4c382db.
 
 ## Set-up
 

@@ -77,8 +77,8 @@ and at ss_cold in `make march` on revision 9b1f472 (doc/march.rst).
 | bitcell, as drawn in the array | 4.07 by 2.195 um (8.93 um²) | layout/tg8t_array.py |
 | 16x16 array with its dummy ring, tie rows, spines and pins | 3153.6 um² | `signoff run signoff/tg8t_array.toml` (tg8t_array.area_um2) |
 | sequencer, standard-cell area | 1558.6 um² (57 cells, 1018 transistors) | Yosys statistics of `make seq` (build/seq/stat.txt) |
-| periphery (control, sae timer, replica column, decoder, 17 wordline drivers with the dummy row's, 16 columns of precharge, write driver, sense amplifier and latch), estimated | about 1540 um² (1005 transistors) | the sequencer's 1.53 um² a transistor, applied to the periphery's transistor count in spice/ |
-| macro, estimated | about 6250 um² | the sum of the three lines above, before placement and routing |
+| periphery (control, sae timer, replica column, decoder, 17 wordline drivers with the dummy row's, 16 columns of precharge, write driver, sense amplifier and latch), estimated | about 1590 um² (1039 transistors) | the sequencer's 1.53 um² a transistor, applied to the periphery's transistor count in spice/ |
+| macro, estimated | about 6300 um² | the sum of the three lines above, before placement and routing |
 
 The periphery is not drawn yet, so the macro's area is an estimate. It sums the drawn array, the
 sequencer's standard cells and the periphery at the sequencer's density, and leaves out routing
@@ -94,7 +94,7 @@ flow at 30% core utilisation (the README gives its figures).
 ## Figures
 
 Every row of the specification and of the project's own, at each corner that the row names, from
-the clean-clone run of revision a3a9fbb (bash .ci/run). The view is what the bench simulates: the schematic, the schematic with the drawn array's
+the clean-clone run of revision 4c382db (bash .ci/run). The view is what the bench simulates: the schematic, the schematic with the drawn array's
 extraction, the real-number model, or the routed sequencer.
 
 A sampled row gives the figure that sign-off judges, mean minus 3 sigma for a lower bound and mean
@@ -104,16 +104,16 @@ it.
 
 | row | limit | unit | corner | figure | statistic | mean | sigma | samples, least to greatest | view |
 |---|---|---|---|---|---|---|---|---|---|
-| read_access | at most 5 | ns | tt temp=-40 | 1.656 | one run | | | | extracted |
-| read_access | at most 5 | ns | tt temp=85 | 1.73 | one run | | | | extracted |
-| read_access | at most 5 | ns | ss_cold temp=-40 | 2.715 | one run | | | | extracted |
-| read_access | at most 5 | ns | ss_cold temp=85 | 2.71 | one run | | | | extracted |
-| read_access | at most 5 | ns | sf_cold temp=-40 | 2.158 | one run | | | | extracted |
-| read_access | at most 5 | ns | sf_cold temp=85 | 2.154 | one run | | | | extracted |
-| read_access | at most 5 | ns | fs_hot temp=-40 | 1.34 | one run | | | | extracted |
-| read_access | at most 5 | ns | fs_hot temp=85 | 1.457 | one run | | | | extracted |
-| read_access | at most 5 | ns | ff_hot temp=-40 | 1.118 | one run | | | | extracted |
-| read_access | at most 5 | ns | ff_hot temp=85 | 1.213 | one run | | | | extracted |
+| read_access | at most 5 | ns | tt temp=-40 | 1.547 | one run | | | | extracted |
+| read_access | at most 5 | ns | tt temp=85 | 1.621 | one run | | | | extracted |
+| read_access | at most 5 | ns | ss_cold temp=-40 | 2.527 | one run | | | | extracted |
+| read_access | at most 5 | ns | ss_cold temp=85 | 2.534 | one run | | | | extracted |
+| read_access | at most 5 | ns | sf_cold temp=-40 | 1.99 | one run | | | | extracted |
+| read_access | at most 5 | ns | sf_cold temp=85 | 1.993 | one run | | | | extracted |
+| read_access | at most 5 | ns | fs_hot temp=-40 | 1.264 | one run | | | | extracted |
+| read_access | at most 5 | ns | fs_hot temp=85 | 1.375 | one run | | | | extracted |
+| read_access | at most 5 | ns | ff_hot temp=-40 | 1.043 | one run | | | | extracted |
+| read_access | at most 5 | ns | ff_hot temp=85 | 1.129 | one run | | | | extracted |
 | checkerboard_tt | at least 256 | bits | tt | 256 | one run | | | | extracted |
 | checkerboard | at least 256 | bits | tt | 256 | one run | | | | extracted |
 | checkerboard | at least 256 | bits | ss_cold | 256 | one run | | | | extracted |
@@ -127,14 +127,14 @@ it.
 | write_margin | at least 250 | mV | sf_cold | 573.5 | mean - 3 sigma of 200 | 681.1 | 35.88 | 434.4 to 758.1 | schematic |
 | write_margin | at least 250 | mV | fs_hot | 732.9 | mean - 3 sigma of 200 | 820.6 | 29.24 | 714.2 to 897 | schematic |
 | write_margin | at least 250 | mV | ff_hot | 759 | mean - 3 sigma of 200 | 849.3 | 30.11 | 740.1 to 923 | schematic |
-| sense_margin | at most 0.1666 |  | tt | 0.07675 | sigma of 100 | 0.01014 | 0.07675 | -0.1698 to 0.1791 | schematic |
-| sense_margin | at most 0.1666 |  | ss_cold | 0.08837 | sigma of 100 | 0.01316 | 0.08837 | -0.1869 to 0.2481 | schematic |
-| sense_margin | at most 0.1666 |  | sf_cold | 0.09209 | sigma of 100 | 0.01298 | 0.09209 | -0.1936 to 0.2421 | schematic |
-| sense_margin | at most 0.1666 |  | fs_hot | 0.06627 | sigma of 100 | 0.008095 | 0.06627 | -0.1642 to 0.1336 | schematic |
-| sense_margin | at most 0.1666 |  | ff_hot | 0.07075 | sigma of 100 | 0.007669 | 0.07075 | -0.1865 to 0.1433 | schematic |
+| sense_margin | at most 0.1666 |  | tt | 0.07813 | sigma of 100 | 0.01079 | 0.07813 | -0.1933 to 0.1611 | schematic |
+| sense_margin | at most 0.1666 |  | ss_cold | 0.09049 | sigma of 100 | 0.01436 | 0.09049 | -0.2135 to 0.2123 | schematic |
+| sense_margin | at most 0.1666 |  | sf_cold | 0.09516 | sigma of 100 | 0.01456 | 0.09516 | -0.2308 to 0.211 | schematic |
+| sense_margin | at most 0.1666 |  | fs_hot | 0.06635 | sigma of 100 | 0.008344 | 0.06635 | -0.1621 to 0.1293 | schematic |
+| sense_margin | at most 0.1666 |  | ff_hot | 0.07006 | sigma of 100 | 0.00818 | 0.07006 | -0.1806 to 0.1303 | schematic |
 | array_leakage | at most 1 | uA | ff_hot | 0.4571 | one run | | | | extracted |
-| average_power | at most 200 | uW | tt | 152.9 | one run | | | | extracted |
-| model_agreement | at most 15 | % | tt | 1.545 | one run | | | | model |
+| average_power | at most 200 | uW | tt | 158.2 | one run | | | | extracted |
+| model_agreement | at most 15 | % | tt | 1.507 | one run | | | | model |
 | logic_bench | at most 0 | failures | tt | 0 | one run | | | | model |
 | logic_checked | at least 512 | bits | tt | 2304 | one run | | | | model |
 | logic_reset | at most 0 | outputs | tt | 0 | one run | | | | model |
@@ -154,10 +154,10 @@ it.
 | checkerboard_precharge_overlap | at most 0 | ps | sf_cold | 0 | one run | | | | extracted |
 | checkerboard_precharge_overlap | at most 0 | ps | fs_hot | 0 | one run | | | | extracted |
 | checkerboard_precharge_overlap | at most 0 | ps | ff_hot | 0 | one run | | | | extracted |
-| read_access_budget | at most 2.8 | ns | ss_cold temp=-40 | 2.715 | one run | | | | extracted |
-| read_access_budget | at most 2.8 | ns | ss_cold temp=85 | 2.71 | one run | | | | extracted |
-| sae_edge | at most 100 | ps | ss_cold temp=-40 | 71.66 | one run | | | | extracted |
-| sae_edge | at most 100 | ps | ss_cold temp=85 | 80.05 | one run | | | | extracted |
+| read_access_budget | at most 2.8 | ns | ss_cold temp=-40 | 2.527 | one run | | | | extracted |
+| read_access_budget | at most 2.8 | ns | ss_cold temp=85 | 2.534 | one run | | | | extracted |
+| sae_edge | at most 100 | ps | ss_cold temp=-40 | 71.75 | one run | | | | extracted |
+| sae_edge | at most 100 | ps | ss_cold temp=85 | 80.34 | one run | | | | extracted |
 | read_single_edges | at most 0 |  | tt temp=-40 | 0 | one run | | | | extracted |
 | read_single_edges | at most 0 |  | tt temp=85 | 0 | one run | | | | extracted |
 | read_single_edges | at most 0 |  | ss_cold temp=-40 | 0 | one run | | | | extracted |
@@ -178,87 +178,87 @@ it.
 | precharge_wordline_overlap | at most 0 | ps | fs_hot temp=85 | 0 | one run | | | | extracted |
 | precharge_wordline_overlap | at most 0 | ps | ff_hot temp=-40 | 0 | one run | | | | extracted |
 | precharge_wordline_overlap | at most 0 | ps | ff_hot temp=85 | 0 | one run | | | | extracted |
-| iso_after_sae | at least 0 | ps | tt temp=-40 | 216.5 | one run | | | | extracted |
-| iso_after_sae | at least 0 | ps | tt temp=85 | 212.8 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | tt temp=-40 | 216.6 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | tt temp=85 | 213 | one run | | | | extracted |
 | iso_after_sae | at least 0 | ps | ss_cold temp=-40 | 364.7 | one run | | | | extracted |
-| iso_after_sae | at least 0 | ps | ss_cold temp=85 | 357.4 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | ss_cold temp=85 | 356.9 | one run | | | | extracted |
 | iso_after_sae | at least 0 | ps | sf_cold temp=-40 | 265.8 | one run | | | | extracted |
-| iso_after_sae | at least 0 | ps | sf_cold temp=85 | 248.8 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | sf_cold temp=85 | 249.4 | one run | | | | extracted |
 | iso_after_sae | at least 0 | ps | fs_hot temp=-40 | 180.2 | one run | | | | extracted |
-| iso_after_sae | at least 0 | ps | fs_hot temp=85 | 186.3 | one run | | | | extracted |
-| iso_after_sae | at least 0 | ps | ff_hot temp=-40 | 138.6 | one run | | | | extracted |
-| iso_after_sae | at least 0 | ps | ff_hot temp=85 | 142.5 | one run | | | | extracted |
-| read_close | at most 450 | ps | tt temp=-40 | 186.1 | one run | | | | extracted |
-| read_close | at most 450 | ps | tt temp=85 | 185.5 | one run | | | | extracted |
-| read_close | at most 450 | ps | ss_cold temp=-40 | 315.9 | one run | | | | extracted |
-| read_close | at most 450 | ps | ss_cold temp=85 | 308.5 | one run | | | | extracted |
-| read_close | at most 450 | ps | sf_cold temp=-40 | 233.2 | one run | | | | extracted |
-| read_close | at most 450 | ps | sf_cold temp=85 | 224.4 | one run | | | | extracted |
-| read_close | at most 450 | ps | fs_hot temp=-40 | 152.2 | one run | | | | extracted |
-| read_close | at most 450 | ps | fs_hot temp=85 | 159.8 | one run | | | | extracted |
-| read_close | at most 450 | ps | ff_hot temp=-40 | 117.1 | one run | | | | extracted |
-| read_close | at most 450 | ps | ff_hot temp=85 | 123.1 | one run | | | | extracted |
-| input_share | at least 0.8 |  | tt temp=-40 | 0.8522 | one run | | | | extracted |
-| input_share | at least 0.8 |  | tt temp=85 | 0.8513 | one run | | | | extracted |
-| input_share | at least 0.8 |  | ss_cold temp=-40 | 0.8625 | one run | | | | extracted |
-| input_share | at least 0.8 |  | ss_cold temp=85 | 0.8628 | one run | | | | extracted |
-| input_share | at least 0.8 |  | sf_cold temp=-40 | 0.8769 | one run | | | | extracted |
-| input_share | at least 0.8 |  | sf_cold temp=85 | 0.8758 | one run | | | | extracted |
-| input_share | at least 0.8 |  | fs_hot temp=-40 | 0.8328 | one run | | | | extracted |
-| input_share | at least 0.8 |  | fs_hot temp=85 | 0.8293 | one run | | | | extracted |
-| input_share | at least 0.8 |  | ff_hot temp=-40 | 0.8459 | one run | | | | extracted |
-| input_share | at least 0.8 |  | ff_hot temp=85 | 0.8452 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | fs_hot temp=85 | 186.1 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | ff_hot temp=-40 | 140.2 | one run | | | | extracted |
+| iso_after_sae | at least 0 | ps | ff_hot temp=85 | 141.2 | one run | | | | extracted |
+| read_close | at most 450 | ps | tt temp=-40 | 177.2 | one run | | | | extracted |
+| read_close | at most 450 | ps | tt temp=85 | 186.9 | one run | | | | extracted |
+| read_close | at most 450 | ps | ss_cold temp=-40 | 277.9 | one run | | | | extracted |
+| read_close | at most 450 | ps | ss_cold temp=85 | 286.2 | one run | | | | extracted |
+| read_close | at most 450 | ps | sf_cold temp=-40 | 227.6 | one run | | | | extracted |
+| read_close | at most 450 | ps | sf_cold temp=85 | 229.8 | one run | | | | extracted |
+| read_close | at most 450 | ps | fs_hot temp=-40 | 146.3 | one run | | | | extracted |
+| read_close | at most 450 | ps | fs_hot temp=85 | 161.2 | one run | | | | extracted |
+| read_close | at most 450 | ps | ff_hot temp=-40 | 122.8 | one run | | | | extracted |
+| read_close | at most 450 | ps | ff_hot temp=85 | 134.8 | one run | | | | extracted |
+| input_share | at least 0.8 |  | tt temp=-40 | 0.8552 | one run | | | | extracted |
+| input_share | at least 0.8 |  | tt temp=85 | 0.8507 | one run | | | | extracted |
+| input_share | at least 0.8 |  | ss_cold temp=-40 | 0.8597 | one run | | | | extracted |
+| input_share | at least 0.8 |  | ss_cold temp=85 | 0.8608 | one run | | | | extracted |
+| input_share | at least 0.8 |  | sf_cold temp=-40 | 0.8774 | one run | | | | extracted |
+| input_share | at least 0.8 |  | sf_cold temp=85 | 0.8751 | one run | | | | extracted |
+| input_share | at least 0.8 |  | fs_hot temp=-40 | 0.8348 | one run | | | | extracted |
+| input_share | at least 0.8 |  | fs_hot temp=85 | 0.832 | one run | | | | extracted |
+| input_share | at least 0.8 |  | ff_hot temp=-40 | 0.847 | one run | | | | extracted |
+| input_share | at least 0.8 |  | ff_hot temp=85 | 0.8485 | one run | | | | extracted |
 | write_inputs_high | at least 900 | mV | tt temp=-40 | 1168 | one run | | | | extracted |
-| write_inputs_high | at least 900 | mV | tt temp=85 | 1161 | one run | | | | extracted |
-| write_inputs_high | at least 900 | mV | ss_cold temp=-40 | 1055 | one run | | | | extracted |
-| write_inputs_high | at least 900 | mV | ss_cold temp=85 | 1052 | one run | | | | extracted |
-| write_inputs_high | at least 900 | mV | sf_cold temp=-40 | 1054 | one run | | | | extracted |
-| write_inputs_high | at least 900 | mV | sf_cold temp=85 | 1044 | one run | | | | extracted |
-| write_inputs_high | at least 900 | mV | fs_hot temp=-40 | 1279 | one run | | | | extracted |
-| write_inputs_high | at least 900 | mV | fs_hot temp=85 | 1275 | one run | | | | extracted |
-| write_inputs_high | at least 900 | mV | ff_hot temp=-40 | 1274 | one run | | | | extracted |
-| write_inputs_high | at least 900 | mV | ff_hot temp=85 | 1266 | one run | | | | extracted |
-| sense_split_ceiling | at least 0.05 |  | tt | 0.07675 | sigma of 100 | 0.01014 | 0.07675 | -0.1698 to 0.1791 | schematic |
-| sense_split_ceiling | at least 0.05 |  | ss_cold | 0.08837 | sigma of 100 | 0.01316 | 0.08837 | -0.1869 to 0.2481 | schematic |
-| sense_split_ceiling | at least 0.05 |  | sf_cold | 0.09209 | sigma of 100 | 0.01298 | 0.09209 | -0.1936 to 0.2421 | schematic |
-| sense_split_ceiling | at least 0.05 |  | fs_hot | 0.06627 | sigma of 100 | 0.008095 | 0.06627 | -0.1642 to 0.1336 | schematic |
-| sense_split_ceiling | at least 0.05 |  | ff_hot | 0.07075 | sigma of 100 | 0.007669 | 0.07075 | -0.1865 to 0.1433 | schematic |
-| sense_input_share | at least 0.8 |  | tt | 0.8403 | mean - 3 sigma of 100 | 0.8594 | 0.006358 | 0.8429 to 0.8759 | schematic |
-| sense_input_share | at least 0.8 |  | ss_cold | 0.8608 | mean - 3 sigma of 100 | 0.8773 | 0.005525 | 0.8641 to 0.8922 | schematic |
-| sense_input_share | at least 0.8 |  | sf_cold | 0.8692 | mean - 3 sigma of 100 | 0.8876 | 0.00613 | 0.8724 to 0.9036 | schematic |
-| sense_input_share | at least 0.8 |  | fs_hot | 0.8185 | mean - 3 sigma of 100 | 0.8384 | 0.00666 | 0.8202 to 0.8554 | schematic |
-| sense_input_share | at least 0.8 |  | ff_hot | 0.8275 | mean - 3 sigma of 100 | 0.8508 | 0.007768 | 0.8297 to 0.8703 | schematic |
-| average_power_budget | at most 120 | uW | tt | 152.9 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | tt temp=85 | 1158 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | ss_cold temp=-40 | 1056 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | ss_cold temp=85 | 1051 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | sf_cold temp=-40 | 1051 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | sf_cold temp=85 | 1045 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | fs_hot temp=-40 | 1280 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | fs_hot temp=85 | 1274 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | ff_hot temp=-40 | 1278 | one run | | | | extracted |
+| write_inputs_high | at least 900 | mV | ff_hot temp=85 | 1267 | one run | | | | extracted |
+| sense_split_ceiling | at least 0.05 |  | tt | 0.07813 | sigma of 100 | 0.01079 | 0.07813 | -0.1933 to 0.1611 | schematic |
+| sense_split_ceiling | at least 0.05 |  | ss_cold | 0.09049 | sigma of 100 | 0.01436 | 0.09049 | -0.2135 to 0.2123 | schematic |
+| sense_split_ceiling | at least 0.05 |  | sf_cold | 0.09516 | sigma of 100 | 0.01456 | 0.09516 | -0.2308 to 0.211 | schematic |
+| sense_split_ceiling | at least 0.05 |  | fs_hot | 0.06635 | sigma of 100 | 0.008344 | 0.06635 | -0.1621 to 0.1293 | schematic |
+| sense_split_ceiling | at least 0.05 |  | ff_hot | 0.07006 | sigma of 100 | 0.00818 | 0.07006 | -0.1806 to 0.1303 | schematic |
+| sense_input_share | at least 0.8 |  | tt | 0.8414 | mean - 3 sigma of 100 | 0.8561 | 0.00492 | 0.8425 to 0.8669 | schematic |
+| sense_input_share | at least 0.8 |  | ss_cold | 0.8627 | mean - 3 sigma of 100 | 0.8743 | 0.003877 | 0.8642 to 0.8859 | schematic |
+| sense_input_share | at least 0.8 |  | sf_cold | 0.8695 | mean - 3 sigma of 100 | 0.8836 | 0.004685 | 0.8701 to 0.8948 | schematic |
+| sense_input_share | at least 0.8 |  | fs_hot | 0.8213 | mean - 3 sigma of 100 | 0.8364 | 0.005024 | 0.8231 to 0.8464 | schematic |
+| sense_input_share | at least 0.8 |  | ff_hot | 0.8316 | mean - 3 sigma of 100 | 0.8498 | 0.006074 | 0.8338 to 0.862 | schematic |
+| average_power_budget | at most 120 | uW | tt | 158.2 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | tt | 16 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | ss_cold | 16 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | sf_cold | 16 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | fs_hot | 16 | one run | | | | extracted |
 | reset_row0_kept | at least 16 | bits | ff_hot | 16 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | tt | 0.0008852 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | ss_cold | 0.0007986 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | sf_cold | 0.001122 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | fs_hot | 0.0009103 | one run | | | | extracted |
-| reset_wl0_quiet | at most 0.1 |  | ff_hot | 0.001452 | one run | | | | extracted |
-| precharge_off_before_wordline | at least 50 | ps | tt | 329.5 | one run | | | | schematic |
-| precharge_off_before_wordline | at least 50 | ps | ss_cold | 585.9 | one run | | | | schematic |
-| precharge_off_before_wordline | at least 50 | ps | sf_cold | 496.4 | one run | | | | schematic |
-| precharge_off_before_wordline | at least 50 | ps | fs_hot | 264.3 | one run | | | | schematic |
-| precharge_off_before_wordline | at least 50 | ps | ff_hot | 236.6 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | tt | 295.7 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | ss_cold | 250 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | sf_cold | 268.2 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | fs_hot | 320.8 | one run | | | | schematic |
-| precharge_on_after_wordline | at least 0 | ps | ff_hot | 314.9 | one run | | | | schematic |
-| wordline_pair_skew | at most 30 | ps | tt | 4.922 | one run | | | | schematic |
-| wordline_pair_skew | at most 30 | ps | ss_cold | 4.687 | one run | | | | schematic |
-| wordline_pair_skew | at most 30 | ps | sf_cold | 2.332 | one run | | | | schematic |
-| wordline_pair_skew | at most 30 | ps | fs_hot | 11.32 | one run | | | | schematic |
-| wordline_pair_skew | at most 30 | ps | ff_hot | 9.821 | one run | | | | schematic |
-| wordline_far_slew | at most 100 | ps | tt | 61.66 | one run | | | | schematic |
-| wordline_far_slew | at most 100 | ps | ss_cold | 81.59 | one run | | | | schematic |
-| wordline_far_slew | at most 100 | ps | sf_cold | 72.31 | one run | | | | schematic |
-| wordline_far_slew | at most 100 | ps | fs_hot | 57.52 | one run | | | | schematic |
-| wordline_far_slew | at most 100 | ps | ff_hot | 52.71 | one run | | | | schematic |
+| reset_wl0_quiet | at most 0.1 |  | tt | 0.00118 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | ss_cold | 0.0008093 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | sf_cold | 0.001213 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | fs_hot | 0.001188 | one run | | | | extracted |
+| reset_wl0_quiet | at most 0.1 |  | ff_hot | 0.00109 | one run | | | | extracted |
+| precharge_off_before_wordline | at least 50 | ps | tt | 282.4 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | ss_cold | 486.9 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | sf_cold | 405.5 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | fs_hot | 224.1 | one run | | | | schematic |
+| precharge_off_before_wordline | at least 50 | ps | ff_hot | 199.5 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | tt | 435.3 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | ss_cold | 489.8 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | sf_cold | 427.7 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | fs_hot | 440.2 | one run | | | | schematic |
+| precharge_on_after_wordline | at least 0 | ps | ff_hot | 403.9 | one run | | | | schematic |
+| wordline_pair_skew | at most 30 | ps | tt | 3.248 | one run | | | | extracted |
+| wordline_pair_skew | at most 30 | ps | ss_cold | 11.69 | one run | | | | extracted |
+| wordline_pair_skew | at most 30 | ps | sf_cold | 6.657 | one run | | | | extracted |
+| wordline_pair_skew | at most 30 | ps | fs_hot | 6.051 | one run | | | | extracted |
+| wordline_pair_skew | at most 30 | ps | ff_hot | 4.991 | one run | | | | extracted |
+| wordline_far_slew | at most 100 | ps | tt | 62.72 | one run | | | | extracted |
+| wordline_far_slew | at most 100 | ps | ss_cold | 81.01 | one run | | | | extracted |
+| wordline_far_slew | at most 100 | ps | sf_cold | 71.12 | one run | | | | extracted |
+| wordline_far_slew | at most 100 | ps | fs_hot | 61.89 | one run | | | | extracted |
+| wordline_far_slew | at most 100 | ps | ff_hot | 52.9 | one run | | | | extracted |
 | read_snm_tt | at least 80 | mV | tt temp=-40 | 164.8 | mean - 3 sigma of 200 | 201.6 | 12.26 | 158.1 to 227.4 | schematic |
 | read_snm_tt | at least 80 | mV | tt temp=85 | 128.2 | mean - 3 sigma of 200 | 165.6 | 12.44 | 124.7 to 191.3 | schematic |
 | read_snm_sf_cold | at least 80 | mV | sf_cold temp=-40 | 164 | mean - 3 sigma of 200 | 199 | 11.67 | 154.6 to 221.9 | schematic |
@@ -294,22 +294,22 @@ it.
 | seq_skew_ra_fast | at most 0 | ns | tt | -0.085 | one run | | | | routed sequencer |
 | seq_skew_wr_fast | at most 0 | ns | tt | -0.089 | one run | | | | routed sequencer |
 | seq_skew_wd_fast | at most 0 | ns | tt | -0.089 | one run | | | | routed sequencer |
-| model_agreement_ss_cold | at most 15 | % | ss_cold | 2.152 | one run | | | | model |
-| skew_address_margin | at least 0 | ps | tt | 143.9 | one run | | | | schematic |
-| skew_address_margin | at least 0 | ps | ss_cold | 234.8 | one run | | | | schematic |
-| skew_address_margin | at least 0 | ps | sf_cold | 170.6 | one run | | | | schematic |
-| skew_address_margin | at least 0 | ps | fs_hot | 115.3 | one run | | | | schematic |
-| skew_address_margin | at least 0 | ps | ff_hot | 97.71 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | tt | 0.01696 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | ss_cold | 0.01684 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | sf_cold | 0.01595 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | fs_hot | 0.01682 | one run | | | | schematic |
-| skew_wordline_quiet | at most 0.1 |  | ff_hot | 0.01563 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | tt | 0.3187 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | ss_cold | 0.2603 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | sf_cold | 0.2617 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | fs_hot | 0.5009 | one run | | | | schematic |
-| skew_late_write_bitline | at least -5 | mV | ff_hot | 0.3866 | one run | | | | schematic |
+| model_agreement_ss_cold | at most 15 | % | ss_cold | 2.368 | one run | | | | model |
+| skew_address_margin | at least 0 | ps | tt | 143.6 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | ss_cold | 234.5 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | sf_cold | 170.4 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | fs_hot | 115.1 | one run | | | | schematic |
+| skew_address_margin | at least 0 | ps | ff_hot | 97.57 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | tt | 0.01539 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | ss_cold | 0.01541 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | sf_cold | 0.01459 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | fs_hot | 0.01534 | one run | | | | schematic |
+| skew_wordline_quiet | at most 0.1 |  | ff_hot | 0.01719 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | tt | 0.2727 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | ss_cold | 0.2115 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | sf_cold | 0.2309 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | fs_hot | 0.4276 | one run | | | | schematic |
+| skew_late_write_bitline | at least -5 | mV | ff_hot | 0.3769 | one run | | | | schematic |
 | skew_column_bits | at least 18 | bits | tt | 18 | one run | | | | schematic |
 | skew_column_bits | at least 18 | bits | ss_cold | 18 | one run | | | | schematic |
 | skew_column_bits | at least 18 | bits | sf_cold | 18 | one run | | | | schematic |
@@ -320,20 +320,20 @@ it.
 | skew_late_wr_column_bits | at least 18 | bits | sf_cold | 18 | one run | | | | schematic |
 | skew_late_wr_column_bits | at least 18 | bits | fs_hot | 18 | one run | | | | schematic |
 | skew_late_wr_column_bits | at least 18 | bits | ff_hot | 18 | one run | | | | schematic |
-| skew_late_wr_bitline | at least -5 | mV | tt | -0.753 | one run | | | | schematic |
-| skew_late_wr_bitline | at least -5 | mV | ss_cold | 0.1911 | one run | | | | schematic |
-| skew_late_wr_bitline | at least -5 | mV | sf_cold | 0.1668 | one run | | | | schematic |
-| skew_late_wr_bitline | at least -5 | mV | fs_hot | -4.151 | one run | | | | schematic |
-| skew_late_wr_bitline | at least -5 | mV | ff_hot | -11.96 | one run | | | | schematic |
-| skew_late_wr_wen_quiet | at most 0.1 |  | tt | 0.0003913 | one run | | | | schematic |
-| skew_late_wr_wen_quiet | at most 0.1 |  | ss_cold | 0.0004174 | one run | | | | schematic |
-| skew_late_wr_wen_quiet | at most 0.1 |  | sf_cold | 0.0003584 | one run | | | | schematic |
-| skew_late_wr_wen_quiet | at most 0.1 |  | fs_hot | 0.0003727 | one run | | | | schematic |
-| skew_late_wr_wen_quiet | at most 0.1 |  | ff_hot | 0.0003754 | one run | | | | schematic |
-| skew_late_wr_split | at most 5 | mV | tt | -9.066 | one run | | | | schematic |
-| skew_late_wr_split | at most 5 | mV | ss_cold | 1.977 | one run | | | | schematic |
-| skew_late_wr_split | at most 5 | mV | sf_cold | 0.5218 | one run | | | | schematic |
-| skew_late_wr_split | at most 5 | mV | fs_hot | -46.05 | one run | | | | schematic |
-| skew_late_wr_split | at most 5 | mV | ff_hot | -100.6 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | tt | -0.7708 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | ss_cold | 0.2109 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | sf_cold | 0.1757 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | fs_hot | -4.266 | one run | | | | schematic |
+| skew_late_wr_bitline | at least -5 | mV | ff_hot | -11.91 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | tt | 0.0003863 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | ss_cold | 0.0004188 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | sf_cold | 0.0003696 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | fs_hot | 0.0003672 | one run | | | | schematic |
+| skew_late_wr_wen_quiet | at most 0.1 |  | ff_hot | 0.0003787 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | tt | -8.607 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | ss_cold | 2.253 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | sf_cold | 0.9323 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | fs_hot | -44.42 | one run | | | | schematic |
+| skew_late_wr_split | at most 5 | mV | ff_hot | -97.43 | one run | | | | schematic |
 
 ![Read access at each corner](access_corners.png)
