@@ -96,7 +96,11 @@ critical_path 269 to 305 s against 250 to 292 s), and the runs of this one's ben
 426 minutes before the faults, so either this machine is slower than the ones of the earlier
 records or those records left part of the work out. The run of revision 434e2fe before it, which
 failed on reset_access and on the wordline fault, took 442 CPU minutes with about 15 CPU minutes of
-other simulations beside it.
+other simulations beside it. The last whole run, the same command on a clean clone of revision
+0d64af3 (which changed only documents and comments), took 74.0 minutes and 499 CPU minutes (29,296
+s of user and 635 s of system time) on the same idle machine and gave the same figures, so a whole
+run's cost on this machine moves by about 9% from one run to the next (checkerboard 200 against 188
+minutes, sense 136 against 124).
 
 The pytest suite grew from 359 to 709 tests with the known-answer runs of the command benches and the
 cases at every bound. On one machine, loaded alike, it took 51 CPU seconds at revision 2648cdd and 56
