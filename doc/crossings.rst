@@ -475,7 +475,8 @@ Wordline pair from the decoder
 
 wl_skew now drives the wordline pairs through the core from act, into the extracted array, and
 wl_driver takes sel_n on one inverter (doc/failures/wordline_pair_from_decoder.rst). Its bench and
-decoder_path were run again at the eight crossings on revision b0038d5 (``signoff sim
+decoder_path (on the schematic; wl_skew holds the extracted array) were run again at the eight
+crossings on revision b0038d5 (``signoff sim
 signoff/crossings/crossings.toml decoder_path wl_skew`` at the eight crossings, ``--samples 0 -j 7``).
 Every row of both held at all eight.
 

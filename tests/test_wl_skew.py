@@ -41,6 +41,16 @@ def test_worst_skew_of_either_sign_in_any_access(monkeypatch, tmp_path, name, sk
         assert found[key] == pytest.approx(value, abs=1e-3)
 
 
+@pytest.mark.parametrize("name, figure, value", [
+    ("wl_skew_skew_29p5.raw", "wl_skew_ps", 29.5),
+    ("wl_skew_skew_30p5.raw", "wl_skew_ps", 30.5),
+    ("wl_skew_edge_99.raw", "wl_slew_ps", 99.0),
+    ("wl_skew_edge_101.raw", "wl_slew_ps", 101.0),
+])
+def test_figures_just_inside_and_outside_the_rows(monkeypatch, tmp_path, name, figure, value):
+    assert measure(monkeypatch, tmp_path, name)[figure] == pytest.approx(value, abs=1e-3)
+
+
 def test_worst_edge_first_as_well_as_last(monkeypatch, tmp_path):
     found = measure(monkeypatch, tmp_path, "wl_skew_slow_write.raw")
     assert found["write_wl_rise_ps"] == pytest.approx(120, abs=1e-3)
@@ -54,14 +64,16 @@ def test_edge_starts_at_its_last_crossing_of_the_first_level(monkeypatch, tmp_pa
     assert found == pytest.approx(RIGHT, abs=1e-3)
 
 
-def test_line_that_never_falls_fails(monkeypatch, tmp_path):
-    with pytest.raises(BenchError, match=r"wl15\) falls through 50% 0 times"):
-        measure(monkeypatch, tmp_path, "wl_skew_no_release.raw")
-
-
-def test_second_pulse_fails(monkeypatch, tmp_path):
-    with pytest.raises(BenchError, match=r"wl15\) rises through 50% 2 times"):
-        measure(monkeypatch, tmp_path, "wl_skew_second_pulse.raw")
+@pytest.mark.parametrize("name, message", [
+    ("wl_skew_no_release.raw", r"wl15\) falls through 50% 0 times"),
+    ("wl_skew_second_pulse.raw", r"wl15\) rises through 50% 2 times"),
+    ("wl_skew_wrong_bit.raw", r"bits \[6\] wrong"),
+    ("wl_skew_unresolved.raw", "255 of 256"),
+    ("wl_skew_three_accesses.raw", "act rises 3 and falls 2 times"),
+])
+def test_run_that_did_not_work_fails(monkeypatch, tmp_path, name, message):
+    with pytest.raises(BenchError, match=message):
+        measure(monkeypatch, tmp_path, name)
 
 
 def test_edge_short_of_the_rail_keeps_the_skew_and_drops_the_edges(monkeypatch, tmp_path):
@@ -79,21 +91,6 @@ def test_pair_that_never_opens_fails_on_its_skew(monkeypatch, tmp_path):
     assert found["read_fall_skew_ps"] == pytest.approx(7.857, abs=1e-3)
     assert found["wl_skew_ps"] == pytest.approx(669.286, abs=1e-3)
     assert "read_wlb_fall_ps" not in found and "read_wlb_rise_ps" not in found and "wl_slew_ps" not in found
-
-
-def test_wrong_read_fails(monkeypatch, tmp_path):
-    with pytest.raises(BenchError, match=r"bits \[6\] wrong"):
-        measure(monkeypatch, tmp_path, "wl_skew_wrong_bit.raw")
-
-
-def test_unresolved_cell_fails(monkeypatch, tmp_path):
-    with pytest.raises(BenchError, match="255 of 256"):
-        measure(monkeypatch, tmp_path, "wl_skew_unresolved.raw")
-
-
-def test_third_access_fails(monkeypatch, tmp_path):
-    with pytest.raises(BenchError, match="act rises 3 and falls 2 times"):
-        measure(monkeypatch, tmp_path, "wl_skew_three_accesses.raw")
 
 
 def test_run_that_stops_early_fails(monkeypatch, tmp_path):

@@ -2,7 +2,7 @@ Time step too small after a reset at sf_cold
 ============================================
 
 Once the wordline driver took sel_n on one inverter, the clean-clone run of revision 434e2fe stopped
-reset_access at sf_cold with ``Timestep too small; time = 1.42723e-08 ... trouble with node "we"``.
+reset_access (the whole macro, extracted array with the schematic periphery) at sf_cold with ``Timestep too small; time = 1.42723e-08 ... trouble with node "we"``.
 Both reset rows then gave no value there, and the run failed. ``signoff sim ... reset_access --corner
 sf_cold`` stopped at the same point.
 

@@ -7,6 +7,7 @@ pins are the whole line in a capacitance-only extraction.
 import sys
 
 from .. import access, schedule
+from ..read_cycle import crossings_between
 from .common import BenchError, load, main, resolved_cells, storage_names, supply
 
 PREFIX = "xcore.xarray"
@@ -17,9 +18,8 @@ ACCESSES = ("write", "read")
 
 
 def middle(time, trace, vdd, direction, start, end, what):
-    """The one 50% crossing of trace in direction inside (start, end)."""
-    halves = access.crossings(time, trace, 0.5 * vdd, direction)
-    halves = halves[(halves > start) & (halves < end)]
+    """The one 50% crossing of trace in direction inside (start, end]."""
+    halves = crossings_between(time, trace, 0.5 * vdd, direction, start, end)
     if len(halves) != 1:
         way = "rises" if direction > 0 else "falls"
         raise BenchError(f"{what} {way} through 50% {len(halves)} times in the access, where it must once")
@@ -33,10 +33,8 @@ def edge_time(time, trace, vdd, direction, half, start, end):
     last level after it.
     """
     first, last = (0.1, 0.9) if direction > 0 else (0.9, 0.1)
-    before = access.crossings(time, trace, first * vdd, direction)
-    before = before[(before > start) & (before <= half)]
-    after = access.crossings(time, trace, last * vdd, direction)
-    after = after[(after >= half) & (after < end)]
+    before = crossings_between(time, trace, first * vdd, direction, start, half)
+    after = crossings_between(time, trace, last * vdd, direction, half, end)
     if len(before) == 0 or len(after) == 0:
         return None
     return float(after[0] - before[-1])

@@ -1084,6 +1084,13 @@ def wl_skew_cases(folder):
          edges=pair_edges_with("write", wl_fall=(3.37e-9, 64e-12), wlb_rise=(3.40e-9, 72e-12)))
     case("wl_skew_dummy_worst.raw", "dwl 42.5 ps after dwlb in the read's release",
          edges=pair_edges_with("dummy", wlb_rise=(1.51e-9, 48e-12)))
+    # just inside and just outside the rows' 30 ps and 100 ps
+    for skew in ("29.5", "30.5"):
+        case(f"wl_skew_skew_{skew.replace('.', 'p')}.raw", f"WL {skew} ps after WLB in the write's select",
+             edges=pair_edges_with("write", wlb_fall=(0.650e-9 - float(skew) * 1e-12 - 0.0375e-9, 60e-12)))
+    for edge in (99, 101):
+        case(f"wl_skew_edge_{edge}.raw", f"WL's rise {edge} ps in the write",
+             edges=pair_edges_with("write", wl_rise=(0.60e-9, edge * 1e-12)))
     case("wl_skew_slow_write.raw", "WL's rise 120 ps in the write",
          edges=pair_edges_with("write", wl_rise=(0.60e-9, 120e-12)))
     case("wl_skew_wlb_dip.raw", "row 15's WLB dips to 80% of the supply 0.3 ns before its fall in the write",

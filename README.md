@@ -303,7 +303,7 @@ The planted fault tests/faults/wlb_pulldown_digit.patch draws the wordline drive
 0.84 um instead of 8.4 um. WLB then falls through 50% long after WL rises, and in a read it stops
 short of 10% of VDDA before the row closes, so wl_skew leaves out the edge times and
 wordline_pair_skew fails on its skew: 113.7 to 231.5 ps at the five corners in the fault's rerun in
-the whole run of revision 4c382db, against at most 11.7 ps unpatched.
+the whole run of revision 4c382db (extracted array), against at most 11.7 ps unpatched.
 
 tb/logic_bench.sv runs under Verilator at 50 MHz. It checks that the first access taken after RST_N
 rises is the one on the third edge, writes and reads the checkerboard and its inverse, writes and
